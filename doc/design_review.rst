@@ -1,0 +1,128 @@
+Design review findings
+======================
+
+The plan of lemur-quad was reviewed twice before design work. The first review worked
+concrete cases with short ngspice runs and hand arithmetic (findings R1 to R8). The
+second was a reading of the plan and the specification, with no simulation (cases S1 to
+S4). No limit was eased for any finding. The last column says what covers each finding
+in this repository now, and what will cover it once the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inverter LO buffers fed with 300 mV per side lose the LO at the ss corners. A
+       self-biased inverter's gain at 5.24 GHz falls to 0.49 at ss_cold_low, and a
+       wider inverter does not help because gm/C stays the same.
+     - high
+     - The LO path is chosen first with a buffer bench at tt, ss_hot_low, ss_cold_low
+       and ff_cold_high. A CML buffer is used, AC-coupled to the switch gates, with a
+       replica gate bias. ss_cold_low is a sign-off corner.
+     - Now: ``benches/lo_path.sp`` prints the gate swing and current at the four
+       corners, and the conversion bench runs at ss_cold_low after extraction. Later:
+       the two-tone bench at ss_cold_low, and the delivered swing as an input of the
+       switch model.
+   * - R2
+     - A plain four-stage inverter ring runs at 3.6-3.9 GHz at tt and cannot reach the
+       band. With a 2.35x corner spread, one control puts at most one sweep point in
+       the band.
+     - medium
+     - Multipath or CML cells, coarse band bits for the spread, VCTRL for about
+       0.5 GHz, a band-edge search with at least five points inside the band, and
+       non-oscillating points in ``may_fail``.
+     - Later (ring VCO release): the unloaded-ring run and the tuning bench. Listed
+       under ``ring_vco:*`` in the pending list.
+   * - R3
+     - Seven corners with a level-swept P1dB, a 40-sample fault re-run and NF at every
+       corner take 80-107 minutes on two cores against a 60-minute CI.
+     - high
+     - Four sign-off corners, P1dB by bracket and bisection in one deck, the half-width
+       fault aimed at the corner feedthrough row, and NF at tt only.
+     - Now: four corners in ``signoff/passive_mixer.toml`` and CI timed on two cores in
+       each closing note that changes a bench. Later: the P1dB deck, the faults and the
+       noise bench.
+   * - R4
+     - Every grid point running every row costs 203 CPU-minutes (421 with NF), more
+       than one issue can hold.
+     - high
+     - The grid runs outside CI with the shortest benches, and design work uses
+       ``signoff sim --corner``.
+     - Later: ``make corners``, timed on two cores. Listed as ``lemur_quad:corner_grid``.
+   * - R5
+     - A 2 us noise record at 2 ps saving every node of an RC netlist needs about
+       2.4 GB a run.
+     - medium
+     - NF at tt only in CI, 2 us, only the IF nodes saved, ``minutes`` set.
+     - Later: one tt noise run under ``/usr/bin/time -v``. Listed as
+       ``lemur_quad:nf_stretch``.
+   * - R6
+     - A grid point that misses a row cannot be added to the locked corners, and a
+       pending row with no run under it goes ungated.
+     - medium
+     - The point becomes a ``[[corner]]`` of the project's own configuration, with its
+       row pending.
+     - Later, with the first grid run.
+   * - R7
+     - The operating-point cgg omits the overlap capacitance (15 fF against 35 fF for a
+       20 um switch).
+     - high for the tables
+     - Cgg is taken from the AC gate current.
+     - Later: a table point held against an AC gate-current simulation. Listed as
+       ``lemur_quad:lut``.
+   * - R8
+     - A figure of -55 dB against a lone max of -40 dB was read as failing signoff's
+       rule on negative figures.
+     - none
+     - No change. A probe passed such a figure.
+     - Nothing further.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Status
+   * - S1
+     - The P1dB search brackets at -6 and +6 dBm. A mixer already compressed by 1 dB
+       at -9 dBm closes its bisection on -6 dBm from above, so no figure below the
+       limit could fail the row.
+     - When the -6 dBm run is already compressed by 1 dB or more, the bracket moves
+       down towards -30 dBm and the true figure is printed.
+     - Not built yet. The rule stands in the pending row of ``input_p1db``.
+   * - S2
+     - In a double-balanced quad no mirror maps M1 (RFP to IFP, gate LO+) onto a switch
+       from RFN to IFN gated by LO-, so one axis can swap only two of the three twin
+       pairs, and a check that demands three empty mirror XORs fails every correct
+       quad.
+     - The LO and IF pairs are mirrored. RFP and RFN are each symmetric about the axis
+       and are compared with each other by per-layer length, via count and extracted
+       capacitance within 1%.
+     - Not built yet. The rule stands in the pending rows of the router and the layout
+       check.
+   * - S3
+     - With VCTRL tuning about 0.5 GHz, a code's centre must lie within a ratio of
+       1.057, so eight codes cover at most 1.56x of spread against 2.35x. Dies between
+       the sign-off corners would have no code that covers the band.
+     - At least 16 coarse codes (five bits) with steps of at most 5% and a total range
+       above 2.35x, chosen before the delay cells are sized.
+     - Not built yet. The rule stands in the pending row of the ring VCO.
+   * - S4
+     - The tuning rows pass with a gap inside the band when the low and high edges
+       come from different coarse codes.
+     - At each corner the lowest and highest frequency and the tuning-gain linearity
+       come from one coarse code swept by VCTRL alone across 5.14-5.35 GHz.
+     - Not built yet. The rule stands in the pending row of the ring VCO.

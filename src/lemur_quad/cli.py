@@ -1,0 +1,18 @@
+"""The lemur-quad command."""
+
+import sys
+
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout"}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: lemur-quad {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
+        return 2
+    module = __import__(COMMANDS[argv[0]], fromlist=["main"])
+    return module.main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+"""Schematic of the passive mixer, written from the design file."""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+CELL = "passive_mixer"
+PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VDD", "VSS")
+GENERATOR = "lemur-quad netlist (src/lemur_quad/netlist.py)"
+
+# the sizes each group must give, by device kind
+SHAPES = {"nmos": ("w_um", "l_um", "ng"), "rppd": ("w_um", "l_um"), "cmim": ("w_um", "l_um")}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    nets: tuple
+    params: dict = field(hash=False)
+
+    def card(self):
+        values = self.params
+        if self.kind == "nmos":
+            size = f"w={_um(values['w_um'])} l={_um(values['l_um'])} ng={values['ng']}"
+            model = kit.NMOS
+        elif self.kind == "rppd":
+            size = f"w={_um(values['w_um'])} l={_um(values['l_um'])}"
+            model = kit.RESISTOR
+        else:
+            size = f"w={_um(values['w_um'])} l={_um(values['l_um'])}"
+            model = kit.CAPACITOR
+        return f"X{self.name} {' '.join(self.nets)} {model} {size}"
+
+
+def _um(value):
+    return f"{value:.4g}u"
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found")
+    try:
+        design = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    devices(design)
+    return design
+
+
+def _group(design, name, kind):
+    if name not in design or not isinstance(design[name], dict):
+        raise DesignError(f"design has no [{name}] table")
+    table = design[name]
+    sizes = {}
+    for key in SHAPES[kind]:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise DesignError(f"[{name}] {key} must be a positive number, not {value!r}")
+        sizes[key] = value
+    if kind == "nmos":
+        if not isinstance(sizes["ng"], int):
+            raise DesignError(f"[{name}] ng must be a whole number of fingers, not {sizes['ng']!r}")
+        if sizes["l_um"] < kit.MIN_GATE_LENGTH_UM - 1e-9:
+            raise DesignError(f"[{name}] l_um {sizes['l_um']} is below the kit's {kit.MIN_GATE_LENGTH_UM} um")
+        finger = sizes["w_um"] / sizes["ng"]
+        if finger < 0.15 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise DesignError(f"[{name}] finger width {finger:g} um must be at least 0.15 um and a multiple of 10 nm")
+    return sizes
+
+
+def devices(design):
+    """Every device of the block, in a fixed order: switch quad, gate bias, LO buffer, common mode."""
+    switch = _group(design, "switch", "nmos")
+    found = [
+        Device("MSW1", "nmos", ("IFP", "GP", "RFP", "VSS"), switch),
+        Device("MSW2", "nmos", ("IFN", "GP", "RFN", "VSS"), switch),
+        Device("MSW3", "nmos", ("IFN", "GN", "RFP", "VSS"), switch),
+        Device("MSW4", "nmos", ("IFP", "GN", "RFN", "VSS"), switch),
+    ]
+
+    # replica gate bias
+    replica = _group(design, "replica", "nmos")
+    feed = _group(design, "replica_feed", "rppd")
+    gate = _group(design, "gate_resistor", "rppd")
+    decouple = _group(design, "bias_decouple", "cmim")
+    found += [
+        Device("MREP", "nmos", ("VG", "VG", "VSS", "VSS"), replica),
+        Device("RREP", "rppd", ("VDD", "VG", "VSS"), feed),
+        Device("CVG", "cmim", ("VG", "VSS"), decouple),
+        Device("RGP", "rppd", ("VG", "GP", "VSS"), gate),
+        Device("RGN", "rppd", ("VG", "GN", "VSS"), gate),
+    ]
+
+    # cml lo buffer, ac-coupled at both ends
+    incap = _group(design, "input_cap", "cmim")
+    divider_top = _group(design, "input_divider_top", "rppd")
+    divider_bottom = _group(design, "input_divider_bottom", "rppd")
+    input_bias = _group(design, "input_bias", "rppd")
+    pair = _group(design, "pair", "nmos")
+    load_resistor = _group(design, "load", "rppd")
+    tail = _group(design, "tail", "nmos")
+    mirror = _group(design, "mirror", "nmos")
+    reference = _group(design, "reference", "rppd")
+    couple = _group(design, "gate_cap", "cmim")
+    found += [
+        Device("CINP", "cmim", ("INP", "LOP"), incap),
+        Device("CINN", "cmim", ("INN", "LON"), incap),
+        Device("RBT", "rppd", ("VDD", "VBI", "VSS"), divider_top),
+        Device("RBB", "rppd", ("VBI", "VSS", "VSS"), divider_bottom),
+        Device("RBP", "rppd", ("VBI", "INP", "VSS"), input_bias),
+        Device("RBN", "rppd", ("VBI", "INN", "VSS"), input_bias),
+        Device("MPP", "nmos", ("ON", "INP", "TAIL", "VSS"), pair),
+        Device("MPN", "nmos", ("OP", "INN", "TAIL", "VSS"), pair),
+        Device("RLP", "rppd", ("VDD", "OP", "VSS"), load_resistor),
+        Device("RLN", "rppd", ("VDD", "ON", "VSS"), load_resistor),
+        Device("MTAIL", "nmos", ("TAIL", "VBT", "VSS", "VSS"), tail),
+        Device("MREF", "nmos", ("VBT", "VBT", "VSS", "VSS"), mirror),
+        Device("RREF", "rppd", ("VDD", "VBT", "VSS"), reference),
+        Device("CGP", "cmim", ("GP", "OP"), couple),
+        Device("CGN", "cmim", ("GN", "ON"), couple),
+    ]
+
+    # rf and if common mode at VSS
+    common = _group(design, "common_mode", "rppd")
+    found += [Device(f"RCM{index}", "rppd", (net, "VSS", "VSS"), common)
+              for index, net in enumerate(("RFP", "RFN", "IFP", "IFN"), 1)]
+    return found
+
+
+def text(design, source="design/passive_mixer.toml"):
+    lines = [f"* {CELL}: generated by {GENERATOR} from {source}; do not edit",
+             f".subckt {CELL} {' '.join(PORTS)}"]
+    lines += [device.card() for device in devices(design)]
+    lines += [f".ends {CELL}", ""]
+    return "\n".join(lines)
+
+
+def write(design_path, out_path):
+    design = load(design_path)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text(design, Path(design_path).as_posix()))
+    return out_path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lemur-quad netlist", description="write the mixer's schematic from its design file")
+    parser.add_argument("design", nargs="?", default="design/passive_mixer.toml")
+    parser.add_argument("-o", "--output", default=f"cells/{CELL}.spice")
+    options = parser.parse_args(argv)
+    try:
+        write(options.design, options.output)
+    except DesignError as error:
+        print(f"lemur-quad netlist: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,51 @@
+# lemur-quad
+
+lemur-quad is a Python sizing tool for passive CMOS mixers. It is proved on
+`passive_mixer`, a double-balanced passive mixer for the 5.15-5.35 GHz WLAN band
+(RF 5.25 GHz, LO 5.24 GHz, IF 10 MHz) with its LO buffer and gate bias, drawn and signed
+off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO
+follows in a later release.
+
+The mixer is a quad of four sg13_lv_nmos switches. The LO is AC-coupled into a CML
+buffer (NMOS pair, rppd loads, mirrored tail current), whose outputs are AC-coupled to
+the switch gates. The gate DC comes from a diode-connected replica of one switch finger,
+so it follows the threshold over the corners, and the RF and IF nodes sit at 0 V through
+high-value rppd resistors. The block has no bias pin.
+
+| Port | Direction | Function |
+|---|---|---|
+| RFP, RFN | in | RF input from a 50 ohm differential source |
+| LOP, LON | in | LO input, 300 mV peak per side about VDD/2 |
+| IFP, IFN | out | IF output into 1 kohm differential |
+| VDD, VSS | supply | 1.2 V nominal |
+
+## Use
+
+    make mixer    # netlist and layout from the design file, then the whole sign-off
+    make test     # pytest, the whole sign-off run, and the pending list
+
+`make netlist` writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and
+`make gds` writes `build/gds/passive_mixer.gds`. `make lo-path` runs the LO buffer bench
+at the four sign-off corners.
+
+## Tools
+
+The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the IHP
+SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of `pyproject.toml`, and
+`signoff`, the project's sign-off command. A block is signed off only when the last line
+of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, with its reason. `.ci/run`
+installs the Python packages in a fresh environment and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `src/lemur_quad/` | the tool, with the layout generators in `layout/` |
+| `design/` | chosen sizes, one TOML file per block |
+| `cells/` | generated schematics |
+| `benches/` | ngspice decks and their post scripts |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `studies/`, `reports/` | study scripts and their short reports |
+| `doc/` | the design review table |
+| `tests/` | pytest, with own inputs in `tests/cases/` |

@@ -1,0 +1,130 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lemur_quad import kit, spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "conversion.sp"
+POST = ROOT / "benches" / "conversion.py"
+IDEAL_MIXER = ROOT / "tests" / "cases" / "ideal_mixer.spice"
+
+
+def post(folder=None, *arguments):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder:
+        environment["SIGNOFF_DIR"] = str(folder)
+    done = subprocess.run([sys.executable, str(POST), *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, figures
+
+
+@pytest.fixture(scope="module")
+def ideal_run(tmp_path_factory):
+    """The conversion bench on the ideal stand-in, with the kit's start-up file and one thread."""
+    folder = tmp_path_factory.mktemp("conversion")
+    deck, found = re.subn(r"(?m)^\.include\s+\S*passive_mixer\.spice\s*$", f".include {IDEAL_MIXER}", DECK.read_text())
+    assert found == 1, "the bench no longer includes cells/passive_mixer.spice on a line of its own"
+    (folder / "conversion.sp").write_text(deck)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+
+    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, env=os.environ | {"PDK": kit.NAME},
+                          capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0 and not re.search(r"(?mi)^\s*error", done.stdout + done.stderr), f"ngspice failed, see {folder}/run.log"
+
+    result, figures = post(folder)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+def test_ideal_switches_give_two_over_pi(ideal_run):
+    assert ideal_run["gain_db"] == pytest.approx(20 * math.log10(2 / math.pi), abs=0.01)
+
+
+def test_switched_capacitor_draws_c_v_f(ideal_run):
+    assert ideal_run["idd_ma"] == pytest.approx(1e-12 * 1.2 * 5.24e9 * 1e3, rel=0.01)
+
+
+def test_ideal_windows_agree(ideal_run):
+    assert ideal_run["gain_settle_db"] < 0.01
+    assert ideal_run["gain_settle_db"] == pytest.approx(abs(ideal_run["gain_db"] - ideal_run["gain_previous_db"]), abs=1e-5)
+
+
+def synthetic_raw(folder, change_db, stop=220e-9):
+    """Gain of -6 dB in the first window and -6 dB + change_db in the last, 1 mA drawn."""
+    time = np.linspace(0, stop, round(stop / 10e-12) + 1)
+    rf = 0.01 * np.cos(2 * math.pi * spectrum.RF_HZ * time)
+    gain = np.where(time < stop - 100e-9, 0.5, 0.5 * 10 ** (change_db / 20))
+    intermediate = gain * 0.01 * np.cos(2 * math.pi * spectrum.IF_HZ * time)
+    spectrum.write_raw(folder / "conversion.raw", {"time": time, "v(ifp)": intermediate, "v(ifn)": -intermediate,
+                                                   "v(rfp)": rf, "v(rfn)": -rf, "i(vdd)": np.full_like(time, -1e-3)})
+
+
+def test_windows_just_within_limit_pass(tmp_path):
+    synthetic_raw(tmp_path, 0.049)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5) + 0.049, abs=1e-4)
+    assert figures["gain_settle_db"] == pytest.approx(0.049, abs=1e-4)
+    assert figures["idd_ma"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_windows_just_past_limit_fail(tmp_path):
+    synthetic_raw(tmp_path, -0.051)
+
+    done, _ = post(tmp_path)
+
+    assert done.returncode != 0
+    assert "has not settled" in done.stderr
+
+
+def test_record_too_short_fails(tmp_path):
+    synthetic_raw(tmp_path, 0, stop=190e-9)
+
+    done, _ = post(tmp_path)
+
+    assert done.returncode != 0
+    assert "outside the record" in done.stderr
+
+
+def test_missing_raw_fails(tmp_path):
+    done, _ = post(tmp_path)
+
+    assert done.returncode != 0
+    assert "no such raw file" in done.stderr
+
+
+def test_garbled_raw_fails(tmp_path):
+    (tmp_path / "conversion.raw").write_text("Title: conversion\nNo. Variables: 6\nNo. Points: 3\nBinary:\nabc")
+
+    done, _ = post(tmp_path)
+
+    assert done.returncode != 0
+    assert "garbled header" in done.stderr
+
+
+def test_raw_path_argument(tmp_path):
+    synthetic_raw(tmp_path, 0)
+
+    done, figures = post(None, tmp_path / "conversion.raw")
+
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_settle_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_no_raw_given_fails():
+    done, _ = post()
+
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr

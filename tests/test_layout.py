@@ -1,0 +1,98 @@
+import os
+from pathlib import Path
+
+import pytest
+
+db = pytest.importorskip("klayout.db")
+
+from lemur_quad import netlist
+from lemur_quad.layout import CELL, LayoutError, build, main, write
+
+ROOT = Path(__file__).resolve().parents[1]
+METALS = (8, 10, 30, 50, 67, 126, 134)
+
+
+kit_needed = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+
+
+def nmos(name, nets, w, l, ng):
+    return netlist.Device(name, "nmos", nets, {"w_um": w, "l_um": l, "ng": ng})
+
+
+def small():
+    return [
+        nmos("MSW1", ("IFP", "GP", "RFP", "VSS"), 20.0, 0.13, 10),
+        nmos("MSW2", ("IFN", "GP", "RFN", "VSS"), 20.0, 0.13, 10),
+        nmos("MB", ("GP", "GP", "VSS", "VSS"), 2.0, 0.5, 1),
+        netlist.Device("RB", "rppd", ("VDD", "GP", "VSS"), {"w_um": 0.5, "l_um": 12.0}),
+        netlist.Device("RC", "rppd", ("LOP", "LON", "VSS"), {"w_um": 1.0, "l_um": 3.0}),
+        netlist.Device("CIN", "cmim", ("LOP", "GP"), {"w_um": 6.0, "l_um": 6.0}),
+    ]
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@kit_needed
+def test_builds_one_top_cell(tmp_path):
+    path = tmp_path / "mixer.gds"
+    box = write(small(), path)
+    layout = read(path)
+    assert [cell.name for cell in layout.top_cells()] == [CELL]
+    assert sum(1 for cell in layout.each_cell() if cell.name == CELL) == 1
+    assert 0 < box.width() * box.height() < 20000
+
+
+@kit_needed
+def test_every_port_labelled_on_metal(tmp_path):
+    path = tmp_path / "mixer.gds"
+    write(small(), path)
+    layout = read(path)
+    top = layout.cell(CELL)
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METALS:
+            continue
+        metal = db.Region(top.shapes(layout.layer(info.layer, 0)))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            if metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count():
+                found.setdefault(text.string, set()).add(info.datatype)
+    for port in netlist.PORTS:
+        assert 2 in found.get(port, ()), f"{port} has no pin label on metal"
+    assert "GP" in found
+
+
+@kit_needed
+def test_real_design_builds(tmp_path):
+    box = build(ROOT / "design" / f"{CELL}.toml", tmp_path / "mixer.gds")
+    assert box.width() * box.height() < 20000
+
+
+def test_missing_design_fails(tmp_path, capsys):
+    output = tmp_path / "mixer.gds"
+    assert main([str(tmp_path / "absent.toml"), "-o", str(output)]) == 2
+    assert "not found" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_garbled_design_fails(tmp_path, capsys):
+    design = tmp_path / "garbled.toml"
+    design.write_text("[switch\nw_um = ")
+    assert main([str(design), str(tmp_path / "mixer.gds")]) == 2
+    assert "not valid TOML" in capsys.readouterr().err
+
+    with pytest.raises(netlist.DesignError, match=r"no \[switch\] table"):
+        build({"replica": {"w_um": 2.0, "l_um": 0.13, "ng": 1}}, tmp_path / "mixer.gds")
+
+
+@kit_needed
+def test_bad_devices_fail(tmp_path):
+    with pytest.raises(LayoutError, match="kind 'pmos'"):
+        write([netlist.Device("MP", "pmos", ("A", "B", "C", "VDD"), {})], tmp_path / "mixer.gds")
+    with pytest.raises(LayoutError, match="multiple of 10 nm"):
+        write([nmos("MX", ("IFP", "GP", "RFP", "VSS"), 1.005, 0.13, 3)], tmp_path / "mixer.gds")

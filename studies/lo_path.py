@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Run the LO path bench at the sign-off corners and print the gate swing table."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+from lemur_quad import kit  # noqa: E402
+
+BENCH = ROOT / "benches" / "lo_path.sp"
+CANDIDATES = ("cml", "cml_inverter", "common_source", "split_inverter", "inverter_chain")
+CORNERS = {
+    "tt": ("tt", 1.2, 27),
+    "ss_hot_low": ("ss", 1.08, 125),
+    "ss_cold_low": ("ss", 1.08, -40),
+    "ff_cold_high": ("ff", 1.32, -40),
+}
+FREQUENCY = 5.24e9
+LO_AMPLITUDE = 0.3
+STOP = 30e-9
+WINDOW = 32 / FREQUENCY
+WORKERS = 6
+
+
+def deck(corner, settings):
+    process, vdd, temperature = CORNERS[corner]
+    lines = []
+    models = iter(kit.model_lines(process))
+    for line in BENCH.read_text().splitlines():
+        if line.startswith(".lib "):
+            line = next(models)
+        elif line.startswith(".temp "):
+            line = f".temp {temperature}"
+        elif line.startswith(".param vdd="):
+            line = f".param vdd={vdd}"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+
+    for name, value in settings:
+        text, count = re.subn(rf"^\.param {re.escape(name)}=.*$", f".param {name}={value}", text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"lo_path: the bench has no .param {name}")
+    return text
+
+
+def simulate(corner, settings, base):
+    folder = base / corner
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "lo_path.sp").write_text(deck(corner, settings))
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+
+    environment = dict(os.environ, PDK=kit.NAME)
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lo_path.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, flags=re.M | re.I):
+        raise SystemExit(f"lo_path: ngspice failed at {corner}, see {folder / 'ngspice.log'}")
+    return read(folder / "lo_path.txt")
+
+
+def read(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def window(time, value, start, stop):
+    # the window edges fall between time points, so they are interpolated
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], value[inside], [edges[1]])))
+
+
+def fundamental(time, value, start, stop):
+    t, v = window(time, value, start, stop)
+    phasor = np.trapezoid(v * np.exp(-2j * np.pi * FREQUENCY * t), t)
+    return 2 * abs(phasor) / (stop - start)
+
+
+def mean(time, value, start, stop):
+    t, v = window(time, value, start, stop)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def figures(data, candidate, drive):
+    time = data["time"]
+    last = (STOP - WINDOW, STOP)
+    previous = (STOP - 2 * WINDOW, STOP - WINDOW)
+    sides = [data[f"v(g{side}_{candidate})"] for side in "pn"]
+
+    amplitude = min(fundamental(time, v, *last) for v in sides)
+    earlier = min(fundamental(time, v, *previous) for v in sides)
+    inside = (time >= last[0]) & (time <= last[1])
+    swing = min(v[inside].max() - v[inside].min() for v in sides)
+    level = np.mean([mean(time, v, *last) for v in sides])
+    current = -mean(time, data[f"i(vdd_{candidate})"], *last)
+    load = fundamental(time, data[f"i(vlop_{candidate})"], *last) / (2 * np.pi * FREQUENCY * drive)
+    drift = 20 * np.log10(amplitude / earlier) if earlier > 0 and amplitude > 0 else float("nan")
+    return amplitude, swing, current, level, load, drift
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=list(CORNERS),
+                        help="corner to run, repeatable (default: all four)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="replace a .param of the bench, repeatable")
+    parser.add_argument("--folder", type=Path, default=Path("/tmp/lq_lo/lo_path"),
+                        help="run folder, one subfolder per corner")
+    args = parser.parse_args()
+
+    corners = args.corner or list(CORNERS)
+    settings = []
+    for item in args.set:
+        name, _, value = item.partition("=")
+        if not value:
+            raise SystemExit(f"lo_path: --set needs NAME=VALUE, not {item!r}")
+        settings.append((name, value))
+    drive = float(dict(settings).get("lo_amplitude", LO_AMPLITUDE))
+
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
+        results = dict(zip(corners, pool.map(lambda corner: simulate(corner, settings, args.folder), corners)))
+
+    print(f"bench {BENCH.relative_to(ROOT)}, run folder {args.folder}")
+    for name, value in settings:
+        print(f"  {name} = {value}")
+    print()
+    print("| candidate | corner | fundamental per side (mV peak) | peak-to-peak per side (mV) "
+          "| supply current (mA) | gate dc (V) | lo port load (fF) | window drift (dB) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for candidate in CANDIDATES:
+        for corner in corners:
+            amplitude, swing, current, level, load, drift = figures(results[corner], candidate, drive)
+            print(f"| {candidate} | {corner} | {amplitude * 1e3:.0f} | {swing * 1e3:.0f} "
+                  f"| {current * 1e3:.2f} | {level:.3f} | {load * 1e15:.0f} | {drift:+.3f} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -29,7 +29,7 @@ def test_only_kit_devices_and_no_multiplier():
         if not line:
             continue
         assert line.startswith("X")
-        assert re.search(r" (sg13_lv_nmos|rppd|cap_cmim) ", line), line
+        assert re.search(r" (sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim) ", line), line
         assert not re.search(r"\bm\s*=", line), line
 
 
@@ -56,10 +56,10 @@ def test_garbled_design_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda d: d.pop("tail"), r"no \[tail\] table"),
+    (lambda d: d.pop("driver_p"), r"no \[driver_p\] table"),
     (lambda d: d["switch"].update(w_um="20u"), "positive number"),
     (lambda d: d["switch"].update(w_um=-1.0), "positive number"),
-    (lambda d: d["pair"].update(ng=2.5), "whole number"),
+    (lambda d: d["driver_n"].update(ng=2.5), "whole number"),
     (lambda d: d["switch"].update(l_um=0.12), "below the kit"),
     (lambda d: d["switch"].update(w_um=20.05), "multiple of 10 nm"),
 ])

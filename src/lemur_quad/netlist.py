@@ -14,7 +14,7 @@ PORTS = ("RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VDD", "VSS")
 GENERATOR = "lemur-quad netlist (src/lemur_quad/netlist.py)"
 
 # the sizes each group must give, by device kind
-SHAPES = {"nmos": ("w_um", "l_um", "ng"), "rppd": ("w_um", "l_um"), "cmim": ("w_um", "l_um")}
+SHAPES = {"nmos": ("w_um", "l_um", "ng"), "pmos": ("w_um", "l_um", "ng"), "rppd": ("w_um", "l_um"), "cmim": ("w_um", "l_um")}
 
 
 class DesignError(ValueError):
@@ -30,9 +30,9 @@ class Device:
 
     def card(self):
         values = self.params
-        if self.kind == "nmos":
+        if self.kind in ("nmos", "pmos"):
             size = f"w={_um(values['w_um'])} l={_um(values['l_um'])} ng={values['ng']}"
-            model = kit.NMOS
+            model = kit.NMOS if self.kind == "nmos" else kit.PMOS
         elif self.kind == "rppd":
             size = f"w={_um(values['w_um'])} l={_um(values['l_um'])}"
             model = kit.RESISTOR
@@ -68,7 +68,7 @@ def _group(design, name, kind):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise DesignError(f"[{name}] {key} must be a positive number, not {value!r}")
         sizes[key] = value
-    if kind == "nmos":
+    if kind in ("nmos", "pmos"):
         if not isinstance(sizes["ng"], int):
             raise DesignError(f"[{name}] ng must be a whole number of fingers, not {sizes['ng']!r}")
         if sizes["l_um"] < kit.MIN_GATE_LENGTH_UM - 1e-9:
@@ -80,7 +80,7 @@ def _group(design, name, kind):
 
 
 def devices(design):
-    """Every device of the block, in a fixed order: switch quad, gate bias, LO buffer, common mode."""
+    """Every device of the block, in a fixed order: switch quad, gate bias, LO driver, common mode."""
     switch = _group(design, "switch", "nmos")
     found = [
         Device("MSW1", "nmos", ("IFP", "GP", "RFP", "VSS"), switch),
@@ -102,33 +102,32 @@ def devices(design):
         Device("RGN", "rppd", ("VG", "GN", "VSS"), gate),
     ]
 
-    # cml lo buffer, ac-coupled at both ends
-    incap = _group(design, "input_cap", "cmim")
-    divider_top = _group(design, "input_divider_top", "rppd")
-    divider_bottom = _group(design, "input_divider_bottom", "rppd")
-    input_bias = _group(design, "input_bias", "rppd")
-    pair = _group(design, "pair", "nmos")
-    load_resistor = _group(design, "load", "rppd")
-    tail = _group(design, "tail", "nmos")
-    mirror = _group(design, "mirror", "nmos")
+    # split-gate inverter per side; each gate takes the lo through its own capacitor
+    input_cap = _group(design, "input_cap", "cmim")
     reference = _group(design, "reference", "rppd")
-    couple = _group(design, "gate_cap", "cmim")
+    mirror = _group(design, "mirror", "nmos")
+    input_bias = _group(design, "input_bias", "rppd")
+    driver_n = _group(design, "driver_n", "nmos")
+    driver_p = _group(design, "driver_p", "pmos")
+    feedback = _group(design, "feedback", "rppd")
+    gate_cap = _group(design, "gate_cap", "cmim")
     found += [
-        Device("CINP", "cmim", ("INP", "LOP"), incap),
-        Device("CINN", "cmim", ("INN", "LON"), incap),
-        Device("RBT", "rppd", ("VDD", "VBI", "VSS"), divider_top),
-        Device("RBB", "rppd", ("VBI", "VSS", "VSS"), divider_bottom),
-        Device("RBP", "rppd", ("VBI", "INP", "VSS"), input_bias),
-        Device("RBN", "rppd", ("VBI", "INN", "VSS"), input_bias),
-        Device("MPP", "nmos", ("ON", "INP", "TAIL", "VSS"), pair),
-        Device("MPN", "nmos", ("OP", "INN", "TAIL", "VSS"), pair),
-        Device("RLP", "rppd", ("VDD", "OP", "VSS"), load_resistor),
-        Device("RLN", "rppd", ("VDD", "ON", "VSS"), load_resistor),
-        Device("MTAIL", "nmos", ("TAIL", "VBT", "VSS", "VSS"), tail),
-        Device("MREF", "nmos", ("VBT", "VBT", "VSS", "VSS"), mirror),
-        Device("RREF", "rppd", ("VDD", "VBT", "VSS"), reference),
-        Device("CGP", "cmim", ("GP", "OP"), couple),
-        Device("CGN", "cmim", ("GN", "ON"), couple),
+        Device("CINP", "cmim", ("INP", "LOP"), input_cap),
+        Device("CINN", "cmim", ("INN", "LON"), input_cap),
+        Device("CPINP", "cmim", ("PINP", "LOP"), input_cap),
+        Device("CPINN", "cmim", ("PINN", "LON"), input_cap),
+        Device("RREF", "rppd", ("VDD", "VBN", "VSS"), reference),
+        Device("MREF", "nmos", ("VBN", "VBN", "VSS", "VSS"), mirror),
+        Device("RBP", "rppd", ("VBN", "INP", "VSS"), input_bias),
+        Device("RBN", "rppd", ("VBN", "INN", "VSS"), input_bias),
+        Device("MNP", "nmos", ("ON", "INP", "VSS", "VSS"), driver_n),
+        Device("MNN", "nmos", ("OP", "INN", "VSS", "VSS"), driver_n),
+        Device("MPP", "pmos", ("ON", "PINP", "VDD", "VDD"), driver_p),
+        Device("MPN", "pmos", ("OP", "PINN", "VDD", "VDD"), driver_p),
+        Device("RSP", "rppd", ("ON", "PINP", "VSS"), feedback),
+        Device("RSN", "rppd", ("OP", "PINN", "VSS"), feedback),
+        Device("CGP", "cmim", ("GP", "OP"), gate_cap),
+        Device("CGN", "cmim", ("GN", "ON"), gate_cap),
     ]
 
     # rf and if common mode at VSS

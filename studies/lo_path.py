@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
-from lemur_quad import kit  # noqa: E402
+from lemur_quad import kit, spectrum  # noqa: E402
 
 BENCH = ROOT / "benches" / "lo_path.sp"
 CANDIDATES = ("cml", "cml_inverter", "common_source", "split_inverter", "inverter_chain")
@@ -76,23 +76,12 @@ def read(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def window(time, value, start, stop):
-    # the window edges fall between time points, so they are interpolated
-    inside = (time > start) & (time < stop)
-    edges = np.interp([start, stop], time, value)
-    return (np.concatenate(([start], time[inside], [stop])),
-            np.concatenate(([edges[0]], value[inside], [edges[1]])))
-
-
 def fundamental(time, value, start, stop):
-    t, v = window(time, value, start, stop)
-    phasor = np.trapezoid(v * np.exp(-2j * np.pi * FREQUENCY * t), t)
-    return 2 * abs(phasor) / (stop - start)
+    return abs(spectrum.tone(time, value, FREQUENCY, start, stop - start))
 
 
 def mean(time, value, start, stop):
-    t, v = window(time, value, start, stop)
-    return np.trapezoid(v, t) / (stop - start)
+    return spectrum.mean(time, value, start, stop - start, [FREQUENCY])
 
 
 def figures(data, candidate, drive):
@@ -118,7 +107,7 @@ def main():
                         help="corner to run, repeatable (default: all four)")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="replace a .param of the bench, repeatable")
-    parser.add_argument("--folder", type=Path, default=Path("/tmp/lq_lo/lo_path"),
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "lo_path",
                         help="run folder, one subfolder per corner")
     args = parser.parse_args()
 

@@ -148,11 +148,11 @@ figures are taken over the last 32 LO periods.
 
 | Run | Command |
 |---|---|
-| w20 | `python3 studies/lo_path.py` |
-| w10 | `python3 studies/lo_path.py --set switch_w=10u --set switch_ng=5 --folder /tmp/lq_lo/lo_path_w10` |
-| first_cut | `python3 studies/lo_path.py --set cml_pair_w=10u --set cml_pair_ng=5 --set cml_load_l=3.46u --set cml_tail_w=16u --set cml_tail_ng=8 --set tail_l=0.5u --set cml_reference_l=11.5u --set divider_top_l=19.2u --set divider_bottom_l=38.4u --set input_cap_w=10u --set input_res_l=19.2u --set gate_cap_w=20u --set gate_res_l=9.6u --folder /tmp/lq_lo/first_cut` |
-| sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set split_n_w=30u --set split_n_ng=15 --set split_p_w=90u --set split_p_ng=45 --folder /tmp/lq_lo/split_30_90`, one run per row with the widths of that row and half the width in um as ng |
-| cml_sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set cml_load_l=3.4u --folder /tmp/lq_lo/cml_load`, and the same with `--set cml_reference_l=4u` and with `--set cml_pair_w=40u --set cml_pair_ng=20` |
+| w20 | `python3 studies/lo_path.py` (each run writes its corners under build/lo_path) |
+| w10 | `python3 studies/lo_path.py --set switch_w=10u --set switch_ng=5` |
+| first_cut | `python3 studies/lo_path.py --set cml_pair_w=10u --set cml_pair_ng=5 --set cml_load_l=3.46u --set cml_tail_w=16u --set cml_tail_ng=8 --set tail_l=0.5u --set cml_reference_l=11.5u --set divider_top_l=19.2u --set divider_bottom_l=38.4u --set input_cap_w=10u --set input_res_l=19.2u --set gate_cap_w=20u --set gate_res_l=9.6u` |
+| sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set split_n_w=30u --set split_n_ng=15 --set split_p_w=90u --set split_p_ng=45`, one run per row with the widths of that row and half the width in um as ng |
+| cml_sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set cml_load_l=3.4u`, and the same with `--set cml_reference_l=4u` and with `--set cml_pair_w=40u --set cml_pair_ng=20` |
 | step | the bench at tt run standalone with `.tran 0.5p 30n 0 1p` and `fourier 5.24g v(gp_split_inverter) v(gp_cml)` added |
 
 Run `step` checks the runner's DFT and the time step. Its `fourier` gives 638.0 mV for

@@ -35,6 +35,7 @@ rload ifp ifn 1k
 .control
 set num_threads=1
 tran 2p 220n 0 2p
+rusage time
 write conversion.raw v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
 .endc
 

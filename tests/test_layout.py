@@ -19,6 +19,10 @@ def nmos(name, nets, w, l, ng):
     return netlist.Device(name, "nmos", nets, {"w_um": w, "l_um": l, "ng": ng})
 
 
+def pmos(name, nets, w, l, ng):
+    return netlist.Device(name, "pmos", nets, {"w_um": w, "l_um": l, "ng": ng})
+
+
 def small():
     return [
         nmos("MSW1", ("IFP", "GP", "RFP", "VSS"), 20.0, 0.13, 10),
@@ -34,6 +38,10 @@ def read(path):
     layout = db.Layout()
     layout.read(str(path))
     return layout
+
+
+def region(layout, layer):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, 0)))
 
 
 @kit_needed
@@ -68,6 +76,21 @@ def test_every_port_labelled_on_metal(tmp_path):
 
 
 @kit_needed
+def test_pmos_sits_in_nwell(tmp_path):
+    path = tmp_path / "mixer.gds"
+    write([*small(), pmos("MP", ("IFP", "LOP", "VDD", "VDD"), 24.0, 0.13, 12)], path)
+    layout = read(path)
+    gates = region(layout, 5) & region(layout, 1)
+    well = region(layout, 31)
+    pmos_gates = gates & region(layout, 14)
+    nmos_gates = gates - pmos_gates
+    assert pmos_gates.count() == 12
+    assert (pmos_gates - well).is_empty()
+    assert nmos_gates.count() > 0
+    assert (nmos_gates & well).is_empty()
+
+
+@kit_needed
 def test_real_design_builds(tmp_path):
     box = build(ROOT / "design" / f"{CELL}.toml", tmp_path / "mixer.gds")
     assert box.width() * box.height() < 20000
@@ -92,7 +115,7 @@ def test_garbled_design_fails(tmp_path, capsys):
 
 @kit_needed
 def test_bad_devices_fail(tmp_path):
-    with pytest.raises(LayoutError, match="kind 'pmos'"):
-        write([netlist.Device("MP", "pmos", ("A", "B", "C", "VDD"), {})], tmp_path / "mixer.gds")
+    with pytest.raises(LayoutError, match="kind 'npn'"):
+        write([netlist.Device("Q1", "npn", ("A", "B", "C"), {})], tmp_path / "mixer.gds")
     with pytest.raises(LayoutError, match="multiple of 10 nm"):
         write([nmos("MX", ("IFP", "GP", "RFP", "VSS"), 1.005, 0.13, 3)], tmp_path / "mixer.gds")

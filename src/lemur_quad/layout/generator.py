@@ -11,7 +11,7 @@ from .pcells import TECHNOLOGY, LayoutError, boxes, place
 CELL = netlist.CELL
 PORTS = netlist.PORTS
 
-ACTIV, GATPOLY, CONT, MIM = (1, 0), (5, 0), (6, 0), (36, 0)
+ACTIV, GATPOLY, CONT, NWELL, NBULAY, MIM = (1, 0), (5, 0), (6, 0), (31, 0), (32, 0), (36, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TOPVIA, TOPMETAL = (125, 0), (126, 0)
@@ -30,6 +30,8 @@ GAP = 600
 CLEARANCE = 400
 TOPMETAL_SPACE = 1640
 TAP_REACH = 15000    # a tap on both sides of wider devices, inside the 20 um latch-up reach
+NBULAY_SPACE = 1500  # between ntap buried layers, and 1 um from them to unrelated active
+TAPS = {"nmos": ("ptap1", 0.78, 640), "pmos": ("ntap1", 1.0, 750)}  # PCell, side in um, offset from the gate pin
 
 
 @dataclass
@@ -56,6 +58,8 @@ class Block:
         box = self.extent()
         for plate in boxes(self.cell, TOPMETAL):
             box += plate.enlarged(TOPMETAL_SPACE // 2, 0)
+        for buried in boxes(self.cell, NBULAY):
+            box += buried.enlarged((NBULAY_SPACE - GAP) // 2, 0)
         return box
 
 
@@ -79,12 +83,12 @@ def mosfet(layout, device):
     width = round(sizes["w_um"] / sizes["ng"] * 1000, 6)
     if width < 150 or width % 10:
         raise LayoutError(f"{device.name}: finger width {width / 1000:g} um must be at least 0.15 um and a multiple of 10 nm")
-    transistor = place(layout, "nmos", w=float(sizes["w_um"]), l=float(sizes["l_um"]), ng=int(sizes["ng"]))
+    transistor = place(layout, device.kind, w=float(sizes["w_um"]), l=float(sizes["l_um"]), ng=int(sizes["ng"]))
     cell.insert(db.CellInstArray(transistor.cell_index(), db.Trans()))
     strips = boxes(transistor, METAL[1])
     fingers = boxes(transistor, GATPOLY)
     if len(strips) != len(fingers) + 1:
-        raise LayoutError(f"{device.name}: the nmos PCell drew {len(strips)} source and drain strips for {len(fingers)} gates")
+        raise LayoutError(f"{device.name}: the {device.kind} PCell drew {len(strips)} source and drain strips for {len(fingers)} gates")
 
     # source and drain strips alternate
     lowest = min(strip.bottom for strip in strips)
@@ -106,16 +110,22 @@ def mosfet(layout, device):
     rectangle(cell, METAL[1], db.Box(fingers[0].center().x - 130, contact_y - 130, gate_x + END, contact_y + 130))
     block.pins.append(Pin(gate, gate_x, contact_y, 1))
 
-    # substrate taps
+    # substrate or well taps
+    kind, size, offset = TAPS[device.kind]
     middle = (strips[0].bottom + strips[0].top) // 2
-    places = [gate_x + 640]
+    places = [gate_x + offset]
     if strips[-1].right - strips[0].left > TAP_REACH:
-        places.append(strips[0].center().x - 900)
+        places.append(strips[0].center().x - PITCH - offset)
     for x in places:
-        tap = place(layout, "ptap1", w=0.78, l=0.78)
+        tap = place(layout, kind, w=size, l=size)
         centre = tap.bbox().center()
         cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(x - centre.x, middle - centre.y)))
         block.pins.append(Pin(bulk, x, middle, 1))
+
+    # one well over the transistor and its taps
+    wells = boxes(cell, NWELL)
+    if wells:
+        rectangle(cell, NWELL, sum(wells, db.Box()))
     return block
 
 
@@ -162,8 +172,8 @@ def capacitor(layout, device):
     return block
 
 
-DRAWERS = {"nmos": mosfet, "rppd": resistor, "cmim": capacitor}
-TERMINALS = {"nmos": 4, "rppd": 3, "cmim": 2}
+DRAWERS = {"nmos": mosfet, "pmos": mosfet, "rppd": resistor, "cmim": capacitor}
+TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "cmim": 2}
 
 
 def rows(blocks, channel):
@@ -251,6 +261,12 @@ def draw(devices, layout=None, ports=PORTS):
             top.shapes(layout.layer(METAL[3][0], PIN)).insert(label)
         else:
             top.shapes(layout.layer(METAL[3][0], TEXT)).insert(label)
+
+    # kit variants under the block's name, so that a merge with other GDS cannot clash
+    for index in top.called_cells():
+        cell = layout.cell(index)
+        if cell.is_proxy():
+            cell.name = layout.unique_cell_name(f"{CELL}_{cell.name.replace('$', '_')}")
     return layout, top
 
 

@@ -3,19 +3,21 @@ DESIGN := design/$(CELL).toml
 LAYOUT_SOURCES := $(wildcard src/lemur_quad/layout/*.py) src/lemur_quad/netlist.py
 CORNERS := tt ss_hot_low ss_cold_low ff_cold_high
 
-.PHONY: all mixer netlist gds test pytest signoff lo-path clean
+.PHONY: all mixer netlist fresh gds test pytest signoff lo-path clean
 
 all: mixer
 
 mixer: netlist gds
 	signoff run signoff/$(CELL).toml
 
-netlist: cells/$(CELL).spice build/cells/$(CELL).spice
+netlist: cells/$(CELL).spice fresh
+
+# ci builds only this copy, so that the committed netlist is compared and never rewritten
+fresh: build/cells/$(CELL).spice
 
 cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py
 	lemur-quad netlist $(DESIGN) -o $@
 
-# fresh copy for signoff's rebuilt check
 build/cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py
 	lemur-quad netlist $(DESIGN) -o $@
 
@@ -24,7 +26,7 @@ gds: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: $(DESIGN) $(LAYOUT_SOURCES)
 	lemur-quad gds $(DESIGN) -o $@
 
-test: netlist gds pytest signoff
+test: fresh gds pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

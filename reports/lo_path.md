@@ -68,6 +68,17 @@ ff_cold_high, against the 5 mA allowed for the LO path. The LO port load is the
 fundamental LO current over (2 pi f x 0.3 V) per side. It is the load the ring VCO must
 drive at 300 mV, about five times the load of the CML stage.
 
+The design file then took wider fingers (switches ng = 4, driver NMOS ng = 6, driver PMOS
+ng = 10), so that the extracted netlist holds fewer devices. Run `fingers` repeats the
+chosen path with those fingers, and the swing moves by at most 3 mV:
+
+| Corner | Swing per side (mV peak) | Peak-to-peak (mV) | Current (mA) | LO port load (fF) |
+|---|---|---|---|---|
+| tt | 640 | 1132 | 2.00 | 214 |
+| ss_hot_low | 559 | 1017 | 1.70 | 181 |
+| ss_cold_low | 571 | 1025 | 1.63 | 185 |
+| ff_cold_high | 705 | 1239 | 2.39 | 243 |
+
 ## Candidates
 
 Every candidate drives its own switch quad from its own ideal LO source and supply in
@@ -153,6 +164,7 @@ figures are taken over the last 32 LO periods.
 | first_cut | `python3 studies/lo_path.py --set cml_pair_w=10u --set cml_pair_ng=5 --set cml_load_l=3.46u --set cml_tail_w=16u --set cml_tail_ng=8 --set tail_l=0.5u --set cml_reference_l=11.5u --set divider_top_l=19.2u --set divider_bottom_l=38.4u --set input_cap_w=10u --set input_res_l=19.2u --set gate_cap_w=20u --set gate_res_l=9.6u` |
 | sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set split_n_w=30u --set split_n_ng=15 --set split_p_w=90u --set split_p_ng=45`, one run per row with the widths of that row and half the width in um as ng |
 | cml_sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set cml_load_l=3.4u`, and the same with `--set cml_reference_l=4u` and with `--set cml_pair_w=40u --set cml_pair_ng=20` |
+| fingers | `python3 studies/lo_path.py --set switch_ng=4 --set split_n_ng=6 --set split_p_ng=10` |
 | step | the bench at tt run standalone with `.tran 0.5p 30n 0 1p` and `fourier 5.24g v(gp_split_inverter) v(gp_cml)` added |
 
 Run `step` checks the runner's DFT and the time step. Its `fourier` gives 638.0 mV for

@@ -1,7 +1,6 @@
 CELL := passive_mixer
 DESIGN := design/$(CELL).toml
 LAYOUT_SOURCES := $(wildcard src/lemur_quad/layout/*.py) src/lemur_quad/netlist.py
-CORNERS := tt ss_hot_low ss_cold_low ff_cold_high
 
 .PHONY: all mixer netlist fresh gds test pytest signoff lo-path clean
 

@@ -91,6 +91,19 @@ def test_pmos_sits_in_nwell(tmp_path):
 
 
 @kit_needed
+def test_strips_and_plates_take_via_arrays(tmp_path):
+    path = tmp_path / "mixer.gds"
+    write(small(), path)
+    layout = read(path)
+    strips = region(layout, 8) & region(layout, 1) & region(layout, 10)
+    via1 = region(layout, 19)
+    for strip in strips.merged().with_bbox_height(1000, None).each():
+        assert via1.interacting(db.Region(strip)).count() >= 4
+    assert region(layout, 125).count() >= 4
+    assert (region(layout, 66) & region(layout, 67)).count() >= 4
+
+
+@kit_needed
 def test_real_design_builds(tmp_path):
     box = build(ROOT / "design" / f"{CELL}.toml", tmp_path / "mixer.gds")
     assert box.width() * box.height() < 20000

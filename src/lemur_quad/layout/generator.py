@@ -18,27 +18,32 @@ TOPVIA, TOPMETAL = (125, 0), (126, 0)
 PIN, TEXT = 2, 25
 
 # sizes in nm
-VIA_HALF = 95
-END = 145            # metal past a via's centre, for the 0.05 um end rule
-STUB_HALF = 130
-PAD_HALF = 280       # stacked pads are long enough for the 0.144 um2 metal area
-STRIP_HALF = 190     # and a pad on a strip for the 0.09 um2 of Metal1
+CUTS = {CONT: (160, 180, 70), VIA[1]: (190, 220, 30), VIA[2]: (190, 220, 30), VIA[3]: (190, 220, 30),
+        VIA[4]: (190, 220, 30), TOPVIA: (420, 420, 100)}  # cut, space, margin in the box
+GRID = 5
+END = 50             # via enclosure at a metal's end
+ARRAY_SPACE = 290
+STRIP_HALF = 125
+SPACE = 300          # between wide shapes of one metal, above the 0.24 um of Mn.e
 PITCH = 510          # stub to stub
-TRACK_HALF = 120
-TRACK_PITCH = 480
+TRACK_HALF = 125
+TRACK_WIDEST = 2400
+TRACK_SLOPE = 0.025   # track width per um of span, about 3.5 ohm along a Metal3 track at any length
 GAP = 600
 CLEARANCE = 400
+PAD = 1000           # height of the pads that take a stub
+GATE_PAD = 1000
+DRAIN_PAD = 1200
 TOPMETAL_SPACE = 1640
 TAP_REACH = 15000    # a tap on both sides of wider devices, inside the 20 um latch-up reach
 NBULAY_SPACE = 1500  # between ntap buried layers, and 1 um from them to unrelated active
-TAPS = {"nmos": ("ptap1", 0.78, 640), "pmos": ("ntap1", 1.0, 750)}  # PCell, side in um, offset from the gate pin
+TAPS = {"nmos": ("ptap1", 0.78, 640), "pmos": ("ntap1", 1.0, 750)}  # PCell, side in um, offset from the drain pad
 
 
 @dataclass
 class Pin:
     net: str
-    x: int
-    y: int
+    box: db.Box
     metal: int
 
 
@@ -50,7 +55,7 @@ class Block:
     def extent(self):
         box = self.cell.bbox()
         for pin in self.pins:
-            box += db.Box(pin.x - STUB_HALF, pin.y - PAD_HALF, pin.x + STUB_HALF, pin.y + PAD_HALF)
+            box += pin.box
         return box
 
     def reach(self):
@@ -67,8 +72,28 @@ def rectangle(cell, layer, box):
     cell.shapes(cell.layout().layer(*layer)).insert(box)
 
 
-def square(cell, layer, x, y, half):
-    rectangle(cell, layer, db.Box(x - half, y - half, x + half, y + half))
+def cuts(cell, layer, box):
+    """As many cuts as fit in box, centred on the grid."""
+    size, space, margin = CUTS[layer]
+
+    # end margins where they fit, and the wider space of arrays over 3 by 3 across the rows
+    edges = [max(margin, END) if length - 2 * max(margin, END) >= size else margin for length in (box.width(), box.height())]
+    inner = db.Box(box.left + edges[0], box.bottom + edges[1], box.right - edges[0], box.top - edges[1])
+    columns = (inner.width() + space) // (size + space)
+    rows = (inner.height() + space) // (size + space)
+    across = space
+    if layer != CONT and columns > 3 and rows > 3:
+        across = ARRAY_SPACE
+        rows = (inner.height() + across) // (size + across)
+    if columns < 1 or rows < 1:
+        raise LayoutError(f"no cut of layer {layer[0]} fits in {box}")
+    left = inner.left + (inner.width() - columns * (size + space) + space) // 2 // GRID * GRID
+    bottom = inner.bottom + (inner.height() - rows * (size + across) + across) // 2 // GRID * GRID
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * (size + space), bottom + row * (size + across)
+            rectangle(cell, layer, db.Box(x, y, x + size, y + size))
+    return columns * rows
 
 
 # blocks face the channel with their bottom edge
@@ -89,38 +114,52 @@ def mosfet(layout, device):
     fingers = boxes(transistor, GATPOLY)
     if len(strips) != len(fingers) + 1:
         raise LayoutError(f"{device.name}: the {device.kind} PCell drew {len(strips)} source and drain strips for {len(fingers)} gates")
-
-    # source and drain strips alternate
-    lowest = min(strip.bottom for strip in strips)
-    for index, strip in enumerate(strips):
-        x, y = strip.center().x, strip.center().y
-        rectangle(cell, METAL[1], db.Box(x - 125, y - STRIP_HALF, x + 125, y + STRIP_HALF))
-        block.pins.append(Pin(source if index % 2 == 0 else drain, x, y, 1))
-        lowest = min(lowest, y - STRIP_HALF)
-
-    # gate strap below the fingers, clear of the strips and the active
-    poly_top = min(finger.bottom for finger in fingers)
     active = min(box.bottom for box in boxes(transistor, ACTIV))
-    contact_y = min(poly_top - 150, active - 220, lowest - 310)
-    gate_x = strips[-1].center().x + PITCH
-    rectangle(cell, GATPOLY, db.Box(min(fingers[0].left, fingers[0].center().x - 150), contact_y - 150,
-                                    max(fingers[-1].right, fingers[-1].center().x + 150), poly_top))
-    for finger in fingers:
-        square(cell, CONT, finger.center().x, contact_y, 80)
-    rectangle(cell, METAL[1], db.Box(fingers[0].center().x - 130, contact_y - 130, gate_x + END, contact_y + 130))
-    block.pins.append(Pin(gate, gate_x, contact_y, 1))
+    low, high = min(strip.bottom for strip in strips), max(strip.top for strip in strips)
+    middle = (low + high) // 2
+    left, right = strips[0].center().x - STRIP_HALF, strips[-1].center().x + STRIP_HALF
+
+    # gate strap below the fingers with two rows of contacts, doubled in Metal2
+    poly_top = min(finger.bottom for finger in fingers)
+    strap_top = min(low, active) - 250
+    strap = db.Box(left, strap_top - 610, right, strap_top)
+    rectangle(cell, GATPOLY, db.Box(min(left, fingers[0].left), strap.bottom - 10, max(right, fingers[-1].right), poly_top))
+    cuts(cell, CONT, db.Box(left, strap.bottom - 10, right, strap.top + 70).enlarged(-30, 0))
+    gate_pad = db.Box(right + SPACE, strap.bottom - SPACE - PAD, right + SPACE + GATE_PAD, strap.top)
+    rectangle(cell, METAL[1], db.Box(left, strap.bottom, gate_pad.right, strap.top))
+    rectangle(cell, METAL[2], db.Box(left, strap.bottom, gate_pad.right, strap.top))
+    rectangle(cell, METAL[2], gate_pad)
+    cuts(cell, VIA[1], db.Box(left, strap.bottom, gate_pad.right, strap.top))
+    block.pins.append(Pin(gate, gate_pad, 2))
+
+    # strips up to Metal2, then a Metal3 bar for the sources below the middle and one for the drains above
+    pad_bottom = gate_pad.bottom
+    source_bar = db.Box(left, pad_bottom, right, middle - 150)
+    drain_pad = db.Box(gate_pad.right + SPACE, pad_bottom, gate_pad.right + SPACE + DRAIN_PAD, high)
+    drain_bar = db.Box(left, middle + 150, drain_pad.right, high)
+    for bar in (source_bar, drain_bar, drain_pad):
+        rectangle(cell, METAL[3], bar)
+    for index, strip in enumerate(strips):
+        x = strip.center().x
+        line = db.Box(x - STRIP_HALF, strip.bottom, x + STRIP_HALF, strip.top)
+        rectangle(cell, METAL[1], line)
+        rectangle(cell, METAL[2], line)
+        cuts(cell, VIA[1], line)
+        cuts(cell, VIA[2], line & (source_bar if index % 2 == 0 else drain_bar))
+    block.pins.append(Pin(source, db.Box(left, pad_bottom, right, pad_bottom + PAD), 3))
+    block.pins.append(Pin(drain, db.Box(drain_pad.left, pad_bottom, drain_pad.right, pad_bottom + PAD), 3))
 
     # substrate or well taps
     kind, size, offset = TAPS[device.kind]
-    middle = (strips[0].bottom + strips[0].top) // 2
-    places = [gate_x + offset]
-    if strips[-1].right - strips[0].left > TAP_REACH:
+    places = [drain_pad.right + offset]
+    if right - left > TAP_REACH:
         places.append(strips[0].center().x - PITCH - offset)
     for x in places:
         tap = place(layout, kind, w=size, l=size)
         centre = tap.bbox().center()
-        cell.insert(db.CellInstArray(tap.cell_index(), db.Trans(x - centre.x, middle - centre.y)))
-        block.pins.append(Pin(bulk, x, middle, 1))
+        shift = db.Trans(x - centre.x, middle - centre.y)
+        cell.insert(db.CellInstArray(tap.cell_index(), shift))
+        block.pins.append(Pin(bulk, max(boxes(tap, METAL[1]), key=lambda box: box.area()).transformed(shift), 1))
 
     # one well over the transistor and its taps
     wells = boxes(cell, NWELL)
@@ -138,11 +177,14 @@ def resistor(layout, device):
     heads = sorted(boxes(body, METAL[1]), key=lambda box: box.bottom)
     low, high = heads[0], heads[-1]
 
-    # the far end's stub runs down beside the body
-    x = low.center().x
-    far_x = x + PITCH
-    rectangle(block.cell, METAL[1], db.Box(high.left, high.bottom, max(high.right, far_x + END), high.top))
-    block.pins += [Pin(near, x, low.center().y, 1), Pin(far, far_x, high.center().y, 1)]
+    # the near pad hangs below its head, the far end's stub runs down beside the body
+    near_pad = db.Box(low.left, low.bottom - 600, low.right, low.top)
+    far_left = max(low.right, body.bbox().right) + SPACE
+    far_pad = db.Box(far_left, high.bottom - 600, far_left + 500, high.top)
+    rectangle(block.cell, METAL[1], near_pad)
+    rectangle(block.cell, METAL[1], db.Box(high.left, high.bottom, far_pad.right, high.top))
+    rectangle(block.cell, METAL[1], far_pad)
+    block.pins += [Pin(near, near_pad, 1), Pin(far, far_pad, 1)]
     return block
 
 
@@ -156,19 +198,26 @@ def capacitor(layout, device):
     mim = boxes(plates, MIM)[0]
     plate = boxes(plates, METAL[5])[0]
     top_plate = boxes(plates, TOPMETAL)[0]
+    share = min((mim.width() - 1000) // 2 // GRID * GRID, 6000)
+    if share < 1500:
+        raise LayoutError(f"{device.name}: a MIM capacitor under 4 um wide leaves no room for its pads")
 
-    # bottom plate reached in the Metal5 border under no MIM
-    block.pins.append(Pin(bottom, mim.left, (plate.bottom + mim.bottom) // 2, 5))
+    # bottom plate through a row of Via4 in the Metal5 border under no MIM
+    border = db.Box(mim.left, plate.bottom, mim.left + share, mim.bottom)
+    cuts(cell, VIA[4], border)
+    pad = db.Box(border.left, border.top - PAD - 1000, border.right, border.top)
+    rectangle(cell, METAL[4], pad)
+    block.pins.append(Pin(bottom, pad, 4))
 
     # top plate through a TopMetal1 tab and TopVia1 down to an island of Metal5
-    x = max(mim.center().x, mim.left + TOPMETAL_SPACE // 2)
-    y = plate.bottom - 600
+    island = db.Box(mim.right - share, plate.bottom - SPACE - 1500, mim.right, plate.bottom - SPACE)
+    tab = island.enlarged(320, 320)
     narrow = top_plate.width() < TOPMETAL_SPACE
-    rectangle(cell, TOPMETAL, db.Box(min(top_plate.left, x - TOPMETAL_SPACE // 2), y - 630, max(top_plate.right, x + TOPMETAL_SPACE // 2),
+    rectangle(cell, TOPMETAL, db.Box(min(top_plate.left, tab.left), tab.bottom, max(top_plate.right, tab.right),
                                      top_plate.top if narrow else top_plate.bottom + 100))
-    square(cell, TOPVIA, x, y, 210)
-    square(cell, METAL[5], x, y, 310)
-    block.pins.append(Pin(top, x, y, 5))
+    rectangle(cell, METAL[5], island)
+    cuts(cell, TOPVIA, island)
+    block.pins.append(Pin(top, island, 5))
     return block
 
 
@@ -188,12 +237,22 @@ def rows(blocks, channel):
             [block for index, block in enumerate(blocks) if index not in above])
 
 
-def stack(cell, x, y, start, end):
+def stack(cell, box, start, end):
     low, high = sorted((start, end))
     for level in range(low, high):
-        square(cell, VIA[level], x, y, VIA_HALF)
+        cuts(cell, VIA[level], box)
     for level in range(low + 1, high):
-        rectangle(cell, METAL[level], db.Box(x - STUB_HALF, y - PAD_HALF, x + STUB_HALF, y + PAD_HALF))
+        rectangle(cell, METAL[level], box)
+
+
+def widths(nets, placed, left):
+    """Track widths that grow with the net's span, so that every track has about the same resistance."""
+    found = {}
+    for net in nets:
+        xs = [x for pin, _metal in placed if pin.net == net for x in (pin.box.left, pin.box.right)]
+        length = max(xs) - min(min(xs), left) if xs else 0
+        found[net] = max(2 * TRACK_HALF, min(TRACK_WIDEST, round(length * TRACK_SLOPE / 10) * 10))
+    return found
 
 
 def draw(devices, layout=None, ports=PORTS):
@@ -215,49 +274,59 @@ def draw(devices, layout=None, ports=PORTS):
     if not blocks:
         raise LayoutError("the design has no devices")
 
-    # one track per net, ports first
+    # rows along x first, upper row as drawn and lower row mirrored
     nets = list(dict.fromkeys([*ports, *(pin.net for block in blocks for pin in block.pins)]))
-    track = {net: index * TRACK_PITCH for index, net in enumerate(nets)}
-    ceiling = track[nets[-1]] + TRACK_HALF + CLEARANCE
-    floor = -TRACK_HALF - CLEARANCE
-
-    # upper row as drawn, lower row mirrored
-    placed = []
-    for row, mirror in zip(rows(blocks, ceiling - floor), (False, True)):
+    upper, lower = rows(blocks, len(nets) * (TRACK_WIDEST + SPACE))
+    shifts = []
+    for row, mirror in ((upper, False), (lower, True)):
         cursor = 0
         for block in row:
-            reach, extent = block.reach(), block.extent()
-            if mirror:
-                trans = db.Trans(db.Trans.M0, db.Vector(cursor - reach.left, floor + extent.bottom))
-            else:
-                trans = db.Trans(db.Vector(cursor - reach.left, ceiling - extent.bottom))
-            top.insert(db.CellInstArray(block.cell.cell_index(), trans))
-            for pin in block.pins:
-                point = trans * db.Point(pin.x, pin.y)
-                placed.append((Pin(pin.net, point.x, point.y, pin.metal), 4 if mirror else 2))
-            cursor += reach.width() + GAP
+            shifts.append((block, mirror, cursor - block.reach().left))
+            cursor += block.reach().width() + GAP
+    draft = [(Pin(pin.net, pin.box.moved(shift, 0), 0), mirror) for block, mirror, shift in shifts for pin in block.pins]
+    left = min(pin.box.left for pin, _mirror in draft)
+
+    # one track per net, those reached mostly from above at the top
+    size = widths(nets, draft, left)
+    share = {net: sum(1 if mirror else -1 for pin, mirror in draft if pin.net == net) for net in nets}
+    track, y = {}, 0
+    for net in sorted(nets, key=lambda net: -share[net]):
+        track[net] = db.Box(0, y, 0, y + size[net])
+        y += size[net] + SPACE
+    ceiling = y - SPACE + CLEARANCE
+    floor = -CLEARANCE
+
+    placed = []
+    for block, mirror, shift in shifts:
+        extent = block.extent()
+        if mirror:
+            trans = db.Trans(db.Trans.M0, db.Vector(shift, floor + extent.bottom))
+        else:
+            trans = db.Trans(db.Vector(shift, ceiling - extent.bottom))
+        top.insert(db.CellInstArray(block.cell.cell_index(), trans))
+        placed += [(Pin(pin.net, pin.box.transformed(trans), pin.metal), 4 if mirror else 2) for pin in block.pins]
 
     # stubs from every pin to its net's track
-    span = {}
+    reach = {}
     for pin, metal in placed:
-        y = track[pin.net]
-        stack(top, pin.x, pin.y, pin.metal, metal)
-        rectangle(top, METAL[metal], db.Box(pin.x - STUB_HALF, min(pin.y, y) - END, pin.x + STUB_HALF, max(pin.y, y) + END))
-        square(top, VIA[min(metal, 3)], pin.x, y, VIA_HALF)
-        span.setdefault(pin.net, []).append(pin.x)
+        lane = track[pin.net]
+        stack(top, pin.box, pin.metal, metal)
+        rectangle(top, METAL[metal], pin.box + db.Box(pin.box.left, lane.bottom, pin.box.right, lane.top))
+        cuts(top, VIA[min(metal, 3)], db.Box(pin.box.left, lane.bottom, pin.box.right, lane.top))
+        reach.setdefault(pin.net, []).extend((pin.box.left, pin.box.right))
 
     # tracks and labels, port tracks from the left edge
     left = top.bbox().left
     for net in nets:
-        xs = span.get(net)
+        xs = reach.get(net)
         if not xs:
             raise LayoutError(f"the port {net} connects to no device")
-        y = track[net]
-        start = left if net in ports else min(xs) - END
-        rectangle(top, METAL[3], db.Box(start, y - TRACK_HALF, max(max(xs) + END, start + 600), y + TRACK_HALF))
-        label = db.Text(net, db.Trans(start + 300, y))
+        lane = track[net]
+        start = left if net in ports else min(xs)
+        rectangle(top, METAL[3], db.Box(start, lane.bottom, max(max(xs), start + 600), lane.top))
+        label = db.Text(net, db.Trans(start + 300, lane.center().y))
         if net in ports:
-            rectangle(top, (METAL[3][0], PIN), db.Box(start, y - TRACK_HALF, start + 600, y + TRACK_HALF))
+            rectangle(top, (METAL[3][0], PIN), db.Box(start, lane.bottom, start + 600, lane.top))
             top.shapes(layout.layer(METAL[3][0], PIN)).insert(label)
         else:
             top.shapes(layout.layer(METAL[3][0], TEXT)).insert(label)

@@ -28,6 +28,7 @@ def main(arguments):
         gain = spectrum.gain_db(record, last, WINDOW)
         gain_previous = spectrum.gain_db(record, previous, WINDOW)
         current = spectrum.supply_ma(record, last, WINDOW)
+        swing = min(abs(spectrum.tone(record.time, record[f"xmixer.{gate}"], spectrum.LO_HZ, last, WINDOW)) for gate in ("gp", "gn"))
     except spectrum.MeasureError as error:
         sys.exit(f"conversion: {error}")
 
@@ -36,6 +37,7 @@ def main(arguments):
     print(f"gain_previous_db = {gain_previous:.6g}")
     print(f"gain_settle_db = {settle:.6g}")
     print(f"idd_ma = {current:.6g}")
+    print(f"gate_swing_mv = {1e3 * swing:.6g}")
     if not settle <= SETTLED_DB:
         sys.exit(f"conversion: the gain moved {settle:.3g} dB between the last two windows (at most {SETTLED_DB} dB), "
                  "so the bench has not settled")

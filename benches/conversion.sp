@@ -36,7 +36,7 @@ rload ifp ifn 1k
 set num_threads=1
 tran 2p 220n 0 2p
 rusage time
-write conversion.raw v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+write conversion.raw v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xmixer.gp) v(xmixer.gn)
 .endc
 
 .end

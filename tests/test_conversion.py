@@ -54,19 +54,25 @@ def test_switched_capacitor_draws_c_v_f(ideal_run):
     assert ideal_run["idd_ma"] == pytest.approx(1e-12 * 1.2 * 5.24e9 * 1e3, rel=0.01)
 
 
+def test_ideal_gate_swing_is_the_lo_difference(ideal_run):
+    assert ideal_run["gate_swing_mv"] == pytest.approx(600, rel=1e-3)
+
+
 def test_ideal_windows_agree(ideal_run):
     assert ideal_run["gain_settle_db"] < 0.01
     assert ideal_run["gain_settle_db"] == pytest.approx(abs(ideal_run["gain_db"] - ideal_run["gain_previous_db"]), abs=1e-5)
 
 
-def synthetic_raw(folder, change_db, stop=220e-9):
-    """Gain of -6 dB in the first window and -6 dB + change_db in the last, 1 mA drawn."""
+def synthetic_raw(folder, change_db, stop=220e-9, gates=(0.5, 0.4)):
+    """Gain of -6 dB in the first window and -6 dB + change_db in the last, 1 mA drawn, gate swings as given."""
     time = np.linspace(0, stop, round(stop / 10e-12) + 1)
     rf = 0.01 * np.cos(2 * math.pi * spectrum.RF_HZ * time)
     gain = np.where(time < stop - 100e-9, 0.5, 0.5 * 10 ** (change_db / 20))
     intermediate = gain * 0.01 * np.cos(2 * math.pi * spectrum.IF_HZ * time)
     spectrum.write_raw(folder / "conversion.raw", {"time": time, "v(ifp)": intermediate, "v(ifn)": -intermediate,
-                                                   "v(rfp)": rf, "v(rfn)": -rf, "i(vdd)": np.full_like(time, -1e-3)})
+                                                   "v(rfp)": rf, "v(rfn)": -rf, "i(vdd)": np.full_like(time, -1e-3),
+                                                   "v(xmixer.gp)": 0.6 + gates[0] * np.sin(2 * math.pi * spectrum.LO_HZ * time),
+                                                   "v(xmixer.gn)": 0.6 - gates[1] * np.sin(2 * math.pi * spectrum.LO_HZ * time)})
 
 
 def test_windows_just_within_limit_pass(tmp_path):
@@ -78,6 +84,16 @@ def test_windows_just_within_limit_pass(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5) + 0.049, abs=1e-4)
     assert figures["gain_settle_db"] == pytest.approx(0.049, abs=1e-4)
     assert figures["idd_ma"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gates", [(0.5, 0.4), (0.4, 0.5)])
+def test_gate_swing_is_the_weaker_side(tmp_path, gates):
+    synthetic_raw(tmp_path, 0, gates=gates)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode == 0, done.stderr
+    assert figures["gate_swing_mv"] == pytest.approx(400, rel=1e-4)
 
 
 def test_windows_just_past_limit_fail(tmp_path):
@@ -128,3 +144,14 @@ def test_no_raw_given_fails():
 
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def test_missing_gate_vector_fails(tmp_path):
+    time = np.linspace(0, 220e-9, 22001)
+    spectrum.write_raw(tmp_path / "conversion.raw", {"time": time, "v(ifp)": time, "v(ifn)": time, "v(rfp)": np.cos(time * 3.3e10),
+                                                     "v(rfn)": time, "i(vdd)": time})
+
+    done, _ = post(tmp_path)
+
+    assert done.returncode != 0
+    assert "no vector" in done.stderr

@@ -12,6 +12,10 @@ s4 RFN IFP LON LOP ideal
 rbiasp RFP VSS 10k
 rbiasn RFN VSS 10k
 
+* switch gates, named as in the block, for the gate swing
+egp GP VSS LOP LON 1
+egn GN VSS LON LOP 1
+
 * supply load of c v f
 s5 VDD TOP LOP LON charge
 s6 TOP VSS LON LOP charge

@@ -25,10 +25,14 @@ First review
        wider inverter does not help because gm/C stays the same.
      - high
      - The LO path is chosen first with a buffer bench at tt, ss_hot_low, ss_cold_low
-       and ff_cold_high. A CML buffer is used, AC-coupled to the switch gates, with a
-       replica gate bias. ss_cold_low is a sign-off corner.
+       and ff_cold_high, with CML as the first candidate. The bench chose a split-gate
+       inverter (NMOS and PMOS gates AC-coupled apart, each biased at its own
+       threshold), which gave 0.57 V peak per side at ss_cold_low against 0.36 V for
+       the best CML stage, at less current. Its outputs are AC-coupled to the switch
+       gates, which take a replica gate bias. ss_cold_low is a sign-off corner.
      - Now: ``benches/lo_path.sp`` prints the gate swing and current at the four
-       corners, and the conversion bench runs at ss_cold_low after extraction. Later:
+       corners, and the conversion bench prints the delivered gate swing and runs at
+       ss_cold_low after extraction. Later:
        the two-tone bench at ss_cold_low, and the delivered swing as an input of the
        switch model.
    * - R2

@@ -6,10 +6,13 @@ lemur-quad is a Python sizing tool for passive CMOS mixers. It is proved on
 off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO
 follows in a later release.
 
-The mixer is a quad of four sg13_lv_nmos switches. The LO is AC-coupled into a CML
-buffer (NMOS pair, rppd loads, mirrored tail current), whose outputs are AC-coupled to
-the switch gates. The gate DC comes from a diode-connected replica of one switch finger,
-so it follows the threshold over the corners, and the RF and IF nodes sit at 0 V through
+The mixer is a quad of four sg13_lv_nmos switches. Each LO side drives a split-gate
+inverter, whose NMOS and PMOS gates take the LO through separate MIM capacitors. The
+NMOS gates sit on a mirror reference and each PMOS gate is tied to its output through an
+rppd resistor, so both devices are biased at their own threshold and the output swings
+close to the rails at every corner. The inverter outputs are AC-coupled to the switch
+gates. The gate DC comes from a diode-connected replica of one switch finger, so it
+follows the threshold over the corners, and the RF and IF nodes sit at 0 V through
 high-value rppd resistors. The block has no bias pin.
 
 | Port | Direction | Function |

@@ -28,7 +28,7 @@ First review
        and ff_cold_high, with CML as the first candidate. The bench chose a split-gate
        inverter (NMOS and PMOS gates AC-coupled apart, each biased at its own
        threshold), which gave 0.57 V peak per side at ss_cold_low against 0.36 V for
-       the best CML stage, at less current. Its outputs are AC-coupled to the switch
+       the tuned CML stage, at less current. Its outputs are AC-coupled to the switch
        gates, which take a replica gate bias. ss_cold_low is a sign-off corner.
      - Now: ``benches/lo_path.sp`` prints the gate swing and current at the four
        corners, and the conversion bench prints the delivered gate swing and runs at

@@ -132,3 +132,32 @@ def test_bad_devices_fail(tmp_path):
         write([netlist.Device("Q1", "npn", ("A", "B", "C"), {})], tmp_path / "mixer.gds")
     with pytest.raises(LayoutError, match="multiple of 10 nm"):
         write([nmos("MX", ("IFP", "GP", "RFP", "VSS"), 1.005, 0.13, 3)], tmp_path / "mixer.gds")
+
+
+@kit_needed
+def test_same_layout_every_run(tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    write(small(), first)
+    write(small(), second)
+    shapes = []
+    for path in (first, second):
+        layout = read(path)
+        shapes.append(sorted(str(box) for box in db.Region(layout.top_cell().begin_shapes_rec(layout.layer(30, 0))).each()))
+    assert shapes[0] == shapes[1]
+
+
+@kit_needed
+def test_lo_tracks_stay_narrow(tmp_path):
+    path = tmp_path / "mixer.gds"
+    write(small(), path)
+    layout = read(path)
+    top = layout.cell(CELL)
+    metal = db.Region(top.shapes(layout.layer(30, 0)))
+    heights = {}
+    for index in (layout.layer(30, 2), layout.layer(30, 25)):
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            track = metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))
+            heights[text.string] = min(polygon.bbox().height() for polygon in track.each())
+    assert heights["GP"] <= 1000
+    assert heights["VSS"] > heights["GP"]

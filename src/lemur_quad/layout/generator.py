@@ -1,4 +1,6 @@
 import argparse
+import math
+import random
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,19 +26,30 @@ GRID = 5
 END = 50             # via enclosure at a metal's end
 ARRAY_SPACE = 290
 STRIP_HALF = 125
+STRAP_SHORTEST = 1000
 SPACE = 300          # between wide shapes of one metal, above the 0.24 um of Mn.e
 PITCH = 510          # stub to stub
 TRACK_HALF = 125
 TRACK_WIDEST = 2400
 TRACK_SLOPE = 0.025   # track width per um of span, about 3.5 ohm along a Metal3 track at any length
+FAST_WIDEST = 1000    # lo tracks trade resistance for capacitance, about 7 ohm up to 80 um
+FAST_SLOPE = 0.0125
 GAP = 600
 CLEARANCE = 400
 PAD = 1000           # height of the pads that take a stub
+STUB_WIDEST = 800
 GATE_PAD = 1000
 DRAIN_PAD = 1200
 TOPMETAL_SPACE = 1640
 TAP_REACH = 15000    # a tap on both sides of wider devices, inside the 20 um latch-up reach
 NBULAY_SPACE = 1500  # between ntap buried layers, and 1 um from them to unrelated active
+SUPPLIES = ("VDD", "VSS")
+FAST_WEIGHT = 4
+SUPPLY_WEIGHT = 0.1
+SEED = 5
+STEPS = 20000
+HEAT = 20000         # nm of weighted span at the start of annealing
+AREA_WEIGHT = 3e-5    # span in nm that a nm2 of area is worth, 30 um per 1000 um2
 TAPS = {"nmos": ("ptap1", 0.78, 640), "pmos": ("ntap1", 1.0, 750)}  # PCell, side in um, offset from the drain pad
 
 
@@ -142,10 +155,14 @@ def mosfet(layout, device):
     for index, strip in enumerate(strips):
         x = strip.center().x
         line = db.Box(x - STRIP_HALF, strip.bottom, x + STRIP_HALF, strip.top)
+        bar = source_bar if index % 2 == 0 else drain_bar
         rectangle(cell, METAL[1], line)
-        rectangle(cell, METAL[2], line)
-        cuts(cell, VIA[1], line)
-        cuts(cell, VIA[2], line & (source_bar if index % 2 == 0 else drain_bar))
+
+        # Metal2 only under the strip's own bar where it is long enough, to keep sources and drains apart
+        strap = line & bar if (line & bar).height() >= STRAP_SHORTEST else line
+        rectangle(cell, METAL[2], strap)
+        cuts(cell, VIA[1], strap)
+        cuts(cell, VIA[2], line & bar)
     block.pins.append(Pin(source, db.Box(left, pad_bottom, right, pad_bottom + PAD), 3))
     block.pins.append(Pin(drain, db.Box(drain_pad.left, pad_bottom, drain_pad.right, pad_bottom + PAD), 3))
 
@@ -237,6 +254,46 @@ def rows(blocks, channel):
             [block for index, block in enumerate(blocks) if index not in above])
 
 
+def cost(rows, weights, ports):
+    """Weighted span of every net plus a charge for area, for blocks placed left to right in each row."""
+    low, high, width, height = {}, {}, 0, 0
+    for row in rows:
+        cursor = 0
+        for block in row:
+            reach = block.reach()
+            for pin in block.pins:
+                x = cursor - reach.left + pin.box.center().x
+                low[pin.net] = min(low.get(pin.net, x), 0 if pin.net in ports else x)
+                high[pin.net] = max(high.get(pin.net, x), x)
+            cursor += reach.width() + GAP
+        width = max(width, cursor)
+        height += max((block.extent().height() for block in row), default=0)
+    return sum(weights.get(net, 1) * (high[net] - low[net]) for net in high) + AREA_WEIGHT * width * height
+
+
+def arrange(upper, lower, weights, ports):
+    """Blocks moved within their row by annealing, with a fixed seed so that every run draws the same layout."""
+    generator = random.Random(SEED)
+    rows = [list(upper), list(lower)]
+    found = best = cost(rows, weights, ports)
+    kept = rows
+    for step in range(STEPS):
+        heat = HEAT * (1 - step / STEPS)
+        row = generator.choice([index for index in range(2) if len(rows[index]) > 1])
+        trial = [list(item) for item in rows]
+        first, second = generator.sample(range(len(trial[row])), 2)
+        if generator.random() < 0.5:
+            trial[row][first], trial[row][second] = trial[row][second], trial[row][first]
+        else:
+            trial[row].insert(second, trial[row].pop(first))
+        value = cost(trial, weights, ports)
+        if value < found or generator.random() < math.exp((found - value) / max(heat, 1)):
+            rows, found = trial, value
+            if value < best:
+                kept, best = trial, value
+    return kept
+
+
 def stack(cell, box, start, end):
     low, high = sorted((start, end))
     for level in range(low, high):
@@ -245,13 +302,14 @@ def stack(cell, box, start, end):
         rectangle(cell, METAL[level], box)
 
 
-def widths(nets, placed, left):
+def widths(nets, placed, left, fast):
     """Track widths that grow with the net's span, so that every track has about the same resistance."""
     found = {}
     for net in nets:
         xs = [x for pin, _metal in placed if pin.net == net for x in (pin.box.left, pin.box.right)]
         length = max(xs) - min(min(xs), left) if xs else 0
-        found[net] = max(2 * TRACK_HALF, min(TRACK_WIDEST, round(length * TRACK_SLOPE / 10) * 10))
+        slope, widest = (FAST_SLOPE, FAST_WIDEST) if net in fast else (TRACK_SLOPE, TRACK_WIDEST)
+        found[net] = max(2 * TRACK_HALF, min(widest, round(length * slope / 10) * 10))
     return found
 
 
@@ -274,9 +332,11 @@ def draw(devices, layout=None, ports=PORTS):
     if not blocks:
         raise LayoutError("the design has no devices")
 
-    # rows along x first, upper row as drawn and lower row mirrored
+    # rows along x first, upper row as drawn and lower row mirrored, ordered so that the lo nets stay short
     nets = list(dict.fromkeys([*ports, *(pin.net for block in blocks for pin in block.pins)]))
-    upper, lower = rows(blocks, len(nets) * (TRACK_WIDEST + SPACE))
+    fast = {net for device in devices if device.kind == "cmim" for net in device.nets} - set(SUPPLIES)
+    weights = {net: FAST_WEIGHT if net in fast else SUPPLY_WEIGHT if net in SUPPLIES else 1 for net in nets}
+    upper, lower = arrange(*rows(blocks, len(nets) * (TRACK_WIDEST + SPACE)), weights, ports)
     shifts = []
     for row, mirror in ((upper, False), (lower, True)):
         cursor = 0
@@ -287,7 +347,7 @@ def draw(devices, layout=None, ports=PORTS):
     left = min(pin.box.left for pin, _mirror in draft)
 
     # one track per net, those reached mostly from above at the top
-    size = widths(nets, draft, left)
+    size = widths(nets, draft, left, fast)
     share = {net: sum(1 if mirror else -1 for pin, mirror in draft if pin.net == net) for net in nets}
     track, y = {}, 0
     for net in sorted(nets, key=lambda net: -share[net]):
@@ -311,8 +371,12 @@ def draw(devices, layout=None, ports=PORTS):
     for pin, metal in placed:
         lane = track[pin.net]
         stack(top, pin.box, pin.metal, metal)
-        rectangle(top, METAL[metal], pin.box + db.Box(pin.box.left, lane.bottom, pin.box.right, lane.top))
-        cuts(top, VIA[min(metal, 3)], db.Box(pin.box.left, lane.bottom, pin.box.right, lane.top))
+        middle = pin.box.center().x // GRID * GRID
+        half = min(pin.box.width(), STUB_WIDEST if pin.net in fast else pin.box.width()) // 2
+        stub = db.Box(middle - half, lane.bottom, middle + half, lane.top)
+        rectangle(top, METAL[metal], pin.box)
+        rectangle(top, METAL[metal], stub + db.Box(stub.left, pin.box.bottom, stub.right, pin.box.top))
+        cuts(top, VIA[min(metal, 3)], stub)
         reach.setdefault(pin.net, []).extend((pin.box.left, pin.box.right))
 
     # tracks and labels, port tracks from the left edge

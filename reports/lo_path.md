@@ -170,3 +170,24 @@ figures are taken over the last 32 LO periods.
 Run `step` checks the runner's DFT and the time step. Its `fourier` gives 638.0 mV for
 split_inverter and 380.4 mV for cml at tt, against 638 mV and 380 mV from run `w20`, and
 its peak-to-peak swing (1136 mV) and mean current (1.906 mA) match run `w20` as well.
+
+## After extraction
+
+The conversion bench prints the swing that reaches the switch gates (`gate_swing_mv`,
+the 5.24 GHz fundamental of the weaker side), so the delivered swing is measured on the
+extracted netlist at every sign-off corner. The figures below come from the whole
+`signoff run signoff/passive_mixer.toml` that `.ci/run` made on a clean clone of commit
+863ee7c, read from each corner's post log.
+
+| Corner | Gate swing, extracted (mV peak) | Gate swing, LO path bench (mV peak) | Conversion gain (dB) | Supply current (mA) |
+|---|---|---|---|---|
+| tt | 519 | 640 | -4.52 | 2.62 |
+| ss_hot_low | 415 | 559 | -4.95 | 2.13 |
+| ss_cold_low | 445 | 571 | -4.48 | 2.10 |
+| ff_cold_high | 595 | 705 | -4.38 | 3.08 |
+
+The wiring of the layout costs 19 to 26% of the swing and adds 0.4 to 0.7 mA. The
+driver outputs (OP, ON) still carry about 37 fF to the supplies, mostly from the gate
+capacitors' bottom plates and the driver's own drain strips, so the swing falls below
+0.5 V peak at both ss corners. The switch model of the sizing tool takes these delivered
+figures, not the bench's.

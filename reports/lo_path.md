@@ -189,5 +189,5 @@ extracted netlist at every sign-off corner. The figures below come from the whol
 The wiring of the layout costs 19 to 26% of the swing and adds 0.4 to 0.7 mA. The
 driver outputs (OP, ON) still carry about 37 fF to the supplies, mostly from the gate
 capacitors' bottom plates and the driver's own drain strips, so the swing falls below
-0.5 V peak at both ss corners. The switch model of the sizing tool takes these delivered
-figures, not the bench's.
+0.5 V peak at both ss corners. A switch model should take these delivered figures, not
+the bench's.

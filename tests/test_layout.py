@@ -40,14 +40,20 @@ def read(path):
     return layout
 
 
+@pytest.fixture(scope="module")
+def small_gds(tmp_path_factory):
+    """The small device list drawn once, with the box that write returns."""
+    path = tmp_path_factory.mktemp("small") / "mixer.gds"
+    return path, write(small(), path)
+
+
 def region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, 0)))
 
 
 @kit_needed
-def test_builds_one_top_cell(tmp_path):
-    path = tmp_path / "mixer.gds"
-    box = write(small(), path)
+def test_builds_one_top_cell(small_gds):
+    path, box = small_gds
     layout = read(path)
     assert [cell.name for cell in layout.top_cells()] == [CELL]
     assert sum(1 for cell in layout.each_cell() if cell.name == CELL) == 1
@@ -55,10 +61,8 @@ def test_builds_one_top_cell(tmp_path):
 
 
 @kit_needed
-def test_every_port_labelled_on_metal(tmp_path):
-    path = tmp_path / "mixer.gds"
-    write(small(), path)
-    layout = read(path)
+def test_every_port_labelled_on_metal(small_gds):
+    layout = read(small_gds[0])
     top = layout.cell(CELL)
     found = {}
     for index in layout.layer_indexes():
@@ -91,10 +95,8 @@ def test_pmos_sits_in_nwell(tmp_path):
 
 
 @kit_needed
-def test_strips_and_plates_take_via_arrays(tmp_path):
-    path = tmp_path / "mixer.gds"
-    write(small(), path)
-    layout = read(path)
+def test_strips_and_plates_take_via_arrays(small_gds):
+    layout = read(small_gds[0])
     strips = region(layout, 8) & region(layout, 1) & region(layout, 10)
     via1 = region(layout, 19)
     for strip in strips.merged().with_bbox_height(1000, None).each():
@@ -135,9 +137,8 @@ def test_bad_devices_fail(tmp_path):
 
 
 @kit_needed
-def test_same_layout_every_run(tmp_path):
-    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
-    write(small(), first)
+def test_same_layout_every_run(tmp_path, small_gds):
+    first, second = small_gds[0], tmp_path / "second.gds"
     write(small(), second)
     shapes = []
     for path in (first, second):
@@ -147,10 +148,8 @@ def test_same_layout_every_run(tmp_path):
 
 
 @kit_needed
-def test_lo_tracks_stay_narrow(tmp_path):
-    path = tmp_path / "mixer.gds"
-    write(small(), path)
-    layout = read(path)
+def test_lo_tracks_stay_narrow(small_gds):
+    layout = read(small_gds[0])
     top = layout.cell(CELL)
     metal = db.Region(top.shapes(layout.layer(30, 0)))
     heights = {}

@@ -2,39 +2,55 @@ CELL := passive_mixer
 DESIGN := design/$(CELL).toml
 LAYOUT_SOURCES := $(wildcard src/lemur_quad/layout/*.py) src/lemur_quad/netlist.py
 
-.PHONY: all mixer netlist fresh gds test pytest signoff lo-path clean
+# the tool and the post scripts run from the project's own environment, so nothing depends on what PATH holds
+PYTHON ?= python3
+VENV := build/venv
+TOOL := $(VENV)/bin/lemur-quad
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path clean
 
 all: mixer
 
 mixer: netlist gds
 	signoff run signoff/$(CELL).toml
 
+venv: $(TOOL)
+
+$(TOOL): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and f"python 3.11 or newer is needed, {sys.executable} is {sys.version.split()[0]}")'
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
 netlist: cells/$(CELL).spice fresh
 
 # ci builds only this copy, so that the committed netlist is compared and never rewritten
 fresh: build/cells/$(CELL).spice
 
-cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py
+cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py | $(TOOL)
 	lemur-quad netlist $(DESIGN) -o $@
 
-build/cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py
+build/cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py | $(TOOL)
 	lemur-quad netlist $(DESIGN) -o $@
 
 gds: build/gds/$(CELL).gds
 
-build/gds/$(CELL).gds: $(DESIGN) $(LAYOUT_SOURCES)
+build/gds/$(CELL).gds: $(DESIGN) $(LAYOUT_SOURCES) | $(TOOL)
 	lemur-quad gds $(DESIGN) -o $@
 
 test: fresh gds pytest signoff
 
-pytest:
+pytest: | $(TOOL)
 	python3 -m pytest -q tests
 
 signoff:
 	signoff run signoff/$(CELL).toml
 	@echo; echo "== signoff/pending"; cat signoff/pending
 
-lo-path:
+lo-path: | $(TOOL)
 	python3 studies/lo_path.py
 
 clean:

@@ -2,10 +2,13 @@ Design review findings
 ======================
 
 The plan of lemur-quad was reviewed twice before design work. The first review worked
-concrete cases with short ngspice runs and hand arithmetic (findings R1 to R8). The
-second was a reading of the plan and the specification, with no simulation (cases S1 to
-S4). No limit was eased for any finding. The last column says what covers each finding
-in this repository now, and what will cover it once the part is built.
+concrete cases with short ngspice runs and hand arithmetic (findings R1 to R8). Its
+figures are those of the design review of the plan and were not run again here unless a
+run of this repository is named beside them. The second review was a reading of the plan
+and the specification, with no simulation (cases S1 to S4). No limit was eased for any
+finding. The last column names the test (file and test name) or the run (command and
+corner) that holds each finding in this repository, and says "not built yet" where
+nothing does.
 
 First review
 ------------
@@ -20,53 +23,62 @@ First review
      - Fix
      - Covered by
    * - R1
-     - Inverter LO buffers fed with 300 mV per side lose the LO at the ss corners. A
-       self-biased inverter's gain at 5.24 GHz falls to 0.49 at ss_cold_low, and a
-       wider inverter does not help because gm/C stays the same.
+     - Inverter LO buffers fed with 300 mV per side lose the LO at the ss corners. In
+       the design review, a self-biased inverter's gain at 5.24 GHz fell to 0.49 at
+       ss_cold_low, and a wider inverter did not help because gm/C stays the same.
      - high
      - The LO path is chosen first with a buffer bench at tt, ss_hot_low, ss_cold_low
        and ff_cold_high, with CML as the first candidate. The bench chose a split-gate
        inverter (NMOS and PMOS gates AC-coupled apart, each biased at its own
-       threshold), which gave 0.57 V peak per side at ss_cold_low against 0.36 V for
-       the tuned CML stage, at less current. Its outputs are AC-coupled to the switch
-       gates, which take a replica gate bias. ss_cold_low is a sign-off corner.
-     - Now: ``benches/lo_path.sp`` prints the gate swing and current at the four
-       corners, and the conversion bench prints the delivered gate swing and runs at
-       ss_cold_low after extraction. Later:
-       the two-tone bench at ss_cold_low, and the delivered swing as an input of the
-       switch model.
+       threshold). Its outputs are AC-coupled to the switch gates, which take a replica
+       gate bias. ss_cold_low is a sign-off corner.
+     - Run ``w20`` of ``python3 studies/lo_path.py`` (the LO path report, section
+       Candidates): 571 mV peak per side at ss_cold_low for the split-gate inverter
+       against 360 mV for the tuned CML stage, and under 1 mV for the inverter chain at
+       both ss corners. The least swing over the corners and the corners under 0.5 V
+       are picked by ``worst`` in ``studies/lo_path.py``, tested by
+       ``tests/test_lo_path.py::test_corner_just_under_the_needed_swing_is_short``
+       and ``test_least_swing_and_greatest_current_in_both_orders``. The delivered
+       swing after extraction is ``gate_swing_mv``, printed by ``benches/conversion.py``
+       at the four corners of ``signoff run signoff/passive_mixer.toml`` and tested by
+       ``tests/test_conversion.py::test_gate_swing_is_the_weaker_side``. The two-tone
+       bench at ss_cold_low and the delivered swing as an input of the switch model are
+       not built yet.
    * - R2
-     - A plain four-stage inverter ring runs at 3.6-3.9 GHz at tt and cannot reach the
-       band. With a 2.35x corner spread, one control puts at most one sweep point in
-       the band.
+     - A plain four-stage inverter ring ran at 3.6-3.9 GHz at tt in the design review
+       and cannot reach the band. With a 2.35x corner spread, one control puts at most
+       one sweep point in the band.
      - medium
      - Multipath or CML cells, coarse band bits for the spread, VCTRL for about
        0.5 GHz, a band-edge search with at least five points inside the band, and
        non-oscillating points in ``may_fail``.
-     - Later (ring VCO release): the unloaded-ring run and the tuning bench. Listed
-       under ``ring_vco:*`` in the pending list.
+     - Not built yet (ring VCO release). Listed under ``ring_vco:*`` in
+       ``signoff/pending``.
    * - R3
      - Seven corners with a level-swept P1dB, a 40-sample fault re-run and NF at every
-       corner take 80-107 minutes on two cores against a 60-minute CI.
+       corner took 80-107 minutes on two cores in the design review's estimate,
+       against a 60-minute CI.
      - high
      - Four sign-off corners, P1dB by bracket and bisection in one deck, the half-width
        fault aimed at the corner feedthrough row, and NF at tt only.
-     - Now: four corners in ``signoff/passive_mixer.toml`` and CI timed on two cores in
-       each closing note that changes a bench. Later: the P1dB deck, the faults and the
-       noise bench.
+     - The four corners are the ``[[corner]]`` tables of the locked
+       ``signoff/passive_mixer.limits.toml``, which ``signoff/passive_mixer.toml``
+       includes. CI time on two cores is ``taskset -c 0,1 bash .ci/run``, recorded in
+       the closing note of each issue that changes a bench. The P1dB deck, the faults
+       and the noise bench are not built yet.
    * - R4
-     - Every grid point running every row costs 203 CPU-minutes (421 with NF), more
-       than one issue can hold.
+     - In the design review's estimate every grid point running every row costs 203
+       CPU-minutes (421 with NF), more than one issue can hold.
      - high
      - The grid runs outside CI with the shortest benches, and design work uses
        ``signoff sim --corner``.
-     - Later: ``make corners``, timed on two cores. Listed as ``lemur_quad:corner_grid``.
+     - Not built yet (``make corners``). Listed as ``lemur_quad:corner_grid``.
    * - R5
-     - A 2 us noise record at 2 ps saving every node of an RC netlist needs about
-       2.4 GB a run.
+     - In the design review's estimate a 2 us noise record at 2 ps saving every node of
+       an RC netlist needs about 2.4 GB a run.
      - medium
      - NF at tt only in CI, 2 us, only the IF nodes saved, ``minutes`` set.
-     - Later: one tt noise run under ``/usr/bin/time -v``. Listed as
+     - Not built yet (one tt noise run under ``/usr/bin/time -v``). Listed as
        ``lemur_quad:nf_stretch``.
    * - R6
      - A grid point that misses a row cannot be added to the locked corners, and a
@@ -74,20 +86,21 @@ First review
      - medium
      - The point becomes a ``[[corner]]`` of the project's own configuration, with its
        row pending.
-     - Later, with the first grid run.
+     - Not built yet. It applies with the first grid run.
    * - R7
-     - The operating-point cgg omits the overlap capacitance (15 fF against 35 fF for a
-       20 um switch).
+     - In the design review, the operating-point cgg omitted the overlap capacitance
+       (15 fF against 35 fF for a 20 um switch).
      - high for the tables
      - Cgg is taken from the AC gate current.
-     - Later: a table point held against an AC gate-current simulation. Listed as
-       ``lemur_quad:lut``.
+     - Not built yet (a table point held against an AC gate-current simulation).
+       Listed as ``lemur_quad:lut``.
    * - R8
      - A figure of -55 dB against a lone max of -40 dB was read as failing signoff's
        rule on negative figures.
      - none
-     - No change. A probe passed such a figure.
-     - Nothing further.
+     - No change. A probe in the design review passed such a figure.
+     - No test here, because the rule is signoff's own. The feedthrough bench will
+       print such a figure once it is built.
 
 Second review
 -------------
@@ -99,7 +112,7 @@ Second review
    * - Case
      - Failing case
      - Rule for the part
-     - Status
+     - Covered by
    * - S1
      - The P1dB search brackets at -6 and +6 dBm. A mixer already compressed by 1 dB
        at -9 dBm closes its bisection on -6 dBm from above, so no figure below the

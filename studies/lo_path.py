@@ -29,6 +29,12 @@ LO_AMPLITUDE = 0.3
 STOP = 30e-9
 WINDOW = 32 / FREQUENCY
 WORKERS = 6
+FLOOR = 1e-6  # V, under which the dft of a steady gate over the window reads numerical noise, not a tone
+NEEDED_SWING = 0.5  # V peak per side at the switch gates, the drive that the rows need at the ss corners
+
+
+class LoPathError(RuntimeError):
+    pass
 
 
 def deck(corner, settings):
@@ -65,14 +71,33 @@ def simulate(corner, settings, base):
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "ngspice.log").read_text()
     if result.returncode != 0 or re.search(r"^\s*error", text, flags=re.M | re.I):
-        raise SystemExit(f"lo_path: ngspice failed at {corner}, see {folder / 'ngspice.log'}")
+        raise LoPathError(f"ngspice failed at {corner}, see {folder / 'ngspice.log'}")
     return read(folder / "lo_path.txt")
 
 
 def read(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
+    """The columns of the bench's wrdata output, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoPathError(f"{path}: no bench output")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    if "time" not in names:
+        raise LoPathError(f"{path}: no header line with a time column")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise LoPathError(f"{path}, line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise LoPathError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise LoPathError(f"{path}: {len(rows)} data lines, too few for a transient")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise LoPathError(f"{path}: holds values that are not finite numbers")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -85,9 +110,13 @@ def mean(time, value, start, stop):
 
 
 def figures(data, candidate, drive):
+    """Gate swing of the weaker side, its peak-to-peak, supply current, gate dc, lo port load and window drift."""
     time = data["time"]
     last = (STOP - WINDOW, STOP)
     previous = (STOP - 2 * WINDOW, STOP - WINDOW)
+    for name in (f"v(gp_{candidate})", f"v(gn_{candidate})", f"i(vdd_{candidate})", f"i(vlop_{candidate})"):
+        if name not in data:
+            raise LoPathError(f"the bench output has no column {name}")
     sides = [data[f"v(g{side}_{candidate})"] for side in "pn"]
 
     amplitude = min(fundamental(time, v, *last) for v in sides)
@@ -97,8 +126,23 @@ def figures(data, candidate, drive):
     level = np.mean([mean(time, v, *last) for v in sides])
     current = -mean(time, data[f"i(vdd_{candidate})"], *last)
     load = fundamental(time, data[f"i(vlop_{candidate})"], *last) / (2 * np.pi * FREQUENCY * drive)
-    drift = 20 * np.log10(amplitude / earlier) if earlier > 0 and amplitude > 0 else float("nan")
+    if not (amplitude > FLOOR and earlier > FLOOR):
+        raise LoPathError(f"{candidate}: no LO at a switch gate ({amplitude:g} V in the last window, {earlier:g} V before)")
+    drift = 20 * np.log10(amplitude / earlier)
     return amplitude, swing, current, level, load, drift
+
+
+def worst(rows, needed=NEEDED_SWING):
+    """The least swing and the greatest current over the corners, each with its corner, and the corners short of needed.
+
+    rows maps each corner to its figures as figures() returns them.
+    """
+    if not rows:
+        raise LoPathError("no corner to reduce")
+    least = min(rows, key=lambda corner: rows[corner][0])
+    greatest = max(rows, key=lambda corner: rows[corner][2])
+    short = [corner for corner in rows if rows[corner][0] < needed]
+    return (rows[least][0], least), (rows[greatest][2], greatest), short
 
 
 def main():
@@ -120,8 +164,13 @@ def main():
         settings.append((name, value))
     drive = float(dict(settings).get("lo_amplitude", LO_AMPLITUDE))
 
-    with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
-        results = dict(zip(corners, pool.map(lambda corner: simulate(corner, settings, args.folder), corners)))
+    try:
+        with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
+            results = dict(zip(corners, pool.map(lambda corner: simulate(corner, settings, args.folder), corners)))
+        table = {candidate: {corner: figures(results[corner], candidate, drive) for corner in corners}
+                 for candidate in CANDIDATES}
+    except LoPathError as error:
+        raise SystemExit(f"lo_path: {error}") from None
 
     print(f"bench {BENCH.relative_to(ROOT)}, run folder {args.folder}")
     for name, value in settings:
@@ -132,9 +181,17 @@ def main():
     print("|---|---|---|---|---|---|---|---|")
     for candidate in CANDIDATES:
         for corner in corners:
-            amplitude, swing, current, level, load, drift = figures(results[corner], candidate, drive)
+            amplitude, swing, current, level, load, drift = table[candidate][corner]
             print(f"| {candidate} | {corner} | {amplitude * 1e3:.0f} | {swing * 1e3:.0f} "
                   f"| {current * 1e3:.2f} | {level:.3f} | {load * 1e15:.0f} | {drift:+.3f} |")
+
+    print()
+    print(f"| candidate | least swing (mV peak) | at | greatest current (mA) | at | under {NEEDED_SWING * 1e3:.0f} mV at |")
+    print("|---|---|---|---|---|---|")
+    for candidate in CANDIDATES:
+        (swing, swing_corner), (current, current_corner), short = worst(table[candidate])
+        print(f"| {candidate} | {swing * 1e3:.0f} | {swing_corner} | {current * 1e3:.2f} | {current_corner} "
+              f"| {', '.join(short) or 'none'} |")
 
 
 if __name__ == "__main__":

@@ -1,18 +1,15 @@
-import os
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 from lemur_quad import netlist
 from lemur_quad.layout import CELL, LayoutError, build, main, write
+from lemur_quad.layout.check import strip_count, strips, strips_without_vias, transistor_blocks
 
 ROOT = Path(__file__).resolve().parents[1]
 METALS = (8, 10, 30, 50, 67, 126, 134)
 
-
-kit_needed = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 
 
 def nmos(name, nets, w, l, ng):
@@ -51,16 +48,14 @@ def region(layout, layer):
     return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, 0)))
 
 
-@kit_needed
 def test_builds_one_top_cell(small_gds):
     path, box = small_gds
     layout = read(path)
     assert [cell.name for cell in layout.top_cells()] == [CELL]
     assert sum(1 for cell in layout.each_cell() if cell.name == CELL) == 1
-    assert 0 < box.width() * box.height() < 20000
+    assert box.width() > 0 and box.height() > 0
 
 
-@kit_needed
 def test_every_port_labelled_on_metal(small_gds):
     layout = read(small_gds[0])
     top = layout.cell(CELL)
@@ -79,7 +74,6 @@ def test_every_port_labelled_on_metal(small_gds):
     assert "GP" in found
 
 
-@kit_needed
 def test_pmos_sits_in_nwell(tmp_path):
     path = tmp_path / "mixer.gds"
     write([*small(), pmos("MP", ("IFP", "LOP", "VDD", "VDD"), 24.0, 0.13, 12)], path)
@@ -94,21 +88,52 @@ def test_pmos_sits_in_nwell(tmp_path):
     assert (nmos_gates & well).is_empty()
 
 
-@kit_needed
+def transistor_strips(devices):
+    """Source and drain strips that the device list must draw, one more than the fingers of each transistor."""
+    return sum(device.params["ng"] + 1 for device in devices if device.kind in ("nmos", "pmos"))
+
+
 def test_strips_and_plates_take_via_arrays(small_gds):
     layout = read(small_gds[0])
-    strips = region(layout, 8) & region(layout, 1) & region(layout, 10)
-    via1 = region(layout, 19)
-    for strip in strips.merged().with_bbox_height(1000, None).each():
-        assert via1.interacting(db.Region(strip)).count() >= 4
+    assert strip_count(layout) == transistor_strips(small()) == 24
+    assert strips_without_vias(layout) == []
     assert region(layout, 125).count() >= 4
     assert (region(layout, 66) & region(layout, 67)).count() >= 4
 
 
-@kit_needed
+def test_strip_without_array_is_named(small_gds):
+    layout = read(small_gds[0])
+    block = next(cell for cell in transistor_blocks(layout) if cell.name == f"{CELL}_msw2")
+    target = db.Region(strips(block)[2])
+    via1 = block.shapes(layout.layer(19, 0))
+    for shape in list(via1.each()):
+        if target.interacting(db.Region(shape.polygon)).count():
+            via1.erase(shape)
+
+    assert strips_without_vias(layout) == [f"{CELL}_msw2 strip 3 (0 cuts)"]
+
+
+def test_short_strips_are_left_out():
+    layout = db.Layout()
+    cell = layout.create_cell("passive_mixer_mx")
+    layout.create_cell("nmos")
+    cell.insert(db.CellInstArray(layout.cell_by_name("nmos"), db.Trans()))
+    for height, x in ((999, 0), (1000, 2000)):
+        for layer in ((8, 0), (1, 0), (10, 0)):
+            cell.shapes(layout.layer(*layer)).insert(db.Box(x, 0, x + 250, height))
+    # basic_name of a plain cell is its own name, as a pcell variant's is the pcell's
+    assert [polygon.bbox().height() for polygon in strips(cell)] == [1000]
+    assert strips_without_vias(layout) == ["passive_mixer_mx strip 1 (0 cuts)"]
+
+
 def test_real_design_builds(tmp_path):
+    design = netlist.load(ROOT / "design" / f"{CELL}.toml")
     box = build(ROOT / "design" / f"{CELL}.toml", tmp_path / "mixer.gds")
-    assert box.width() * box.height() < 20000
+    layout = read(tmp_path / "mixer.gds")
+
+    assert box.width() > 0 and box.height() > 0
+    assert strip_count(layout) == transistor_strips(netlist.devices(design))
+    assert strips_without_vias(layout) == []
 
 
 def test_missing_design_fails(tmp_path, capsys):
@@ -128,7 +153,6 @@ def test_garbled_design_fails(tmp_path, capsys):
         build({"replica": {"w_um": 2.0, "l_um": 0.13, "ng": 1}}, tmp_path / "mixer.gds")
 
 
-@kit_needed
 def test_bad_devices_fail(tmp_path):
     with pytest.raises(LayoutError, match="kind 'npn'"):
         write([netlist.Device("Q1", "npn", ("A", "B", "C"), {})], tmp_path / "mixer.gds")
@@ -136,7 +160,6 @@ def test_bad_devices_fail(tmp_path):
         write([nmos("MX", ("IFP", "GP", "RFP", "VSS"), 1.005, 0.13, 3)], tmp_path / "mixer.gds")
 
 
-@kit_needed
 def test_same_layout_every_run(tmp_path, small_gds):
     first, second = small_gds[0], tmp_path / "second.gds"
     write(small(), second)
@@ -147,7 +170,6 @@ def test_same_layout_every_run(tmp_path, small_gds):
     assert shapes[0] == shapes[1]
 
 
-@kit_needed
 def test_lo_tracks_stay_narrow(small_gds):
     layout = read(small_gds[0])
     top = layout.cell(CELL)

@@ -1,6 +1,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,3 +26,115 @@ def test_setting_replaces_one_parameter():
 def test_unknown_parameter_fails():
     with pytest.raises(SystemExit, match="no .param nothing_here"):
         lo_path.deck("tt", [("nothing_here", "1")])
+
+
+def synthetic(amplitudes=(0.6, 0.5), current=2e-3, candidate="split_inverter"):
+    """A settled LO path: gate sines of the given peak per side, a steady supply current and a 100 fF port load."""
+    time = np.arange(0, lo_path.STOP + 1e-15, 2e-12)
+    phase = 2 * np.pi * lo_path.FREQUENCY * time
+    return {"time": time,
+            f"v(gp_{candidate})": 0.6 + amplitudes[0] * np.sin(phase),
+            f"v(gn_{candidate})": 0.6 - amplitudes[1] * np.sin(phase),
+            f"i(vdd_{candidate})": np.full_like(time, -current),
+            f"i(vlop_{candidate})": 100e-15 * 2 * np.pi * lo_path.FREQUENCY * 0.3 * np.cos(phase)}
+
+
+@pytest.mark.parametrize("amplitudes", [(0.6, 0.5), (0.5, 0.6)])
+def test_swing_is_the_weaker_side(amplitudes):
+    amplitude, swing, current, level, load, drift = lo_path.figures(synthetic(amplitudes), "split_inverter", 0.3)
+
+    assert amplitude == pytest.approx(0.5, rel=1e-3)
+    assert swing == pytest.approx(1.0, rel=1e-2)
+    assert current == pytest.approx(2e-3, rel=1e-6)
+    assert level == pytest.approx(0.6, abs=1e-4)
+    assert load == pytest.approx(100e-15, rel=1e-2)
+    assert drift == pytest.approx(0, abs=1e-3)
+
+
+def test_zero_amplitude_raises():
+    data = synthetic((0.0, 0.0))
+
+    with pytest.raises(lo_path.LoPathError, match="no LO at a switch gate"):
+        lo_path.figures(data, "split_inverter", 0.3)
+
+
+def test_missing_column_raises():
+    data = synthetic()
+    del data["v(gn_split_inverter)"]
+
+    with pytest.raises(lo_path.LoPathError, match=r"no column v\(gn_split_inverter\)"):
+        lo_path.figures(data, "split_inverter", 0.3)
+
+
+def row(swing, current):
+    return (swing, 2 * swing, current, 0.6, 200e-15, 0.0)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold_low"), ("ss_cold_low", "tt")])
+def test_least_swing_and_greatest_current_in_both_orders(order):
+    figures = {"tt": row(0.64, 2.0e-3), "ss_cold_low": row(0.57, 1.6e-3)}
+    rows = {corner: figures[corner] for corner in order}
+
+    (swing, swing_corner), (current, current_corner), short = lo_path.worst(rows)
+
+    assert (swing, swing_corner) == (0.57, "ss_cold_low")
+    assert (current, current_corner) == (2.0e-3, "tt")
+    assert short == []
+
+
+@pytest.mark.parametrize("order", [("ff_cold_high", "ss_hot_low"), ("ss_hot_low", "ff_cold_high")])
+def test_greatest_current_need_not_be_the_best_swing(order):
+    figures = {"ff_cold_high": row(0.70, 2.4e-3), "ss_hot_low": row(0.56, 2.5e-3)}
+    rows = {corner: figures[corner] for corner in order}
+
+    _, (current, current_corner), _ = lo_path.worst(rows)
+
+    assert (current, current_corner) == (2.5e-3, "ss_hot_low")
+
+
+def test_corner_just_under_the_needed_swing_is_short():
+    rows = {"tt": row(0.640, 2e-3), "ss_hot_low": row(0.500, 1.7e-3), "ss_cold_low": row(0.499, 1.6e-3)}
+
+    (swing, corner), _, short = lo_path.worst(rows)
+
+    assert (swing, corner) == (0.499, "ss_cold_low")
+    assert short == ["ss_cold_low"]
+
+
+def test_no_corner_raises():
+    with pytest.raises(lo_path.LoPathError, match="no corner"):
+        lo_path.worst({})
+
+
+def write_output(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_output_is_read_by_column(tmp_path):
+    path = write_output(tmp_path / "lo_path.txt", [" time v(gp_cml)", " 0 0.6", " 1e-12 0.61"])
+
+    data = lo_path.read(path)
+
+    assert list(data) == ["time", "v(gp_cml)"]
+    assert data["v(gp_cml)"].tolist() == [0.6, 0.61]
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(lo_path.LoPathError, match="no bench output"):
+        lo_path.read(tmp_path / "lo_path.txt")
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([" time v(gp_cml)", " 0 0.6", " 1e-12 O.61"], r"line 3: not a number"),
+    ([" time v(gp_cml)", " 0 0.6", " 1e-12"], r"line 3: 1 values for 2 columns"),
+    ([" time v(gp_cml)", " 0 nan", " 1e-12 0.61"], "not finite"),
+    ([" 0 0.6", " 1e-12 0.61"], "no header line"),
+    ([], "no header line"),
+    ([" time v(gp_cml)", " 0 0.6"], "too few"),
+])
+def test_garbled_output_fails(tmp_path, lines, message):
+    path = write_output(tmp_path / "lo_path.txt", lines)
+
+    with pytest.raises(lo_path.LoPathError, match=message):
+        lo_path.read(path)

@@ -11,9 +11,11 @@ inverter, whose NMOS and PMOS gates take the LO through separate MIM capacitors.
 NMOS gates sit on a mirror reference and each PMOS gate is tied to its output through an
 rppd resistor, so both devices are biased at their own threshold and the output swings
 close to the rails at every corner. The inverter outputs are AC-coupled to the switch
-gates. The gate DC comes from a diode-connected replica of one switch finger, so it
-follows the threshold over the corners, and the RF and IF nodes sit at 0 V through
-high-value rppd resistors. The block has no bias pin.
+gates. The gate DC comes from a diode-connected replica transistor (2 um wide, one
+finger, at the switches' 0.13 um length) fed from VDD through an rppd resistor, so it
+follows the switch threshold over the corners. It is a single transistor of its own
+size, not a copy of a switch finger, which is 5 um wide. The RF and IF nodes sit at 0 V
+through high-value rppd resistors. The block has no bias pin.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -27,18 +29,21 @@ high-value rppd resistors. The block has no bias pin.
     make mixer    # netlist and layout from the design file, then the whole sign-off
     make test     # pytest, the whole sign-off run, and the pending list
 
-`make netlist` writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and
-`make gds` writes `build/gds/passive_mixer.gds`. `make lo-path` runs the LO buffer bench
-at the four sign-off corners.
+Both commands first build the project's own Python environment in `build/venv` from
+`pyproject.toml` (once, and again when that file changes) and run the tool from there,
+so nothing has to be installed by hand. `make netlist` writes `cells/passive_mixer.spice`
+from `design/passive_mixer.toml`, and `make gds` writes `build/gds/passive_mixer.gds`.
+`make lo-path` runs the LO buffer bench at the four sign-off corners.
 
 ## Tools
 
 The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the IHP
-SG13G2 kit under `PDK_ROOT`, Python 3.11 with the packages of `pyproject.toml`, and
+SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of `pyproject.toml`), and
 `signoff`, the project's sign-off command. A block is signed off only when the last line
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. `.ci/run`
-installs the Python packages in a fresh environment and runs `make test`.
+installs the system packages that make cannot, checks that the tools are on PATH and runs
+`make test` with an empty HOME.
 
 ## Layout of the repository
 

@@ -17,9 +17,12 @@ per side at ss_cold_low (run `w20`).
 
 ## Devices
 
-Net names follow `cells/passive_mixer.spice`. VG, GP and GN are the existing gate bias
+Net names and sizes follow `cells/passive_mixer.spice`. VG, GP and GN are the gate bias
 and gate nets, and the replica bias (MREP, RREP, CVG) keeps its first-cut sizes, which
-the bench uses. The resistances in parentheses are 260 ohm/sq times the squares.
+the bench uses. The resistances in parentheses are 260 ohm/sq times the squares. The
+bench's own defaults differ only in the fingers: runs `w20` and `sizing` drew the driver
+NMOS with 15 fingers, the driver PMOS with 45 and the switches with 10, and run `fingers`
+repeats the path with the design's 6, 10 and 4.
 
 | Instance | Device | Nets | Parameters |
 |---|---|---|---|
@@ -31,10 +34,10 @@ the bench uses. The resistances in parentheses are 260 ohm/sq times the squares.
 | MREF | sg13_lv_nmos | VBN VBN VSS VSS | w=2u l=0.13u ng=1 |
 | RBP | rppd | VBN INP VSS | w=0.5u l=8u (4.2 kohm) |
 | RBN | rppd | VBN INN VSS | w=0.5u l=8u (4.2 kohm) |
-| MNP | sg13_lv_nmos | ON INP VSS VSS | w=30u l=0.13u ng=15 |
-| MNN | sg13_lv_nmos | OP INN VSS VSS | w=30u l=0.13u ng=15 |
-| MPP | sg13_lv_pmos | ON PINP VDD VDD | w=90u l=0.13u ng=45 |
-| MPN | sg13_lv_pmos | OP PINN VDD VDD | w=90u l=0.13u ng=45 |
+| MNP | sg13_lv_nmos | ON INP VSS VSS | w=30u l=0.13u ng=6 |
+| MNN | sg13_lv_nmos | OP INN VSS VSS | w=30u l=0.13u ng=6 |
+| MPP | sg13_lv_pmos | ON PINP VDD VDD | w=90u l=0.13u ng=10 |
+| MPN | sg13_lv_pmos | OP PINN VDD VDD | w=90u l=0.13u ng=10 |
 | RSP | rppd | ON PINP VSS | w=0.5u l=8u (4.2 kohm) |
 | RSN | rppd | OP PINN VSS | w=0.5u l=8u (4.2 kohm) |
 | CGP | cap_cmim | GP OP | w=25u l=25u |
@@ -42,7 +45,8 @@ the bench uses. The resistances in parentheses are 260 ohm/sq times the squares.
 | RGP | rppd | VG GP VSS | w=0.5u l=7u (3.6 kohm) |
 | RGN | rppd | VG GN VSS | w=0.5u l=7u (3.6 kohm) |
 
-At DC the NMOS current is 15 times the reference current. Each MIM capacitor is 0.94 pF, with
+The driver NMOS is 15 times as wide as the mirror reference, but at DC it carries 18.4
+times the reference current at tt (845 uA against 45.8 uA, run `dc`). Each MIM capacitor is 0.94 pF, with
 the top plate (the first net) on the gate side, so that the bottom plate's parasitic,
 which the kit's cap_cmim model leaves out, lands on the driven node. The bias time
 constants are about 4.2 ns (INP, INN), 4.5 ns (PINP, PINN) and 3.7 ns (GP, GN), which
@@ -64,7 +68,7 @@ mirror reference and the replica bias.
 | ff_cold_high | 702 | 1243 | 2.26 | 0.566 | 234 | 735 | 1.98 |
 
 The swing is above 0.5 V peak per side at every corner, and the path draws 2.26 mA at
-ff_cold_high, against the 5 mA allowed for the LO path. The LO port load is the
+ff_cold_high, against the 6 mA limit of the whole block. The LO port load is the
 fundamental LO current over (2 pi f x 0.3 V) per side. It is the load the ring VCO must
 drive at 300 mV, about five times the load of the CML stage.
 
@@ -127,8 +131,9 @@ headroom and delivers well under its 1.6 mA design current.
 The self-biased inverter of cml_inverter loses gain at the ss corners, as in R1, so that
 candidate falls below the CML stage alone at ss_cold_low. The inverter chain had not
 settled at the ss corners (its swing fell by 1.6 dB and 5.0 dB between the last two
-windows), so its figures there are upper bounds, and they agree with R1. Every other row
-moved by at most 0.011 dB between the two windows.
+windows), so its figures there are upper bounds, and they agree with R1. At tt it moved
+by -0.060 dB. Every other row moved by at most 0.011 dB between the two windows
+(common_source at ss_cold_low). These drifts are the runner's last column in run `w20`.
 
 ## Sizing of the split-gate inverter
 
@@ -165,6 +170,7 @@ figures are taken over the last 32 LO periods.
 | sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set split_n_w=30u --set split_n_ng=15 --set split_p_w=90u --set split_p_ng=45`, one run per row with the widths of that row and half the width in um as ng |
 | cml_sizing | `python3 studies/lo_path.py --corner ss_cold_low --corner ff_cold_high --set cml_load_l=3.4u`, and the same with `--set cml_reference_l=4u` and with `--set cml_pair_w=40u --set cml_pair_ng=20` |
 | fingers | `python3 studies/lo_path.py --set switch_ng=4 --set split_n_ng=6 --set split_p_ng=10` |
+| dc | `ngspice -b ../../benches/lo_driver_dc.sp` in a folder under build/ with the kit's .spiceinit and PDK=ihp-sg13g2, at tt, on `cells/passive_mixer.spice` |
 | step | the bench at tt run standalone with `.tran 0.5p 30n 0 1p` and `fourier 5.24g v(gp_split_inverter) v(gp_cml)` added |
 
 Run `step` checks the runner's DFT and the time step. Its `fourier` gives 638.0 mV for
@@ -186,7 +192,8 @@ extracted netlist at every sign-off corner. The figures below come from the whol
 | ss_cold_low | 445 | 571 | -4.48 | 2.10 |
 | ff_cold_high | 595 | 705 | -4.38 | 3.08 |
 
-The wiring of the layout costs 19 to 26% of the swing and adds 0.4 to 0.7 mA. The
+The wiring of the layout costs 16 to 26% of the swing (16% at ff_cold_high, 26% at
+ss_hot_low) and adds 0.4 to 0.7 mA. The
 driver outputs (OP, ON) still carry about 37 fF to the supplies, mostly from the gate
 capacitors' bottom plates and the driver's own drain strips, so the swing falls below
 0.5 V peak at both ss corners. A switch model should take these delivered figures, not

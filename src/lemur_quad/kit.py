@@ -1,6 +1,7 @@
 """IHP SG13G2 facts used across the tool."""
 
 import os
+import re
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -39,12 +40,31 @@ def spiceinit(name=NAME):
     return root(name) / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def model_lines(process="tt", mismatch=False, name=NAME):
-    """The .lib lines of one process corner, with typical passives."""
+def mos_line(process="tt", mismatch=False, name=NAME):
+    """The .lib line of one process corner of the low-voltage devices."""
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise KitError(f"unknown process corner {process!r}")
     end = "_mismatch" if mismatch else ""
+    return f".lib {models(name)}/cornerMOSlv.lib mos_{process}{end}"
+
+
+def model_lines(process="tt", mismatch=False, name=NAME):
+    """The .lib lines of one process corner, with typical passives."""
+    end = "_mismatch" if mismatch else ""
     folder = models(name)
-    return [f".lib {folder}/cornerMOSlv.lib mos_{process}{end}",
+    return [mos_line(process, mismatch, name),
             f".lib {folder}/cornerRES.lib res_typ{end}",
             f".lib {folder}/cornerCAP.lib cap_typ{end}"]
+
+
+def version(name=NAME):
+    """The kit's changelog entry and the revision of its low-voltage MOS models."""
+    path = root(name)
+    changelog = re.search(r"(?m)^## \[([^\]]+)\] - (\S+)", (path / "CHANGELOG.md").read_text())
+    library = (models(name) / "cornerMOSlv.lib").read_text()
+    model = re.search(r"Model:\s+(.+?)\s*\*", library)
+    revision = re.search(r"Revision:\s+(\S+)", library)
+    if not (changelog and model and revision):
+        raise KitError(f"kit {name} under {path} names no changelog entry or model revision")
+    return (f"{name} changelog {changelog.group(1).lower()} {changelog.group(2)}, "
+            f"cornerMOSlv {model.group(1)} revision {revision.group(1)}")

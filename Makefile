@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path clean
+.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path lut clean
 
 all: mixer
 
@@ -52,6 +52,10 @@ signoff:
 
 lo-path: | $(TOOL)
 	python3 studies/lo_path.py
+
+# JOBS=n caps the parallel ngspice runs, which default to the core count
+lut: | $(TOOL)
+	lemur-quad lut $(if $(JOBS),--jobs $(JOBS))
 
 clean:
 	rm -rf build

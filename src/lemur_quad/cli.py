@@ -2,7 +2,7 @@
 
 import sys
 
-COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout"}
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut"}
 
 
 def main(argv=None):

@@ -80,8 +80,10 @@ First review
        20 um switch).
      - high for the tables
      - Cgg is taken from the AC gate current.
-     - Later: a table point held against an AC gate-current simulation. Listed as
-       ``lemur_quad:lut``.
+     - Now: ``tests/test_lut.py`` holds the table's Cgg of a 20 um switch at Vgs 1.2 V
+       (tt, 27 C) against a second AC gate-current run within 2% and checks that the
+       operating-point cgg is under half of it. ``reports/lut.md`` prints both
+       (33.9 fF against 14.1 fF from ``lemur-quad lut --jobs 2``).
    * - R8
      - A figure of -55 dB against a lone max of -40 dB was read as failing signoff's
        rule on negative figures.

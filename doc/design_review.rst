@@ -92,8 +92,11 @@ First review
        (15 fF against 35 fF for a 20 um switch).
      - high for the tables
      - Cgg is taken from the AC gate current.
-     - Not built yet (a table point held against an AC gate-current simulation).
-       Listed as ``lemur_quad:lut``.
+     - ``tests/test_lut.py::test_overlap_case_of_the_design_review`` holds the table's
+       Cgg of a 20 um switch at Vgs 1.2 V (tt, 27 C) against a second AC gate-current
+       run within 2% and checks that the operating-point cgg is under half of it. The
+       lookup-table report prints both (33.9 fF against 14.1 fF, from
+       ``lemur-quad lut --jobs 2``).
    * - R8
      - A figure of -55 dB against a lone max of -40 dB was read as failing signoff's
        rule on negative figures.

@@ -31,7 +31,7 @@ through high-value rppd resistors. The block has no bias pin.
 
 Both commands first build the project's own Python environment in `build/venv` from
 `pyproject.toml` (once, and again when that file changes) and run the tool from there,
-so nothing has to be installed by hand. `make netlist` writes `cells/passive_mixer.spice`
+so no package has to be installed beforehand. `make netlist` writes `cells/passive_mixer.spice`
 from `design/passive_mixer.toml`, and `make gds` writes `build/gds/passive_mixer.gds`.
 `make lo-path` runs the LO buffer bench at the four sign-off corners. `make lut` rebuilds
 the switch lookup tables in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n`

@@ -2,7 +2,7 @@
 
 import sys
 
-COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout"}
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "match": "lemur_quad.lmatch"}
 
 
 def main(argv=None):

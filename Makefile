@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path clean
+.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path match-thesis clean
 
 all: mixer
 
@@ -52,6 +52,9 @@ signoff:
 
 lo-path: | $(TOOL)
 	python3 studies/lo_path.py
+
+match-thesis: | $(TOOL)
+	python3 studies/match_vs_thesis.py
 
 clean:
 	rm -rf build

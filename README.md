@@ -29,7 +29,11 @@ high-value rppd resistors. The block has no bias pin.
 
 `make netlist` writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and
 `make gds` writes `build/gds/passive_mixer.gds`. `make lo-path` runs the LO buffer bench
-at the four sign-off corners.
+at the four sign-off corners. `make match-thesis` runs the L-match calculator
+(`lemur-quad match`) on the thesis's Tables 5 and 7 and writes `reports/match_vs_thesis.md`.
+The thesis tables in `data/thesis/` are extracted from the thesis's text by
+`python3 studies/thesis_tables.py THESIS_TEXT`, which is run by hand where that text is
+kept, and CI reads only the committed tables.
 
 ## Tools
 
@@ -49,6 +53,7 @@ installs the Python packages in a fresh environment and runs `make test`.
 | `cells/` | generated schematics |
 | `benches/` | ngspice decks and their post scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `data/` | thesis tables, each naming its generator |
 | `studies/`, `reports/` | study scripts and their short reports |
 | `doc/` | the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |

@@ -44,5 +44,6 @@ def noise_figure_db(ron, source):
 def drive_current(cgg, swing, frequency=LO_HZ):
     """Mean supply current that charges the gate capacitance cgg through swing once a period."""
     if cgg < 0 or swing < 0 or frequency <= 0:
-        raise ValueError(f"Cgg ({cgg} F), swing ({swing} V) and frequency ({frequency} Hz) must be positive")
+        raise ValueError(f"Cgg ({cgg} F) and swing ({swing} V) must not be negative, and the frequency "
+                         f"({frequency} Hz) must be positive")
     return cgg * swing * frequency

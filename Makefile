@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path lut clean
+.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path lut match-thesis clean
 
 all: mixer
 
@@ -56,6 +56,9 @@ lo-path: | $(TOOL)
 # JOBS=n caps the parallel ngspice runs, which default to the core count
 lut: | $(TOOL)
 	lemur-quad lut $(if $(JOBS),--jobs $(JOBS))
+
+match-thesis: | $(TOOL)
+	python3 studies/match_vs_thesis.py
 
 clean:
 	rm -rf build

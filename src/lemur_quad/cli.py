@@ -2,7 +2,8 @@
 
 import sys
 
-COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut"}
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut",
+            "match": "lemur_quad.lmatch"}
 
 
 def main(argv=None):

@@ -8,12 +8,17 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv netlist fresh gds test pytest signoff lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff lo-path lut match-thesis clean
 
 all: mixer
 
-mixer: netlist gds
+# the main job sizes the switches first; the design file is rewritten only when the sizes change
+mixer: size
+	$(MAKE) netlist gds
 	signoff run signoff/$(CELL).toml
+
+size: | $(TOOL)
+	lemur-quad size $(DESIGN)
 
 venv: $(TOOL)
 
@@ -56,6 +61,7 @@ lo-path: | $(TOOL)
 # JOBS=n caps the parallel ngspice runs, which default to the core count
 lut: | $(TOOL)
 	lemur-quad lut $(if $(JOBS),--jobs $(JOBS))
+	lemur-quad replica $(if $(JOBS),--jobs $(JOBS))
 
 match-thesis: | $(TOOL)
 	python3 studies/match_vs_thesis.py

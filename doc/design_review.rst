@@ -41,9 +41,12 @@ First review
        and ``test_least_swing_and_greatest_current_in_both_orders``. The delivered
        swing after extraction is ``gate_swing_mv``, printed by ``benches/conversion.py``
        at the four corners of ``signoff run signoff/passive_mixer.toml`` and tested by
-       ``tests/test_conversion.py::test_gate_swing_is_the_weaker_side``. The two-tone
-       bench at ss_cold_low and the delivered swing as an input of the switch model are
-       not built yet.
+       ``tests/test_conversion.py::test_gate_swing_is_the_weaker_side``. The switch
+       model takes the delivered swing at each corner from ``data/lo_path/drive.csv``
+       through ``LoDrive`` in ``src/lemur_quad/optimise.py``, tested by
+       ``tests/test_optimise.py::test_drive_at_a_measured_corner`` and
+       ``test_drive_between_two_temperatures_in_either_order``. The two-tone bench at
+       ss_cold_low is not built yet.
    * - R2
      - A plain four-stage inverter ring ran at 3.6-3.9 GHz at tt in the design review
        and cannot reach the band. With a 2.35x corner spread, one control puts at most

@@ -138,3 +138,38 @@ def test_garbled_output_fails(tmp_path, lines, message):
 
     with pytest.raises(lo_path.LoPathError, match=message):
         lo_path.read(path)
+
+
+def post_log(folder, corner, text):
+    log = folder / "spec" / "conversion" / corner / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+def test_extracted_figures_are_read_from_the_post_log(tmp_path):
+    post_log(tmp_path, "tt", "gain_db = -4.5\nidd_ma = 2.62307\ngate_swing_mv = 518.946\n")
+    assert lo_path.extracted(tmp_path, "tt") == (518.946, 2.62307)
+
+
+@pytest.mark.parametrize("text, message", [("gain_db = -4.5\nidd_ma = 2.6\n", "missing"),
+                                           ("idd_ma = 2.6\ngate_swing_mv = 5l8\n", "not a number")])
+def test_garbled_post_log_fails(tmp_path, text, message):
+    post_log(tmp_path, "tt", text)
+    with pytest.raises(lo_path.LoPathError, match=message):
+        lo_path.extracted(tmp_path, "tt")
+
+
+def test_missing_post_log_fails(tmp_path):
+    with pytest.raises(lo_path.LoPathError, match="no conversion post log"):
+        lo_path.extracted(tmp_path, "ss_hot_low")
+
+
+def test_drive_rows_are_recorded_per_corner(tmp_path):
+    rows = {"tt": row(0.64, 2.0e-3), "ss_cold_low": row(0.571, 1.632e-3)}
+    path = tmp_path / "drive.csv"
+
+    lo_path.record(path, rows, {"switch_w": "10u"}, "--set switch_w=10u")
+
+    lines = path.read_text().splitlines()
+    assert lines[1] == lo_path.DRIVE_COLUMNS
+    assert lines[3:] == ["tt,tt,1.2,27,10,640.0,2.000,bench", "ss_cold_low,ss,1.08,-40,10,571.0,1.632,bench"]

@@ -2,7 +2,8 @@
 
 import sys
 
-COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut",
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut", "size": "lemur_quad.optimise",
+            "replica": "lemur_quad.replica",
             "match": "lemur_quad.lmatch"}
 
 

@@ -1,6 +1,9 @@
 """Switch quad equations in plain units: ohm, farad, volt, hertz."""
 
 import math
+from dataclasses import dataclass
+
+import numpy as np
 
 LO_HZ = 5.24e9
 
@@ -47,3 +50,260 @@ def drive_current(cgg, swing, frequency=LO_HZ):
         raise ValueError(f"Cgg ({cgg} F) and swing ({swing} V) must not be negative, and the frequency "
                          f"({frequency} Hz) must be positive")
     return cgg * swing * frequency
+
+
+# quasi-static model of the quad: every switch is the tables' channel conductance at its own overdrive,
+# with no charge, so the time points of one window can be solved together
+SOURCE_OHM = 25.0
+LOAD_OHM = 1000.0
+AVAILABLE_OHM = 50.0
+PERIODS = 16
+SAMPLES = 64
+TOLERANCE_V = 1e-12
+ITERATIONS = 200
+HALVINGS = 30
+TAIL_ROWS = 5
+GRID_LOW_V = -2.0
+GRID_HIGH_V = 3.0
+GRID_STEP_V = 0.0005
+
+
+class ModelError(ValueError):
+    pass
+
+
+class Channel:
+    """Channel conductance per um of width against overdrive, from the lookup table of one corner.
+
+    Below the table the conductance falls on the subthreshold slope of its first rows, and above it
+    rises on the slope of its last rows, because the gate and the signal together can leave the
+    table's range for a moment of every LO period.
+    """
+
+    def __init__(self, table, temperature, length_um):
+        top = table.top(temperature, length_um)
+        overdrives = table.overdrives[table.overdrives <= top + 1e-9]
+        points = [table(temperature, length_um, float(overdrive)) for overdrive in overdrives]
+        self.overdrives = np.asarray(overdrives, dtype=float)
+        self.siemens_um = np.array([1 / point.ron_w for point in points])
+        self.cgg_f_per_um = np.array([point.cgg_w * 1e-15 for point in points])
+        self.vth = points[0].vth
+        if len(self.overdrives) < 2 * TAIL_ROWS:
+            raise ModelError(f"the table holds only {len(self.overdrives)} rows at {temperature:g} C and L {length_um:g} um")
+        low = np.log(self.siemens_um[:TAIL_ROWS])
+        self.fall = np.polyfit(self.overdrives[:TAIL_ROWS], low, 1)[0]
+        self.rise = np.polyfit(self.overdrives[-TAIL_ROWS:], self.siemens_um[-TAIL_ROWS:], 1)[0]
+        if self.fall <= 0 or self.rise <= 0:
+            raise ModelError(f"the channel does not turn on with overdrive at {temperature:g} C and L {length_um:g} um")
+
+        # sampled once on a fine even grid, so that a call is an index and one blend
+        self.grid = np.arange(GRID_LOW_V, GRID_HIGH_V + GRID_STEP_V / 2, GRID_STEP_V)
+        self.values = self.exact(self.grid)
+        # charge-sheet form: the current from a to b is F(vg - vb - vth) - F(vg - va - vth), F the integral of g
+        self.integral = integral(self.values)
+
+    def exact(self, overdrive):
+        overdrive = np.asarray(overdrive, dtype=float)
+        first, last = self.overdrives[0], self.overdrives[-1]
+        inside = np.interp(overdrive, self.overdrives, self.siemens_um)
+        below = self.siemens_um[0] * np.exp(self.fall * np.minimum(overdrive - first, 0))
+        above = self.siemens_um[-1] + self.rise * np.maximum(overdrive - last, 0)
+        return np.where(overdrive < first, below, np.where(overdrive > last, above, inside))
+
+    def _sampled(self, samples, overdrive):
+        position = (np.asarray(overdrive, dtype=float) - GRID_LOW_V) / GRID_STEP_V
+        if np.any(position < 0) or np.any(position > len(self.grid) - 1):
+            raise ModelError(f"an overdrive lies outside {GRID_LOW_V} to {GRID_HIGH_V} V")
+        index = np.minimum(position.astype(int), len(self.grid) - 2)
+        share = position - index
+        return samples[index] * (1 - share) + samples[index + 1] * share
+
+    def __call__(self, overdrive):
+        return self._sampled(self.values, overdrive)
+
+    def cgg(self, overdrive):
+        """Gate capacitance per um (F/um), held at the table's ends."""
+        return np.interp(overdrive, self.overdrives, self.cgg_f_per_um)
+
+
+def integral(values):
+    """Running integral of a conductance sampled on the overdrive grid, zero at its low end."""
+    return np.concatenate(([0.0], np.cumsum((values[1:] + values[:-1]) / 2 * GRID_STEP_V)))
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The switches of one corner: width, channel, gate dc and LO swing (fundamental, V peak per side)."""
+    width_um: float
+    channel: Channel
+    gate_dc: float
+    swing: float
+    common_ohm: float = 19760.0
+    source_ohm: float = SOURCE_OHM
+
+
+def emf_peak(power_dbm):
+    """Differential peak emf of a 50 ohm source whose available power is power_dbm."""
+    return math.sqrt(8 * AVAILABLE_OHM * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def time_points(periods=PERIODS, samples=SAMPLES):
+    """One window in LO periods: the LO at 1, the IF grid at 1 / periods."""
+    return np.arange(periods * samples) / samples
+
+
+def solve(drives, emf, time):
+    """Node voltages RFP, RFN, IFP, IFN at each time point for a differential source emf (V).
+
+    drives is one Drive or a list of them; a list is solved in one batch and its results come back
+    side by side, one window of len(time) points for each drive.
+    """
+    single = isinstance(drives, Drive)
+    drives = [drives] if single else list(drives)
+    count, points = len(drives), len(time)
+    spans = [slice(index * points, (index + 1) * points) for index in range(count)]
+    phase = np.tile(2 * np.pi * np.asarray(time), count)
+    emf = np.tile(np.asarray(emf, dtype=float), count)
+
+    def each(attribute):
+        return np.repeat([getattr(drive, attribute) for drive in drives], points)
+
+    width, level, swing = each("width_um"), each("gate_dc"), each("swing")
+    vth = np.repeat([drive.channel.vth for drive in drives], points)
+    gates = (level + swing * np.sin(phase), level - swing * np.sin(phase))
+    # switch k joins nodes (a, b) and is gated by gates[g]: M1 RFP-IFP, M2 RFN-IFN on LO+, M3 RFP-IFN, M4 RFN-IFP on LO-
+    switches = ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1))
+    total = count * points
+    fixed = np.zeros((total, 4, 4))
+    for node in range(4):
+        fixed[:, node, node] += 1 / each("common_ohm")
+    source = each("source_ohm")
+    for node in range(2):
+        fixed[:, node, node] += 1 / source
+    for a, b in ((2, 3), (3, 2)):
+        fixed[:, a, a] += 1 / LOAD_OHM
+        fixed[:, a, b] -= 1 / LOAD_OHM
+    current = np.zeros((total, 4))
+    current[:, 0] = emf / 2 / source
+    current[:, 1] = -emf / 2 / source
+    nodes = np.zeros((4, total))
+
+    # every drive's sampled channel side by side, so that one lookup serves the whole batch
+    size = len(drives[0].channel.grid)
+    values = np.concatenate([drive.channel.values for drive in drives])
+    integrals = np.concatenate([drive.channel.integral for drive in drives])
+    base = np.repeat(np.arange(count) * size, points)
+
+    def channel(overdrive):
+        """F and g (the integral and the conductance, both times the width) at each overdrive."""
+        # a newton step may overshoot for a moment; only a settled overdrive outside the grid is an error
+        position = np.clip((overdrive - GRID_LOW_V) / GRID_STEP_V, 0, size - 1)
+        index = np.minimum(position.astype(int), size - 2)
+        share = position - index
+        index = index + base
+        low, high = values[index], values[index + 1]
+        integral = integrals[index] + GRID_STEP_V * share * (low + (high - low) * share / 2)
+        return width * integral, width * (low + (high - low) * share)
+
+    def evaluate(nodes, with_jacobian=True):
+        """KCL residual at every node and time point (A), and its jacobian."""
+        residual = np.einsum("tij,jt->ti", fixed, nodes) - current
+        jacobian = fixed.copy() if with_jacobian else None
+        for a, b, gate in switches:
+            near, by_a = channel(gates[gate] - nodes[a] - vth)
+            far, by_b = channel(gates[gate] - nodes[b] - vth)
+            flow = far - near
+            residual[:, a] += flow
+            residual[:, b] -= flow
+            if with_jacobian:
+                jacobian[:, a, a] += by_a
+                jacobian[:, a, b] -= by_b
+                jacobian[:, b, a] -= by_a
+                jacobian[:, b, b] += by_b
+        return residual, jacobian
+
+    # newton steps, halved at each time point where the full step would raise the residual
+    residual, jacobian = evaluate(nodes)
+    for _ in range(ITERATIONS):
+        step = np.linalg.solve(jacobian, residual[..., None])[..., 0].T
+        norm = np.sum(residual ** 2, axis=1)
+        scale = np.ones(total)
+        for _ in range(HALVINGS):
+            trial = nodes - scale * step
+            trial_residual, _ = evaluate(trial, with_jacobian=False)
+            worse = np.sum(trial_residual ** 2, axis=1) > norm
+            if not worse.any():
+                break
+            scale[worse] /= 2
+        taken = scale * step
+        nodes = nodes - taken
+        change = np.max(np.abs(taken))
+        residual, jacobian = evaluate(nodes)
+        if change < TOLERANCE_V:
+            for node, gate in ((a, gate) for a, b, gate in switches for a in (a, b)):
+                overdrive = gates[gate] - nodes[node] - vth
+                if overdrive.min() < GRID_LOW_V or overdrive.max() > GRID_HIGH_V:
+                    raise ModelError(f"an overdrive lies outside {GRID_LOW_V} to {GRID_HIGH_V} V")
+            return nodes if single else [nodes[:, span] for span in spans]
+    raise ModelError(f"the quad model did not settle in {ITERATIONS} newton steps (last step {change:.3g} V)")
+
+
+def tone(time, signal, frequency):
+    """Complex amplitude of one tone over the whole window, which holds a whole number of its periods."""
+    return 2 / len(time) * np.sum(signal * np.exp(-2j * np.pi * frequency * time))
+
+
+def model_gain_db(drives, power_dbm=-30.0, periods=PERIODS, samples=SAMPLES):
+    """Differential IF at the IF over differential RF at the pins, one tone above the LO (a list for a list)."""
+    time = time_points(periods, samples)
+    rf = 1 + 1 / periods
+    found = solve(drives, emf_peak(power_dbm) * np.cos(2 * np.pi * rf * time), time)
+    gains = []
+    for nodes in ([found] if isinstance(drives, Drive) else found):
+        output = abs(tone(time, nodes[2] - nodes[3], 1 / periods))
+        pins = abs(tone(time, nodes[0] - nodes[1], rf))
+        if output == 0 or pins == 0:
+            raise ModelError("no IF or no RF at the pins")
+        gains.append(20 * math.log10(output / pins))
+    return gains[0] if isinstance(drives, Drive) else gains
+
+
+def model_two_tone(drives, power_dbm=-20.0, periods=PERIODS, samples=SAMPLES):
+    """Tones 2 and 3 grid steps above the LO: (IIP3, lower fundamental, higher IM3 product), in dBm and dB of the IF."""
+    time = time_points(periods, samples)
+    step = 1 / periods
+    emf = emf_peak(power_dbm) * (np.cos(2 * np.pi * (1 + 2 * step) * time) + np.cos(2 * np.pi * (1 + 3 * step) * time))
+    found = solve(drives, emf, time)
+    results = []
+    for nodes in ([found] if isinstance(drives, Drive) else found):
+        output = nodes[2] - nodes[3]
+        levels = {k: 20 * math.log10(abs(tone(time, output, k * step))) for k in (1, 2, 3, 4)}
+        results.append(intercept(power_dbm, (levels[2], levels[3]), (levels[1], levels[4])))
+    return results[0] if isinstance(drives, Drive) else results
+
+
+def intercept(power_dbm, fundamentals, products):
+    """Input intercept from the lower fundamental and the higher IM3 product, both in dB: Pin + (Pfund - PIM3) / 2."""
+    fundamental, product = min(fundamentals), max(products)
+    return power_dbm + (fundamental - product) / 2, fundamental, product
+
+
+def model_p1db_dbm(drive, reference_dbm=-30.0, low=-30.0, high=10.0, resolution=0.05):
+    """Available power at which the model's gain is 1 dB under its value at reference_dbm, by bisection.
+
+    Returns the power and whether it is only a lower bound (no 1 dB drop by high).
+    """
+    reference = model_gain_db(drive, reference_dbm)
+
+    def drop(power):
+        return reference - model_gain_db(drive, power)
+
+    if drop(high) < 1:
+        return high, True
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if drop(middle) < 1:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2, False

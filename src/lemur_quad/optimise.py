@@ -1,0 +1,314 @@
+"""Switch width, length, fingers and gate bias for the best worst-corner IIP3 over the corner grid."""
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import corners, kit, lut, netlist, replica, switch
+
+ROOT = Path(__file__).resolve().parents[2]
+DESIGN = ROOT / "design" / "passive_mixer.toml"
+DRIVE = ROOT / "data" / "lo_path" / "drive.csv"
+GENERATOR = "lemur-quad size (src/lemur_quad/optimise.py)"
+
+# the specification's limits that the estimates are held to
+CURRENT_LIMIT_MA = 6.0
+AREA_LIMIT_UM2 = 20000.0
+# the model leaves out the wiring and the charge of the devices, so the floor keeps 1 dB above the -7 dB row
+GAIN_FLOOR_DB = -6.0
+
+FINGERS = (2, 12)
+# the tables hold Cgg / W of 5 um fingers, which depends on the finger layout, so fingers stay near it
+FINGER_UM = (4.5, 5.5)
+LENGTHS_UM = tuple(round(0.13 + 0.01 * step, 2) for step in range(13))
+FEED_UM = (10.0, 80.0)
+SEED = 7
+GENERATIONS = 20
+POPULATION = 6
+PENALTY = 100.0
+
+# a drawn reference: `lemur-quad gds` gave this box for 20 um switches in 4 fingers and a 40 um replica feed
+REFERENCE_AREA_UM2 = 149.86 * 111.22
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Size:
+    width_um: float
+    length_um: float
+    fingers: int
+    feed_um: float
+
+    def key(self):
+        return (self.width_um, self.length_um, self.fingers, self.feed_um)
+
+
+REFERENCE = Size(20.0, 0.13, 4, 40.0)
+
+
+class LoDrive:
+    """Gate swing and supply current that the LO path delivers, from the bench and the extracted runs.
+
+    The bench rows give swing = A0 / (1 + k W) and a current linear in W at each sign-off corner. The
+    extracted rows give, at the committed width, the share of the swing that survives the wiring and
+    the current that it adds. A grid point takes the corners of its own process, interpolated in
+    temperature where there are two, and scales swing and current with its supply.
+    """
+
+    def __init__(self, path=DRIVE):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise SizingError(f"lo drive table {self.path} is missing (studies/lo_path.py --csv writes it)")
+        lines = [line for line in self.path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+        columns = "corner,process,vdd,temperature_c,switch_w_um,swing_mv,current_ma,source"
+        if not lines or lines[0].strip() != columns:
+            raise SizingError(f"{self.path}: the column line {columns!r} is missing")
+        bench, extracted = {}, {}
+        for line in lines[1:]:
+            fields = line.split(",")
+            if len(fields) != 8 or fields[7] not in ("bench", "extracted"):
+                raise SizingError(f"{self.path}: garbled line {line!r}")
+            try:
+                vdd, temperature, width, swing, current = (float(field) for field in fields[2:7])
+            except ValueError:
+                raise SizingError(f"{self.path}: not a number in {line!r}") from None
+            key = (fields[1], temperature, vdd)
+            target = bench if fields[7] == "bench" else extracted
+            target.setdefault(key, {})[width] = (swing * 1e-3, current * 1e-3)
+
+        self.fits = {}
+        for key, rows in bench.items():
+            widths = np.array(sorted(rows))
+            if len(widths) < 2:
+                raise SizingError(f"{self.path}: {key} needs bench rows at two widths at least")
+            swings = np.array([rows[width][0] for width in widths])
+            currents = np.array([rows[width][1] for width in widths])
+            # 1 / A = 1 / A0 + (k / A0) W is a straight line
+            slope, offset = np.polyfit(widths, 1 / swings, 1)
+            current_slope, current_offset = np.polyfit(widths, currents, 1)
+            if key not in extracted or len(extracted[key]) != 1:
+                raise SizingError(f"{self.path}: {key} needs one extracted row")
+            (reference, (swing_out, current_out)), = extracted[key].items()
+            if reference not in rows:
+                raise SizingError(f"{self.path}: {key} has no bench row at the extracted width {reference:g} um")
+            kept = swing_out / rows[reference][0]
+            added = current_out - rows[reference][1]
+            self.fits[key] = (offset, slope, current_offset, current_slope, kept, added)
+
+    def _corners(self, process):
+        found = sorted((key for key in self.fits if key[0] == process), key=lambda key: key[1])
+        if not found:
+            raise SizingError(f"{self.path}: no sign-off corner of process {process}")
+        return found
+
+    def at(self, process, temperature, vdd, width_um, extracted=True):
+        """Swing (V peak per side) and supply current (A) at one grid point for switches of width_um."""
+        found = self._corners(process)
+        figures = []
+        for key in found:
+            offset, slope, current_offset, current_slope, kept, added = self.fits[key]
+            swing = 1 / (offset + slope * width_um) * vdd / key[2]
+            current = (current_offset + current_slope * width_um) * vdd / key[2]
+            if extracted:
+                swing, current = swing * kept, current + added * vdd / key[2]
+            figures.append((key[1], swing, current))
+        temperatures = [figure[0] for figure in figures]
+        swing = float(np.interp(temperature, temperatures, [figure[1] for figure in figures]))
+        current = float(np.interp(temperature, temperatures, [figure[2] for figure in figures]))
+        return swing, current
+
+
+def footprint(devices):
+    """Drawn area of the devices alone (um2): MIM plates, resistor bodies and transistor channels with their diffusions."""
+    total = 0.0
+    for device in devices:
+        sizes = device.params
+        if device.kind in ("nmos", "pmos"):
+            total += sizes["w_um"] * (sizes["l_um"] + 0.6)
+        else:
+            total += sizes["w_um"] * sizes["l_um"]
+    return total
+
+
+class Model:
+    """Figures of a candidate size over a set of corners."""
+
+    def __init__(self, design, drive=None, grid=corners.GRID):
+        self.design = design
+        self.drive = drive or LoDrive()
+        self.grid = grid
+        self.tables = {process: lut.load(process) for process in {corner.process for corner in grid}}
+        self.curves = {process: replica.Curves(replica.path(process)) for process in self.tables}
+        self.channels = {}
+        self.reference = footprint(netlist.devices(self.design_for(REFERENCE)))
+        self.cache = {}
+
+    def channel(self, process, temperature, length_um):
+        key = (process, temperature, length_um)
+        if key not in self.channels:
+            self.channels[key] = switch.Channel(self.tables[process], temperature, length_um)
+        return self.channels[key]
+
+    def design_for(self, size):
+        design = {name: dict(table) if isinstance(table, dict) else table for name, table in self.design.items()}
+        design["switch"] = {"w_um": size.width_um, "l_um": size.length_um, "ng": size.fingers}
+        design["replica"] = dict(design["replica"], l_um=size.length_um)
+        design["replica_feed"] = dict(design["replica_feed"], l_um=size.feed_um)
+        return design
+
+    def area(self, size):
+        """Layout area estimate: the reference layout scaled by the device footprint."""
+        return REFERENCE_AREA_UM2 * footprint(netlist.devices(self.design_for(size))) / self.reference
+
+    def feed_ohm(self, size):
+        feed = self.design["replica_feed"]
+        return kit.RPPD_OHM_PER_SQUARE * size.feed_um / feed["w_um"]
+
+    def drives(self, size, extracted=True):
+        """The switch drive at every corner of the grid: gate dc from the replica, swing and current of the lo path."""
+        found = []
+        replica_width = self.design["replica"]["w_um"]
+        for corner in self.grid:
+            channel = self.channel(corner.process, corner.temperature, size.length_um)
+            gate = replica.gate_voltage(self.curves[corner.process], corner.temperature, size.length_um, corner.vdd,
+                                        self.feed_ohm(size), replica_width)
+            # a longer gate loads the lo path more; the drive table is at the minimum length
+            load = self.channel(corner.process, corner.temperature, kit.MIN_GATE_LENGTH_UM).cgg(0.5)
+            width = size.width_um * channel.cgg(0.5) / load
+            swing, current = self.drive.at(corner.process, corner.temperature, corner.vdd, width, extracted)
+            found.append((switch.Drive(size.width_um, channel, gate, swing), current))
+        return found
+
+    def figures(self, size, samples=32, extracted=True):
+        """Gain (dB), IIP3 (dBm), gate dc (V), swing (V) and current (mA) at every corner of the grid.
+
+        extracted takes the swing and current that the lo path delivers after extraction; without it,
+        those of the schematic's lo path bench.
+        """
+        key = (size.key(), samples, extracted)
+        if key not in self.cache:
+            found = self.drives(size, extracted)
+            drives = [drive for drive, _ in found]
+            gains = switch.model_gain_db(drives, samples=samples)
+            intercepts = switch.model_two_tone(drives, samples=samples)
+            self.cache[key] = {
+                corner.name: {"gain_db": gain, "iip3_dbm": iip3[0], "gate_v": drive.gate_dc, "swing_v": drive.swing,
+                              "current_ma": current * 1e3}
+                for corner, gain, iip3, (drive, current) in zip(self.grid, gains, intercepts, found)}
+        return self.cache[key]
+
+    def score(self, size):
+        """Worst-corner IIP3 to be maximised, less penalties for each estimate past its bound."""
+        found = self.figures(size)
+        iip3, _ = corners.worst({name: row["iip3_dbm"] for name, row in found.items()}, "floor", self.grid)
+        gain, _ = corners.worst({name: row["gain_db"] for name, row in found.items()}, "floor", self.grid)
+        current, _ = corners.worst({name: row["current_ma"] for name, row in found.items()}, "ceiling", self.grid)
+        excess = (max(0.0, GAIN_FLOOR_DB - gain) + max(0.0, current - CURRENT_LIMIT_MA)
+                  + max(0.0, self.area(size) - AREA_LIMIT_UM2) / 1000)
+        return iip3 - PENALTY * excess
+
+
+def snap(vector):
+    """A candidate vector (fingers, finger width, length index, feed length) as a drawable size."""
+    fingers = int(round(vector[0]))
+    finger = round(float(vector[1]) * 100) / 100
+    length = LENGTHS_UM[int(round(vector[2]))]
+    feed = round(float(vector[3]) * 2) / 2
+    return Size(round(fingers * finger, 2), length, fingers, feed)
+
+
+def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, population=POPULATION):
+    """Maximise objective over bounds with differential evolution, a fixed seed and a fixed count of generations."""
+    result = differential_evolution(lambda vector: -objective(vector), bounds, integrality=integrality, seed=seed,
+                                    maxiter=generations, popsize=population, tol=0, polish=False, updating="deferred",
+                                    workers=1, init="sobol")
+    return result.x, -result.fun, result.nfev
+
+
+def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION):
+    bounds = [FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
+    vector, best, count = search(lambda vector: model.score(snap(vector)), bounds, [True, False, True, False],
+                                 seed, generations, population)
+    return snap(vector), best, count
+
+
+def write(path, size, design_text):
+    """The design file with its switch, replica length and replica feed replaced, and nothing else touched."""
+    text = design_text
+    for table, key, value in (("switch", "w_um", f"{size.width_um:g}"), ("switch", "l_um", f"{size.length_um:g}"),
+                              ("switch", "ng", f"{size.fingers}"), ("replica", "l_um", f"{size.length_um:g}"),
+                              ("replica_feed", "l_um", f"{size.feed_um:g}")):
+        pattern = rf"(?ms)^(\[{table}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*$"
+        text, count = re.subn(pattern, lambda match: match.group(1) + (value if "." in value or key == "ng" else f"{value}.0"), text)
+        if count != 1:
+            raise SizingError(f"the design file has no {key} in [{table}]")
+    # an unchanged design keeps its date, so make rebuilds nothing after it
+    if not Path(path).is_file() or Path(path).read_text() != text:
+        Path(path).write_text(text)
+
+
+def table(model, size):
+    lines = ["| corner | gain (dB) | IIP3 (dBm) | P1dB (dBm) | current (mA) | gate dc (V) | swing (mV peak) |",
+             "|---|---|---|---|---|---|---|"]
+    found = model.figures(size)
+    for corner in model.grid:
+        row = found[corner.name]
+        drive = switch.Drive(size.width_um, model.channel(corner.process, corner.temperature, size.length_um),
+                             row["gate_v"], row["swing_v"])
+        p1db, bound = switch.model_p1db_dbm(drive)
+        shown = f">= {p1db:.1f}" if bound else f"{p1db:.1f}"
+        lines.append(f"| {corner.name} | {row['gain_db']:.2f} | {row['iip3_dbm']:.1f} | {shown} | {row['current_ma']:.2f} "
+                     f"| {row['gate_v']:.3f} | {row['swing_v'] * 1e3:.0f} |")
+    worst_lines = []
+    for figure, sense in (("gain_db", "floor"), ("iip3_dbm", "floor"), ("current_ma", "ceiling")):
+        value, name = corners.worst({key: row[figure] for key, row in found.items()}, sense, model.grid)
+        worst_lines.append(f"worst {figure}: {value:.2f} at {name}")
+    return lines, worst_lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lemur-quad size", description=__doc__)
+    parser.add_argument("design", nargs="?", default=str(DESIGN), help="design file, rewritten in place unless -o")
+    parser.add_argument("-o", "--output", help="where the sized design goes (default: the design file)")
+    parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--report", type=Path, help="also write what is printed to this markdown file")
+    args = parser.parse_args(argv)
+
+    started = time.process_time()
+    try:
+        design = netlist.load(args.design)
+        model = Model(design)
+        chosen, best, count = size(model, args.seed, args.generations)
+        lines, worst_lines = table(model, chosen)
+        write(args.output or args.design, chosen, Path(args.design).read_text())
+    except (SizingError, netlist.DesignError, lut.TableError, replica.ReplicaError, switch.ModelError,
+            corners.CornerError, kit.KitError) as error:
+        print(f"lemur-quad size: {error}", file=sys.stderr)
+        return 2
+    summary = (f"switch W {chosen.width_um:g} um, L {chosen.length_um:g} um, {chosen.fingers} fingers; "
+               f"replica feed {chosen.feed_um:g} um; worst-corner IIP3 less penalties {best:.2f} dBm")
+    cost = (f"area estimate {model.area(chosen):.0f} um2; {count} candidates; "
+            f"{time.process_time() - started:.0f} s of CPU")
+    print(summary)
+    print("\n".join(lines))
+    print("\n".join(worst_lines))
+    print(cost)
+    if args.report:
+        command = "lemur-quad size " + " ".join(argv if argv is not None else sys.argv[1:])
+        text = ["# Switch sizing", "",
+                f"Generated by {GENERATOR} with `{command}`. The figures are the model's predictions over the "
+                "27-point grid, with the swing and current that the LO path delivers after extraction.", "",
+                summary + ".", "", *lines, "", *(f"- {line}" for line in worst_lines), f"- {cost}", ""]
+        args.report.write_text("\n".join(text))
+    return 0

@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+import pytest
+
+from lemur_quad import lut, switch
+
+
+class Step:
+    """A channel that is a fixed conductance per um above its threshold and nearly open below it."""
+
+    def __init__(self, siemens_um, vth=0.5, knee=0.002):
+        self.vth = vth
+        self.grid = np.arange(switch.GRID_LOW_V, switch.GRID_HIGH_V + switch.GRID_STEP_V / 2, switch.GRID_STEP_V)
+        self.values = siemens_um / (1 + np.exp(np.clip(-self.grid / knee, -700, 700))) + 1e-12
+        self.integral = switch.integral(self.values)
+
+
+@pytest.fixture(scope="module")
+def channel():
+    return switch.Channel(lut.load("tt"), 27, 0.13)
+
+
+def test_square_commutation_gives_two_over_pi_with_the_divider():
+    # 25 ohm switches gated 30 mV short of their threshold by a 0.6 V sine: each conducts for pi - 2a of
+    # every half period, a = asin(0.05), so the IF is 2/pi cos(a) times 1000 / (1000 + 2 x 25) of the pins
+    drive = switch.Drive(20.0, Step(1 / 500, knee=0.001), 0.47, 0.6, common_ohm=1e12, source_ohm=1e-3)
+    expected = 20 * math.log10(2 / math.pi * math.cos(math.asin(0.05)) * 1000 / 1050)
+    assert switch.model_gain_db(drive, -60, samples=1024) == pytest.approx(expected, abs=0.02)
+
+
+def test_intercept_takes_the_lower_fundamental_and_the_higher_product():
+    for fundamentals in ((-29.0, -29.4), (-29.4, -29.0)):
+        for products in ((-90.0, -88.0), (-88.0, -90.0)):
+            assert switch.intercept(-20, fundamentals, products) == (-20 + (-29.4 + 88.0) / 2, -29.4, -88.0)
+
+
+def test_table_switch_is_third_order(channel):
+    # a slope of 3 dB per dB between -20 and -10 dBm means the intercept is the same from both
+    drive = switch.Drive(20.0, channel, 0.57, 0.52)
+    low, _, _ = switch.model_two_tone(drive, -20)
+    high, _, _ = switch.model_two_tone(drive, -10)
+    assert high == pytest.approx(low, abs=0.5)
+
+
+def test_wider_switch_has_more_gain_and_intercept(channel):
+    narrow = switch.Drive(10.0, channel, 0.57, 0.52)
+    wide = switch.Drive(40.0, channel, 0.57, 0.52)
+    assert switch.model_gain_db(wide) > switch.model_gain_db(narrow)
+    assert switch.model_two_tone(wide)[0] > switch.model_two_tone(narrow)[0]
+
+
+def test_more_swing_raises_gain(channel):
+    weak = switch.Drive(20.0, channel, 0.57, 0.40)
+    strong = switch.Drive(20.0, channel, 0.57, 0.60)
+    assert switch.model_gain_db(strong) > switch.model_gain_db(weak)
+
+
+def test_batch_matches_single_drives(channel):
+    drives = [switch.Drive(20.0, channel, 0.57, 0.52), switch.Drive(30.0, channel, 0.60, 0.45)]
+    assert switch.model_gain_db(drives) == pytest.approx([switch.model_gain_db(drive) for drive in drives], abs=1e-9)
+
+
+def test_p1db_of_a_compressing_quad(channel):
+    drive = switch.Drive(20.0, channel, 0.57, 0.52)
+    power, bound = switch.model_p1db_dbm(drive)
+    reference = switch.model_gain_db(drive, -30)
+    assert not bound
+    assert reference - switch.model_gain_db(drive, power) == pytest.approx(1, abs=0.05)
+
+
+def test_p1db_past_the_search_is_a_lower_bound(channel):
+    drive = switch.Drive(20.0, channel, 0.57, 0.52)
+    assert switch.model_p1db_dbm(drive, high=-10) == (-10, True)
+
+
+def test_channel_follows_the_table_inside_it(channel):
+    table = lut.load("tt")
+    for overdrive in (0.05, 0.3, 0.6):
+        assert channel(overdrive) == pytest.approx(1 / table(27, 0.13, overdrive).ron_w, rel=1e-3)
+
+
+def test_channel_tails_fall_below_and_rise_above_the_table(channel):
+    first, last = channel.overdrives[0], channel.overdrives[-1]
+    assert channel(first - 0.2) < channel(first) / 10
+    assert channel(last + 0.2) > channel(last)
+
+
+def test_overdrive_past_the_sampled_range_fails(channel):
+    with pytest.raises(switch.ModelError, match="outside"):
+        channel(switch.GRID_HIGH_V + 0.1)
+
+
+def test_emf_of_the_available_power():
+    # 0 dBm into 50 ohm is 316 mV peak per side
+    assert switch.emf_peak(0) / 2 == pytest.approx(0.3162, abs=1e-4)

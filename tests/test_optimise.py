@@ -1,0 +1,169 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from lemur_quad import corners, kit, netlist, optimise
+from lemur_quad.layout import build
+from lemur_quad.optimise import LoDrive, Size, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "passive_mixer.toml"
+
+
+def test_search_finds_a_known_optimum_with_integer_fingers():
+    def objective(vector):
+        return -(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2
+
+    vector, best, count = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=30)
+
+    assert vector[0] == 3 and float(vector[0]).is_integer()
+    assert vector[1] == pytest.approx(0.7, abs=0.02)
+    assert best == pytest.approx(0, abs=1e-3)
+    assert count > 0
+
+
+def test_search_is_the_same_every_run():
+    def objective(vector):
+        return -abs(vector[0] - 5) - abs(vector[1] - 1.3)
+
+    first = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=5)
+    second = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=5)
+    assert first[0].tolist() == second[0].tolist()
+
+
+def test_snap_draws_whole_fingers_on_the_grid():
+    size = optimise.snap([3.6, 4.987, 2.2, 33.3])
+    assert size == Size(19.96, 0.15, 4, 33.5)
+    assert round(size.width_um / size.fingers * 100, 6) == round(size.width_um / size.fingers * 100)
+
+
+def drive_file(path, rows):
+    path.write_text("# test table\ncorner,process,vdd,temperature_c,switch_w_um,swing_mv,current_ma,source\n"
+                    + "\n".join(rows) + "\n")
+    return path
+
+
+BENCH = ["ss_cold_low,ss,1.08,-40,10,600,1.4,bench", "ss_cold_low,ss,1.08,-40,20,570,1.6,bench",
+         "ss_hot_low,ss,1.08,125,10,590,1.5,bench", "ss_hot_low,ss,1.08,125,20,560,1.7,bench",
+         "ss_cold_low,ss,1.08,-40,20,450,2.1,extracted", "ss_hot_low,ss,1.08,125,20,420,2.2,extracted"]
+
+
+def test_drive_at_a_measured_corner(tmp_path):
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", BENCH))
+    assert drive.at("ss", -40, 1.08, 20, extracted=False) == pytest.approx((0.570, 1.6e-3))
+    assert drive.at("ss", -40, 1.08, 20) == pytest.approx((0.450, 2.1e-3))
+    # 1 / A is a straight line in W through the two bench widths
+    assert drive.at("ss", -40, 1.08, 40, extracted=False)[0] == pytest.approx(1 / (3 / 0.570 - 2 / 0.600))
+
+
+@pytest.mark.parametrize("order", [BENCH, BENCH[::-1]])
+def test_drive_between_two_temperatures_in_either_order(tmp_path, order):
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", order))
+    swing, current = drive.at("ss", 42.5, 1.08, 20)
+    assert swing == pytest.approx(0.435)
+    assert current == pytest.approx(2.15e-3)
+
+
+def test_drive_scales_with_the_supply(tmp_path):
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", BENCH))
+    assert drive.at("ss", -40, 1.32, 20)[0] == pytest.approx(0.450 * 1.32 / 1.08)
+
+
+def test_drive_of_an_unmeasured_process_fails(tmp_path):
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", BENCH))
+    with pytest.raises(SizingError, match="no sign-off corner of process ff"):
+        drive.at("ff", 27, 1.2, 20)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (BENCH[:-1], "needs one extracted row"),
+    (BENCH[1:], "two widths"),
+    (BENCH[:-1] + ["ss_hot_low,ss,1.08,125,20,4x0,2.2,extracted"], "not a number"),
+    (BENCH[:-1] + ["ss_hot_low,ss,1.08,125,20,420,2.2"], "garbled line"),
+    (BENCH[:-1] + ["ss_hot_low,ss,1.08,125,20,420,2.2,typed"], "garbled line"),
+])
+def test_garbled_drive_table_fails(tmp_path, rows, message):
+    with pytest.raises(SizingError, match=message):
+        LoDrive(drive_file(tmp_path / "drive.csv", rows))
+
+
+def test_missing_drive_table_fails(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        LoDrive(tmp_path / "drive.csv")
+
+
+def test_committed_drive_table_reads():
+    drive = LoDrive()
+    swing, current = drive.at("tt", 27, 1.2, 20)
+    assert 0.3 < swing < 0.8 and 1e-3 < current < 6e-3
+
+
+@pytest.fixture(scope="module")
+def model():
+    return optimise.Model(netlist.load(DESIGN), grid=corners.SIGNOFF)
+
+
+def test_area_estimate_of_the_reference_is_its_layout(model):
+    assert model.area(optimise.REFERENCE) == pytest.approx(optimise.REFERENCE_AREA_UM2, rel=1e-9)
+
+
+def test_area_estimate_against_the_generator(model, tmp_path):
+    for size in (Size(60.0, 0.13, 12, 40.0), Size(9.6, 0.13, 2, 15.0)):
+        box = build(model.design_for(size), tmp_path / "sized.gds")
+        drawn = box.width() * box.height()
+        assert model.area(size) == pytest.approx(drawn, rel=0.05)
+
+
+def test_score_penalises_a_gain_under_the_floor(model, monkeypatch):
+    size = Size(20.0, 0.13, 4, 40.0)
+    free = model.score(size)
+    monkeypatch.setattr(optimise, "GAIN_FLOOR_DB", 0.0)
+    model.cache.clear()
+    assert model.score(size) < free - 100
+
+
+def test_write_changes_only_the_sized_keys(tmp_path):
+    text = DESIGN.read_text()
+    target = tmp_path / "design.toml"
+    optimise.write(target, Size(24.5, 0.14, 5, 31.5), text)
+
+    before, after = tomllib.loads(text), tomllib.loads(target.read_text())
+    assert after["switch"] == {"w_um": 24.5, "l_um": 0.14, "ng": 5}
+    assert after["replica"]["l_um"] == 0.14 and after["replica_feed"]["l_um"] == 31.5
+    changed = {name for name in before if before[name] != after[name]}
+    assert changed == {"switch", "replica", "replica_feed"}
+
+
+def test_write_without_a_key_fails(tmp_path):
+    text = DESIGN.read_text().replace("[replica_feed]", "[replica_fed]")
+    with pytest.raises(SizingError, match=r"no l_um in \[replica_feed\]"):
+        optimise.write(tmp_path / "design.toml", Size(20.0, 0.13, 4, 40.0), text)
+
+
+def test_gain_at_tt_against_a_transient_of_the_schematic(tmp_path):
+    design = netlist.load(DESIGN)
+    size = Size(design["switch"]["w_um"], design["switch"]["l_um"], design["switch"]["ng"],
+                design["replica_feed"]["l_um"])
+    tt = [corner for corner in corners.SIGNOFF if corner.name == "tt"]
+    predicted = optimise.Model(design, grid=tt).figures(size, extracted=False)["tt"]["gain_db"]
+
+    deck = (ROOT / "benches" / "conversion.sp").read_text()
+    deck, found = re.subn(r"(?m)^\.include\s+\S*passive_mixer\.spice\s*$", f".include {ROOT / 'cells' / 'passive_mixer.spice'}", deck)
+    assert found == 1
+    (tmp_path / "conversion.sp").write_text(deck)
+    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=tmp_path, env=os.environ | {"PDK": kit.NAME},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py"), str(tmp_path / "conversion.raw")],
+                          capture_output=True, text=True)
+    assert post.returncode == 0, post.stderr
+    simulated = float(re.search(r"(?m)^gain_db = (\S+)$", post.stdout).group(1))
+
+    assert predicted == pytest.approx(simulated, abs=0.5)

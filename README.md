@@ -26,20 +26,28 @@ through high-value rppd resistors. The block has no bias pin.
 
 ## Use
 
-    make mixer    # netlist and layout from the design file, then the whole sign-off
+    make mixer    # sizing, netlist and layout from the design file, then the whole sign-off
     make test     # pytest, the whole sign-off run, and the pending list
 
 Both commands first build the project's own Python environment in `build/venv` from
 `pyproject.toml` (once, and again when that file changes) and run the tool from there,
-so no package has to be installed beforehand. `make netlist` writes
-`cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make gds` writes
-`build/gds/passive_mixer.gds`. `make lo-path` runs the LO buffer bench at the four
-sign-off corners. `make lut` rebuilds the switch lookup tables in `data/lut/`, with
-`reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs). `make
-match-thesis` runs the L-match calculator (`lemur-quad match`) on the thesis's Tables 5
-and 7 and writes `reports/match_vs_thesis.md`. The thesis tables in `data/thesis/` are
-extracted from the thesis's text by `python3 studies/thesis_tables.py THESIS_TEXT` on a
-machine that keeps that text. CI reads the committed tables and rebuilds none of them.
+so no package has to be installed beforehand.
+
+`make mixer` starts with `lemur-quad size`, which sizes the switches and their gate bias
+over the 27-point corner grid in a few minutes of CPU. It rewrites the design file only
+when the sizes change, and `doc/sizing_model.md` describes its model. `make netlist`
+writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make gds` writes
+`build/gds/passive_mixer.gds`.
+
+| Target | Job |
+|---|---|
+| `make lo-path` | the LO buffer bench at the four sign-off corners |
+| `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
+| `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
+
+The thesis tables in `data/thesis/` are extracted from the thesis's text by
+`python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
+the committed tables and rebuilds none of them.
 
 ## Tools
 

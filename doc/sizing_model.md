@@ -1,0 +1,63 @@
+# Sizing model
+
+`lemur-quad size` chooses the switch width, length and fingers and the replica feed
+resistor, which sets the switch gate DC. It rewrites only the `[switch]`, `[replica]` (its
+length follows the switch) and `[replica_feed]` tables of `design/passive_mixer.toml`, and
+leaves the LO path as the LO path report chose it. `make mixer` runs it before the
+netlist, the layout and the sign-off, and the design file keeps its date when the sizes
+do not change.
+
+## Model of the quad
+
+Each switch is a charge-sheet channel. The current from terminal a to terminal b is
+F(VG - Vb - Vth) - F(VG - Va - Vth) times the width, where F is the integral over
+overdrive of the channel conductance per um that the lookup tables give (1 / Ron x W at
+2 mV drain bias). For a small drain voltage this is the table's Ron at the mid-point
+overdrive, and for a large one the current saturates as a channel does. Below the table
+the conductance falls on the subthreshold slope of its first five rows, and above it
+rises on the slope of its last five.
+
+The four switches, the two 25 ohm source halves, the 1 kohm IF load and the four
+common-mode resistors form a resistive network with no charge, so every time point of a
+window is solved on its own by Newton steps, with each step halved where it would raise
+the node residual. A window is 16 LO periods of 32 points each, and the tones lie on the
+grid of 1/16 of the LO frequency, in the same order as in the benches. Gain is the
+differential IF over the differential RF at the pins at -30 dBm. IIP3 comes from two
+tones at -20 dBm per tone, two and three grid steps above the LO, from the lower
+fundamental and the higher IM3 product. P1dB is found by bisection to 0.05 dB between
+-30 and +10 dBm.
+
+| Input | Source |
+|---|---|
+| Ron and Cgg of the switch | lookup tables in `data/lut/`, by process, temperature and length |
+| gate DC | replica diode curves in `data/lut/replica_*.csv`, solved against the feed resistor at 260 ohm/sq |
+| LO swing and current | `data/lo_path/drive.csv`: the LO path bench at switch widths of 10, 20 and 40 um, and the delivered swing and current after extraction at the committed width |
+
+The swing at a width W is A0 / (1 + k W), fitted to the bench rows of each sign-off
+corner, times the share of the swing that survived extraction at that corner. A longer
+gate counts as a wider one in proportion to its Cgg per um. A grid point takes the
+sign-off corners of its own process, interpolated in temperature where there are two
+(ss), and scales the swing and the current with its supply. The area estimate is the
+committed layout's box scaled by the devices' drawn area.
+
+## Search
+
+The search is scipy's differential evolution with seed 7, 20 generations and a
+population of 6 per variable, over the fingers (2 to 12, whole), the finger width (4.5 to
+5.5 um, because the tables hold Cgg of 5 um fingers), the length (0.13 to 0.25 um in
+10 nm steps) and the feed resistor length (10 to 80 um in 0.5 um steps). It maximises the
+worst IIP3 over the 27 grid points, and each estimate past its bound costs 100 dB per dB
+of gain under the -6 dB floor, per mA over 6 mA and per 1000 um2 over 20000 um2. The
+floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
+
+## What the model leaves out
+
+- the charge of the switches (Cgs, Cgd and the junctions), so the LO feedthrough and the
+  capacitive part of the distortion are not predicted
+- the body effect: the tables are at zero source-to-bulk voltage, while the RF and IF
+  nodes carry the signal about VSS
+- the 10 pF DC blocks of the bench, whose reactance at 5.25 GHz is 3 ohm
+- the forward bias of the source and drain junctions at large signals, so P1dB above
+  about 0 dBm is optimistic
+- the gate's own response: the gate is a sine of the delivered swing about the replica's
+  DC, where the split-gate inverter drives a waveform nearer a square

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lemur_quad import kit, spectrum
+from lemur_quad import kit, ngspice, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "conversion.sp"
@@ -27,19 +26,18 @@ def post(folder=None, *arguments):
     return done, figures
 
 
+def kit_header(folder, process="tt"):
+    """A corner header as signoff writes one: the kit's models, the temperature and the supply."""
+    path = folder / "header.spice"
+    path.write_text("\n".join(["* tt", *kit.model_lines(process), ".temp 27", ".param vdd=1.2"]) + "\n")
+    return path
+
+
 @pytest.fixture(scope="module")
 def ideal_run(tmp_path_factory):
     """The conversion bench on the ideal stand-in, with the kit's start-up file and one thread."""
     folder = tmp_path_factory.mktemp("conversion")
-    deck, found = re.subn(r"(?m)^\.include\s+\S*passive_mixer\.spice\s*$", f".include {IDEAL_MIXER}", DECK.read_text())
-    assert found == 1, "the bench no longer includes cells/passive_mixer.spice on a line of its own"
-    (folder / "conversion.sp").write_text(deck)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-
-    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, env=os.environ | {"PDK": kit.NAME},
-                          capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0 and not re.search(r"(?mi)^\s*error", done.stdout + done.stderr), f"ngspice failed, see {folder}/run.log"
+    ngspice.run(ngspice.deck(DECK, kit_header(folder), IDEAL_MIXER), folder)
 
     result, figures = post(folder)
     assert result.returncode == 0, result.stderr

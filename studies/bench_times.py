@@ -25,16 +25,18 @@ def read(report_path):
     if not spec:
         raise TimesError(f"{report_path}: the report has no spec check, so no bench ran")
 
-    # one folder per bench, one per corner or sample below it
-    runs = sorted((report_path.parent / "spec").glob("*/*/run.log"))
-    if not runs:
+    # one folder per bench, one per corner or sample below it, and a command bench's own runs one level deeper
+    points = sorted(path for path in (report_path.parent / "spec").glob("*/*") if path.is_dir())
+    if not points:
         raise TimesError(f"{report_path.parent / 'spec'}: no bench runs")
     times = defaultdict(list)
-    for log in runs:
-        found = ANALYSIS.findall(log.read_text(errors="replace"))
-        if len(found) != 1:
-            raise TimesError(f"{log}: expected one 'Total analysis time' line (rusage time), found {len(found)}")
-        times[log.parent.parent.name].append((float(found[0]), log.parent.name))
+    for point in points:
+        logs = [log for log in [point / "run.log", *sorted(point.glob("*/run.log"))] if log.is_file()]
+        # a reset zeroes the count, and our decks reset before every analysis after the first, so the lines add up
+        found = [float(seconds) for log in logs for seconds in ANALYSIS.findall(log.read_text(errors="replace"))]
+        if not found:
+            raise TimesError(f"{point}: no 'Total analysis time' line (rusage time) in {len(logs)} run logs")
+        times[point.parent.name].append((sum(found), point.name))
     return times
 
 

@@ -44,8 +44,39 @@ def test_report_without_spec_fails(tmp_path):
 
 
 def test_log_without_time_fails(tmp_path):
-    with pytest.raises(bench_times.TimesError, match="found 0"):
+    with pytest.raises(bench_times.TimesError, match="no 'Total analysis time' line"):
         bench_times.read(make(tmp_path, {("conversion", "tt"): None}))
+
+
+def test_two_analyses_in_one_log_add_up(tmp_path):
+    report = make(tmp_path, {("two_tone", "tt"): 50.0})
+    log = tmp_path / "spec" / "two_tone" / "tt" / "run.log"
+    log.write_text(log.read_text() + "Total analysis time (seconds) = 52.5\n")
+
+    assert bench_times.read(report) == {"two_tone": [(102.5, "tt")]}
+
+
+def test_command_bench_runs_add_up_per_corner(tmp_path):
+    report = make(tmp_path, {("conversion", "tt"): 80.0})
+    for corner, seconds in (("tt", (40.0, 41.0, 42.5)), ("ss_hot_low", (45.0, 46.0))):
+        for index, value in enumerate(seconds):
+            run = tmp_path / "spec" / "compression" / corner / f"run{index + 1}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"Total analysis time (seconds) = {value}\n")
+        (tmp_path / "spec" / "compression" / corner / "command.log").write_text("p1db_dbm = 1\n")
+
+    times = bench_times.read(report)
+
+    assert sorted(times["compression"]) == [(91.0, "ss_hot_low"), (123.5, "tt")]
+    assert "| compression | 2 | 214.5 | 123.5 | tt |" in bench_times.table(times)
+
+
+def test_command_bench_without_runs_fails(tmp_path):
+    report = make(tmp_path, {("conversion", "tt"): 80.0})
+    (tmp_path / "spec" / "compression" / "tt").mkdir(parents=True)
+
+    with pytest.raises(bench_times.TimesError, match="compression/tt: no 'Total analysis time' line"):
+        bench_times.read(report)
 
 
 def test_no_runs_fails(tmp_path):

@@ -139,3 +139,94 @@ def test_garbled_raw_file_fails(tmp_path):
     path.write_text("Title: x\nNo. Variables: two\nVariables:\nBinary:\n")
     with pytest.raises(MeasureError, match="garbled header"):
         spectrum.read_raw(path)
+
+
+IF_TONES = (20e6, 30e6)
+IM3 = (10e6, 40e6)
+
+
+def irregular_time(stop=130e-9, step=4e-12, seed=2):
+    steps = np.random.default_rng(seed).uniform(0.25 * step, step, int(stop / (0.25 * step)))
+    time = np.concatenate(([0], np.cumsum(steps)))
+    return time[time < stop]
+
+
+def test_two_tone_record_with_im3_at_minus_60_dbc():
+    time = irregular_time()
+    phases = (0.3, -1.2, 2.0, 0.9)
+    signal = (0.1 * np.cos(2 * math.pi * IF_TONES[0] * time + phases[0]) + 0.1 * np.cos(2 * math.pi * IF_TONES[1] * time + phases[1])
+              + 1e-4 * np.cos(2 * math.pi * IM3[0] * time + phases[2]) + 1e-4 * np.cos(2 * math.pi * IM3[1] * time + phases[3])
+              # lo and rf left at the if port, far above the tones
+              + 0.05 * np.cos(2 * math.pi * LO * time) + 0.02 * np.cos(2 * math.pi * (RF + LO) * time) + 0.3)
+
+    fundamentals = spectrum.amplitudes(time, signal, IF_TONES, START, WINDOW)
+    products = spectrum.amplitudes(time, signal, IM3, START, WINDOW)
+
+    # the lo and rf leak a little into the products on irregular steps, which moves the intercept by at most half this
+    assert fundamentals == pytest.approx([0.1, 0.1], rel=1e-4)
+    for product in products:
+        assert 20 * math.log10(product / 0.1) == pytest.approx(-60, abs=0.05)
+
+
+def cubic_two_tone(amplitude, a1, a3, fifth=0.0, step=4e-12):
+    """Output of y = a1 x + a3 x^3 (+ fifth x^5) for two tones of this amplitude at 20 and 30 MHz."""
+    time = irregular_time(step=step)
+    x = amplitude * (np.cos(2 * math.pi * IF_TONES[0] * time) + np.cos(2 * math.pi * IF_TONES[1] * time))
+    y = a1 * x + a3 * x ** 3 + fifth * x ** 5
+    return (spectrum.amplitudes(time, y, IF_TONES, START, WINDOW), spectrum.amplitudes(time, y, IM3, START, WINDOW))
+
+
+@pytest.mark.parametrize("a3", [-0.02, 0.02])
+def test_intercept_of_a_cubic_matches_hand_value(a3):
+    a1, amplitude = 0.5, 0.05
+    fundamentals, products = cubic_two_tone(amplitude, a1, a3)
+
+    # levels in dB of a volt of amplitude, so the intercept is 20 log10 of the intercept amplitude
+    intercept = spectrum.intercept_dbm(20 * math.log10(amplitude), fundamentals, products)
+
+    assert intercept == pytest.approx(20 * math.log10(math.sqrt(4 * a1 / (3 * abs(a3)))), abs=0.01)
+
+
+def test_im3_slope_of_a_cubic_is_three():
+    low = cubic_two_tone(0.05, 0.5, -0.02)[1]
+    high = cubic_two_tone(0.05 * 10 ** 0.5, 0.5, -0.02)[1]
+
+    slope = spectrum.im3_slope(20 * math.log10(0.05), low, 20 * math.log10(0.05) + 10, high)
+
+    assert slope == pytest.approx(3, abs=1e-3)
+
+
+def test_im3_slope_with_a_fifth_order_term_leaves_three():
+    low = cubic_two_tone(0.3, 0.5, -0.02, fifth=0.05)[1]
+    high = cubic_two_tone(0.3 * 10 ** 0.5, 0.5, -0.02, fifth=0.05)[1]
+
+    assert spectrum.im3_slope(0, low, 10, high) > 3.3
+
+
+@pytest.mark.parametrize("fundamentals", [(1e-2, 2e-2), (2e-2, 1e-2)])
+@pytest.mark.parametrize("products", [(1e-5, 4e-5), (4e-5, 1e-5)])
+def test_intercept_takes_lower_fundamental_and_higher_product(fundamentals, products):
+    # -20 + (20 log10(1e-2) - 20 log10(4e-5)) / 2
+    assert spectrum.intercept_dbm(-20, fundamentals, products) == pytest.approx(-20 + 10 * math.log10(250), abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [((1e-5, 4e-5), (1e-3, 4e-3)), ((4e-5, 1e-5), (4e-3, 1e-3))])
+def test_im3_slope_takes_higher_product_at_each_level(low, high):
+    assert spectrum.im3_slope(-20, low, -10, high) == pytest.approx(4, abs=1e-9)
+
+
+def test_intercept_without_products_fails():
+    with pytest.raises(MeasureError, match="no IM3 product"):
+        spectrum.intercept_dbm(-20, (1e-2, 1e-2), (0, 0))
+    with pytest.raises(MeasureError, match="no fundamental"):
+        spectrum.intercept_dbm(-20, (0, 1e-2), (1e-5, 1e-5))
+    with pytest.raises(MeasureError, match="must lie above"):
+        spectrum.im3_slope(-10, (1e-5,), -20, (1e-3,))
+
+
+def test_available_power_of_the_bench_source():
+    # 316 mV peak per side, so 632 mV differential, is 0 dBm from 50 ohm
+    assert spectrum.available_dbm(2 * math.sqrt(0.4) / 2) == pytest.approx(0, abs=1e-9)
+    assert spectrum.available_dbm(2 * 0.0316228) == pytest.approx(-20, abs=1e-3)
+    with pytest.raises(MeasureError, match="no available power"):
+        spectrum.available_dbm(0)

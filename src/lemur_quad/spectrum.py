@@ -169,3 +169,124 @@ def gain_db(record, start, length, rf=RF_HZ, intermediate=IF_HZ):
 def supply_ma(record, start, length, source="vdd", frequencies=(LO_HZ,)):
     """Mean current drawn from the supply source, in mA. ngspice counts a source's current into its + pin."""
     return -1e3 * mean(record.time, record[f"i({source})"], start, length, frequencies)
+
+
+def amplitudes(time, signal, frequencies, start, length):
+    """Peak amplitude of each tone over one window."""
+    return [abs(tone(time, signal, frequency, start, length)) for frequency in frequencies]
+
+
+def available_dbm(emf_peak, resistance=50.0):
+    """Available power of a source of this peak emf and resistance, in dBm."""
+    if not emf_peak > 0:
+        raise MeasureError(f"a source of {emf_peak:g} V peak has no available power")
+    return 10 * math.log10(emf_peak ** 2 / (8 * resistance) / 1e-3)
+
+
+def intercept_dbm(power_dbm, fundamentals, products):
+    """Input third-order intercept, Pin + (Pfund - PIM3) / 2, from the lower fundamental and the higher IM3 product."""
+    fundamental, product = min(fundamentals), max(products)
+    if not fundamental > 0:
+        raise MeasureError("no fundamental at the output")
+    if not product > 0:
+        raise MeasureError("no IM3 product at the output, so the intercept is not defined")
+    return power_dbm + 10 * math.log10(fundamental / product)
+
+
+def im3_slope(low_dbm, low_products, high_dbm, high_products):
+    """dB of the higher IM3 product per dB of input between two levels."""
+    if not high_dbm > low_dbm:
+        raise MeasureError(f"the second level ({high_dbm:g} dBm) must lie above the first ({low_dbm:g} dBm)")
+    low, high = max(low_products), max(high_products)
+    if not (low > 0 and high > 0):
+        raise MeasureError("no IM3 product at one of the levels")
+    return 20 * math.log10(high / low) / (high_dbm - low_dbm)
+
+
+class Compression:
+    """The runs of a P1dB search and the figure they give."""
+
+    def __init__(self, reference_dbm):
+        self.reference_dbm = reference_dbm
+        self.reference_db = None
+        self.runs = []
+        self.figure_dbm = None
+        self.bracket = None
+        self.notes = []
+
+    def drop(self, gain):
+        return self.reference_db - gain
+
+
+def _guess(runs, target):
+    """Where the drop reaches target, by a secant on the log of the drop through the two runs nearest to it,
+    or on the power law of a cubic (drop in proportion to power) from the nearest run when there is one only."""
+    nearest = sorted(((abs(math.log(drop / target)), power, drop) for power, _, drop in runs if drop > 0))
+    if not nearest:
+        raise MeasureError("no run is compressed at all, so there is nothing to interpolate")
+    _, power, drop = nearest[0]
+    for _, other, other_drop in nearest[1:]:
+        if other != power and other_drop != drop:
+            slope = math.log(drop / other_drop) / (power - other)
+            if slope > 0:
+                return power + math.log(target / drop) / slope
+            break
+    return power + 10 * math.log10(target / drop)
+
+
+def p1db_search(gain_at, reference_dbm=-30.0, low_dbm=-6.0, high_dbm=6.0, tolerance_db=0.25, runs=6, drop_db=1.0):
+    """Input power at which the gain falls drop_db below its value at reference_dbm.
+
+    gain_at(power_dbm) runs one window and returns the gain in dB. The reference run counts among
+    the runs. The figure is the lower end of the last bracket: a power compressed by less than
+    drop_db, within tolerance_db of one compressed by drop_db or more unless a note says otherwise."""
+    if not reference_dbm < low_dbm < high_dbm:
+        raise MeasureError(f"the reference ({reference_dbm:g} dBm) must lie below the bracket ({low_dbm:g} to {high_dbm:g} dBm)")
+    if runs < 3:
+        raise MeasureError(f"a search needs at least three runs (reference and bracket), not {runs}")
+    result = Compression(reference_dbm)
+
+    def measure(power):
+        gain = gain_at(power)
+        if not math.isfinite(gain):
+            raise MeasureError(f"the gain at {power:g} dBm is {gain}")
+        if result.reference_db is None:
+            result.reference_db = gain
+        result.runs.append((power, gain, result.drop(gain)))
+        return result.drop(gain)
+
+    measure(reference_dbm)
+
+    # bracket, moved down towards the reference when its lower end is already compressed
+    low_drop = measure(low_dbm)
+    if low_drop >= drop_db:
+        low, high = reference_dbm, low_dbm
+        result.notes.append(f"{low_dbm:g} dBm is already compressed by {low_drop:.3f} dB, so the bracket moved down "
+                            f"towards {reference_dbm:g} dBm")
+    else:
+        high_drop = measure(high_dbm)
+        if high_drop < drop_db:
+            result.figure_dbm = high_dbm
+            result.bracket = (high_dbm, math.inf)
+            result.notes.append(f"{high_dbm:g} dBm is compressed by only {high_drop:.3f} dB, so {high_dbm:g} dBm is a lower bound of P1dB")
+            return result
+        low, high = low_dbm, high_dbm
+
+    # secant steps, each pushed 0.4 tolerance past its estimate towards the end that the last run left
+    # in place, so that a good estimate closes the bracket from both sides
+    push = 0.0
+    while high - low > tolerance_db and len(result.runs) < runs:
+        guess = _guess(result.runs, drop_db) + push
+        margin = min(tolerance_db / 4, (high - low) / 4)
+        guess = min(max(guess, low + margin), high - margin)
+        if measure(guess) >= drop_db:
+            high, push = guess, -0.4 * tolerance_db
+        else:
+            low, push = guess, 0.4 * tolerance_db
+
+    result.figure_dbm = low
+    result.bracket = (low, high)
+    if high - low > tolerance_db:
+        result.notes.append(f"the {runs} runs left a bracket of {low:.3f} to {high:.3f} dBm, wider than {tolerance_db:g} dB, "
+                            f"so its lower end is printed")
+    return result

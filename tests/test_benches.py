@@ -8,7 +8,7 @@ from lemur_quad import ngspice
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CONDITIONS = BENCHES / "mixer_conditions.inc"
-MIXER_DECKS = [BENCHES / "conversion.sp"]
+MIXER_DECKS = [BENCHES / "conversion.sp", BENCHES / "two_tone.sp"]
 # elements and settings that belong to the shared conditions only
 SHARED = re.compile(r"^(vdd|vss|vlop|vlon|rload|rsource\w*|cblock\w*)\s|^\.options|^\.param\s+(vdd|lo_hz|rf_peak|max_step|settle|window)=|^\.csparam",
                     re.I | re.M)

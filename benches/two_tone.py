@@ -1,0 +1,64 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+# signoff starts the post with whatever python3 is first on PATH, where the package may not be installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from lemur_quad import spectrum  # noqa: E402
+
+WINDOW = 100e-9
+TONES = (5.26e9, 5.27e9)
+FUNDAMENTALS = tuple(tone - spectrum.LO_HZ for tone in TONES)
+PRODUCTS = (2 * FUNDAMENTALS[0] - FUNDAMENTALS[1], 2 * FUNDAMENTALS[1] - FUNDAMENTALS[0])
+SLOPE = (2.7, 3.3)
+# the two tones of one level must carry the same available power
+BALANCE_DB = 0.01
+
+
+def level(path):
+    """Available power per tone, the IF fundamentals and the IM3 products of one raw file, over its last window."""
+    record = spectrum.read_raw(path)
+    start = record.time[-1] - WINDOW
+    emf = spectrum.amplitudes(record.time, record["sourcep"] - record["sourcen"], TONES, start, WINDOW)
+    powers = [spectrum.available_dbm(amplitude) for amplitude in emf]
+    if abs(powers[0] - powers[1]) > BALANCE_DB:
+        raise spectrum.MeasureError(f"{path}: the tones carry {powers[0]:.3f} and {powers[1]:.3f} dBm, not equal power")
+    output = record["ifp"] - record["ifn"]
+    fundamentals = spectrum.amplitudes(record.time, output, FUNDAMENTALS, start, WINDOW)
+    products = spectrum.amplitudes(record.time, output, PRODUCTS, start, WINDOW)
+    return min(powers), fundamentals, products
+
+
+def main(arguments):
+    if len(arguments) not in (0, 2):
+        sys.exit("usage: python3 benches/two_tone.py [two_tone_low.raw two_tone_high.raw]")
+    if arguments:
+        paths = [Path(argument) for argument in arguments]
+    elif os.environ.get("SIGNOFF_DIR"):
+        paths = [Path(os.environ["SIGNOFF_DIR"], name) for name in ("two_tone_low.raw", "two_tone_high.raw")]
+    else:
+        sys.exit("two_tone: give the raw files, or run under signoff with SIGNOFF_DIR set")
+
+    try:
+        (low, low_fundamentals, low_products), (high, high_fundamentals, high_products) = map(level, paths)
+        iip3 = spectrum.intercept_dbm(low, low_fundamentals, low_products)
+        iip3_high = spectrum.intercept_dbm(high, high_fundamentals, high_products)
+        slope = spectrum.im3_slope(low, low_products, high, high_products)
+    except spectrum.MeasureError as error:
+        sys.exit(f"two_tone: {error}")
+
+    print(f"power_dbm = {low:.6g}")
+    print(f"im3_dbc = {20 * math.log10(max(low_products) / min(low_fundamentals)):.6g}")
+    print(f"iip3_dbm = {iip3:.6g}")
+    print(f"power_high_dbm = {high:.6g}")
+    print(f"iip3_high_dbm = {iip3_high:.6g}")
+    print(f"im3_slope = {slope:.6g}")
+    if not SLOPE[0] <= slope <= SLOPE[1]:
+        print(f"note: the IM3 product rises {slope:.3g} dB per dB between {low:.3g} and {high:.3g} dBm, outside "
+              f"{SLOPE[0]:g} to {SLOPE[1]:g}, so the intercept is not a third-order one")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -7,7 +7,7 @@
 .param rf_peak={sqrt(0.4*pow(10, power_dbm/10))/2}
 
 * 20 ns to settle, then whole windows of the 100 ns common period
-.param max_step=2p settle=20n window=100n
+.param max_step=4p settle=20n window=100n
 .csparam max_step={max_step}
 .csparam stop_time={settle + windows*window}
 

@@ -148,5 +148,5 @@ def test_ideal_mixer_runs_both_levels(tmp_path):
     assert figures["power_dbm"] == pytest.approx(-20, abs=0.01)
     assert figures["power_high_dbm"] == pytest.approx(-10, abs=0.01)
     # the ideal switches change state only on time points, which leaves spurs at the products that grow in
-    # proportion to the input (-67 dBc at a 2 ps step, -89 dBc at 1 ps)
+    # proportion to the input (-108 dBc at a 4 ps step, but -67 dBc at 2 ps)
     assert figures["im3_dbc"] < -60

@@ -1,15 +1,16 @@
-* conditions of every mixer bench: supply, lo, 50 ohm differential source, 1 kohm load, time step
 * the bench sets power_dbm (available power per tone) and windows, drives sourcep and sourcen
 * with antiphase sines of rf_peak, and instantiates the mixer
 
 .param vdd=1.2
 .param lo_hz=5.24g
-.param rf_peak={sqrt(0.4*pow(10, power_dbm/10))/2}
+* no spaces in the expressions that use power_dbm and windows: signoff looks for a swept
+* parameter only up to the first space after an equals sign
+.param rf_peak={sqrt(0.4*pow(10,power_dbm/10))/2}
 
 * 20 ns to settle, then whole windows of the 100 ns common period
 .param max_step=4p settle=20n window=100n
 .csparam max_step={max_step}
-.csparam stop_time={settle + windows*window}
+.csparam stop_time={settle+windows*window}
 
 * supplies
 vdd vdd 0 {vdd}

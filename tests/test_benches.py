@@ -29,7 +29,7 @@ def test_conditions_hold_the_source_load_lo_and_supply():
 
     for line in ("rsourcep sourcep blockp 25", "rsourcen sourcen blockn 25", "cblockp blockp rfp 10p", "cblockn blockn rfn 10p",
                  "vlop lop 0 sin({vdd/2} 0.3 {lo_hz})", "vlon lon 0 sin({vdd/2} -0.3 {lo_hz})", "rload ifp ifn 1k",
-                 "vdd vdd 0 {vdd}", ".param rf_peak={sqrt(0.4*pow(10, power_dbm/10))/2}"):
+                 "vdd vdd 0 {vdd}", ".param rf_peak={sqrt(0.4*pow(10,power_dbm/10))/2}"):
         assert re.search(rf"(?m)^{re.escape(line)}$", text), line
     assert not re.search(r"(?m)^x", text), "the conditions must not instantiate the mixer"
 

@@ -31,6 +31,22 @@ high-value rppd resistors. The block has no bias pin.
 `make gds` writes `build/gds/passive_mixer.gds`. `make lo-path` runs the LO buffer bench
 at the four sign-off corners.
 
+## Benches
+
+Every mixer bench takes its supply, LO, 50 ohm source, 1 kohm load and 4 ps maximum step
+from `benches/mixer_conditions.inc`, which signoff copies into each run. Tone amplitudes
+come from a DFT over 100 ns windows after 20 ns of settling.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| conversion | deck, one tone at -30 dBm, two windows | `gain_db`, `idd_ma`, `gate_swing_mv`, and the gain's move between the windows |
+| two_tone | deck, two tones at -20 and then -10 dBm each, one window a level | `iip3_dbm` (at -20 dBm), `iip3_high_dbm`, `im3_slope` |
+| compression | command, up to six single-window conversion runs | `p1db_dbm`, the lower end of a bracket of at most 0.25 dB |
+
+`signoff sim signoff/passive_mixer.toml BENCH --corner tt` runs one bench at one corner
+on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
+4 ps (see `reports/step_study.md`).
+
 ## Tools
 
 The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the IHP

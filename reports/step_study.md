@@ -13,8 +13,8 @@ ten or more, so the conversion bench moved from 2 to 4 ps as well.
 `signoff sim signoff/passive_mixer.toml conversion --corner C --at max_step=S` for each
 corner and step, each in its own folder under `build/step_study`, and prints the table.
 The move of each figure is taken from the 1 ps run at the same corner. CPU seconds are
-ngspice's `Total analysis time` from `rusage time`. The study ran before the default step
-moved to 4 ps, and `--at` sets the step of every run.
+ngspice's `Total analysis time` from `rusage time`. `--at` sets the step of every run,
+whatever the default in the conditions file.
 
 | Corner | Step | Gain (dB) | Current (mA) | Gain move (dB) | Current move | CPU (s) |
 |---|---|---|---|---|---|---|

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from lemur_quad import ngspice, spectrum  # noqa: E402
 
 DECK = ROOT / "benches" / "conversion.sp"
-WINDOW = 100e-9
+WINDOW = spectrum.WINDOW
 
 
 def main(arguments):

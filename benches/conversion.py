@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from lemur_quad import spectrum  # noqa: E402
 
-WINDOW = 100e-9
+WINDOW = spectrum.WINDOW
 SETTLED_DB = 0.05
 
 

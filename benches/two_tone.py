@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from lemur_quad import spectrum  # noqa: E402
 
-WINDOW = 100e-9
+WINDOW = spectrum.WINDOW
 TONES = (5.26e9, 5.27e9)
 FUNDAMENTALS = tuple(tone - spectrum.LO_HZ for tone in TONES)
 PRODUCTS = (2 * FUNDAMENTALS[0] - FUNDAMENTALS[1], 2 * FUNDAMENTALS[1] - FUNDAMENTALS[0])

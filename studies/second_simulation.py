@@ -17,8 +17,8 @@ import two_tone  # noqa: E402
 CONFIG = "signoff/passive_mixer.toml"
 OUT = ROOT / "build" / "second_simulation"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-SETTLE = 20e-9
-WINDOW = 100e-9
+SETTLE = spectrum.SETTLE
+WINDOW = spectrum.WINDOW
 
 
 class CheckError(RuntimeError):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lemur_quad import ngspice
+from lemur_quad import ngspice, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -32,6 +32,12 @@ def test_conditions_hold_the_source_load_lo_and_supply():
                  "vdd vdd 0 {vdd}", ".param rf_peak={sqrt(0.4*pow(10,power_dbm/10))/2}"):
         assert re.search(rf"(?m)^{re.escape(line)}$", text), line
     assert not re.search(r"(?m)^x", text), "the conditions must not instantiate the mixer"
+
+
+def test_conditions_and_posts_agree_on_the_windows():
+    settle, window = re.search(r"(?m)^\.param max_step=\S+ settle=(\d+)n window=(\d+)n$", CONDITIONS.read_text()).groups()
+
+    assert (float(settle) * 1e-9, float(window) * 1e-9) == pytest.approx((spectrum.SETTLE, spectrum.WINDOW))
 
 
 def header(folder, vdd="1.08"):

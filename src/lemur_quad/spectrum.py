@@ -10,6 +10,10 @@ RF_HZ = 5.25e9
 LO_HZ = 5.24e9
 IF_HZ = RF_HZ - LO_HZ
 
+# the mixer benches settle, then read whole windows of the 10 MHz grid
+SETTLE = 20e-9
+WINDOW = 100e-9
+
 # a window may miss a whole number of periods by this fraction of a period
 PERIOD_TOLERANCE = 1e-6
 MIN_POINTS_PER_PERIOD = 8

@@ -1,9 +1,10 @@
 """Batch ngspice through spicelib, one run folder and one thread per run."""
 
+import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,8 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
+
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
 
 # ngspice reports trouble in many words, and some of it with exit status 0
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|iteration limit reached"
@@ -30,7 +33,12 @@ class _Batch(NGspiceSimulator):
 class Result:
     folder: Path
     log: str
-    plots: list
+    plots: list = field(default_factory=list)
+
+    @property
+    def seconds(self):
+        """CPU seconds of every analysis that the deck ran (its rusage lines)."""
+        return sum(float(seconds) for seconds in ANALYSIS.findall(self.log))
 
     def plot(self, name):
         """The one plot of that name (for example "AC Analysis"), as vector name to array."""
@@ -74,6 +82,72 @@ def run(deck, folder, name="deck"):
     if not raw.is_file() or raw.stat().st_size == 0:
         raise NgspiceError(f"ngspice wrote no raw file in {folder}")
     return Result(folder, log, read(raw))
+
+
+def batch(deck, folder, output=None, name="deck"):
+    """Run a deck that writes its own output from a .control section, in folder, which is kept.
+
+    ngspice -r leaves its raw file empty after a .control run, so such a deck runs without it. Under
+    signoff the start-up file comes from SPICE_USERINIT_DIR, elsewhere from the kit. output, when
+    given, is the raw file that the deck must write; its plots come back in the result.
+    """
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+
+    command = ["ngspice", "-D", f"PDK={kit.NAME}", "-D", "num_threads=1", "-b", "-o", f"{name}.log", f"{name}.sp"]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=dict(os.environ, PDK=kit.NAME))
+    written = folder / f"{name}.log"
+    log = "\n".join([written.read_text(errors="replace") if written.is_file() else "", done.stdout, done.stderr])
+    problem = FAILURE.search(log)
+    if done.returncode != 0:
+        raise NgspiceError(f"ngspice exited with status {done.returncode} in {folder}: {_first(problem, log)}")
+    if problem:
+        raise NgspiceError(f"ngspice reported {problem.group(0).strip()!r} in {folder}: {_first(problem, log)}")
+    if output is None:
+        return Result(folder, log)
+    raw = folder / output
+    if not raw.is_file() or raw.stat().st_size == 0:
+        raise NgspiceError(f"ngspice wrote no {output} in {folder}")
+    return Result(folder, log, read(raw))
+
+
+def deck(path, header, netlist, cell="passive_mixer", parameters=None):
+    """A bench deck as signoff runs it: the kit lines and the cell's include give way to a header and a netlist,
+    other includes are made absolute, and the header's parameters and then the given ones are appended,
+    because the last definition of a parameter wins."""
+    path = Path(path)
+    for file in (path, header, netlist):
+        if not Path(file).is_file():
+            raise NgspiceError(f"{file}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise NgspiceError(f"{path}: empty deck")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue
+        if keyword == ".include" and len(words) == 2:
+            if Path(words[1]).name == f"{cell}.spice":
+                continue
+            included = Path(os.path.expandvars(words[1]))
+            line = f".include {included if included.is_absolute() else (path.parent / included).resolve()}"
+        body.append(line)
+    if not any(line.strip().lower() == ".end" for line in body):
+        raise NgspiceError(f"{path}: no .end line")
+
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    header_text = Path(header).read_text()
+    settings = [line for line in header_text.splitlines() if line.lower().startswith(".param ")]
+    settings += [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    head = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    return "\n".join(head + body[:end] + settings + body[end:]) + "\n"
 
 
 def read(path):

@@ -15,12 +15,15 @@ PRODUCTS = (2 * FUNDAMENTALS[0] - FUNDAMENTALS[1], 2 * FUNDAMENTALS[1] - FUNDAME
 SLOPE = (2.7, 3.3)
 # the two tones of one level must carry the same available power
 BALANCE_DB = 0.01
+SETTLE = 20e-9
+SETTLED_DB = 0.05
 
 
-def level(path):
-    """Available power per tone, the IF fundamentals and the IM3 products of one raw file, over its last window."""
+def level(path, back=0):
+    """Available power per tone, the IF fundamentals and the IM3 products of one raw file, over its last window
+    or, with back=1, the window before it."""
     record = spectrum.read_raw(path)
-    start = record.time[-1] - WINDOW
+    start = record.time[-1] - (back + 1) * WINDOW
     emf = spectrum.amplitudes(record.time, record["sourcep"] - record["sourcen"], TONES, start, WINDOW)
     powers = [spectrum.available_dbm(amplitude) for amplitude in emf]
     if abs(powers[0] - powers[1]) > BALANCE_DB:
@@ -49,12 +52,26 @@ def main(arguments):
     except spectrum.MeasureError as error:
         sys.exit(f"two_tone: {error}")
 
+    # a record of two windows after the settling time, as the trust run at tt makes, must agree with itself
+    try:
+        settled = spectrum.read_raw(paths[0]).time[-1] - 2 * WINDOW >= SETTLE - 1e-12
+        if settled:
+            earlier = spectrum.intercept_dbm(*level(paths[0], back=1))
+    except spectrum.MeasureError as error:
+        sys.exit(f"two_tone: {error}")
+
     print(f"power_dbm = {low:.6g}")
     print(f"im3_dbc = {20 * math.log10(max(low_products) / min(low_fundamentals)):.6g}")
     print(f"iip3_dbm = {iip3:.6g}")
     print(f"power_high_dbm = {high:.6g}")
     print(f"iip3_high_dbm = {iip3_high:.6g}")
     print(f"im3_slope = {slope:.6g}")
+    if settled:
+        print(f"iip3_previous_dbm = {earlier:.6g}")
+        print(f"iip3_settle_db = {abs(iip3 - earlier):.6g}")
+        if not abs(iip3 - earlier) <= SETTLED_DB:
+            sys.exit(f"two_tone: the intercept moved {abs(iip3 - earlier):.3g} dB between the last two windows "
+                     f"(at most {SETTLED_DB} dB), so the bench has not settled")
     if not SLOPE[0] <= slope <= SLOPE[1]:
         print(f"note: the IM3 product rises {slope:.3g} dB per dB between {low:.3g} and {high:.3g} dBm, outside "
               f"{SLOPE[0]:g} to {SLOPE[1]:g}, so the intercept is not a third-order one")

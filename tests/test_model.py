@@ -24,7 +24,7 @@ def channel():
 def test_square_commutation_gives_two_over_pi_with_the_divider():
     # 25 ohm switches gated 30 mV short of their threshold by a 0.6 V sine: each conducts for pi - 2a of
     # every half period, a = asin(0.05), so the IF is 2/pi cos(a) times 1000 / (1000 + 2 x 25) of the pins
-    drive = switch.Drive(20.0, Step(1 / 500, knee=0.001), 0.47, 0.6, common_ohm=1e12, source_ohm=1e-3)
+    drive = switch.Drive(20.0, Step(1 / 500, knee=0.001), 0.47, 0.6, rf_common_ohm=1e12, if_common_ohm=1e12, source_ohm=1e-3)
     expected = 20 * math.log10(2 / math.pi * math.cos(math.asin(0.05)) * 1000 / 1050)
     assert switch.model_gain_db(drive, -60, samples=1024) == pytest.approx(expected, abs=0.02)
 

@@ -1,6 +1,4 @@
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -8,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lemur_quad import corners, kit, netlist, optimise
+from lemur_quad import corners, kit, netlist, ngspice, optimise
 from lemur_quad.layout import build
 from lemur_quad.optimise import LoDrive, Size, SizingError
 
@@ -153,14 +151,10 @@ def test_gain_at_tt_against_a_transient_of_the_schematic(tmp_path):
     tt = [corner for corner in corners.SIGNOFF if corner.name == "tt"]
     predicted = optimise.Model(design, grid=tt).figures(size, extracted=False)["tt"]["gain_db"]
 
-    deck = (ROOT / "benches" / "conversion.sp").read_text()
-    deck, found = re.subn(r"(?m)^\.include\s+\S*passive_mixer\.spice\s*$", f".include {ROOT / 'cells' / 'passive_mixer.spice'}", deck)
-    assert found == 1
-    (tmp_path / "conversion.sp").write_text(deck)
-    shutil.copy(kit.spiceinit(), tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=tmp_path, env=os.environ | {"PDK": kit.NAME},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* tt", *kit.model_lines("tt"), ".temp 27", ".param vdd=1.2"]) + "\n")
+    deck = ngspice.deck(ROOT / "benches" / "conversion.sp", header, ROOT / "cells" / "passive_mixer.spice")
+    ngspice.batch(deck, tmp_path, "conversion.raw", name="run")
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "conversion.py"), str(tmp_path / "conversion.raw")],
                           capture_output=True, text=True)
     assert post.returncode == 0, post.stderr

@@ -39,10 +39,15 @@ def hand_intercept(power_dbm, a1=0.5, iip3_dbm=5.0):
     return power_dbm + 10 * math.log10((a1 * amplitude - 9 / 4 * a3 * amplitude ** 3) / (3 / 4 * a3 * amplitude ** 3))
 
 
-def synthetic_raw(path, power_dbm, a1=0.5, iip3_dbm=5.0, fifth=0.0, unequal_db=0.0, stop=120e-9):
-    """The bench's record for a cubic y = a1 x + a3 x^3 (+ fifth x^5) of the IF tones, x in volts of source emf."""
-    a3 = -4 * a1 / (3 * emf_peak(iip3_dbm) ** 2)
+def synthetic_raw(path, power_dbm, a1=0.5, iip3_dbm=5.0, fifth=0.0, unequal_db=0.0, stop=120e-9, early_iip3_dbm=None):
+    """The bench's record for a cubic y = a1 x + a3 x^3 (+ fifth x^5) of the IF tones, x in volts of source emf.
+
+    early_iip3_dbm gives the cubic of every window but the last another intercept, as an unsettled record has.
+    """
     time = np.linspace(0, stop, round(stop / 4e-12) + 1)
+    a3 = -4 * a1 / (3 * emf_peak(iip3_dbm) ** 2)
+    if early_iip3_dbm is not None:
+        a3 = np.where(time < stop - 100e-9, -4 * a1 / (3 * emf_peak(early_iip3_dbm) ** 2), a3)
     first, second = emf_peak(power_dbm), emf_peak(power_dbm + unequal_db)
     source = first * np.cos(2 * math.pi * TONES[0] * time) + second * np.cos(2 * math.pi * TONES[1] * time)
     x = first * np.cos(2 * math.pi * 20e6 * time) + second * np.cos(2 * math.pi * 30e6 * time)
@@ -150,3 +155,27 @@ def test_ideal_mixer_runs_both_levels(tmp_path):
     # the ideal switches change state only on time points, which leaves spurs at the products that grow in
     # proportion to the input (-108 dBc at a 4 ps step, but -67 dBc at 2 ps)
     assert figures["im3_dbc"] < -60
+
+
+@pytest.mark.parametrize("early, held", [(5.045, True), (5.055, False), (4.955, True), (4.945, False)])
+def test_two_windows_must_agree(tmp_path, early, held):
+    synthetic_raw(tmp_path / "two_tone_low.raw", -20, stop=220e-9, early_iip3_dbm=early)
+    synthetic_raw(tmp_path / "two_tone_high.raw", -10, stop=220e-9)
+
+    done, figures = post(tmp_path)
+
+    assert (done.returncode == 0) == held, done.stderr
+    if held:
+        assert figures["iip3_settle_db"] == pytest.approx(abs(figures["iip3_dbm"] - figures["iip3_previous_dbm"]), abs=1e-5)
+    else:
+        assert "has not settled" in done.stderr
+
+
+def test_one_window_is_not_checked_for_settling(tmp_path):
+    synthetic_raw(tmp_path / "two_tone_low.raw", -20)
+    synthetic_raw(tmp_path / "two_tone_high.raw", -10)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode == 0, done.stderr
+    assert "iip3_settle_db" not in figures

@@ -130,9 +130,10 @@ def devices(design):
         Device("CGN", "cmim", ("GN", "ON"), gate_cap),
     ]
 
-    # rf and if common mode at VSS
-    common = _group(design, "common_mode", "rppd")
-    found += [Device(f"RCM{index}", "rppd", (net, "VSS", "VSS"), common)
+    # rf and if common mode at VSS; the rf pair is low so that a dc block before the pins charges within ns
+    rf_common = _group(design, "rf_common_mode", "rppd")
+    if_common = _group(design, "if_common_mode", "rppd")
+    found += [Device(f"RCM{index}", "rppd", (net, "VSS", "VSS"), rf_common if net.startswith("RF") else if_common)
               for index, net in enumerate(("RFP", "RFN", "IFP", "IFN"), 1)]
     return found
 

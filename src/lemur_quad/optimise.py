@@ -170,6 +170,12 @@ class Model:
         """Layout area estimate: the reference layout scaled by the device footprint."""
         return REFERENCE_AREA_UM2 * footprint(netlist.devices(self.design_for(size))) / self.reference
 
+    @property
+    def common_ohm(self):
+        """The rf and if common-mode resistors, body only."""
+        return tuple(kit.RPPD_OHM_PER_SQUARE * self.design[name]["l_um"] / self.design[name]["w_um"]
+                     for name in ("rf_common_mode", "if_common_mode"))
+
     def feed_ohm(self, size):
         feed = self.design["replica_feed"]
         return kit.RPPD_OHM_PER_SQUARE * size.feed_um / feed["w_um"]
@@ -186,7 +192,7 @@ class Model:
             load = self.channel(corner.process, corner.temperature, kit.MIN_GATE_LENGTH_UM).cgg(0.5)
             width = size.width_um * channel.cgg(0.5) / load
             swing, current = self.drive.at(corner.process, corner.temperature, corner.vdd, width, extracted)
-            found.append((switch.Drive(size.width_um, channel, gate, swing), current))
+            found.append((switch.Drive(size.width_um, channel, gate, swing, *self.common_ohm), current))
         return found
 
     def figures(self, size, samples=32, extracted=True):
@@ -264,7 +270,7 @@ def table(model, size):
     for corner in model.grid:
         row = found[corner.name]
         drive = switch.Drive(size.width_um, model.channel(corner.process, corner.temperature, size.length_um),
-                             row["gate_v"], row["swing_v"])
+                             row["gate_v"], row["swing_v"], *model.common_ohm)
         p1db, bound = switch.model_p1db_dbm(drive)
         shown = f">= {p1db:.1f}" if bound else f"{p1db:.1f}"
         lines.append(f"| {corner.name} | {row['gain_db']:.2f} | {row['iip3_dbm']:.1f} | {shown} | {row['current_ma']:.2f} "

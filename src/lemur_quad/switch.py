@@ -138,7 +138,8 @@ class Drive:
     channel: Channel
     gate_dc: float
     swing: float
-    common_ohm: float = 19760.0
+    rf_common_ohm: float = 19760.0
+    if_common_ohm: float = 19760.0
     source_ohm: float = SOURCE_OHM
 
 
@@ -176,7 +177,7 @@ def solve(drives, emf, time):
     total = count * points
     fixed = np.zeros((total, 4, 4))
     for node in range(4):
-        fixed[:, node, node] += 1 / each("common_ohm")
+        fixed[:, node, node] += 1 / each("rf_common_ohm" if node < 2 else "if_common_ohm")
     source = each("source_ohm")
     for node in range(2):
         fixed[:, node, node] += 1 / source

@@ -14,8 +14,9 @@ close to the rails at every corner. The inverter outputs are AC-coupled to the s
 gates. The gate DC comes from a diode-connected replica transistor (2 um wide, one
 finger, at the switches' 0.13 um length) fed from VDD through an rppd resistor, so it
 follows the switch threshold over the corners. It is a single transistor of its own
-size, not a copy of a switch finger, which is 5 um wide. The RF and IF nodes sit at 0 V
-through high-value rppd resistors. The block has no bias pin.
+size, not a copy of a switch finger, which is about 5 um wide. The IF nodes sit at 0 V through
+high-value rppd resistors, and the RF nodes through rppd resistors of about 0.5 kohm, so
+that a 10 pF DC block before the pins charges in about 5 ns. The block has no bias pin.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -166,6 +166,22 @@ def gain_db(record, start, length, rf=RF_HZ, intermediate=IF_HZ):
     return 20 * math.log10(abs(output) / abs(source))
 
 
+def feedthrough_db(record, start, length, frequency=LO_HZ):
+    """Differential LO at the IF port over differential LO at the LO port."""
+    points, values = window(record.time, record["ifp"] - record["ifn"], start, length, [frequency])
+
+    # a slow term (the IF, or the last of the settling) steps between the window's ends and leaks into the LO bin,
+    # so the line through both ends is taken out first; a whole number of LO periods starts and ends on one value
+    values = values - np.interp(points, [points[0], points[-1]], [values[0], values[-1]])
+    output = 2 / length * np.trapezoid(values * np.exp(-2j * math.pi * frequency * points), points)
+    drive = tone(record.time, record["lop"] - record["lon"], frequency, start, length)
+    if abs(drive) == 0:
+        raise MeasureError(f"{record.path}: no LO at {frequency:g} Hz at the LO port")
+    if abs(output) == 0:
+        return -math.inf
+    return 20 * math.log10(abs(output) / abs(drive))
+
+
 def supply_ma(record, start, length, source="vdd", frequencies=(LO_HZ,)):
     """Mean current drawn from the supply source, in mA. ngspice counts a source's current into its + pin."""
     return -1e3 * mean(record.time, record[f"i({source})"], start, length, frequencies)

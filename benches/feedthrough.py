@@ -1,0 +1,44 @@
+import os
+import sys
+from pathlib import Path
+
+# signoff starts the post with whatever python3 is first on PATH, where the package may not be installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+
+from lemur_quad import spectrum  # noqa: E402
+
+PERIODS = 20
+WINDOW = PERIODS / spectrum.LO_HZ
+SETTLED_DB = 0.05
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        sys.exit("usage: python3 benches/feedthrough.py [feedthrough.raw]")
+    if arguments:
+        path = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"], "feedthrough.raw")
+    else:
+        sys.exit("feedthrough: give the raw file, or run under signoff with SIGNOFF_DIR set")
+
+    try:
+        record = spectrum.read_raw(path)
+        last = record.time[-1] - WINDOW
+        previous = last - WINDOW
+        figure = spectrum.feedthrough_db(record, last, WINDOW)
+        figure_previous = spectrum.feedthrough_db(record, previous, WINDOW)
+    except spectrum.MeasureError as error:
+        sys.exit(f"feedthrough: {error}")
+
+    settle = abs(figure - figure_previous)
+    print(f"lo_at_if_db = {figure:.6g}")
+    print(f"lo_at_if_previous_db = {figure_previous:.6g}")
+    print(f"lo_at_if_settle_db = {settle:.6g}")
+    if not settle <= SETTLED_DB:
+        sys.exit(f"feedthrough: the figure moved {settle:.3g} dB between the last two windows (at most {SETTLED_DB} dB), "
+                 "so the bench has not settled")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

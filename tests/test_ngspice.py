@@ -61,3 +61,31 @@ def test_raw_file_without_vectors_raises(tmp_path):
     raw.write_bytes(b"Title: nothing\nPlotname: Operating Point\nNo. Variables: 2\n")
     with pytest.raises(ngspice.NgspiceError, match="holds no vectors"):
         ngspice.read(raw)
+
+
+WRITER = """writer
+v1 in 0 sin(0 1 1g)
+r1 in 0 1k
+.control
+tran 10p 2n
+write out.raw v(in)
+.endc
+.end
+"""
+
+
+def test_deck_that_writes_its_own_raw_file(tmp_path):
+    result = ngspice.batch(WRITER, tmp_path / "run", "out.raw")
+    time = result.vector("Transient Analysis", "time")
+    assert time[-1] == pytest.approx(2e-9)
+    assert max(result.vector("Transient Analysis", "v(in)")) == pytest.approx(1, rel=1e-3)
+
+
+def test_deck_that_writes_no_raw_file_raises(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="wrote no out.raw"):
+        ngspice.batch(WRITER.replace("write out.raw v(in)", "print v(in)[0]"), tmp_path / "run", "out.raw")
+
+
+def test_deck_with_an_error_raises_in_batch(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="not a valid resistor"):
+        ngspice.batch(WRITER.replace("r1 in 0 1k", "r1 in 0"), tmp_path / "run", "out.raw")

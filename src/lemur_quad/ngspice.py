@@ -76,6 +76,33 @@ def run(deck, folder, name="deck"):
     return Result(folder, log, read(raw))
 
 
+def batch(deck, folder, output, name="deck"):
+    """Run a deck whose .control section writes its own raw file, output, in a fresh folder.
+
+    ngspice -r leaves its raw file empty after a .control run, so such a deck is run without it."""
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / f"{name}.sp").write_text(deck)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+
+    command = ["ngspice", "-D", f"PDK={kit.NAME}", "-D", "num_threads=1", "-b", "-o", f"{name}.log", f"{name}.sp"]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = "\n".join([(folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").is_file() else "",
+                     done.stdout, done.stderr])
+    problem = FAILURE.search(log)
+    if done.returncode != 0:
+        raise NgspiceError(f"ngspice exited with status {done.returncode} in {folder}: {_first(problem, log)}")
+    if problem:
+        raise NgspiceError(f"ngspice reported {problem.group(0).strip()!r} in {folder}: {_first(problem, log)}")
+    raw = folder / output
+    if not raw.is_file() or raw.stat().st_size == 0:
+        raise NgspiceError(f"ngspice wrote no {output} in {folder}")
+    return Result(folder, log, read(raw))
+
+
 def read(path):
     """Plots of a raw file as (title, {vector: array}), complex only where the plot is."""
     plots = []

@@ -29,10 +29,10 @@ rload ifp ifn 1k
 
 .options reltol=1e-4
 
-* 16 ns to settle, then two windows of 20 lo periods
+* 16 ns to settle, then two windows of 20 lo periods; 4 ps moved no corner by 0.01 dB against 2 ps
 .control
 set num_threads=1
-tran 2p 24n 0 2p
+tran 4p 24n 0 4p
 rusage time
 write feedthrough.raw v(ifp) v(ifn) v(lop) v(lon) v(xmixer.inp) v(xmixer.inn) v(xmixer.pinp) v(xmixer.pinn) v(xmixer.on) v(xmixer.op) v(xmixer.gp) v(xmixer.gn)
 .endc

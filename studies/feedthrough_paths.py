@@ -2,7 +2,6 @@
 """LO-to-IF coupling paths of the extracted mixer, a hand estimate of the feedthrough they give, and their layers."""
 
 import argparse
-import cmath
 import math
 import re
 import subprocess
@@ -12,6 +11,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,7 +78,7 @@ class Capacitance:
         return self.pairs.get(frozenset((first, second)), 0.0)
 
     def total(self, net, leaving=()):
-        return sum(value for pair, value in self.pairs.items() if net in pair and not pair & set(leaving) and len(pair) == 2)
+        return sum(value for pair, value in self.pairs.items() if net in pair and not pair & set(leaving))
 
 
 def read_netlist(text, source="netlist"):
@@ -222,8 +222,6 @@ class Proximity:
 
 def proximity(gds, first, second, near_um=NEAR_UM):
     """Where two labelled nets of the top cell come close, by layer, from the GDS alone."""
-    import klayout.db as db
-
     layout = db.Layout()
     layout.read(str(gds))
     tops = layout.top_cells()
@@ -297,7 +295,7 @@ def removal_run(capacitance_text, folder, corner="tt"):
             line = f".include {netlist}\n.temp {TEMPERATURE}"
         deck.append(line)
     run = folder / "run"
-    ngspice.run("\n".join(deck) + "\n", run, name="feedthrough")
+    ngspice.batch("\n".join(deck) + "\n", run, "feedthrough.raw", name="feedthrough")
     record = spectrum.read_raw(run / "feedthrough.raw")
     start = record.time[-1] - PERIODS / spectrum.LO_HZ
     return spectrum.feedthrough_db(record, start, PERIODS / spectrum.LO_HZ)
@@ -399,7 +397,8 @@ def render(found):
     lines += [
         "",
         (f"The estimate agrees with the bench within {AGREE_DB:g} dB." if agree else
-         f"The estimate misses the bench by more than {AGREE_DB:g} dB."),
+         f"The estimate misses the bench by more than {AGREE_DB:g} dB, so a path outside this table, or a load "
+         "that the model leaves out, carries the difference."),
     ]
     if found["removed"] is not None:
         lines[-1] += (" With every capacitor between an LO-side net and IFP or IFN taken out of the same netlist, the "

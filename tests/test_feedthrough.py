@@ -43,7 +43,7 @@ def test_deck_saves_what_the_post_and_the_study_read():
     assert saved, "the deck writes no feedthrough.raw"
     for vector in ("v(ifp)", "v(ifn)", "v(lop)", "v(lon)", "v(xmixer.gp)", "v(xmixer.gn)", "v(xmixer.inp)"):
         assert vector in saved[1].split()
-    stop = re.search(r"(?m)^tran 2p (\S+)n 0 2p$", deck)
+    stop = re.search(r"(?m)^tran 4p (\S+)n 0 4p$", deck)
     assert stop and float(stop[1]) * 1e-9 >= 2 * WINDOW + 16e-9
 
 

@@ -40,6 +40,11 @@ match-thesis` runs the L-match calculator (`lemur-quad match`) on the thesis's T
 and 7 and writes `reports/match_vs_thesis.md`. The thesis tables in `data/thesis/` are
 extracted from the thesis's text by `python3 studies/thesis_tables.py THESIS_TEXT` on a
 machine that keeps that text. CI reads the committed tables and rebuilds none of them.
+`studies/feedthrough_paths.py` reads the extracted netlist, the record and the layout of a
+feedthrough run at tt and writes `reports/feedthrough_paths.md`, the LO-to-IF couplings
+with a hand estimate beside the bench, and `studies/feedthrough_step.py` holds the
+feedthrough bench's step against 1 and 2 ps in `reports/feedthrough_step.md`. CI runs
+neither.
 
 ## Tools
 

@@ -10,6 +10,8 @@ from lemur_quad import spectrum  # noqa: E402
 PERIODS = 20
 WINDOW = PERIODS / spectrum.LO_HZ
 SETTLED_DB = 0.05
+# a balanced schematic leaves only rounding at the IF port, some -320 dB, where two windows differ by many dB
+FLOOR_DB = -150
 
 
 def main(arguments):
@@ -35,7 +37,9 @@ def main(arguments):
     print(f"lo_at_if_db = {figure:.6g}")
     print(f"lo_at_if_previous_db = {figure_previous:.6g}")
     print(f"lo_at_if_settle_db = {settle:.6g}")
-    if not settle <= SETTLED_DB:
+    if max(figure, figure_previous) < FLOOR_DB:
+        print(f"both windows lie under {FLOOR_DB} dB, the numerical floor, so their difference says nothing of settling")
+    elif not settle <= SETTLED_DB:
         sys.exit(f"feedthrough: the figure moved {settle:.3g} dB between the last two windows (at most {SETTLED_DB} dB), "
                  "so the bench has not settled")
 

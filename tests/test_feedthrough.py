@@ -96,6 +96,27 @@ def test_windows_just_past_limit_fail(tmp_path, change_db):
     assert "has not settled" in done.stderr
 
 
+def test_windows_both_under_the_floor_pass_whatever_they_differ(tmp_path):
+    synthetic_raw(tmp_path, -160.0, change_db=9.9, intermediate=0.0)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode == 0, done.stderr
+    assert figures["lo_at_if_db"] == pytest.approx(-150.1, abs=0.05)
+    assert figures["lo_at_if_settle_db"] > 9
+    assert "numerical floor" in done.stdout
+
+
+def test_window_just_over_the_floor_is_held_to_the_settling_limit(tmp_path):
+    synthetic_raw(tmp_path, -160.0, change_db=10.1, intermediate=0.0)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode != 0
+    assert figures["lo_at_if_db"] == pytest.approx(-149.9, abs=0.05)
+    assert "has not settled" in done.stderr
+
+
 def test_record_too_short_for_one_window_fails(tmp_path):
     synthetic_raw(tmp_path, stop=0.9 * WINDOW)
 

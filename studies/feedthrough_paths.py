@@ -310,7 +310,17 @@ def commit():
     return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(run_folder, gds, command, removal_folder=None):
+def schematic_text(folder, command):
+    if folder is None:
+        return "The schematic has no such path, so every figure below comes from the layout. "
+    record = spectrum.read_raw(Path(folder) / "feedthrough.raw")
+    length = PERIODS / spectrum.LO_HZ
+    figure = spectrum.feedthrough_db(record, record.time[-1] - length, length)
+    return (f"The schematic has no such path ({figure:.0f} dB at tt, `{command}`), so every figure below comes "
+            "from the layout. ")
+
+
+def report(run_folder, gds, command, removal_folder=None, schematic=None, schematic_command=None):
     run_folder = Path(run_folder)
     netlist_path = run_folder / "cells.spice"
     if not netlist_path.is_file():
@@ -333,7 +343,7 @@ def report(run_folder, gds, command, removal_folder=None):
     return render({"netlist_path": netlist_path, "gds": gds, "command": command, "found": found, "voltages": voltages,
                    "currents": currents, "total": total, "bias": bias, "switching": switching, "if_farad": if_farad,
                    "folded": folded, "figure": figure, "largest_only": largest_only, "bench": bench, "removed": removed,
-                   "largest": largest, "layers": layers})
+                   "largest": largest, "layers": layers, "schematic_text": schematic_text(schematic, schematic_command)})
 
 
 def shown(path):
@@ -350,7 +360,7 @@ def render(found):
         "Do not edit.",
         "",
         "An LO-side net that couples more to one IF node than to the other injects a differential 5.24 GHz current "
-        "into the IF port. The schematic has no such path (-326 dB), so every figure below comes from the layout. "
+        f"into the IF port. {found['schematic_text']}"
         "Each net's two paths, to IFP and to IFN, are twins, and their difference carries the feedthrough. The "
         "current is the difference times j 2 pi f times the net's LO phasor, taken from the same run at tt. "
         "GP and GN each drive two switches, and the extraction keeps no capacitance of a single switch gate.",
@@ -437,10 +447,14 @@ def main(argv=None):
     parser.add_argument("--gds", default=str(GDS))
     parser.add_argument("--command", required=True, help="the command that made the run, to name in the report")
     parser.add_argument("--removal", metavar="FOLDER", help="also run the bench without the LO-to-IF capacitors, in FOLDER")
+    parser.add_argument("--schematic", metavar="FOLDER", help="a tt run of the bench on the schematic, to quote")
+    parser.add_argument("--schematic-command", help="the command that made that run")
     parser.add_argument("-o", "--output", default=str(REPORT))
     options = parser.parse_args(argv)
+    if options.schematic and not options.schematic_command:
+        parser.error("--schematic needs --schematic-command")
     try:
-        text = report(options.run, options.gds, options.command, options.removal)
+        text = report(options.run, options.gds, options.command, options.removal, options.schematic, options.schematic_command)
     except (PathsError, spectrum.MeasureError, lut.TableError, kit.KitError, ngspice.NgspiceError) as error:
         sys.exit(f"feedthrough_paths: {error}")
     Path(options.output).write_text(text)

@@ -2,9 +2,9 @@
 
 import sys
 
-COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut", "size": "lemur_quad.optimise",
-            "replica": "lemur_quad.replica",
-            "match": "lemur_quad.lmatch"}
+COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut",
+            "replica": "lemur_quad.replica", "match": "lemur_quad.lmatch", "size": "lemur_quad.optimise",
+            "prove": "lemur_quad.prove"}
 
 
 def main(argv=None):

@@ -45,8 +45,8 @@ First review
        model takes the delivered swing at each corner from ``data/lo_path/drive.csv``
        through ``LoDrive`` in ``src/lemur_quad/optimise.py``, tested by
        ``tests/test_optimise.py::test_drive_at_a_measured_corner`` and
-       ``test_drive_between_two_temperatures_in_either_order``. The two-tone bench at
-       ss_cold_low is not built yet.
+       ``test_drive_between_two_temperatures_in_either_order``. The two-tone bench
+       (``benches/two_tone.sp``) runs at ss_cold_low in every ``signoff run``.
    * - R2
      - A plain four-stage inverter ring ran at 3.6-3.9 GHz at tt in the design review
        and cannot reach the band. With a 2.35x corner spread, one control puts at most
@@ -67,8 +67,11 @@ First review
      - The four corners are the ``[[corner]]`` tables of the locked
        ``signoff/passive_mixer.limits.toml``, which ``signoff/passive_mixer.toml``
        includes. CI time on two cores is ``taskset -c 0,1 bash .ci/run``, recorded in
-       the closing note of each issue that changes a bench. The P1dB deck, the faults
-       and the noise bench are not built yet.
+       the closing note of each issue that changes a bench. The P1dB search is
+       ``benches/compression.py``, at most six runs a corner, tested by
+       ``tests/test_compression.py::test_search_closes_a_quarter_db_within_six_runs``.
+       The corner and L-match faults are in ``signoff/passive_mixer.toml``, and the
+       half-width, IF-route and metal1 faults and the noise bench are not built yet.
    * - R4
      - In the design review's estimate every grid point running every row costs 203
        CPU-minutes (421 with NF), more than one issue can hold.
@@ -105,8 +108,8 @@ First review
        rule on negative figures.
      - none
      - No change. A probe in the design review passed such a figure.
-     - No test here, because the rule is signoff's own. The feedthrough bench will
-       print such a figure once it is built.
+     - No test here, because the rule is signoff's own. The feedthrough bench prints
+       such figures (about -38 dB) in every ``signoff run``.
 
 Second review
 -------------
@@ -125,7 +128,9 @@ Second review
        limit could fail the row.
      - When the -6 dBm run is already compressed by 1 dB or more, the bracket moves
        down towards -30 dBm and the true figure is printed.
-     - Not built yet. The rule stands in the pending row of ``input_p1db``.
+     - ``benches/compression.py`` moves the bracket down, tested by
+       ``tests/test_compression.py::test_compressed_at_minus_six_moves_the_bracket_down``
+       and ``test_just_past_the_limit_prints_below_it``.
    * - S2
      - In a double-balanced quad no mirror maps M1 (RFP to IFP, gate LO+) onto a switch
        from RFN to IFN gated by LO-, so one axis can swap only two of the three twin

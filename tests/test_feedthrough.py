@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import run_post
 from lemur_quad import spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,13 +15,7 @@ WINDOW = 20 / spectrum.LO_HZ
 
 
 def post(folder=None, *arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(POST), *map(str, arguments)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done, figures
+    return run_post(POST, folder, *arguments)
 
 
 def synthetic_raw(folder, level_db=-40.0, change_db=0.0, stop=24e-9, intermediate=0.1, drift=0.0, step=2e-12):

@@ -1,13 +1,11 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import run_post
 from lemur_quad import kit, ngspice, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,13 +16,7 @@ TONES = (5.26e9, 5.27e9)
 
 
 def post(folder=None, *arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(POST), *map(str, arguments)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    return done, figures
+    return run_post(POST, folder, *arguments)
 
 
 def emf_peak(power_dbm):

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -12,14 +11,7 @@ SETTLED_DB = 0.05
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        sys.exit("usage: python3 benches/conversion.py [conversion.raw]")
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"], "conversion.raw")
-    else:
-        sys.exit("conversion: give the raw file, or run under signoff with SIGNOFF_DIR set")
+    path = spectrum.raw_paths("conversion", arguments, ["conversion.raw"])[0]
 
     try:
         record = spectrum.read_raw(path)

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -15,14 +14,7 @@ FLOOR_DB = -150
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        sys.exit("usage: python3 benches/feedthrough.py [feedthrough.raw]")
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"], "feedthrough.raw")
-    else:
-        sys.exit("feedthrough: give the raw file, or run under signoff with SIGNOFF_DIR set")
+    path = spectrum.raw_paths("feedthrough", arguments, ["feedthrough.raw"])[0]
 
     try:
         record = spectrum.read_raw(path)

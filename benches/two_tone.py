@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -35,14 +34,7 @@ def level(path, back=0):
 
 
 def main(arguments):
-    if len(arguments) not in (0, 2):
-        sys.exit("usage: python3 benches/two_tone.py [two_tone_low.raw two_tone_high.raw]")
-    if arguments:
-        paths = [Path(argument) for argument in arguments]
-    elif os.environ.get("SIGNOFF_DIR"):
-        paths = [Path(os.environ["SIGNOFF_DIR"], name) for name in ("two_tone_low.raw", "two_tone_high.raw")]
-    else:
-        sys.exit("two_tone: give the raw files, or run under signoff with SIGNOFF_DIR set")
+    paths = spectrum.raw_paths("two_tone", arguments, ["two_tone_low.raw", "two_tone_high.raw"])
 
     try:
         (low, low_fundamentals, low_products), (high, high_fundamentals, high_products) = map(level, paths)

@@ -1,6 +1,7 @@
 """Tone amplitudes and means over whole periods of a transient, on the simulator's own time points."""
 
 import math
+import os
 import re
 from pathlib import Path
 
@@ -310,3 +311,14 @@ def p1db_search(gain_at, reference_dbm=-30.0, low_dbm=-6.0, high_dbm=6.0, tolera
         result.notes.append(f"the {runs} runs left a bracket of {low:.3f} to {high:.3f} dBm, wider than {tolerance_db:g} dB, "
                             f"so its lower end is printed")
     return result
+
+
+def raw_paths(bench, arguments, names):
+    """The raw files that a bench's post reads: those on its command line, or the named ones in SIGNOFF_DIR."""
+    if len(arguments) not in (0, len(names)):
+        raise SystemExit(f"usage: python3 benches/{bench}.py [{' '.join(names)}]")
+    if arguments:
+        return [Path(argument) for argument in arguments]
+    if os.environ.get("SIGNOFF_DIR"):
+        return [Path(os.environ["SIGNOFF_DIR"], name) for name in names]
+    raise SystemExit(f"{bench}: give the raw file{'s' if len(names) > 1 else ''}, or run under signoff with SIGNOFF_DIR set")

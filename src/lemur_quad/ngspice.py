@@ -8,8 +8,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kit
 
@@ -24,9 +22,16 @@ class NgspiceError(RuntimeError):
     pass
 
 
-class _Batch(NGspiceSimulator):
-    # spicelib asks for ngbehavior=kiltpsa by default; the kit's decks are plain ngspice
-    _compatibility_mode = None
+def _simulator():
+    """spicelib's ngspice runner, imported here so that the bench posts and commands, which signoff starts
+    with whatever python3 is on PATH, need numpy alone."""
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    class Batch(NGspiceSimulator):
+        # spicelib asks for ngbehavior=kiltpsa by default; the kit's decks are plain ngspice
+        _compatibility_mode = None
+
+    return Batch
 
 
 @dataclass
@@ -68,7 +73,7 @@ def run(deck, folder, name="deck"):
 
     # PDK and num_threads are given as ngspice variables, which the kit's start-up file reads
     switches = ["-D", f"PDK={kit.NAME}", "-D", "num_threads=1"]
-    status = _Batch.run(netlist, switches, cwd=folder, exe_log=True)
+    status = _simulator().run(netlist, switches, cwd=folder, exe_log=True)
 
     texts = [path.read_text(errors="replace") for path in (folder / f"{name}.log", folder / f"{name}.exe.log")
              if path.is_file()]
@@ -152,6 +157,8 @@ def deck(path, header, netlist, cell="passive_mixer", parameters=None):
 
 def read(path):
     """Plots of a raw file as (title, {vector: array}), complex only where the plot is."""
+    from spicelib import RawRead
+
     plots = []
     try:
         for plot in RawRead(str(path), verbose=False).plots:

@@ -22,6 +22,7 @@ from lemur_quad import kit, lut, ngspice, spectrum  # noqa: E402
 TWINS = (("LOP", "LON"), ("INP", "INN"), ("PINP", "PINN"), ("ON", "OP"), ("GN", "GP"))
 LO_NETS = tuple(net for pair in TWINS for net in pair)
 IF_NETS = ("IFP", "IFN")
+COMMON_MODE = ("RFP", "RFN", "IFP", "IFN")
 VECTORS = {"LOP": "lop", "LON": "lon"}
 
 BENCH = ROOT / "benches" / "feedthrough.sp"
@@ -81,17 +82,21 @@ class Capacitance:
         return sum(value for pair, value in self.pairs.items() if net in pair and not pair & set(leaving))
 
 
-def read_netlist(text, source="netlist"):
-    """Capacitance between every two nets, summed over their pieces, and the set of nets that any element touches."""
+def cards(text):
+    """Each card of a netlist with its first line number, continuation lines joined."""
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
             lines.append((number, line))
+    return lines
 
+
+def read_netlist(text, source="netlist"):
+    """Capacitance between every two nets, summed over their pieces, and the set of nets that any element touches."""
     pairs, nets = defaultdict(float), set()
-    for number, line in lines:
+    for number, line in cards(text):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
@@ -169,10 +174,10 @@ def commutation(bias, gate_p, gate_n, resistance, source_ohm=SOURCE_OHM, steps=7
     return Commutation(complex(2 * np.mean(share / rotation)), float(np.mean(1 / (to_rfp + to_rfn))))
 
 
-def folded_ohm(load_ohm, common_mode_ohm, frequency, if_farad):
-    """What the RF side's DC sees: the IF load, the common-mode resistors of both ports (2 R across each port)
-    and the IF capacitance flipped twice a period."""
-    return 1 / (1 / load_ohm + 2 / (2 * common_mode_ohm) + 4 * frequency * if_farad)
+def folded_ohm(load_ohm, rf_pair_ohm, if_pair_ohm, frequency, if_farad):
+    """What the RF side's DC sees: the IF load, each port's common-mode pair in series across it, and the IF
+    capacitance flipped twice a period."""
+    return 1 / (1 / load_ohm + 1 / rf_pair_ohm + 1 / if_pair_ohm + 4 * frequency * if_farad)
 
 
 def estimate(current, switching, folded, drive=LO_DRIVE):
@@ -185,6 +190,10 @@ def estimate(current, switching, folded, drive=LO_DRIVE):
     dc = folded * (switching.fundamental * single.conjugate()).real / 2
     output = switching.fundamental * dc + current * switching.on_ohm
     return 20 * math.log10(abs(output) / drive), output
+
+
+def agrees(figure, bench, within=AGREE_DB):
+    return abs(figure - bench) <= within
 
 
 def switch_resistance(corner="tt", temperature=TEMPERATURE, design=DESIGN):
@@ -201,9 +210,32 @@ def switch_resistance(corner="tt", temperature=TEMPERATURE, design=DESIGN):
     return resistance
 
 
-def common_mode_ohm(design=DESIGN):
-    sizes = tomllib.loads(Path(design).read_text())["common_mode"]
-    return kit.RPPD_OHM_PER_SQUARE * sizes["l_um"] / sizes["w_um"]
+def common_mode(text, source="netlist"):
+    """Each RF and IF node's resistance to VSS through the rppd resistors of the netlist, by sheet resistance and
+    squares; parallel resistors combine."""
+    conductance = defaultdict(float)
+    for number, line in cards(text):
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if not nodes or nodes[-1].lower() != kit.RESISTOR:
+            continue
+        ends = {net_of(node) for node in nodes[:2]}
+        port = ends & set(COMMON_MODE)
+        if "VSS" not in ends or not port:
+            continue
+        sizes = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        try:
+            squares = value(sizes["l"]) / value(sizes["w"])
+        except (KeyError, PathsError) as error:
+            raise PathsError(f"{source} line {number}: no readable l and w on the resistor ({error}): "
+                             f"{line.strip()!r}") from None
+        conductance[port.pop()] += 1 / (kit.RPPD_OHM_PER_SQUARE * squares)
+    missing = [net for net in COMMON_MODE if net not in conductance]
+    if missing:
+        raise PathsError(f"{source}: no {kit.RESISTOR} resistor from {', '.join(missing)} to VSS")
+    return {net: 1 / conductance[net] for net in COMMON_MODE}
 
 
 def phasors(record, nets=LO_NETS):
@@ -334,7 +366,9 @@ def report(run_folder, gds, command, removal_folder=None, schematic=None, schema
     total = sum(currents.values())
     switching = commutation(bias, voltages["GP"], voltages["GN"], switch_resistance())
     if_farad = if_capacitance(capacitance)
-    folded = folded_ohm(LOAD_OHM, common_mode_ohm(), spectrum.LO_HZ, if_farad)
+    resistors = common_mode(text, str(netlist_path))
+    folded = folded_ohm(LOAD_OHM, resistors["RFP"] + resistors["RFN"], resistors["IFP"] + resistors["IFN"],
+                        spectrum.LO_HZ, if_farad)
     figure, _ = estimate(total, switching, folded)
     largest = found[:TOP]
     largest_only, _ = estimate(sum(currents[coupling.net] for coupling in largest), switching, folded)
@@ -342,7 +376,8 @@ def report(run_folder, gds, command, removal_folder=None, schematic=None, schema
     layers = {coupling.net: {port: proximity(gds, coupling.net, port) for port in IF_NETS} for coupling in largest}
     return render({"netlist_path": netlist_path, "gds": gds, "command": command, "found": found, "voltages": voltages,
                    "currents": currents, "total": total, "bias": bias, "switching": switching, "if_farad": if_farad,
-                   "folded": folded, "figure": figure, "largest_only": largest_only, "bench": bench, "removed": removed,
+                   "resistors": resistors, "folded": folded, "figure": figure, "largest_only": largest_only,
+                   "bench": bench, "removed": removed,
                    "largest": largest, "layers": layers, "schematic_text": schematic_text(schematic, schematic_command)})
 
 
@@ -383,8 +418,10 @@ def render(found):
         "",
         "At 5.24 GHz the IF port is not the 1 kohm load alone. The quad folds the injected current to DC at the "
         "RF side, where it charges the 10 pF DC blocks until the load that the quad reflects there carries it, and "
-        "folds that DC back to 5.24 GHz at the IF port. The reflected load is the 1 kohm, the four common-mode "
-        "resistors and the IF wiring capacitance flipped twice a period (1 / (4 f C)). The part of the current that "
+        "folds that DC back to 5.24 GHz at the IF port. The reflected load is the 1 kohm, the RF and the IF "
+        "common-mode resistors (each pair in series across its port, from the rppd resistors of the same netlist at "
+        f"{kit.RPPD_OHM_PER_SQUARE:g} ohm a square) and the IF wiring capacitance flipped twice a period (1 / (4 f C)). "
+        "The part of the current that "
         "goes straight to the sources sees the on-resistance and the 25 ohm. The commutation s(t) is each IF node's "
         "share of current to RFP less that to RFN, from the switch's Ron in the lookup table at tt and 27 C, driven by "
         "the gate bias and the gate phasors of the run.",
@@ -395,6 +432,8 @@ def render(found):
         f"| gate fundamental GP, GN | {1e3 * abs(found['voltages']['GP']):.0f} mV, {1e3 * abs(found['voltages']['GN']):.0f} mV peak |",
         f"| fundamental of s(t) | {abs(switching.fundamental):.3f} (4/pi = {4 / math.pi:.3f} for ideal switches) |",
         f"| mean on-path resistance | {switching.on_ohm:.1f} ohm |",
+        f"| RF common-mode resistors RFP, RFN to VSS | {found['resistors']['RFP']:.0f} ohm, {found['resistors']['RFN']:.0f} ohm |",
+        f"| IF common-mode resistors IFP, IFN to VSS | {found['resistors']['IFP']:.0f} ohm, {found['resistors']['IFN']:.0f} ohm |",
         f"| IF wiring capacitance, differential | {1e15 * found['if_farad']:.1f} fF |",
         f"| reflected load at the RF side | {found['folded']:.0f} ohm |",
         f"| estimate from all ten couplings | {found['figure']:.1f} dB |",
@@ -404,7 +443,7 @@ def render(found):
     ]
     if found["removed"] is not None:
         lines.append(f"| bench at tt without the LO-to-IF capacitors | {found['removed']:.1f} dB |")
-    agree = abs(found["figure"] - found["bench"]) <= AGREE_DB
+    agree = agrees(found["figure"], found["bench"])
     lines += [
         "",
         (f"The estimate agrees with the bench within {AGREE_DB:g} dB." if agree else

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -105,7 +106,59 @@ def test_if_capacitance_against_hand_value():
 
 
 def test_folded_load_against_hand_value():
-    assert paths.folded_ohm(1000, 20000, 5e9, 50e-15) == pytest.approx(1 / (1e-3 + 1 / 20000 + 1e-3))
+    # rf pair 2 x 500 ohm, if pair 2 x 20 kohm, 4 f C = 1 mS
+    assert paths.folded_ohm(1000, 1000, 40000, 5e9, 50e-15) == pytest.approx(1 / (1e-3 + 1e-3 + 1 / 40000 + 1e-3))
+    assert paths.folded_ohm(1000, 1000, 40000, 5e9, 50e-15) == pytest.approx(1 / 3.025e-3)
+
+
+COMMON_MODE = """XRCM1 RFP__label0xt2 VSS__label7xt21 VSS__label7xt20 rppd l=1.8u w=1u b=0 postsim=1
+XRCM2 RFN VSS VSS rppd w=1u l=1.8u
+XRCM3 IFP VSS VSS rppd w=0.5u
++ l=38u
+XRCM4 ifn__label5xt0 VSS VSS rppd w=0.5u l=38u
+XRGP VG GP VSS rppd w=0.5u l=7u
+"""
+
+
+def test_common_mode_resistors_against_hand_value():
+    found = paths.common_mode(COMMON_MODE, "case")
+
+    assert found["RFP"] == pytest.approx(260 * 1.8)
+    assert found["RFN"] == pytest.approx(468.0)
+    assert found["IFP"] == pytest.approx(260 * 76)
+    assert found["IFN"] == pytest.approx(19760.0)
+
+
+def test_parallel_common_mode_resistors_combine():
+    found = paths.common_mode(COMMON_MODE + "XRCM5 VSS RFN VSS rppd w=1u l=1.8u\n", "case")
+
+    assert found["RFN"] == pytest.approx(234.0)
+    assert found["RFP"] == pytest.approx(468.0)
+
+
+def test_common_mode_of_the_design_comes_from_its_netlist():
+    design = tomllib.loads((ROOT / "design" / "passive_mixer.toml").read_text())
+    found = paths.common_mode((ROOT / "cells" / "passive_mixer.spice").read_text(), "schematic")
+
+    for net, table in (("RFP", "rf_common_mode"), ("IFN", "if_common_mode")):
+        assert found[net] == pytest.approx(260 * design[table]["l_um"] / design[table]["w_um"])
+    assert found["RFP"] < 0.1 * found["IFP"]
+
+
+def test_missing_common_mode_resistor_fails():
+    with pytest.raises(paths.PathsError, match="no rppd resistor from IFN to VSS"):
+        paths.common_mode(COMMON_MODE.replace("XRCM4", "* XRCM4"), "case")
+
+
+def test_garbled_common_mode_resistor_fails():
+    with pytest.raises(paths.PathsError, match="line 2: no readable l and w"):
+        paths.common_mode(COMMON_MODE.replace("l=1.8u\n", "l=long\n"), "case")
+
+
+@pytest.mark.parametrize("figure, bench, agree", [(-32.01, -38.0, True), (-31.99, -38.0, False),
+                                                  (-38.0, -32.01, True), (-38.0, -31.99, False)])
+def test_estimate_agrees_within_six_decibels(figure, bench, agree):
+    assert paths.agrees(figure, bench) == agree
 
 
 def test_ideal_switches_commutate_with_four_over_pi():

@@ -34,10 +34,16 @@ def test_change_from_two_picoseconds(moved):
     rows = step.table({("tt", "2p"): (-36.0, 20.0), ("tt", "4p"): (-36.0 + moved, 10.0)})
 
     assert rows[1][3] == pytest.approx(moved)
-    text = step.render(rows, "cells.spice", "signoff sim")
+    text = step.render(rows, "cells.spice", "signoff sim", "6d5bd13")
     assert ("runs at 4 ps" in text) == (abs(moved) < step.MOVED_DB)
 
 
 def test_corner_without_a_two_picosecond_run_fails():
     with pytest.raises(step.StepError, match="no 2 ps run"):
         step.table({("tt", "4p"): (-36.0, 10.0)})
+
+
+def test_report_names_the_commit():
+    rows = step.table({("tt", "2p"): (-36.0, 20.0), ("tt", "4p"): (-36.01, 10.0)})
+
+    assert "at commit 6d5bd13 from" in step.render(rows, "cells.spice", "signoff sim", "6d5bd13")

@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff prove lo-path lut match-thesis clean
 
 all: mixer
 
@@ -54,6 +54,13 @@ pytest: | $(TOOL)
 signoff:
 	signoff run signoff/$(CELL).toml
 	@echo; echo "== signoff/pending"; cat signoff/pending
+
+# the model beside the benches: the schematic runs here, the extracted ones from the last whole signoff run
+prove: | $(TOOL)
+	signoff sim signoff/$(CELL).toml conversion two_tone compression --schematic --samples 0 --out build/prove_schematic
+	lemur-quad prove --schematic build/prove_schematic --extracted build/signoff/$(CELL) \
+	  --schematic-command "signoff sim signoff/$(CELL).toml conversion two_tone compression --schematic --samples 0" \
+	  --extracted-command "signoff run signoff/$(CELL).toml"
 
 lo-path: | $(TOOL)
 	python3 studies/lo_path.py

@@ -43,6 +43,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | Target | Job |
 |---|---|
 | `make lo-path` | the LO buffer bench at the four sign-off corners |
+| `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
 

@@ -203,3 +203,17 @@ def test_no_raw_given_fails():
 
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+def condition_lines(text):
+    """The element and option lines that set the mixer's surroundings: supply, source halves, dc blocks, lo, load."""
+    keep = re.compile(r"^(vdd|vss|rsource[pn]|cblock[pn]|vlo[pn]|rload|\.options|\.param (vdd|lo_hz)=)", re.I)
+    return sorted(" ".join(line.split()) for line in text.splitlines() if keep.match(line.strip()))
+
+
+def test_deck_keeps_the_conditions_of_the_other_benches():
+    # the feedthrough deck holds its own copy, which its step and paths studies rewrite, so the copy is held here
+    shared = condition_lines((ROOT / "benches" / "mixer_conditions.inc").read_text())
+    own = condition_lines(DECK.read_text())
+    assert own == shared
+    assert len(own) == 12

@@ -67,8 +67,10 @@ come from a DFT over 100 ns windows after 20 ns of settling.
 on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
 4 ps (see `reports/step_study.md`).
 
-The feedthrough bench (`benches/feedthrough.sp`) runs the LO alone, with the RF sources at
-zero, and prints `lo_at_if_db`. `studies/feedthrough_paths.py` reads the extracted
+The feedthrough bench (`benches/feedthrough.sp`) runs the LO alone for 24 ns, with the RF
+sources at zero, and prints `lo_at_if_db` over the last of two 20-period windows. It holds
+its own copy of the conditions, because its step and paths studies rewrite its lines, and
+`tests/test_feedthrough.py` holds that copy equal to `benches/mixer_conditions.inc`. `studies/feedthrough_paths.py` reads the extracted
 netlist, the record and the layout of a feedthrough run at tt and writes
 `reports/feedthrough_paths.md`, the LO-to-IF couplings with a hand estimate beside the
 bench, and `studies/feedthrough_step.py` holds the feedthrough bench's step against 1 and

@@ -59,13 +59,13 @@ def power_of(folder):
     return float(found[-1])
 
 
-def compression(compression_log, reference_log, spacing):
+def compression(compression_log, reference_log, spacing, jobs=1):
     """Three conversion runs around the bench's P1dB, each against the conversion bench's gain at -30 dBm."""
     bench = figures(Path(compression_log))
     reference = figures(Path(reference_log))["gain_db"]
     centre = bench["p1db_dbm"] + bench.get("p1db_bracket_db", 0) / 2
     powers = [round(centre + offset * spacing, 3) for offset in (-1, 0, 1)]
-    runs = simulate("conversion", "conversion_tt_around_p1db", "--at", "power_dbm=" + ",".join(f"{power:g}" for power in powers), jobs=3)
+    runs = simulate("conversion", "conversion_tt_around_p1db", "--at", "power_dbm=" + ",".join(f"{power:g}" for power in powers), jobs=jobs)
 
     points = []
     lines = ["| run | power (dBm) | gain (dB) | gain, previous window (dB) | drop from -30 dBm (dB) | cpu (s) |", "|---|---|---|---|---|---|"]
@@ -117,7 +117,9 @@ def main(arguments):
     parser.add_argument("--compression", help="command.log of the compression bench at tt")
     parser.add_argument("--reference", help="post.log of the conversion bench at tt (-30 dBm)")
     parser.add_argument("--spacing", type=float, default=0.5, help="dB between the three conversion runs")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for the three conversion runs")
     parser.add_argument("--windows", help="run folder of the two-tone bench made with --at windows=N, to tabulate")
+    parser.add_argument("--every", type=float, default=50, help="ns between the starts of the tabulated windows")
     options = parser.parse_args(arguments)
     if not (options.windows or options.compression):
         sys.exit("second_simulation: give --compression and --reference, or --windows RUN")
@@ -126,9 +128,9 @@ def main(arguments):
         if options.compression:
             if not options.reference:
                 sys.exit("second_simulation: --compression needs --reference")
-            print(compression(options.compression, options.reference, options.spacing))
+            print(compression(options.compression, options.reference, options.spacing, options.jobs))
         if options.windows:
-            print(two_tone_windows(options.windows))
+            print(two_tone_windows(options.windows, options.every * 1e-9))
     except (CheckError, spectrum.MeasureError) as error:
         sys.exit(f"second_simulation: {error}")
 

@@ -1,171 +1,158 @@
 # Time step and the proof benches
 
 Every mixer bench runs with a 4 ps maximum transient step, set once in
-`benches/mixer_conditions.inc`. The step was chosen by running the benches on the
-extracted netlist at 1, 2 and 4 ps and taking the largest step whose figures stay within
-the bounds of the 1 ps run: 0.05 dB of gain and 1% of supply current at tt and
-ss_hot_low, and 0.3 dB of IIP3 at tt. The 4 ps step holds every bound by a factor of
-ten or more, so the conversion bench moved from 2 to 4 ps as well.
+`benches/mixer_conditions.inc`. The step is the largest of 1, 2 and 4 ps whose figures on
+the extracted netlist stay within the bounds of the 1 ps run: 0.05 dB of gain and 1% of
+supply current at tt and ss_hot_low, and 0.3 dB of IIP3 at tt.
+
+Every figure below was made on the extracted netlist of the design at commit 6d5bd13
+(switches of 9.68 um in 2 fingers, replica feed of 16 um, RF common-mode rppd of 1 x
+1.8 um, about 0.5 kohm). CPU seconds are the sum of ngspice's `Total analysis time` over
+the analyses of a run.
 
 ## Step study
 
-`python3 studies/step_study.py --jobs 3` runs
-`signoff sim signoff/passive_mixer.toml conversion --corner C --at max_step=S` for each
-corner and step, each in its own folder under `build/step_study`, and prints the table.
-The move of each figure is taken from the 1 ps run at the same corner. CPU seconds are
-ngspice's `Total analysis time` from `rusage time`. `--at` sets the step of every run,
-whatever the default in the conditions file.
+`python3 studies/step_study.py --jobs 2` runs
+`signoff sim signoff/passive_mixer.toml conversion --corner C --at max_step=S -j 1` for
+each corner and step, each in its own folder under `build/step_study`. Each move is taken
+from the 1 ps run at the same corner.
 
 | Corner | Step | Gain (dB) | Current (mA) | Gain move (dB) | Current move | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 1 ps | -4.5186 | 2.6227 | 0 | 0 | 344.1 |
-| tt | 2 ps | -4.5180 | 2.6231 | +0.001 | +0.014% | 179.1 |
-| tt | 4 ps | -4.5156 | 2.6245 | +0.003 | +0.070% | 98.8 |
-| ss_hot_low | 1 ps | -4.9458 | 2.1331 | 0 | 0 | 334.5 |
-| ss_hot_low | 2 ps | -4.9454 | 2.1333 | +0.000 | +0.010% | 173.1 |
-| ss_hot_low | 4 ps | -4.9438 | 2.1342 | +0.002 | +0.051% | 94.5 |
+| tt | 1 ps | -5.3566 | 2.5196 | 0 | 0 | 317.6 |
+| tt | 2 ps | -5.3564 | 2.5200 | +0.000 | +0.014% | 171.1 |
+| tt | 4 ps | -5.3555 | 2.5215 | +0.001 | +0.072% | 82.6 |
+| ss_hot_low | 1 ps | -5.9783 | 2.0905 | 0 | 0 | 275.5 |
+| ss_hot_low | 2 ps | -5.9782 | 2.0908 | +0.000 | +0.012% | 138.8 |
+| ss_hot_low | 4 ps | -5.9780 | 2.0918 | +0.000 | +0.060% | 72.2 |
 
-`python3 studies/step_study.py --bench two_tone --corner tt --jobs 3` does the same for
+`python3 studies/step_study.py --bench two_tone --corner tt --jobs 2` does the same for
 the two-tone bench:
 
 | Corner | Step | IIP3 at -20 dBm (dBm) | IIP3 move (dB) | CPU (s) |
 |---|---|---|---|---|
-| tt | 1 ps | 11.3183 | 0 | 379.1 |
-| tt | 2 ps | 11.3163 | -0.002 | 193.7 |
-| tt | 4 ps | 11.3210 | +0.003 | 105.8 |
+| tt | 1 ps | 12.2406 | 0 | 310.8 |
+| tt | 2 ps | 12.2381 | -0.003 | 155.6 |
+| tt | 4 ps | 12.2209 | -0.020 | 90.2 |
 
-The 2 ps conversion run at tt reads exactly what the deck gave before its conditions
-moved into the shared file (-4.518 dB, 2.6231 mA).
+The 4 ps step holds every bound, the gain by a factor of 50, the current by 14 and IIP3
+by 15. The two-tone figures are single windows from 20 ns, which read 0.54 dB low at tt
+(next section). The study compares identical decks, so the move stands, but it was not
+repeated on settled windows.
 
-## Run times
+## Two-tone settling
 
-A single-tone run (the conversion bench, 20 ns of settling and two 100 ns windows,
-55 009 time points) took 98.8 s at tt and 94.5 s at ss_hot_low in the study. The same tt
-deck took 114.8 s in a second run and 104.3 s in a third, made while the machine was
-almost idle (load average under 2), and the cold corners took 120 to 125 s. The runs
-other than the third were made while four to ten ngspice runs shared the 8 cores. The
-100 s budget is therefore missed: a single-tone run takes 95 to 125 s, about 2 ms for
-each 4 ps step of the extracted netlist over the 220 ns record. The two windows of the
-conversion bench prove its settling at every corner (the gain moved by at most
-0.0014 dB between them), and one window would take about 55 s.
+A two-tone run with two windows a level checks its last two windows against 0.05 dB.
+`signoff sim signoff/passive_mixer.toml two_tone --corner C --at windows=2 -j 1 --out
+build/two_tone_trust` (and `--out build/two_tone_trust_ss_hot_low` at ss_hot_low) fails
+that check at both corners:
 
-| Bench | tt | ss_hot_low | ss_cold_low | ff_cold_high |
-|---|---|---|---|---|
-| conversion (s) | 98.8, 114.8, 104.3 | 94.5 | 123.7 | 120.4, 124.5 |
-| two_tone, both levels (s) | 105.8 | 115.6 | 109.3 | 116.2 |
-| compression, all runs (s) | 263.2 (5 runs) | 348.3 (6 runs) | 286.1 (5 runs) | 340.1 (6 runs) |
+| Corner | iip3_dbm, 120 to 220 ns (dBm) | iip3_previous_dbm, 20 to 120 ns (dBm) | iip3_settle_db (dB) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 12.759 | 12.218 | 0.541 | 11.186 | 3.299 | 170.3 |
+| ss_hot_low | 10.118 | 10.017 | 0.101 | 8.898 | 3.216 | 154.1 |
 
-A two-tone run held the 120 s budget at every corner in these runs, by 4 to 14 s, so
-the spread seen in the single-tone runs could take one over it. A single-window
-compression run takes 50 to 70 s. The four corners of the three benches take about
-35 CPU-minutes, of which the compression bench takes 21.
-
-## Benches at the four corners
-
-Each figure below comes from `signoff sim signoff/passive_mixer.toml BENCH --corner C -j 1
---out build/proof/BENCH_C` on the extracted netlist with the committed step. The tt
-two-tone run is the 4 ps run of the step study, whose deck differs only in setting the
-step again.
-
-| Corner | IIP3 at -20 dBm (dBm) | IM3 at -20 dBm (dBc) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | P1dB (dBm) | Bracket (dB) | Runs |
-|---|---|---|---|---|---|---|---|
-| tt | 11.32 | -62.6 | 9.96 | 3.25 | 1.47 | 0.16 | 5 |
-| ss_hot_low | 8.94 | -57.9 | 7.97 | 3.16 | -1.06 | 0.20 | 6 |
-| ss_cold_low | 9.99 | -60.0 | 8.89 | 3.19 | 0.12 | 0.21 | 5 |
-| ff_cold_high | 12.50 | -65.0 | 11.32 | 3.22 | 3.10 | 0.20 | 6 |
-
-Both rows hold at every corner: IIP3 is at least +5 dBm with 3.9 dB to spare at
-ss_hot_low, and P1dB is at least -6 dBm with 4.9 dB to spare there. Every IM3 slope lies
-within 2.7 to 3.3 dB/dB. The P1dB figure is the lower end of the last bracket, so it
-reads low by at most the bracket. The compression bench counts its -30 dBm reference
-among its six runs, and every corner closed its bracket within the six.
-
-The conversion bench at the two cold corners, with the 4 ps step:
-
-| Corner | Gain (dB) | Current (mA) | Gate swing (mV peak) |
-|---|---|---|---|
-| ss_cold_low | -4.474 | 2.099 | 445 |
-| ff_cold_high | -4.378 | 3.086 | 595 |
-
-## Second simulation
-
-P1dB at tt. `python3 studies/second_simulation.py --compression
-build/proof/compression_tt/spec/compression/tt/command.log --reference
-build/step_study/conversion_tt_4p/spec/conversion/tt_max_step_4p/post.log` runs the
-conversion bench (two windows, the last one read) at three powers 0.5 dB apart around
-the middle of the bench's bracket, with `--at power_dbm=1.054,1.554,2.054`, and reads
-each drop from the conversion bench's -30 dBm gain (-4.5156 dB, the 4 ps tt run of the
-study).
-
-| Run (under build/second_simulation/conversion_tt_around_p1db/spec/conversion) | Power (dBm) | Gain (dB) | Drop from -30 dBm (dB) |
-|---|---|---|---|
-| tt_power_dbm_1.054 | 1.054 | -5.4037 | 0.888 |
-| tt_power_dbm_1.554 | 1.554 | -5.5302 | 1.015 |
-| tt_power_dbm_2.054 | 2.054 | -5.6764 | 1.161 |
-
-The three runs put the 1 dB point at 1.496 dBm by linear interpolation, inside the
-bench's bracket of 1.474 to 1.635 dBm and 0.023 dB above its printed 1.474 dBm. The
-bench's own -30 dBm run, one window long, read -4.5155 dB against the conversion
-bench's -4.5156 dB.
-
-IIP3 at tt from the two levels. The two-tone run of the step study at 4 ps
-(`build/step_study/two_tone_tt_4p`) gives +11.32 dBm at -20 dBm per tone and +9.96 dBm
-at -10 dBm, with an IM3 slope of 3.25 dB/dB. The two figures differ by 1.36 dB, which
-the slope and the fundamentals explain. At 3.25 dB/dB the intercept read at -10 dBm
-falls by (3.25 - 3) x 10 / 2 = 1.27 dB, and the lower fundamental rises by only
-9.82 dB for the 10 dB step (from -29.547 to -19.730 dBV), which takes another 0.09 dB.
-Without the settling error below, the two levels read 10.90 and 9.88 dBm. A missing
-halving in the formula would put the two levels 12.7 dB apart, and a swapped sign 21 dB.
-
-## Settling of the two-tone bench
-
-The two-tone bench reads each level over one window after 20 ns, as the budget allows,
-but the IM3 products at -20 dBm per tone have not settled by then. Two runs with longer
-records, tabulated by `python3 studies/second_simulation.py --windows RUN`, show the
-intercept over windows that start every 50 ns:
+`python3 studies/second_simulation.py --windows RUN --every 10` on the same two runs
+gives the intercept over windows that start every 10 ns:
 
 | Window (ns) | tt, -20 dBm | tt, -10 dBm | ss_hot_low, -20 dBm | ss_hot_low, -10 dBm |
 |---|---|---|---|---|
-| 20 to 120 | 11.318 | 9.965 | 8.940 | 7.972 |
-| 70 to 170 | 10.888 | 9.873 | 8.697 | 7.883 |
-| 120 to 220 | 11.005 | 9.911 | 8.748 | 7.920 |
-| 170 to 270 | 10.898 | 9.876 | 8.688 | 7.894 |
-| 220 to 320 | 10.939 | 9.890 | 8.707 | 7.903 |
-| 270 to 370 | 10.900 | 9.877 | | |
-| 320 to 420 | 10.912 | 9.882 | | |
+| 20 to 120 | 12.218 | 11.140 | 10.017 | 8.888 |
+| 30 to 130 | 12.763 | 11.187 | 10.148 | 8.901 |
+| 40 to 140 | 12.756 | 11.186 | 10.120 | 8.898 |
+| 70 to 170 | 12.757 | 11.186 | 10.118 | 8.898 |
+| 120 to 220 | 12.759 | 11.186 | 10.118 | 8.898 |
 
-The runs are `signoff sim signoff/passive_mixer.toml two_tone --corner tt --at windows=4
---out build/proof/two_tone_tt_four_windows` (397 s of CPU) and the same at ss_hot_low
-with `--at windows=3 --out build/proof/two_tone_ss_hot_low_three_windows` (311 s). The intercept at -20 dBm settles to 10.90 dBm at tt and
-8.70 dBm at ss_hot_low, so the bench's printed figure reads 0.41 dB and 0.24 dB high.
-The first two windows of a level differ by 0.31 dB at tt, against the 0.05 dB that a
-trusted bench must hold. The fundamentals and the -10 dBm level move by less than 0.1 dB.
-The row still holds with the settled figures, by 3.7 dB at ss_hot_low.
+Only the first window moves. Every window from 40 ns on lies within 0.003 dB of the last
+at both corners, and the fundamentals and the IF common mode do not move. The bench's
+single window from 20 ns therefore reads the intercept 0.54 dB low at tt and 0.10 dB low
+at ss_hot_low, so its figure errs on the safe side of the row. Judging from these
+records, a settling time of 30 ns would pass the check (by 0.02 dB at ss_hot_low) and
+40 ns would pass it with room. They lengthen each level's record by 8% and 17%, which
+would put the ss_hot_low two-tone run at about 112 s and 121 s against its 120 s budget.
+Neither was run, and the cause of the transient between 20 and 40 ns was not isolated.
 
-The cause is the common mode of the RF and IF nodes. It is set by the block's 19.8 kohm
-rppd resistors (RCM1 to RCM4), and with the bench's 10 pF DC blocks it settles with a
-time constant of about 100 ns (the IF common mode closes 40% of its remaining distance
-every 50 ns in both runs). The settled common mode depends on the RF level, so it cannot
-be carried from one level to the next. Reading -20 dBm after 70 ns instead of 20 ns
-would bring the tt figure within 0.03 dB of its settled value and cost about 22 s a run,
-which puts a two-tone run at about 130 to 140 s, over its 120 s budget. A common-mode
-time constant under 5 ns, as planned for the bias, would need about 500 ohm of
-common-mode resistance against the 10 pF, which is a change to the block and not to the
-bench.
+## Benches at the four corners
+
+Each figure comes from `signoff sim signoff/passive_mixer.toml BENCH --corner C -j 1
+--out build/proof/BENCH_C` with the committed step. The conversion and two-tone figures at
+tt, and the conversion figures at ss_hot_low, are the 4 ps runs of the step study, whose
+decks differ only in setting the step again.
+
+| Corner | Gain (dB) | Current (mA) | Gate swing (mV peak) | IIP3 at -20 dBm (dBm) | IM3 at -20 dBm (dBc) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | P1dB (dBm) | Bracket (dB) | Runs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -5.355 | 2.521 | 569 | 12.22 | -64.4 | 11.14 | 3.20 | 2.03 | 0.16 | 5 |
+| ss_hot_low | -5.978 | 2.092 | 465 | 10.02 | -60.0 | 8.89 | 3.20 | -0.40 | 0.20 | 6 |
+| ss_cold_low | -5.295 | 2.026 | 492 | 11.36 | -62.7 | 9.76 | 3.30 | 0.65 | 0.18 | 5 |
+| ff_cold_high | -5.148 | 2.947 | 643 | 13.92 | -67.8 | 12.70 | 3.23 | 3.58 | 0.20 | 6 |
+
+Every row holds at every corner. The gain is at least -7 dB with 1.0 dB to spare at
+ss_hot_low, IIP3 at least +5 dBm with 5.0 dB to spare there, and P1dB at least -6 dBm
+with 5.6 dB to spare there. The conversion bench's two windows agree within 0.0002 dB at
+every corner. Every IM3 slope lies within 2.7 to 3.3 dB/dB, although ss_cold_low (3.298)
+and the settled tt record (3.299) sit at the upper edge. The P1dB figure is the lower end
+of the last bracket, so it reads low by at most the bracket. The compression bench counts
+its -30 dBm reference among its six runs, and every corner closed its bracket within the
+six.
+
+## Second simulation
+
+P1dB at tt. `python3 studies/second_simulation.py --jobs 2 --compression
+build/proof/compression_tt/spec/compression/tt/command.log --reference
+build/step_study/conversion_tt_4p/spec/conversion/tt_max_step_4p/post.log` runs the
+conversion bench (two windows, the last one read) at three powers 0.5 dB apart around
+the middle of the bench's bracket, and reads each drop from the conversion bench's
+-30 dBm gain (-5.3555 dB, the 4 ps tt run of the study).
+
+| Run (under build/second_simulation/conversion_tt_around_p1db/spec/conversion) | Power (dBm) | Gain (dB) | Drop from -30 dBm (dB) | CPU (s) |
+|---|---|---|---|---|
+| tt_power_dbm_1.614 | 1.614 | -6.2346 | 0.879 | 84.3 |
+| tt_power_dbm_2.114 | 2.114 | -6.3607 | 1.005 | 82.0 |
+| tt_power_dbm_2.614 | 2.614 | -6.5056 | 1.150 | 86.9 |
+
+The three runs put the 1 dB point at 2.093 dBm by linear interpolation, inside the
+bench's bracket of 2.032 to 2.197 dBm and 0.061 dB above its printed 2.032 dBm. The
+bench's own -30 dBm run, one window long, read -5.3554 dB against the conversion bench's
+-5.3555 dB.
+
+IIP3 at tt from the two levels. The settled windows of the tt trust run give +12.759 dBm
+at -20 dBm per tone and +11.186 dBm at -10 dBm, with an IM3 slope of 3.299 dB/dB. The
+1.573 dB between them is what the slope and the fundamentals predict. At 3.299 dB/dB the
+intercept read at -10 dBm falls by (3.299 - 3) x 10 / 2 = 1.497 dB, and the lower
+fundamental rises by only 9.846 dB for the 10 dB step (from -30.461 to -20.615 dBV),
+which takes another 0.077 dB. A missing halving in the formula would put the two levels
+13.2 dB apart, and a swapped sign 21.6 dB.
+
+## Run times
+
+Against the budgets of 100 s of one core for a single-tone run and 120 s for a two-tone
+run, with ngspice runs of other work sharing the 8 cores (load average 2 to 6 during the
+runs):
+
+| Bench | tt | ss_hot_low | ss_cold_low | ff_cold_high |
+|---|---|---|---|---|
+| conversion, 4 ps (s) | 82.6, and 84.3, 82.0, 86.9 in the second simulation | 72.2 | 84.1 | 99.1 |
+| two_tone, both levels (s) | 90.2 | 103.7 | 98.1 | 98.6 |
+| compression, all runs (s) | 230.3 (5 runs) | 305.7 (6 runs) | 233.9 (5 runs) | 299.9 (6 runs) |
+
+Every single-tone and two-tone run at the committed step holds its budget, the
+conversion run at ff_cold_high by only 0.9 s. A single-window compression run took 42
+to 59 s. The four corners of the three benches take about 30 CPU-minutes, of which the
+compression bench takes 18.
+
+Only runs that differ from the benches as signoff runs them went over budget. The two
+trust runs carry two windows a level and took 170.3 s at tt and 154.1 s at ss_hot_low, 50.3 s and
+34.1 s over the two-tone budget. The 1 ps and 2 ps study runs took 138.8 to 317.6 s.
 
 ## Shared conditions
 
-The supply, LO, source impedance, DC blocks, IF load, power formula, time step and
-window lengths of every mixer bench live in `benches/mixer_conditions.inc`, and each
-deck includes it by a path relative to the deck. A probe deck with includes relative to
-the deck, relative to the project, through `$ROOT` and through `..` showed that signoff
-reads every one of them into the run's `run.sp` and drops only the kit's `.lib` lines
-and the cell's include. The compression bench builds its decks from
-`benches/conversion.sp` itself, with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in place
-of the kit and cell lines, the corner's parameters appended after the deck and
-`power_dbm` and `windows = 1` after those, so it copies none of the conditions.
+The supply, LO, source impedance, DC blocks, IF load, power formula, time step and window
+lengths of every mixer bench live in `benches/mixer_conditions.inc`, which each deck
+includes by a path relative to the deck. The compression bench builds its decks from
+`benches/conversion.sp` itself, with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` in place of
+the kit and cell lines and `power_dbm` and `windows = 1` set after the corner's
+parameters, so it copies none of the conditions.
 
 Signoff refuses a sweep (`--at power_dbm=...`) of a parameter that it cannot find in the
-deck, and it reads an expression only up to its first space after an equals sign, so
-`{sqrt(0.4*pow(10, power_dbm/10))/2}` hid `power_dbm`. The expressions that use
-`power_dbm` and `windows` are therefore written without spaces.
+deck, and it reads an expression only up to its first space after an equals sign. The
+expressions that use `power_dbm` and `windows` are therefore written without spaces.

@@ -141,8 +141,9 @@ to 59 s. The four corners of the three benches take about 30 CPU-minutes, of whi
 compression bench takes 18.
 
 Only runs that differ from the benches as signoff runs them went over budget. The two
-trust runs carry two windows a level and took 170.3 s at tt and 154.1 s at ss_hot_low, 50.3 s and
-34.1 s over the two-tone budget. The 1 ps and 2 ps study runs took 138.8 to 317.6 s.
+trust runs carry two windows a level and took 170.3 s at tt and 154.1 s at ss_hot_low,
+50.3 s and 34.1 s over the two-tone budget. The 1 ps and 2 ps study runs took 138.8 to
+317.6 s.
 
 ## Shared conditions
 

@@ -14,7 +14,7 @@ PRODUCTS = (2 * FUNDAMENTALS[0] - FUNDAMENTALS[1], 2 * FUNDAMENTALS[1] - FUNDAME
 SLOPE = (2.7, 3.3)
 # the two tones of one level must carry the same available power
 BALANCE_DB = 0.01
-SETTLE = 20e-9
+SETTLE = 40e-9
 SETTLED_DB = 0.05
 
 

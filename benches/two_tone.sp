@@ -8,6 +8,8 @@
 .param power_dbm=-20 windows=1
 .param first_hz=5.26g second_hz=5.27g
 .include mixer_conditions.inc
+* the im3 products settle within 0.003 dB only after 40 ns, where the gain does after 20 ns
+.param settle=40n
 
 * two tones of equal available power, in series on each side
 vrfp1 sourcep tonep sin(0 {rf_peak} {first_hz})

@@ -19,7 +19,11 @@ def test_mixer_decks_share_the_conditions(deck):
     text = deck.read_text()
 
     assert re.findall(r"(?m)^\.include\s+(\S+)\s*$", text) == ["../cells/passive_mixer.spice", "mixer_conditions.inc"]
-    assert not SHARED.findall(text)
+    # the two-tone deck sets its own, longer settling time after the shared one, and nothing else
+    found = SHARED.findall(text)
+    assert found == ([("", "settle")] if deck.stem == "two_tone" else [])
+    if found:
+        assert text.index(".param settle=") > text.index(".include mixer_conditions.inc")
     assert re.search(r"(?m)^\.param power_dbm=\S+ windows=\d$", text)
     assert "tran $&max_step $&stop_time 0 $&max_step" in text
 

@@ -151,8 +151,8 @@ def test_ideal_mixer_runs_both_levels(tmp_path):
 
 @pytest.mark.parametrize("early, held", [(5.045, True), (5.055, False), (4.955, True), (4.945, False)])
 def test_two_windows_must_agree(tmp_path, early, held):
-    synthetic_raw(tmp_path / "two_tone_low.raw", -20, stop=220e-9, early_iip3_dbm=early)
-    synthetic_raw(tmp_path / "two_tone_high.raw", -10, stop=220e-9)
+    synthetic_raw(tmp_path / "two_tone_low.raw", -20, stop=240e-9, early_iip3_dbm=early)
+    synthetic_raw(tmp_path / "two_tone_high.raw", -10, stop=240e-9)
 
     done, figures = post(tmp_path)
 

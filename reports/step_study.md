@@ -36,24 +36,17 @@ the two-tone bench:
 | tt | 4 ps | 12.2209 | -0.020 | 90.2 |
 
 The 4 ps step holds every bound, the gain by a factor of 50, the current by 14 and IIP3
-by 15. The two-tone figures are single windows from 20 ns, which read 0.54 dB low at tt
-(next section). The study compares identical decks, so the move stands, but it was not
-repeated on settled windows.
+by 15. The two-tone figures of this study are single windows from 20 ns, before the
+bench took its longer settling time (next section). The study compares identical decks,
+so the move stands, but it was not repeated on settled windows.
 
 ## Two-tone settling
 
 A two-tone run with two windows a level checks its last two windows against 0.05 dB.
-`signoff sim signoff/passive_mixer.toml two_tone --corner C --at windows=2 -j 1 --out
-build/two_tone_trust` (and `--out build/two_tone_trust_ss_hot_low` at ss_hot_low) fails
-that check at both corners:
-
-| Corner | iip3_dbm, 120 to 220 ns (dBm) | iip3_previous_dbm, 20 to 120 ns (dBm) | iip3_settle_db (dB) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 12.759 | 12.218 | 0.541 | 11.186 | 3.299 | 170.3 |
-| ss_hot_low | 10.118 | 10.017 | 0.101 | 8.898 | 3.216 | 154.1 |
-
-`python3 studies/second_simulation.py --windows RUN --every 10` on the same two runs
-gives the intercept over windows that start every 10 ns:
+With the shared 20 ns of settling, `signoff sim signoff/passive_mixer.toml two_tone
+--corner C --at windows=2 -j 1` failed that check at tt (0.541 dB) and at ss_hot_low
+(0.101 dB). `python3 studies/second_simulation.py --windows RUN --every 10` on those two
+runs gives the intercept over windows that start every 10 ns:
 
 | Window (ns) | tt, -20 dBm | tt, -10 dBm | ss_hot_low, -20 dBm | ss_hot_low, -10 dBm |
 |---|---|---|---|---|
@@ -63,37 +56,46 @@ gives the intercept over windows that start every 10 ns:
 | 70 to 170 | 12.757 | 11.186 | 10.118 | 8.898 |
 | 120 to 220 | 12.759 | 11.186 | 10.118 | 8.898 |
 
-Only the first window moves. Every window from 40 ns on lies within 0.003 dB of the last
-at both corners, and the fundamentals and the IF common mode do not move. The bench's
-single window from 20 ns therefore reads the intercept 0.54 dB low at tt and 0.10 dB low
-at ss_hot_low, so its figure errs on the safe side of the row. Judging from these
-records, a settling time of 30 ns would pass the check (by 0.02 dB at ss_hot_low) and
-40 ns would pass it with room. They lengthen each level's record by 8% and 17%, which
-would put the ss_hot_low two-tone run at about 112 s and 121 s against its 120 s budget.
-Neither was run, and the cause of the transient between 20 and 40 ns was not isolated.
+Only the first window moves, and every window from 40 ns on lies within 0.003 dB of the
+last, while the gain of the conversion bench has settled by 20 ns. The two-tone deck
+therefore sets its own settling time of 40 ns after the shared one. With it,
+`signoff sim signoff/passive_mixer.toml two_tone --corner tt,ss_hot_low --at windows=2
+-j 2 --out build/two_tone_trust3` passes the check:
+
+| Corner | iip3_dbm, 140 to 240 ns (dBm) | iip3_previous_dbm, 40 to 140 ns (dBm) | iip3_settle_db (dB) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 12.757 | 12.756 | 0.0009 | 11.185 | 3.299 | 174.2 |
+| ss_hot_low | 10.117 | 10.120 | 0.0024 | 8.898 | 3.216 | 161.4 |
+
+The cause of the transient between 20 and 40 ns was not isolated. The slowest bias
+nodes of the block (the driver's input and PMOS feedback nodes) have time constants of
+about 4 to 4.5 ns, so 20 ns is under five of them.
 
 ## Benches at the four corners
 
-Each figure comes from `signoff sim signoff/passive_mixer.toml BENCH --corner C -j 1
---out build/proof/BENCH_C` with the committed step. The conversion and two-tone figures at
-tt, and the conversion figures at ss_hot_low, are the 4 ps runs of the step study, whose
-decks differ only in setting the step again.
+The conversion and compression figures come from `signoff sim signoff/passive_mixer.toml
+BENCH --corner C -j 1 --out build/proof/BENCH_C` with the committed step (the tt and
+ss_hot_low conversion figures are the 4 ps runs of the step study, whose decks differ only
+in setting the step again). The two-tone figures, with its 40 ns of settling, come from
+`signoff sim signoff/passive_mixer.toml two_tone --samples 0 -j 4 --out
+build/two_tone_40b`.
 
 | Corner | Gain (dB) | Current (mA) | Gate swing (mV peak) | IIP3 at -20 dBm (dBm) | IM3 at -20 dBm (dBc) | IIP3 at -10 dBm (dBm) | IM3 slope (dB/dB) | P1dB (dBm) | Bracket (dB) | Runs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -5.355 | 2.521 | 569 | 12.22 | -64.4 | 11.14 | 3.20 | 2.03 | 0.16 | 5 |
-| ss_hot_low | -5.978 | 2.092 | 465 | 10.02 | -60.0 | 8.89 | 3.20 | -0.40 | 0.20 | 6 |
-| ss_cold_low | -5.295 | 2.026 | 492 | 11.36 | -62.7 | 9.76 | 3.30 | 0.65 | 0.18 | 5 |
-| ff_cold_high | -5.148 | 2.947 | 643 | 13.92 | -67.8 | 12.70 | 3.23 | 3.58 | 0.20 | 6 |
+| tt | -5.355 | 2.521 | 569 | 12.76 | -65.5 | 11.19 | 3.30 | 2.03 | 0.16 | 5 |
+| ss_hot_low | -5.978 | 2.092 | 465 | 10.12 | -60.2 | 8.90 | 3.22 | -0.40 | 0.20 | 6 |
+| ss_cold_low | -5.295 | 2.026 | 492 | 11.27 | -62.5 | 9.75 | 3.28 | 0.65 | 0.18 | 5 |
+| ff_cold_high | -5.148 | 2.947 | 643 | 14.84 | -69.7 | 12.78 | 3.40 | 3.58 | 0.20 | 6 |
 
 Every row holds at every corner. The gain is at least -7 dB with 1.0 dB to spare at
-ss_hot_low, IIP3 at least +5 dBm with 5.0 dB to spare there, and P1dB at least -6 dBm
+ss_hot_low, IIP3 at least +5 dBm with 5.1 dB to spare there, and P1dB at least -6 dBm
 with 5.6 dB to spare there. The conversion bench's two windows agree within 0.0002 dB at
-every corner. Every IM3 slope lies within 2.7 to 3.3 dB/dB, although ss_cold_low (3.298)
-and the settled tt record (3.299) sit at the upper edge. The P1dB figure is the lower end
-of the last bracket, so it reads low by at most the bracket. The compression bench counts
-its -30 dBm reference among its six runs, and every corner closed its bracket within the
-six.
+every corner. The IM3 slope at tt (3.299) lies inside 3 +/- 0.3 dB/dB, at its upper
+edge. At ff_cold_high it is 3.40, and the bench prints a note that the intercept there is
+not a third-order one. The -10 dBm level at ff_cold_high was not run with two windows, so
+whether its record has settled is not known. The P1dB figure is the lower end of the last
+bracket, so it reads low by at most the bracket. The compression bench counts its -30 dBm
+reference among its six runs, and every corner closed its bracket within the six.
 
 ## Second simulation
 
@@ -132,7 +134,7 @@ runs):
 | Bench | tt | ss_hot_low | ss_cold_low | ff_cold_high |
 |---|---|---|---|---|
 | conversion, 4 ps (s) | 82.6, and 84.3, 82.0, 86.9 in the second simulation | 72.2 | 84.1 | 99.1 |
-| two_tone, both levels (s) | 90.2 | 103.7 | 98.1 | 98.6 |
+| two_tone, both levels, 40 ns of settling (s) | 100.0 | 94.7 | 100.7 | 104.7 |
 | compression, all runs (s) | 230.3 (5 runs) | 305.7 (6 runs) | 233.9 (5 runs) | 299.9 (6 runs) |
 
 Every single-tone and two-tone run at the committed step holds its budget, the
@@ -141,8 +143,8 @@ to 59 s. The four corners of the three benches take about 30 CPU-minutes, of whi
 compression bench takes 18.
 
 Only runs that differ from the benches as signoff runs them went over budget. The two
-trust runs carry two windows a level and took 170.3 s at tt and 154.1 s at ss_hot_low,
-50.3 s and 34.1 s over the two-tone budget. The 1 ps and 2 ps study runs took 138.8 to
+trust runs carry two windows a level and took 174.2 s at tt and 161.4 s at ss_hot_low,
+54.2 s and 41.4 s over the two-tone budget. The 1 ps and 2 ps study runs took 138.8 to
 317.6 s.
 
 ## Shared conditions

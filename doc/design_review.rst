@@ -67,8 +67,9 @@ First review
      - The four corners are the ``[[corner]]`` tables of the locked
        ``signoff/passive_mixer.limits.toml``, which ``signoff/passive_mixer.toml``
        includes. CI time on two cores is ``taskset -c 0,1 bash .ci/run``, recorded in
-       the closing note of each issue that changes a bench. The P1dB deck, the faults
-       and the noise bench are not built yet.
+       the closing note of each issue that changes a bench. The P1dB deck and the
+       faults are not built yet. The noise bench runs at tt only, as the row ``nf_dsb``
+       names.
    * - R4
      - In the design review's estimate every grid point running every row costs 203
        CPU-minutes (421 with NF), more than one issue can hold.
@@ -81,8 +82,10 @@ First review
        an RC netlist needs about 2.4 GB a run.
      - medium
      - NF at tt only in CI, 2 us, only the IF nodes saved, ``minutes`` set.
-     - Not built yet (one tt noise run under ``/usr/bin/time -v``). Listed as
-       ``lemur_quad:nf_stretch``.
+     - One tt noise run on the extracted netlist under ``/usr/bin/time -v`` (``signoff sim
+       signoff/passive_mixer.toml noise --corner tt``, the noise report): 2.02 us at the
+       4 ps step with only v(ifp) and v(ifn) saved, 765 s of user time and a peak
+       resident set of 116 864 kB. The bench's ``[[bench]]`` sets ``minutes = 45``.
    * - R6
      - A grid point that misses a row cannot be added to the locked corners, and a
        pending row with no run under it goes ungated.

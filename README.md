@@ -61,6 +61,7 @@ come from a DFT over 100 ns windows after 20 ns of settling.
 | conversion | deck, one tone at -30 dBm, two windows | `gain_db`, `idd_ma`, `gate_swing_mv`, and the gain's move between the windows |
 | two_tone | deck, two tones at -20 and then -10 dBm each, one window a level | `iip3_dbm` (at -20 dBm), `iip3_high_dbm`, `im3_slope` |
 | compression | command, up to six single-window conversion runs | `p1db_dbm`, the lower end of a bracket of at most 0.25 dB |
+| noise | command at tt only: a `.noise` of each on-switch, then a 2 us transient with trnoise sources sized from it | `nf_dsb_db`, with the trnoise sizing beside the `.noise` values |
 
 `signoff sim signoff/passive_mixer.toml BENCH --corner tt` runs one bench at one corner
 on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
@@ -72,6 +73,12 @@ netlist, the record and the layout of a feedthrough run at tt and writes
 `reports/feedthrough_paths.md`, the LO-to-IF couplings with a hand estimate beside the
 bench, and `studies/feedthrough_step.py` holds the feedthrough bench's step against 1 and
 2 ps in `reports/feedthrough_step.md`. CI runs neither study.
+
+`python3 studies/width_sweep.py` runs the conversion and two-tone benches on schematics
+with 10, 20, 40 and 60 um switches at tt and ss_hot_low, beside the model and the
+thesis's Table 2, into `reports/width_sweep.md`. `reports/noise.md` describes the noise
+bench, and `python3 studies/noise_check.py` holds it against two noiseless ideal mixers
+whose figures are known by hand. CI runs neither study.
 
 ## Tools
 
@@ -95,4 +102,4 @@ installs the system packages that make cannot, checks that the tools are on PATH
 | `data/` | switch lookup tables and thesis tables, each naming its generator |
 | `studies/`, `reports/` | study scripts and their short reports |
 | `doc/` | the design review table |
-| `tests/` | pytest, with own inputs in `tests/cases/` |
+| `tests/` | pytest, with own inputs in `tests/cases/` and inputs copied from elsewhere in `tests/fixtures/` |

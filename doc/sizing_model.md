@@ -61,3 +61,8 @@ floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
   about 0 dBm is optimistic
 - the gate's own response: the gate is a sine of the delivered swing about the replica's
   DC, where the split-gate inverter drives a waveform nearer a square
+
+## Checks
+
+`reports/width_sweep.md` sets the model's gain and IIP3 beside the conversion and
+two-tone benches on the schematic at switch widths of 10 to 60 um, at tt and ss_hot_low.

@@ -71,7 +71,8 @@ First review
        ``benches/compression.py``, at most six runs a corner, tested by
        ``tests/test_compression.py::test_search_closes_a_quarter_db_within_six_runs``.
        The corner and L-match faults are in ``signoff/passive_mixer.toml``, and the
-       half-width, IF-route and metal1 faults and the noise bench are not built yet.
+       half-width, IF-route and metal1 faults are not built yet. The noise bench runs at
+       tt only, as the row ``nf_dsb`` names.
    * - R4
      - In the design review's estimate every grid point running every row costs 203
        CPU-minutes (421 with NF), more than one issue can hold.
@@ -84,8 +85,10 @@ First review
        an RC netlist needs about 2.4 GB a run.
      - medium
      - NF at tt only in CI, 2 us, only the IF nodes saved, ``minutes`` set.
-     - Not built yet (one tt noise run under ``/usr/bin/time -v``). Listed as
-       ``lemur_quad:nf_stretch``.
+     - One tt noise run on the extracted netlist under ``/usr/bin/time -v`` (``signoff sim
+       signoff/passive_mixer.toml noise --corner tt``, the noise report): 2.02 us at the
+       4 ps step with only v(ifp) and v(ifn) saved, 765 s of user time and a peak
+       resident set of 116 864 kB. The bench's ``[[bench]]`` sets ``minutes = 45``.
    * - R6
      - A grid point that misses a row cannot be added to the locked corners, and a
        pending row with no run under it goes ungated.

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""The noise bench on two noiseless ideal mixers, whose figures are known by hand, at 2 us and at 20 us, and the
-time points that a trnoise source adds to a transient."""
+"""The noise bench on two noiseless ideal mixers, whose figures are known by hand, at 2 us and at 20 us, the
+density of a trnoise source sized by the bench, and the time points that a trnoise source adds to a transient.
+
+ngspice draws trnoise afresh in every run, whatever its seed, so these figures are scores that this study
+records, never gates of the tests."""
 
 import argparse
 import math
@@ -12,7 +15,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
-from lemur_quad import kit, ngspice  # noqa: E402
+from lemur_quad import kit, ngspice, spectrum  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import noise  # noqa: E402
 
 OUT = ROOT / "build" / "noise_check"
 MAX_JOBS = 3
@@ -61,6 +67,19 @@ def points(sample, base=OUT):
     return len(result.vector("Transient Analysis", "time"))
 
 
+def density(folder=OUT / "density", target=1e-16, sample=1e-9, length=40e-6):
+    """The one-sided density of a trnoise source sized for target (V^2/Hz), over the noise bins of a long record."""
+    amplitude = noise.trnoise_amplitude(target, sample)
+    deck = "\n".join(["* trnoise density", f"vnoise a 0 dc 0 trnoise({amplitude:.6e} {sample:g} 0 0)", "rload a 0 1k",
+                      ".control", "set num_threads=1", "save a", f"tran {sample:g} {length:g} 0 {sample:g}",
+                      "write trnoise.raw a", ".endc", ".end"]) + "\n"
+    ngspice.batch(deck, folder, "trnoise.raw", name="run")
+    record = spectrum.read_raw(Path(folder) / "trnoise.raw")
+    bins = [k / length for k in range(round(2e6 * length), round(18e6 * length) + 1)]
+    found = [length * abs(spectrum.tone(record.time, record["a"], frequency, 0, length)) ** 2 / 2 for frequency in bins]
+    return sum(found) / len(found), len(found)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", type=int, default=4, help="2 us runs of each case (default 4)")
@@ -88,6 +107,9 @@ def main(arguments):
         print(f"| {row['case']} | {row['record_us']:g} | {row['number']} | {hand:.2f} | {row['nf_dsb_db']:.2f} "
               f"| {row['nf_error_db']:.2f} | {row['nf_dsb_db'] - hand:+.2f} | {row['emf_gain_db']:.2f} "
               f"| {row['cpu_s']:.0f} |")
+    measured, count = density()
+    print(f"trnoise sized for 1e-16 V^2/Hz with 1 ns samples: {measured:.3g} V^2/Hz over {count} bins of 2 to "
+          f"18 MHz of a 40 us record ({measured / 1e-16 - 1:+.1%})")
     for case in CASES:
         short = [row["nf_dsb_db"] for row in results if row["case"] == case and row["windows"] == 20]
         print(f"{case}: mean of {len(short)} runs of 2 us {sum(short) / len(short):.2f} dB against "

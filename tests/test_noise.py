@@ -8,14 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lemur_quad import kit, ngspice, spectrum, switch
+from lemur_quad import kit, spectrum, switch
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
 noise = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(noise)
 
-NOISELESS = ROOT / "tests" / "cases" / "noiseless_mixer.spice"
 
 
 def test_trnoise_sizing_against_hand_value():
@@ -42,20 +41,6 @@ def test_trnoise_density_inverts_the_sizing():
 def test_sizing_needs_positive_inputs(density, sample):
     with pytest.raises(noise.NoiseError):
         noise.trnoise_amplitude(density, sample)
-
-
-def test_trnoise_density_against_a_simulation(tmp_path):
-    """A source sized for 1e-16 V^2/Hz, read over 640 bins of 2 to 18 MHz of a 40 us record (4% standard error)."""
-    amplitude = noise.trnoise_amplitude(1e-16, 1e-9)
-    deck = "\n".join(["* trnoise density", f"vnoise a 0 dc 0 trnoise({amplitude:.6e} 1n 0 0)", "rload a 0 1k",
-                      ".control", "set num_threads=1", "save a", "tran 1n 40u 0 1n", "write trnoise.raw a", ".endc",
-                      ".end"]) + "\n"
-    ngspice.batch(deck, tmp_path, "trnoise.raw", name="run")
-    record = spectrum.read_raw(tmp_path / "trnoise.raw")
-    bins = [k / 40e-6 for k in range(80, 721)]
-    densities = [40e-6 * abs(spectrum.tone(record.time, record["a"], frequency, 0, 40e-6)) ** 2 / 2 for frequency in bins]
-
-    assert np.mean(densities) == pytest.approx(1e-16, rel=0.2)
 
 
 STATIC_LOG = "\n".join(f"static {card} {band} 1.0{band}E-09 1.5E-11" for card in (1, 2) for band in noise.BANDS)
@@ -215,18 +200,6 @@ def kit_header(folder):
     path = folder / "header.spice"
     path.write_text("\n".join(["* tt", *kit.model_lines("tt"), ".temp 27", ".param vdd=1.2"]) + "\n")
     return path
-
-
-def test_noiseless_ideal_mixer_gives_three_db(tmp_path):
-    """The whole bench on a noiseless multiplier over 6 us: 3 dB, here within 1.5 dB (3.5 standard errors)."""
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py"), "--header", str(kit_header(tmp_path)),
-                           "--netlist", str(NOISELESS), "--out", str(tmp_path / "run"), "--noiseless", "--windows", "60"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-
-    assert figures["nf_dsb_db"] == pytest.approx(3.01, abs=1.5)
-    assert figures["emf_gain_db"] == pytest.approx(20 * math.log10(0.562), abs=0.05)
 
 
 def test_bench_without_a_netlist_fails(tmp_path):

@@ -129,10 +129,11 @@ ideal switches.
 
 The 20 us records hold both hand values within 0.2 dB (the noiseless multiplier reads
 2.85 dB against 3.01 dB). The 2 us records of the same cases spread by about 1 dB about them, as their
-standard errors say. `tests/test_noise.py` runs the multiplier over 6 us in every test
-run (3 dB within 1.5 dB), holds the trnoise sizing against the hand value 14.149 uV for
-25 ohm at 290 K with a 1 ns sample, and holds the density of a trnoise source sized by
-the bench against a 40 us ngspice record within 20%.
+standard errors say. `tests/test_noise.py` holds the trnoise sizing against the hand value 14.149 uV for 25 ohm
+at 290 K with a 1 ns sample, and the figure's arithmetic against synthetic records. It
+runs no trnoise, because ngspice draws trnoise afresh in every run whatever its seed, so
+a figure from it is a score and not a gate. The study prints, besides the table above, the
+density of a trnoise source sized by the bench over a 40 us record.
 
 ## Source and switches
 

@@ -133,7 +133,9 @@ standard errors say. `tests/test_noise.py` holds the trnoise sizing against the 
 at 290 K with a 1 ns sample, and the figure's arithmetic against synthetic records. It
 runs no trnoise, because ngspice draws trnoise afresh in every run whatever its seed, so
 a figure from it is a score and not a gate. The study prints, besides the table above, the
-density of a trnoise source sized by the bench over a 40 us record.
+density of a trnoise source sized by the bench over a 40 us record. One such run
+(`noise_check.density()`, sized for 1e-16 V^2/Hz with 1 ns samples) read 1.06e-16
+V^2/Hz over 641 bins of 2 to 18 MHz, 6% above, against a standard error of about 4%.
 
 ## Source and switches
 

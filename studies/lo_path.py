@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
-from lemur_quad import kit, spectrum  # noqa: E402
+from lemur_quad import corners, kit, spectrum  # noqa: E402
 
 BENCH = ROOT / "benches" / "lo_path.sp"
 CANDIDATES = ("cml", "cml_inverter", "common_source", "split_inverter", "inverter_chain")
@@ -140,10 +140,10 @@ def worst(rows, needed=NEEDED_SWING):
     """
     if not rows:
         raise LoPathError("no corner to reduce")
-    least = min(rows, key=lambda corner: rows[corner][0])
-    greatest = max(rows, key=lambda corner: rows[corner][2])
+    least = corners.worst({corner: figures[0] for corner, figures in rows.items()}, "floor")
+    greatest = corners.worst({corner: figures[2] for corner, figures in rows.items()}, "ceiling")
     short = [corner for corner in rows if rows[corner][0] < needed]
-    return (rows[least][0], least), (rows[greatest][2], greatest), short
+    return least, greatest, short
 
 
 DRIVE_COLUMNS = "corner,process,vdd,temperature_c,switch_w_um,swing_mv,current_ma,source"
@@ -179,14 +179,14 @@ def extracted(folder, corner):
         raise LoPathError(f"{log}: a figure is not a number") from None
 
 
-def record_extracted(path, folder, corners, arguments):
+def record_extracted(path, folder, names, arguments):
     path = Path(path)
     if not path.is_file():
         raise LoPathError(f"{path}: the bench rows must come first")
     design = tomllib.loads((ROOT / "design" / "passive_mixer.toml").read_text())
     width = float(design["switch"]["w_um"])
     lines = [f"# python3 studies/lo_path.py {arguments}"]
-    for corner in corners:
+    for corner in names:
         swing, current = extracted(folder, corner)
         process, vdd, temperature = CORNERS[corner]
         lines.append(f"{corner},{process},{vdd:g},{temperature:g},{width:g},{swing:.1f},{current:.3f},extracted")
@@ -208,12 +208,12 @@ def main():
                              "conversion posts of a signoff run (build/signoff/passive_mixer) to the --csv file")
     args = parser.parse_args()
 
-    corners = args.corner or list(CORNERS)
+    chosen = args.corner or list(CORNERS)
     if args.extracted:
         if not args.csv:
             raise SystemExit("lo_path: --extracted needs --csv")
         try:
-            record_extracted(args.csv, args.extracted, corners, " ".join(sys.argv[1:]))
+            record_extracted(args.csv, args.extracted, chosen, " ".join(sys.argv[1:]))
         except LoPathError as error:
             raise SystemExit(f"lo_path: {error}") from None
         return
@@ -226,9 +226,9 @@ def main():
     drive = float(dict(settings).get("lo_amplitude", LO_AMPLITUDE))
 
     try:
-        with ThreadPoolExecutor(max_workers=min(WORKERS, len(corners))) as pool:
-            results = dict(zip(corners, pool.map(lambda corner: simulate(corner, settings, args.folder), corners)))
-        table = {candidate: {corner: figures(results[corner], candidate, drive) for corner in corners}
+        with ThreadPoolExecutor(max_workers=min(WORKERS, len(chosen))) as pool:
+            results = dict(zip(chosen, pool.map(lambda corner: simulate(corner, settings, args.folder), chosen)))
+        table = {candidate: {corner: figures(results[corner], candidate, drive) for corner in chosen}
                  for candidate in CANDIDATES}
     except LoPathError as error:
         raise SystemExit(f"lo_path: {error}") from None
@@ -241,7 +241,7 @@ def main():
           "| supply current (mA) | gate dc (V) | lo port load (fF) | window drift (dB) |")
     print("|---|---|---|---|---|---|---|---|")
     for candidate in CANDIDATES:
-        for corner in corners:
+        for corner in chosen:
             amplitude, swing, current, level, load, drift = table[candidate][corner]
             print(f"| {candidate} | {corner} | {amplitude * 1e3:.0f} | {swing * 1e3:.0f} "
                   f"| {current * 1e3:.2f} | {level:.3f} | {load * 1e15:.0f} | {drift:+.3f} |")

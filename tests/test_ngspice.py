@@ -86,6 +86,13 @@ def test_deck_that_writes_no_raw_file_raises(tmp_path):
         ngspice.batch(WRITER.replace("write out.raw v(in)", "print v(in)[0]"), tmp_path / "run", "out.raw")
 
 
+def test_output_of_an_earlier_run_does_not_pass(tmp_path):
+    ngspice.batch(WRITER, tmp_path / "run", "out.raw")
+
+    with pytest.raises(ngspice.NgspiceError, match="wrote no out.raw"):
+        ngspice.batch(WRITER.replace("write out.raw v(in)", "print v(in)[0]"), tmp_path / "run", "out.raw")
+
+
 def test_deck_with_an_error_raises_in_batch(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="not a valid resistor"):
         ngspice.batch(WRITER.replace("r1 in 0 1k", "r1 in 0"), tmp_path / "run", "out.raw")

@@ -60,6 +60,15 @@ class Result:
         return vectors[name.lower()]
 
 
+def _check(status, log, folder):
+    """Raise on a nonzero exit or on any line of the log that tells of trouble."""
+    problem = FAILURE.search(log)
+    if status != 0:
+        raise NgspiceError(f"ngspice exited with status {status} in {folder}: {_first(problem, log)}")
+    if problem:
+        raise NgspiceError(f"ngspice reported {problem.group(0).strip()!r} in {folder}: {_first(problem, log)}")
+
+
 def run(deck, folder, name="deck"):
     """Run one deck in a fresh folder and return every plot of its raw file."""
     if shutil.which("ngspice") is None:
@@ -78,11 +87,7 @@ def run(deck, folder, name="deck"):
     texts = [path.read_text(errors="replace") for path in (folder / f"{name}.log", folder / f"{name}.exe.log")
              if path.is_file()]
     log = "\n".join(texts)
-    problem = FAILURE.search(log)
-    if status != 0:
-        raise NgspiceError(f"ngspice exited with status {status} in {folder}: {_first(problem, log)}")
-    if problem:
-        raise NgspiceError(f"ngspice reported {problem.group(0).strip()!r} in {folder}: {_first(problem, log)}")
+    _check(status, log, folder)
     raw = folder / f"{name}.raw"
     if not raw.is_file() or raw.stat().st_size == 0:
         raise NgspiceError(f"ngspice wrote no raw file in {folder}")
@@ -101,6 +106,9 @@ def batch(deck, folder, output=None, name="deck"):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    # the folder is kept, so an output of an earlier run must not pass for this one's
+    if output is not None:
+        (folder / output).unlink(missing_ok=True)
     if not os.environ.get("SPICE_USERINIT_DIR"):
         shutil.copy(kit.spiceinit(), folder / ".spiceinit")
 
@@ -108,11 +116,7 @@ def batch(deck, folder, output=None, name="deck"):
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=dict(os.environ, PDK=kit.NAME))
     written = folder / f"{name}.log"
     log = "\n".join([written.read_text(errors="replace") if written.is_file() else "", done.stdout, done.stderr])
-    problem = FAILURE.search(log)
-    if done.returncode != 0:
-        raise NgspiceError(f"ngspice exited with status {done.returncode} in {folder}: {_first(problem, log)}")
-    if problem:
-        raise NgspiceError(f"ngspice reported {problem.group(0).strip()!r} in {folder}: {_first(problem, log)}")
+    _check(done.returncode, log, folder)
     if output is None:
         return Result(folder, log)
     raw = folder / output

@@ -146,8 +146,7 @@ def test_write_without_a_key_fails(tmp_path):
 
 def test_gain_at_tt_against_a_transient_of_the_schematic(tmp_path):
     design = netlist.load(DESIGN)
-    size = Size(design["switch"]["w_um"], design["switch"]["l_um"], design["switch"]["ng"],
-                design["replica_feed"]["l_um"])
+    size = optimise.size_of(design)
     tt = [corner for corner in corners.SIGNOFF if corner.name == "tt"]
     predicted = optimise.Model(design, grid=tt).figures(size, extracted=False)["tt"]["gain_db"]
 

@@ -56,6 +56,11 @@ class Size:
 REFERENCE = Size(20.0, 0.13, 4, 40.0)
 
 
+def size_of(design):
+    """The sized part of a design file as a Size."""
+    return Size(design["switch"]["w_um"], design["switch"]["l_um"], design["switch"]["ng"], design["replica_feed"]["l_um"])
+
+
 class LoDrive:
     """Gate swing and supply current that the LO path delivers, from the bench and the extracted runs.
 
@@ -213,6 +218,12 @@ class Model:
                 for corner, gain, iip3, (drive, current) in zip(self.grid, gains, intercepts, found)}
         return self.cache[key]
 
+    def p1db(self, size, corner, row):
+        """The model's P1dB (dBm) at one corner, from that corner's row of figures(), and whether it is a lower bound."""
+        drive = switch.Drive(size.width_um, self.channel(corner.process, corner.temperature, size.length_um),
+                             row["gate_v"], row["swing_v"], *self.common_ohm)
+        return switch.model_p1db_dbm(drive)
+
     def score(self, size):
         """Worst-corner IIP3 to be maximised, less penalties for each estimate past its bound."""
         found = self.figures(size)
@@ -269,9 +280,7 @@ def table(model, size):
     found = model.figures(size)
     for corner in model.grid:
         row = found[corner.name]
-        drive = switch.Drive(size.width_um, model.channel(corner.process, corner.temperature, size.length_um),
-                             row["gate_v"], row["swing_v"], *model.common_ohm)
-        p1db, bound = switch.model_p1db_dbm(drive)
+        p1db, bound = model.p1db(size, corner, row)
         shown = f">= {p1db:.1f}" if bound else f"{p1db:.1f}"
         lines.append(f"| {corner.name} | {row['gain_db']:.2f} | {row['iip3_dbm']:.1f} | {shown} | {row['current_ma']:.2f} "
                      f"| {row['gate_v']:.3f} | {row['swing_v'] * 1e3:.0f} |")

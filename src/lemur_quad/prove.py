@@ -84,16 +84,13 @@ def measured(folder, figure, corner):
 
 def predictions(design, extracted):
     """Gain, IIP3, P1dB and current of the model at each sign-off corner."""
-    size = optimise.Size(design["switch"]["w_um"], design["switch"]["l_um"], design["switch"]["ng"],
-                         design["replica_feed"]["l_um"])
+    size = optimise.size_of(design)
     model = optimise.Model(design, grid=corners.SIGNOFF)
     found = model.figures(size, samples=switch.SAMPLES, extracted=extracted)
     result = {}
     for corner in corners.SIGNOFF:
         row = found[corner.name]
-        drive = switch.Drive(size.width_um, model.channel(corner.process, corner.temperature, size.length_um),
-                             row["gate_v"], row["swing_v"], *model.common_ohm)
-        p1db, _ = switch.model_p1db_dbm(drive)
+        p1db, _ = model.p1db(size, corner, row)
         result[corner.name] = {"gain": row["gain_db"], "iip3": row["iip3_dbm"], "p1db": p1db,
                                "current": row["current_ma"], "swing": row["swing_v"]}
     return result

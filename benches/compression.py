@@ -28,7 +28,7 @@ def main(arguments):
     def gain_at(power):
         folder = out / f"run{len(runs) + 1}"
         text = ngspice.deck(DECK, options.header, options.netlist, parameters={"power_dbm": f"{power:.4f}", "windows": 1})
-        seconds = ngspice.batch(text, folder, name="run").seconds
+        seconds = ngspice.batch(text, folder, "conversion.raw", name="run").seconds
         record = spectrum.read_raw(folder / "conversion.raw")
         gain = spectrum.gain_db(record, record.time[-1] - WINDOW, WINDOW)
         runs.append(gain)

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lemur_quad import kit, spectrum
@@ -199,7 +200,7 @@ def test_garbled_run_output_fails(tmp_path):
     done, figures = command(tmp_path, path=tools)
 
     assert done.returncode != 0
-    assert "garbled header" in done.stderr
+    assert "conversion.raw is not readable" in done.stderr
     assert "p1db_dbm" not in figures
 
 
@@ -209,8 +210,32 @@ def test_missing_run_output_fails(tmp_path):
     done, figures = command(tmp_path, path=tools)
 
     assert done.returncode != 0
-    assert "no such raw file" in done.stderr
+    assert "ngspice wrote no conversion.raw" in done.stderr
     assert "p1db_dbm" not in figures
+
+
+def old_run(folder):
+    """A run folder as an earlier search left it: a conversion record of -6 dB gain and its log."""
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 120e-9, 12001)
+    rf = 0.01 * np.cos(2 * math.pi * spectrum.RF_HZ * time)
+    intermediate = 0.005 * np.cos(2 * math.pi * spectrum.IF_HZ * time)
+    spectrum.write_raw(folder / "conversion.raw", {"time": time, "v(ifp)": intermediate, "v(ifn)": -intermediate,
+                                                   "v(rfp)": rf, "v(rfn)": -rf, "i(vdd)": np.full_like(time, -1e-3)})
+    (folder / "run.log").write_text("Total analysis time (seconds) = 50\n")
+
+
+def test_output_of_an_earlier_search_does_not_pass(tmp_path):
+    for number in range(1, 7):
+        old_run(tmp_path / f"run{number}")
+    tools = fake_ngspice(tmp_path, "exit 0")
+
+    done, figures = command(tmp_path, path=tools)
+
+    assert done.returncode != 0
+    assert "ngspice wrote no conversion.raw" in done.stderr
+    assert "p1db_dbm" not in figures
+    assert not (tmp_path / "run1" / "run.log").exists()
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -106,7 +106,8 @@ def batch(deck, folder, output=None, name="deck"):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    # the folder is kept, so an output of an earlier run must not pass for this one's
+    # the folder is kept, so an output or a log of an earlier run must not pass for this one's
+    (folder / f"{name}.log").unlink(missing_ok=True)
     if output is not None:
         (folder / output).unlink(missing_ok=True)
     if not os.environ.get("SPICE_USERINIT_DIR"):

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from lemur_quad import corners, prove
@@ -12,6 +14,33 @@ from lemur_quad.prove import ProofError
 ])
 def test_miss_just_past_each_bound(figure, predicted, measured, missed):
     assert prove.miss(figure, predicted, measured) == missed
+
+
+@pytest.mark.parametrize("figure, value", [("gain", -5.0), ("current", 2.0)])
+@pytest.mark.parametrize("side", ["predicted", "measured"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf])
+def test_a_figure_that_is_not_finite_fails(figure, value, side, bad):
+    values = {"predicted": value, "measured": value, side: bad}
+    with pytest.raises(ProofError, match="not a finite number"):
+        prove.miss(figure, values["predicted"], values["measured"])
+
+
+@pytest.mark.parametrize("predicted, measured, predicted_bound, measured_bound, expected", [
+    # the bench's search stopped at 6 dBm uncompressed: a model at or above it, or less than 2 dB under it, holds
+    (9.0, 6.0, False, True, "held"), (4.01, 6.0, False, True, "held"), (3.99, 6.0, False, True, "miss"),
+    # the model's search stopped at 10 dBm: a bench less than 2 dB under it holds, whatever lies above
+    (10.0, 8.01, True, False, "held"), (10.0, 7.99, True, False, "miss"), (10.0, 14.0, True, False, "held"),
+    (10.0, 6.0, True, True, "undecided"), (6.0, 10.0, True, True, "undecided"),
+    # the same figures as values are judged both ways
+    (9.0, 6.0, False, False, "miss"), (10.0, 14.0, False, False, "miss"),
+])
+def test_a_lower_bound_is_judged_as_one(predicted, measured, predicted_bound, measured_bound, expected):
+    assert prove.verdict("p1db", predicted, measured, predicted_bound, measured_bound) == expected
+
+
+def test_a_current_cannot_be_a_lower_bound():
+    with pytest.raises(ProofError, match="cannot be a lower bound"):
+        prove.verdict("current", 2.0, 2.0, measured_bound=True)
 
 
 def write_run(folder, skip=None, garble=None):
@@ -41,6 +70,25 @@ def test_a_lower_bound_is_carried(tmp_path):
     log.write_text("p1db_dbm = 6\nnote: +6 dBm is not compressed by 1 dB, so 6 dBm is a lower bound\n")
     value, note = prove.measured(folder, "p1db", "tt")
     assert value == 6 and "lower bound" in note
+
+
+def test_a_bench_figure_that_is_not_a_number_fails(tmp_path):
+    folder = write_run(tmp_path)
+    (folder / "spec" / "conversion" / "tt" / "post.log").write_text("gain_db = nan\nidd_ma = 2.4\n")
+    with pytest.raises(ProofError, match="gain_db = nan"):
+        prove.measured(folder, "gain", "tt")
+
+
+def test_bounds_reach_the_table(tmp_path):
+    rows = [prove.Row("p1db", "tt", "extracted", 10.0, 6.0, "6 dBm is a lower bound of P1dB", True),
+            prove.Row("p1db", "ss_hot_low", "extracted", 10.0, 7.0, "", True),
+            prove.Row("p1db", "ss_cold_low", "extracted", 5.0, 6.0, "6 dBm is a lower bound of P1dB", False)]
+    text, missed, undecided = prove.report(rows, {"extracted": "run"})
+    lines = [line for line in text.splitlines() if line.startswith("| extracted |") and "`" not in line]
+    assert lines[0].startswith("| extracted | tt | >= 10.00 | >= 6.00 | +4.00 | undecided")
+    assert lines[1].startswith("| extracted | ss_hot_low | >= 10.00 | 7.00 | +3.00 | miss")
+    assert lines[2].startswith("| extracted | ss_cold_low | 5.00 | >= 6.00 | -1.00 | held")
+    assert missed == rows[1:2] and undecided == rows[:1]
 
 
 def test_missing_bench_output_fails(tmp_path):

@@ -1,6 +1,7 @@
 """The sizing model's predictions beside the transient benches at the sign-off corners."""
 
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -34,6 +35,11 @@ class Row:
     predicted: float
     measured: float
     bound_note: str = ""
+    predicted_bound: bool = False
+
+    @property
+    def measured_bound(self):
+        return bool(self.bound_note)
 
     @property
     def difference(self):
@@ -42,18 +48,43 @@ class Row:
         return self.predicted - self.measured
 
     @property
+    def verdict(self):
+        return verdict(self.figure, self.predicted, self.measured, self.predicted_bound, self.measured_bound)
+
+    @property
     def miss(self):
-        return miss(self.figure, self.predicted, self.measured)
+        return self.verdict == "miss"
 
 
-def miss(figure, predicted, measured):
-    """Whether the prediction lies further from the bench than the figure's bound."""
+def verdict(figure, predicted, measured, predicted_bound=False, measured_bound=False):
+    """'held', 'miss' or 'undecided' for a prediction against its bench.
+
+    A lower bound (a P1dB that the search did not reach) says only that the figure lies at or above it, so it
+    misses only when the other side lies further below it than the figure's bound, and two lower bounds
+    decide nothing.
+    """
     _, _, bound, kind, _ = FIGURES[figure]
+    for side, value in (("model", predicted), ("bench", measured)):
+        if not math.isfinite(value):
+            raise ProofError(f"the {side}'s {figure} is {value}, not a finite number")
     if kind == "share":
+        if predicted_bound or measured_bound:
+            raise ProofError(f"a {figure} cannot be a lower bound")
         if measured <= 0:
             raise ProofError(f"a {figure} of {measured} from the bench cannot be compared as a share")
-        return abs(predicted / measured - 1) > bound
-    return abs(predicted - measured) > bound
+        return "miss" if abs(predicted / measured - 1) > bound else "held"
+    if predicted_bound and measured_bound:
+        return "undecided"
+    if measured_bound:
+        return "miss" if measured - predicted > bound else "held"
+    if predicted_bound:
+        return "miss" if predicted - measured > bound else "held"
+    return "miss" if abs(predicted - measured) > bound else "held"
+
+
+def miss(figure, predicted, measured, predicted_bound=False, measured_bound=False):
+    """Whether the prediction lies further from the bench than the figure's bound."""
+    return verdict(figure, predicted, measured, predicted_bound, measured_bound) == "miss"
 
 
 def bench_figures(folder, bench, corner):
@@ -78,6 +109,8 @@ def measured(folder, figure, corner):
     figures, notes = bench_figures(folder, bench, corner)
     if name not in figures:
         raise ProofError(f"{Path(folder) / 'spec' / bench / corner}: the bench printed no {name}")
+    if not math.isfinite(figures[name]):
+        raise ProofError(f"{Path(folder) / 'spec' / bench / corner}: the bench printed {name} = {figures[name]}")
     bound = next((note for note in notes if "lower bound" in note), "")
     return figures[name], bound
 
@@ -90,8 +123,8 @@ def predictions(design, extracted):
     result = {}
     for corner in corners.SIGNOFF:
         row = found[corner.name]
-        p1db, _ = model.p1db(size, corner, row)
-        result[corner.name] = {"gain": row["gain_db"], "iip3": row["iip3_dbm"], "p1db": p1db,
+        p1db, bound = model.p1db(size, corner, row)
+        result[corner.name] = {"gain": row["gain_db"], "iip3": row["iip3_dbm"], "p1db": p1db, "p1db_bound": bound,
                                "current": row["current_ma"], "swing": row["swing_v"]}
     return result
 
@@ -104,7 +137,8 @@ def compare(design, runs):
         for figure in FIGURES:
             for corner in corners.SIGNOFF:
                 value, bound = measured(folder, figure, corner.name)
-                rows.append(Row(figure, corner.name, kind, predicted[corner.name][figure], value, bound))
+                row = predicted[corner.name]
+                rows.append(Row(figure, corner.name, kind, row[figure], value, bound, row.get(f"{figure}_bound", False)))
     return rows
 
 
@@ -114,7 +148,9 @@ def report(rows, commands):
              "are the transient benches of `signoff/passive_mixer.toml` at the four sign-off corners. On the "
              "schematic the model takes the LO path bench's swing, and on the extracted netlist the swing "
              "delivered after extraction. A prediction further from its bench than 0.5 dB of gain, 2 dB of IIP3 "
-             "or P1dB, or 20% of supply current is a miss.", ""]
+             "or P1dB, or 20% of supply current is a miss. A P1dB shown as >= is a lower bound, because the search "
+             "did not reach 1 dB of compression; it misses only when the other side lies more than 2 dB below it, "
+             "and two lower bounds leave the row undecided.", ""]
     lines += ["| Run | Command |", "|---|---|"]
     lines += [f"| {kind} | `{command}` |" for kind, command in commands.items()]
     for figure, (bench, name, bound, kind, unit) in FIGURES.items():
@@ -122,12 +158,14 @@ def report(rows, commands):
                   "| Netlist | Corner | Model | Bench | Difference | Verdict |", "|---|---|---|---|---|---|"]
         for row in (row for row in rows if row.figure == figure):
             difference = f"{row.difference * 100:+.1f}%" if kind == "share" else f"{row.difference:+.2f}"
+            model = f"{'>= ' if row.predicted_bound else ''}{row.predicted:.2f}"
+            bench = f"{'>= ' if row.measured_bound else ''}{row.measured:.2f}"
             note = f" (bench: {row.bound_note})" if row.bound_note else ""
-            lines.append(f"| {row.netlist} | {row.corner} | {row.predicted:.2f} | {row.measured:.2f} | {difference} "
-                         f"| {'miss' if row.miss else 'held'}{note} |")
+            lines.append(f"| {row.netlist} | {row.corner} | {model} | {bench} | {difference} | {row.verdict}{note} |")
     missed = [row for row in rows if row.miss]
-    lines += ["", f"{len(missed)} of {len(rows)} predictions miss their bound."]
-    return "\n".join(lines) + "\n", missed
+    undecided = [row for row in rows if row.verdict == "undecided"]
+    lines += ["", f"{len(missed)} of {len(rows)} predictions miss their bound, and {len(undecided)} are undecided."]
+    return "\n".join(lines) + "\n", missed, undecided
 
 
 def main(argv=None):
@@ -143,7 +181,7 @@ def main(argv=None):
     try:
         design = netlist.load(args.design)
         rows = compare(design, {"schematic": args.schematic, "extracted": args.extracted})
-        text, missed = report(rows, {"schematic": args.schematic_command, "extracted": args.extracted_command})
+        text, missed, undecided = report(rows, {"schematic": args.schematic_command, "extracted": args.extracted_command})
     except (ProofError, netlist.DesignError, optimise.SizingError, lut.TableError, replica.ReplicaError,
             switch.ModelError, kit.KitError) as error:
         print(f"lemur-quad prove: {error}", file=sys.stderr)
@@ -151,5 +189,7 @@ def main(argv=None):
     args.output.write_text(text)
     for row in missed:
         print(f"miss: {row.figure} at {row.corner} ({row.netlist}): model {row.predicted:.2f}, bench {row.measured:.2f}")
-    print(f"{len(missed)} of {len(rows)} predictions miss; report in {args.output}")
+    for row in undecided:
+        print(f"undecided: {row.figure} at {row.corner} ({row.netlist}): model and bench are both lower bounds")
+    print(f"{len(missed)} of {len(rows)} predictions miss, {len(undecided)} undecided; report in {args.output}")
     return 0

@@ -16,6 +16,9 @@ SLOPE = (2.7, 3.3)
 BALANCE_DB = 0.01
 SETTLE = 40e-9
 SETTLED_DB = 0.05
+# with one window a level, as in every signoff run, the settling check runs only in the trust run at tt
+TRUST_RUN = ("the trust run with two windows a level (signoff sim signoff/passive_mixer.toml two_tone --corner tt "
+             "--at windows=2, in Time step and the proof benches, section Two-tone settling) moved 0.0009 dB at tt")
 
 
 def level(path, back=0):
@@ -58,6 +61,9 @@ def main(arguments):
     print(f"power_high_dbm = {high:.6g}")
     print(f"iip3_high_dbm = {iip3_high:.6g}")
     print(f"im3_slope = {slope:.6g}")
+    if not settled:
+        print(f"note: one window after settling, so the check of the last two windows within {SETTLED_DB} dB was not "
+              f"run here; {TRUST_RUN}")
     if settled:
         print(f"iip3_previous_dbm = {earlier:.6g}")
         print(f"iip3_settle_db = {abs(iip3 - earlier):.6g}")

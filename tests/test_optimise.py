@@ -35,6 +35,26 @@ def test_search_is_the_same_every_run():
     assert first[0].tolist() == second[0].tolist()
 
 
+def test_search_reports_each_generation():
+    def objective(vector):
+        return -(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2
+
+    lines = []
+    vector, best, count = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=4,
+                                          progress=lambda *line: lines.append(line))
+
+    assert [line[0] for line in lines] == [1, 2, 3, 4]
+    assert all(earlier[1] <= later[1] for earlier, later in zip(lines, lines[1:]))
+    assert lines[-1][1] == pytest.approx(best)
+    assert all(earlier[2] < later[2] for earlier, later in zip(lines, lines[1:]))
+    assert lines[-1][2] == count
+
+
+def test_progress_line(capsys):
+    optimise.show_progress(3, 10.164, 168)
+    assert capsys.readouterr().out == "generation 3: best worst-corner IIP3 less penalties 10.16 dBm, 168 evaluations\n"
+
+
 def test_snap_draws_whole_fingers_on_the_grid():
     size = optimise.snap([3.6, 4.987, 2.2, 33.3])
     assert size == Size(19.96, 0.15, 4, 33.5)
@@ -124,6 +144,51 @@ def test_score_penalises_a_gain_under_the_floor(model, monkeypatch):
     monkeypatch.setattr(optimise, "GAIN_FLOOR_DB", 0.0)
     model.cache.clear()
     assert model.score(size) < free - 100
+
+
+# gain floor -6 dB, current 6 mA, area 20000 um2
+HOLDING = {"gain_db": -5.0, "current_ma": 3.0, "area_um2": 15000.0}
+
+
+@pytest.mark.parametrize("figure, inside, past", [
+    ("gain_db", -5.999, -6.001), ("current_ma", 5.999, 6.001), ("area_um2", 19999.0, 20001.0),
+])
+def test_penalty_appears_only_past_each_limit(figure, inside, past):
+    assert optimise.penalty(**HOLDING) == 0
+    assert optimise.penalty(**dict(HOLDING, **{figure: inside})) == 0
+    assert optimise.penalty(**dict(HOLDING, **{figure: past})) > 0
+
+
+class Figures:
+    """A model whose figures and area are given, so that the score sees chosen worst-corner values."""
+
+    grid = corners.SIGNOFF
+
+    def __init__(self, gains, currents, area):
+        self.rows = {corner.name: {"gain_db": gain, "iip3_dbm": 10.0 + index, "current_ma": current}
+                     for index, (corner, gain, current) in enumerate(zip(self.grid, gains, currents))}
+        self.area_um2 = area
+
+    def figures(self, size):
+        return self.rows
+
+    def area(self, size):
+        return self.area_um2
+
+
+@pytest.mark.parametrize("gains, currents, area, penalised", [
+    ((-5.0, -5.999, -5.5, -5.2), (2.0, 5.999, 3.0, 4.0), 19999.0, False),
+    ((-5.0, -6.001, -5.5, -5.2), (2.0, 5.999, 3.0, 4.0), 19999.0, True),
+    ((-6.001, -5.0, -5.5, -5.2), (2.0, 5.999, 3.0, 4.0), 19999.0, True),
+    ((-5.0, -5.999, -5.5, -5.2), (2.0, 3.0, 6.001, 4.0), 19999.0, True),
+    ((-5.0, -5.999, -5.5, -5.2), (6.001, 3.0, 2.0, 4.0), 19999.0, True),
+    ((-5.0, -5.999, -5.5, -5.2), (2.0, 5.999, 3.0, 4.0), 20001.0, True),
+])
+def test_score_takes_the_worst_corner_against_each_limit(gains, currents, area, penalised):
+    score = optimise.Model.score(Figures(gains, currents, area), optimise.REFERENCE)
+    # the worst-corner IIP3 of the stand-in is 10 dBm, at tt
+    assert (score < 10.0) == penalised
+    assert score <= 10.0
 
 
 def test_write_changes_only_the_sized_keys(tmp_path):

@@ -63,7 +63,7 @@ def test_cubic_gives_its_intercept(tmp_path):
     assert figures["iip3_high_dbm"] == pytest.approx(hand_intercept(-10), abs=0.005)
     assert figures["im3_slope"] == pytest.approx(3, abs=1e-3)
     assert figures["im3_dbc"] == pytest.approx(2 * (-20 - hand_intercept(-20)), abs=0.01)
-    assert "note:" not in done.stdout
+    assert "not a third-order one" not in done.stdout
 
 
 def test_slope_outside_band_prints_a_note(tmp_path):
@@ -171,3 +171,16 @@ def test_one_window_is_not_checked_for_settling(tmp_path):
 
     assert done.returncode == 0, done.stderr
     assert "iip3_settle_db" not in figures
+    assert re.search(r"(?m)^note: one window after settling, so the check of the last two windows within 0.05 dB "
+                     r"was not run here; the trust run .* moved 0.0009 dB at tt$", done.stdout)
+
+
+def test_two_windows_print_no_note_of_a_skipped_check(tmp_path):
+    synthetic_raw(tmp_path / "two_tone_low.raw", -20, stop=240e-9)
+    synthetic_raw(tmp_path / "two_tone_high.raw", -10, stop=240e-9)
+
+    done, figures = post(tmp_path)
+
+    assert done.returncode == 0, done.stderr
+    assert "iip3_settle_db" in figures
+    assert "was not run" not in done.stdout

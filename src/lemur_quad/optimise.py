@@ -230,9 +230,15 @@ class Model:
         iip3, _ = corners.worst({name: row["iip3_dbm"] for name, row in found.items()}, "floor", self.grid)
         gain, _ = corners.worst({name: row["gain_db"] for name, row in found.items()}, "floor", self.grid)
         current, _ = corners.worst({name: row["current_ma"] for name, row in found.items()}, "ceiling", self.grid)
-        excess = (max(0.0, GAIN_FLOOR_DB - gain) + max(0.0, current - CURRENT_LIMIT_MA)
-                  + max(0.0, self.area(size) - AREA_LIMIT_UM2) / 1000)
-        return iip3 - PENALTY * excess
+        return iip3 - penalty(gain, current, self.area(size))
+
+
+def penalty(gain_db, current_ma, area_um2):
+    """What the score loses for a worst-corner gain under its floor, a current over its limit or an area over its
+    limit, and nothing while all three hold."""
+    excess = (max(0.0, GAIN_FLOOR_DB - gain_db) + max(0.0, current_ma - CURRENT_LIMIT_MA)
+              + max(0.0, area_um2 - AREA_LIMIT_UM2) / 1000)
+    return PENALTY * excess
 
 
 def snap(vector):
@@ -244,19 +250,42 @@ def snap(vector):
     return Size(round(fingers * finger, 2), length, fingers, feed)
 
 
-def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, population=POPULATION):
-    """Maximise objective over bounds with differential evolution, a fixed seed and a fixed count of generations."""
-    result = differential_evolution(lambda vector: -objective(vector), bounds, integrality=integrality, seed=seed,
-                                    maxiter=generations, popsize=population, tol=0, polish=False, updating="deferred",
-                                    workers=1, init="sobol")
+def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
+    """Maximise objective over bounds with differential evolution, a fixed seed and a fixed count of generations.
+
+    progress, when given, is called after each generation with its number, the best value so far and the count
+    of evaluations.
+    """
+    count = 0
+    generation = 0
+
+    def negative(vector):
+        nonlocal count
+        count += 1
+        return -objective(vector)
+
+    def report(intermediate_result):
+        nonlocal generation
+        generation += 1
+        if progress:
+            progress(generation, -intermediate_result.fun, count)
+
+    result = differential_evolution(negative, bounds, integrality=integrality, seed=seed, maxiter=generations,
+                                    popsize=population, tol=0, polish=False, updating="deferred", workers=1,
+                                    init="sobol", callback=report)
     return result.x, -result.fun, result.nfev
 
 
-def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION):
+def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
     bounds = [FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
     vector, best, count = search(lambda vector: model.score(snap(vector)), bounds, [True, False, True, False],
-                                 seed, generations, population)
+                                 seed, generations, population, progress)
     return snap(vector), best, count
+
+
+def show_progress(generation, best, count):
+    print(f"generation {generation}: best worst-corner IIP3 less penalties {best:.2f} dBm, {count} evaluations",
+          flush=True)
 
 
 def write(path, size, design_text):
@@ -304,7 +333,7 @@ def main(argv=None):
     try:
         design = netlist.load(args.design)
         model = Model(design)
-        chosen, best, count = size(model, args.seed, args.generations)
+        chosen, best, count = size(model, args.seed, args.generations, progress=show_progress)
         lines, worst_lines = table(model, chosen)
         write(args.output or args.design, chosen, Path(args.design).read_text())
     except (SizingError, netlist.DesignError, lut.TableError, replica.ReplicaError, switch.ModelError,

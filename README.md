@@ -35,7 +35,8 @@ Both commands first build the project's own Python environment in `build/venv` f
 so no package has to be installed beforehand.
 
 `make mixer` starts with `lemur-quad size`, which sizes the switches and their gate bias
-over the 27-point corner grid in a few minutes of CPU. It rewrites the design file only
+over the 27-point corner grid in a few minutes of CPU and prints a line after each
+generation of its search. It rewrites the design file only
 when the sizes change, and `doc/sizing_model.md` describes its model. `make netlist`
 writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make gds` writes
 `build/gds/passive_mixer.gds`.
@@ -55,12 +56,13 @@ the committed tables and rebuilds none of them.
 
 Every mixer bench takes its supply, LO, 50 ohm source, 1 kohm load and 4 ps maximum step
 from `benches/mixer_conditions.inc`, which signoff copies into each run. Tone amplitudes
-come from a DFT over 100 ns windows after 20 ns of settling.
+come from a DFT over 100 ns windows after 20 ns of settling, or 40 ns in the two-tone
+bench, whose IM3 products settle later than the gain.
 
 | Bench | Kind | Figures |
 |---|---|---|
 | conversion | deck, one tone at -30 dBm, two windows | `gain_db`, `idd_ma`, `gate_swing_mv`, and the gain's move between the windows |
-| two_tone | deck, two tones at -20 and then -10 dBm each, one window a level | `iip3_dbm` (at -20 dBm), `iip3_high_dbm`, `im3_slope` |
+| two_tone | deck, two tones at -20 and then -10 dBm each, one window a level, with a note that the settling check of two windows runs only in the trust run at tt | `iip3_dbm` (at -20 dBm), `iip3_high_dbm`, `im3_slope` |
 | compression | command, up to six single-window conversion runs | `p1db_dbm`, the lower end of a bracket of at most 0.25 dB |
 | noise | command at tt only: a `.noise` of each on-switch, then a 2 us transient with trnoise sources sized from it | `nf_dsb_db`, with the trnoise sizing beside the `.noise` values |
 

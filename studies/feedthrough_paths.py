@@ -38,7 +38,8 @@ SOURCE_OHM = 25.0     # each RF source's resistor
 LOAD_OHM = 1000.0     # IF load, differential
 TEMPERATURE = 27
 NEAR_UM = 6.0         # same-layer edges that face each other closer than this count as running beside
-AGREE_DB = 6.0
+# tight enough that a factor of 2 in the coupled current (6 dB) cannot agree
+AGREE_DB = 2.0
 TOP = 3
 
 # layers as the generator draws them, with the MIM top plate reached through Vmim

@@ -155,10 +155,17 @@ def test_garbled_common_mode_resistor_fails():
         paths.common_mode(COMMON_MODE.replace("l=1.8u\n", "l=long\n"), "case")
 
 
-@pytest.mark.parametrize("figure, bench, agree", [(-32.01, -38.0, True), (-31.99, -38.0, False),
-                                                  (-38.0, -32.01, True), (-38.0, -31.99, False)])
-def test_estimate_agrees_within_six_decibels(figure, bench, agree):
+@pytest.mark.parametrize("figure, bench, agree", [(-36.01, -38.0, True), (-35.99, -38.0, False),
+                                                  (-38.0, -36.01, True), (-38.0, -35.99, False),
+                                                  (-39.99, -38.0, True), (-40.01, -38.0, False),
+                                                  (-38.0, -39.99, True), (-38.0, -40.01, False)])
+def test_estimate_agrees_within_two_decibels(figure, bench, agree):
     assert paths.agrees(figure, bench) == agree
+
+
+def test_estimate_a_factor_of_two_off_does_not_agree():
+    assert not paths.agrees(-37.8 + 20 * math.log10(2), -37.8)
+    assert not paths.agrees(-37.8 - 20 * math.log10(2), -37.8)
 
 
 def test_ideal_switches_commutate_with_four_over_pi():

@@ -254,16 +254,20 @@ def figure(record, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
             "bins": len(bins), "error_db": 10 * math.log10(1 + error), "length": length}
 
 
+def drive_levels(record, tail_s=DRIVE_TAIL_S):
+    """Gate peak (the mean of the two gates' maxima) and channel dc over the last tail_s of a conversion record."""
+    time = record.time
+    tail = time >= time[-1] - tail_s
+    peak = float(np.mean([record[f"xmixer.{gate}"][tail].max() for gate in ("gp", "gn")]))
+    channel = float(np.mean([record[node][tail].mean() for node in ("rfp", "rfn", "ifp", "ifn")]))
+    return peak, channel
+
+
 def drive(header, netlist, folder):
     """Gate peak and channel dc of the running mixer, from a short conversion run."""
     text = ngspice.deck(DRIVE_DECK, header, netlist, parameters={"windows": DRIVE_WINDOWS})
     result = ngspice.batch(text, folder, "conversion.raw", name="run")
-    record = spectrum.read_raw(folder / "conversion.raw")
-    time = record.time
-    tail = time >= time[-1] - DRIVE_TAIL_S
-    peak = float(np.mean([record[f"xmixer.{gate}"][tail].max() for gate in ("gp", "gn")]))
-    channel = float(np.mean([record[node][tail].mean() for node in ("rfp", "rfn", "ifp", "ifn")]))
-    return peak, channel, result.seconds
+    return (*drive_levels(spectrum.read_raw(folder / "conversion.raw")), result.seconds)
 
 
 def main(arguments):

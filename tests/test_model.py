@@ -94,3 +94,25 @@ def test_overdrive_past_the_sampled_range_fails(channel):
 def test_emf_of_the_available_power():
     # 0 dBm into 50 ohm is 316 mV peak per side
     assert switch.emf_peak(0) / 2 == pytest.approx(0.3162, abs=1e-4)
+
+
+def divider(emf, rf_common, if_common, on_ohm=25.0, source=25.0, load=1000.0):
+    """RF and IF node of one half of the quad with two switches on: the half source, the RF common-mode resistor,
+    one switch and the IF common-mode resistor beside half the load."""
+    intermediate = 1 / (1 / if_common + 2 / load)
+    radio = 1 / (1 / rf_common + 1 / (on_ohm + intermediate))
+    rf = emf / 2 * radio / (source + radio)
+    return rf, rf * intermediate / (on_ohm + intermediate)
+
+
+@pytest.mark.parametrize("rf_common, if_common", [(20000.0, 500.0), (500.0, 20000.0)])
+def test_common_mode_resistors_sit_on_their_own_nodes(rf_common, if_common):
+    # 25 ohm switches, firmly on or off at the two peaks of the lo
+    drive = switch.Drive(20.0, Step(1 / 500), 0.5, 0.6, rf_common_ohm=rf_common, if_common_ohm=if_common)
+    rf, intermediate = divider(0.1, rf_common, if_common)
+
+    nodes = switch.solve(drive, np.array([0.1, 0.1]), np.array([0.25, 0.75]))
+
+    # lo+ joins RFP to IFP, lo- joins RFP to IFN
+    assert nodes[:, 0] == pytest.approx([rf, -rf, intermediate, -intermediate], rel=1e-5)
+    assert nodes[:, 1] == pytest.approx([rf, -rf, -intermediate, intermediate], rel=1e-5)

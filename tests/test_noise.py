@@ -196,6 +196,33 @@ def test_record_of_no_whole_if_periods_fails(tmp_path):
         noise.figure(record)
 
 
+@pytest.mark.parametrize("swings", [(0.6, 0.5), (0.5, 0.6)])
+def test_drive_reads_the_gate_peaks_and_the_channel_dc(tmp_path, swings):
+    # gates of 0.55 V dc, peaks 1.15 and 1.05 V, troughs -0.05 and 0.05 V; rf and if at 2, 4, 6 and 8 mV
+    time = np.linspace(0, 25e-9, 25001)
+    phase = 2 * math.pi * spectrum.LO_HZ * time
+    vectors = {"time": time, "v(xmixer.gp)": 0.55 + swings[0] * np.sin(phase),
+               "v(xmixer.gn)": 0.55 - swings[1] * np.sin(phase)}
+    for index, node in enumerate(("rfp", "rfn", "ifp", "ifn"), 1):
+        vectors[f"v({node})"] = np.full_like(time, 2e-3 * index)
+    spectrum.write_raw(tmp_path / "conversion.raw", vectors)
+
+    peak, channel = noise.drive_levels(spectrum.read_raw(tmp_path / "conversion.raw"))
+
+    assert peak == pytest.approx(0.55 + 0.55, abs=1e-4)
+    assert channel == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_drive_without_a_gate_fails(tmp_path):
+    time = np.linspace(0, 25e-9, 2501)
+    vectors = {"time": time, "v(xmixer.gp)": 0.55 + 0 * time, "v(rfp)": 0 * time, "v(rfn)": 0 * time,
+               "v(ifp)": 0 * time, "v(ifn)": 0 * time}
+    spectrum.write_raw(tmp_path / "conversion.raw", vectors)
+
+    with pytest.raises(spectrum.MeasureError, match="xmixer.gn"):
+        noise.drive_levels(spectrum.read_raw(tmp_path / "conversion.raw"))
+
+
 def kit_header(folder):
     path = folder / "header.spice"
     path.write_text("\n".join(["* tt", *kit.model_lines("tt"), ".temp 27", ".param vdd=1.2"]) + "\n")

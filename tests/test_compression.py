@@ -184,6 +184,29 @@ def test_ideal_mixer_does_not_compress(tmp_path):
     assert sorted(path.name for path in tmp_path.glob("run*")) == ["run1", "run2", "run3"]
 
 
+# signoff starts the command with whatever python3 comes first on PATH, which may lack spicelib
+WITHOUT_SPICELIB = """
+import runpy, sys
+class Refuse:
+    def find_spec(self, name, path=None, target=None):
+        if name.split(".")[0] == "spicelib":
+            raise ModuleNotFoundError("No module named 'spicelib'")
+sys.meta_path.insert(0, Refuse())
+sys.argv = sys.argv[1:]
+runpy.run_path(sys.argv[0], run_name="__main__")
+"""
+
+
+def test_command_runs_without_spicelib(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(IDEAL_MIXER), SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", WITHOUT_SPICELIB, str(COMMAND)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^p1db_dbm = 6$", done.stdout)
+
+
 def fake_ngspice(folder, script):
     """An ngspice on PATH that runs the given shell lines in the run folder."""
     tools = folder / "tools"
@@ -200,7 +223,7 @@ def test_garbled_run_output_fails(tmp_path):
     done, figures = command(tmp_path, path=tools)
 
     assert done.returncode != 0
-    assert "conversion.raw is not readable" in done.stderr
+    assert "garbled header" in done.stderr
     assert "p1db_dbm" not in figures
 
 

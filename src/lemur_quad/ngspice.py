@@ -38,7 +38,16 @@ def _simulator():
 class Result:
     folder: Path
     log: str
-    plots: list = field(default_factory=list)
+    raw: Path = None
+    _plots: list = field(default=None, repr=False)
+
+    @property
+    def plots(self):
+        """Every plot of the raw file, read on first use, because the bench commands that read the file
+        themselves must run without spicelib."""
+        if self._plots is None:
+            self._plots = read(self.raw) if self.raw else []
+        return self._plots
 
     @property
     def seconds(self):
@@ -91,7 +100,7 @@ def run(deck, folder, name="deck"):
     raw = folder / f"{name}.raw"
     if not raw.is_file() or raw.stat().st_size == 0:
         raise NgspiceError(f"ngspice wrote no raw file in {folder}")
-    return Result(folder, log, read(raw))
+    return Result(folder, log, raw, read(raw))
 
 
 def batch(deck, folder, output=None, name="deck"):
@@ -99,7 +108,7 @@ def batch(deck, folder, output=None, name="deck"):
 
     ngspice -r leaves its raw file empty after a .control run, so such a deck runs without it. Under
     signoff the start-up file comes from SPICE_USERINIT_DIR, elsewhere from the kit. output, when
-    given, is the raw file that the deck must write; its plots come back in the result.
+    given, is the raw file that the deck must write; its plots come back in the result, read when first asked for.
     """
     if shutil.which("ngspice") is None:
         raise NgspiceError("ngspice is not on PATH")
@@ -123,7 +132,7 @@ def batch(deck, folder, output=None, name="deck"):
     raw = folder / output
     if not raw.is_file() or raw.stat().st_size == 0:
         raise NgspiceError(f"ngspice wrote no {output} in {folder}")
-    return Result(folder, log, read(raw))
+    return Result(folder, log, raw)
 
 
 def deck(path, header, netlist, cell="passive_mixer", parameters=None):

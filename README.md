@@ -68,11 +68,20 @@ come from a DFT over 100 ns windows after 20 ns of settling.
 on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
 4 ps (see `reports/step_study.md`).
 
-The feedthrough bench (`benches/feedthrough.sp`) runs the LO alone for 24 ns, with the RF
-sources at zero, and prints `lo_at_if_db` over the last of two 20-period windows. It holds
-its own copy of the conditions, because its step and paths studies rewrite its lines, and
-`tests/test_feedthrough.py` holds that copy equal to `benches/mixer_conditions.inc`. `studies/feedthrough_paths.py` reads the extracted
-netlist, the record and the layout of a feedthrough run at tt and writes
+The feedthrough bench is a command, `benches/feedthrough.py --simulate`, that runs the deck
+`benches/feedthrough.sp` with the LO alone for 24 ns and the RF sources at zero, and
+prints `lo_at_if_db` over the last of two 20-period windows. When those two windows differ
+by more than 0.05 dB, it runs the deck once more to 31.6 ns, in the run's `extended`
+folder, and judges the last two windows again after one and then two further windows. It
+prints the figures of the first pair that agrees and `lo_at_if_extensions`, the windows
+added, and it fails when the last pair still moves. Windows that both lie under -150 dB,
+the numerical floor of a balanced schematic, pass whatever they differ. Given a record,
+`python3 benches/feedthrough.py RAW` judges its last two windows alone.
+
+The feedthrough deck holds its own copy of the conditions, because its step and paths
+studies rewrite its lines, and `tests/test_feedthrough.py` holds that copy equal to
+`benches/mixer_conditions.inc`. `studies/feedthrough_paths.py` reads the extracted
+netlist, the 24 ns record and the layout of a feedthrough run at tt and writes
 `reports/feedthrough_paths.md`, the LO-to-IF couplings with a hand estimate beside the
 bench, and `studies/feedthrough_step.py` holds the feedthrough bench's step against 1 and
 2 ps in `reports/feedthrough_step.md`. CI runs neither study.

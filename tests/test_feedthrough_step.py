@@ -47,3 +47,21 @@ def test_report_names_the_commit():
     rows = step.table({("tt", "2p"): (-36.0, 20.0), ("tt", "4p"): (-36.01, 10.0)})
 
     assert "at commit 6d5bd13 from" in step.render(rows, "cells.spice", "signoff sim", "6d5bd13")
+
+
+def test_sections_after_the_table_are_kept():
+    rows = step.table({("tt", "2p"): (-36.0, 20.0), ("tt", "4p"): (-36.01, 10.0)})
+    earlier = step.render(rows, "cells.spice", "signoff sim", "d9051b6") + "\n## Late settling\n\nA table.\n\n### Sample 14\n"
+
+    text = step.render(rows, "cells.spice", "signoff sim", "6d5bd13") + step.kept(earlier)
+
+    assert text.count("## Late settling") == 1
+    assert text.endswith("4 ps.\n\n## Late settling\n\nA table.\n\n### Sample 14\n")
+    assert "d9051b6" not in text
+
+
+def test_report_without_sections_keeps_nothing():
+    rows = step.table({("tt", "2p"): (-36.0, 20.0), ("tt", "4p"): (-36.01, 10.0)})
+
+    assert step.kept(step.render(rows, "cells.spice", "signoff sim", "6d5bd13")) == ""
+    assert step.kept("### Sample 14\n#### x\n") == ""

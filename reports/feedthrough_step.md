@@ -17,3 +17,61 @@ The feedthrough bench runs 24 ns and reads the LO at the IF port over the last 2
 | ff_cold_high | 4p | -38.0958 | +0.0086 | 9.5 |
 
 The largest change from 2 ps is 0.0086 dB, against 0.05 dB allowed, so the bench runs at 4 ps.
+
+## Samples that settle late
+
+The bench judges the last two 20-period windows of its 24 ns record. When they differ by
+more than 0.05 dB, it runs the deck once more to 31.63 ns and judges the last two windows
+again after one and then two further windows, taking the figure of the first pair that
+agrees. The table compares 40 fixed-seed mismatch samples at tt on the schematic before
+and after that second run was added. Both sets come from
+`signoff sim signoff/passive_mixer.toml feedthrough --corner tt --schematic --samples 40 -j 3`,
+with `--out build/ft_before` at commit 23499d8 and `--out build/ft_after` at commit b3c2c87.
+The CPU is the sum of ngspice's analysis time in the samples' run logs, and the wall time
+is that of the whole command on a machine shared with other runs, so the same simulation
+of sample 14 took 2.6 s in one set and 1.9 s in the other.
+
+| Item | Before (23499d8) | After (b3c2c87) |
+|---|---|---|
+| samples measured | 39 of 40 | 40 of 40 |
+| row lo_feedthrough | not measured | met |
+| worst sample | -58.61 dB (sample 17) | -58.61 dB (sample 17) |
+| median of the samples measured | -70.09 dB | -70.29 dB |
+| least | -95.88 dB | -95.88 dB |
+| sample 14 | -88.64 dB, windows 0.0574 dB apart, not measured | -88.66 dB, windows 0.0230 dB apart after one extension |
+| samples with no extension | 40 judged at 24 ns | 39 |
+| samples with one extension | none | 1 (sample 14) |
+| samples with two extensions | none | none |
+| ngspice runs | 40 | 41 |
+| ngspice CPU of the 40 samples | 68.0 s | 68.9 s |
+| ngspice CPU of sample 14 | 2.6 s | 1.9 s and 2.0 s |
+| wall time on 3 cores | 30.9 s | 31.1 s |
+
+The 39 other samples read the same figures in both sets, to every printed digit, so the
+header that signoff gives a command carries each sample's mismatch as the deck bench did.
+The nominal tt run of each set reads -333 dB, under the numerical floor.
+
+Sample 14 drifts slowly rather than settling late. Its deck from the after set, with the
+stop moved to 62.17 ns by the bench's own rewrite of the tran line and run alone, gives the
+windows below. The 24 ns run itself reads -88.6380 dB and 0.0574 dB at 24 ns, because its
+last step ends on 24 ns. The figure that the bench takes after one extension lies
+0.046 dB above the -88.706 dB that the record reaches by 50 ns.
+
+| Windows ending at (ns) | lo_at_if_db | Change from the window before (dB) |
+|---|---|---|
+| 24.00 | -88.6375 | 0.0569 |
+| 27.82 | -88.6605 | 0.0230 |
+| 31.63 | -88.6867 | 0.0263 |
+| 35.45 | -88.6972 | 0.0105 |
+| 39.27 | -88.7021 | 0.0049 |
+| 43.08 | -88.7043 | 0.0022 |
+| 46.90 | -88.7053 | 0.0010 |
+| 50.72 | -88.7058 | 0.0005 |
+| 54.53 | -88.7061 | 0.0003 |
+| 58.35 | -88.7062 | 0.0001 |
+
+On the extracted netlist at tt, `signoff sim signoff/passive_mixer.toml feedthrough --corner tt --samples 0 -j 1 --out build/ft_extracted`
+at commit 3d0df04 read -37.8204 dB with the windows 0.0026 dB apart, in one run of 7.7 s.
+The same deck with its stop at 31.63 ns, run alone, took 10.3 s, so a sample that needs
+the second run costs about 18 s, under the 25 s allowed for a feedthrough run. No
+extracted mismatch sample was run.

@@ -74,9 +74,7 @@ def longer(text, stop):
 
 
 def run(text, folder, number):
-    # the folder may be kept from an earlier run, whose record must not pass for this one's
-    (folder / RAW).unlink(missing_ok=True)
-    result = ngspice.batch(text, folder, name="run")
+    result = ngspice.batch(text, folder, RAW, name="run")
     record = spectrum.read_raw(folder / RAW)
     print(f"run {number} to {record.time[-1] * 1e9:.2f} ns: {result.seconds:.1f} s cpu ({folder})", flush=True)
     return record

@@ -446,7 +446,7 @@ def test_missing_record_from_the_run_fails(tmp_path):
     done, figures, _ = command(tmp_path, [-70.0, -70.0], FAKE_NO_RECORD="1")
 
     assert done.returncode != 0
-    assert "no such raw file" in done.stderr
+    assert "ngspice wrote no feedthrough.raw" in done.stderr
     assert not figures
 
 

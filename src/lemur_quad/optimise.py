@@ -35,7 +35,12 @@ POPULATION = 6
 PENALTY = 100.0
 
 # a drawn reference: `lemur-quad gds` gave this box for 20 um switches in 4 fingers and a 40 um replica feed
-REFERENCE_AREA_UM2 = 149.86 * 111.22
+REFERENCE_WIDTH_UM = 90.2
+REFERENCE_HEIGHT_UM = 202.92
+REFERENCE_AREA_UM2 = REFERENCE_WIDTH_UM * REFERENCE_HEIGHT_UM
+# the kit's nmos PCell: active of 0.3 um plus 0.38 um and the gate length for each finger
+ACTIVE_UM = 0.3
+FINGER_PITCH_UM = 0.38
 
 
 class SizingError(ValueError):
@@ -133,16 +138,19 @@ class LoDrive:
         return swing, current
 
 
-def footprint(devices):
-    """Drawn area of the devices alone (um2): MIM plates, resistor bodies and transistor channels with their diffusions."""
-    total = 0.0
-    for device in devices:
-        sizes = device.params
-        if device.kind in ("nmos", "pmos"):
-            total += sizes["w_um"] * (sizes["l_um"] + 0.6)
-        else:
-            total += sizes["w_um"] * sizes["l_um"]
-    return total
+def outline(design):
+    """The parts of the layout's width and height (um) that follow the sizes.
+
+    The mirror axis carries the quad and every resistor and diode whose nets map onto themselves, so the height
+    grows with the switch finger and the lengths of RCM3, RCM4, RREF and RREP and the replica's gate. The quad's
+    rows set the width: four halves of ng/2 fingers and two one-finger dummies across.
+    """
+    switch = design["switch"]
+    finger = FINGER_PITCH_UM + switch["l_um"]
+    width = 4 * (ACTIVE_UM + switch["ng"] // 2 * finger) + 2 * (ACTIVE_UM + finger)
+    height = (2 * switch["w_um"] / switch["ng"] + 2 * design["if_common_mode"]["l_um"] + design["reference"]["l_um"]
+              + design["replica_feed"]["l_um"] + design["replica"]["l_um"])
+    return width, height
 
 
 class Model:
@@ -155,7 +163,7 @@ class Model:
         self.tables = {process: lut.load(process) for process in {corner.process for corner in grid}}
         self.curves = {process: replica.Curves(replica.path(process)) for process in self.tables}
         self.channels = {}
-        self.reference = footprint(netlist.devices(self.design_for(REFERENCE)))
+        self.reference = outline(self.design_for(REFERENCE))
         self.cache = {}
 
     def channel(self, process, temperature, length_um):
@@ -172,8 +180,9 @@ class Model:
         return design
 
     def area(self, size):
-        """Layout area estimate: the reference layout scaled by the device footprint."""
-        return REFERENCE_AREA_UM2 * footprint(netlist.devices(self.design_for(size))) / self.reference
+        """Layout area estimate: the reference layout's box, widened and lengthened as the sizes change it."""
+        width, height = outline(self.design_for(size))
+        return (REFERENCE_WIDTH_UM + width - self.reference[0]) * (REFERENCE_HEIGHT_UM + height - self.reference[1])
 
     @property
     def common_ohm(self):

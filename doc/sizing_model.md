@@ -37,8 +37,10 @@ The swing at a width W is A0 / (1 + k W), fitted to the bench rows of each sign-
 corner, times the share of the swing that survived extraction at that corner. A longer
 gate counts as a wider one in proportion to its Cgg per um. A grid point takes the
 sign-off corners of its own process, interpolated in temperature where there are two
-(ss), and scales the swing and the current with its supply. The area estimate is the
-committed layout's box scaled by the devices' drawn area.
+(ss), and scales the swing and the current with its supply. The area estimate is the box
+that `lemur-quad gds` draws at a reference size, widened by the quad's rows and lengthened
+by the switch fingers and the resistors and the replica diode on the mirror axis, which
+set the layout's width and height.
 
 ## Search
 

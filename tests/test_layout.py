@@ -92,8 +92,8 @@ def test_ports_sit_where_the_mirror_needs_them(built):
 
 def test_layout_is_its_own_mirror_outside_the_window(built):
     layout = read(built[0])
-    window = layout.cell(f"{CELL}_crossover").bbox()
-    assert window.center().x == 0 and 0 < window.width() < 8000
+    window = quad.crossover_box()
+    assert layout.cell(f"{CELL}_crossover").bbox().inside(window)
     mirror = db.Trans(db.Trans.M90, db.Vector(0, 0))
     for index in layout.layer_indexes():
         info = layout.get_info(index)
@@ -115,20 +115,24 @@ def test_moving_one_shape_breaks_the_mirror(built):
     assert not (shapes ^ shapes.transformed(mirror)).is_empty()
 
 
-def test_crossings_keep_each_twin_to_the_same_metal_lengths():
+def test_crossings_keep_each_twin_to_the_same_metal_lengths_and_cuts():
     layout = db.Layout()
-    drawn = quad.crossover(layout.create_cell("window"))
+    cell = layout.create_cell("window")
+    drawn = quad.crossover(cell)
     assert sorted(drawn) == ["GN", "GP", "RFN", "RFP"]
+    cuts = db.Region()
+    for level in (1, 2, 3, 4):
+        cuts.insert(cell.shapes(layout.layer(*quad.VIA[level])))
     for first, second in (("GP", "GN"), ("RFN", "RFP")):
-        areas = []
+        found = []
         for net in (first, second):
-            found = {}
+            metals = {}
             for metal, box in drawn[net]:
-                found.setdefault(metal, db.Region()).insert(box)
-            areas.append({metal: region.merged().area() for metal, region in found.items()})
-        assert areas[0] == areas[1] and len(areas[0]) == 2, f"{first} and {second}"
-    cuts = {level: db.Region(layout.top_cell().shapes(layout.layer(*quad.VIA[level]))).count() for level in (1, 2, 3)}
-    assert cuts == {1: 8, 2: 0, 3: 8}
+                metals.setdefault(metal, db.Region()).insert(box)
+            area = {metal: region.merged().area() for metal, region in metals.items()}
+            found.append((area, cuts.interacting(sum(metals.values(), db.Region())).count()))
+        assert found[0] == found[1], f"{first} and {second}"
+        assert len(found[0][0]) == 2 and found[0][1] >= 4
 
 
 def test_guard_ring_is_closed_around_the_quad(built):

@@ -35,8 +35,8 @@ POPULATION = 6
 PENALTY = 100.0
 
 # a drawn reference: `lemur-quad gds` gave this box for 20 um switches in 4 fingers and a 40 um replica feed
-REFERENCE_WIDTH_UM = 90.2
-REFERENCE_HEIGHT_UM = 202.92
+REFERENCE_WIDTH_UM = 96.7
+REFERENCE_HEIGHT_UM = 208.2
 REFERENCE_AREA_UM2 = REFERENCE_WIDTH_UM * REFERENCE_HEIGHT_UM
 # the kit's nmos PCell: active of 0.3 um plus 0.38 um and the gate length for each finger
 ACTIVE_UM = 0.3

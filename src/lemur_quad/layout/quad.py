@@ -4,32 +4,35 @@ import klayout.db as db
 
 from ..netlist import CELL
 from .pcells import LayoutError, boxes, place
-from .shapes import ACTIV, CONT, GATPOLY, METAL, VIA, cuts, rectangle, via, widest, wire
+from .shapes import ACTIV, CONT, GATPOLY, METAL, PAD, SIGNAL, VIA, cuts, rectangle, stack, via, widest, wire
 
 # sizes in nm, x measured from the mirror axis and y from the middle of the channel between the rows
-CHANNEL = 2800       # the channel's half height
-AXIS_GAP = 3400      # axis to the inner halves, room for the crossover window
-HALF_GAP = 1800      # between the halves of a row, where each rf net changes tracks
+CHANNEL = 4990       # the channel's half height
+AXIS_GAP = 5350      # axis to the inner halves, room for the crossover window
+HALF_GAP = 3100      # between the halves of a row, where each rf net changes tracks
 DUMMY_GAP = 1000
 RING_GAP = 900       # devices to the guard ring's active, past the dummies' gate contacts
-WINDOW = 3200        # half width of the crossover window
+WINDOW = 4450        # half width of the crossover window
 STRIP = 250
-TRACK = 400
-RUNG = 300           # width of a vertical wire between two tracks
+STRAP = 600          # Metal4 over each IF column, in parallel with it
+TRACK = SIGNAL       # rf tracks take three rows of cuts
+RUNG = 300           # width of a vertical gate wire between two tracks
 # gate contacts past a row's active edge, as depths from it: poly pad, contact, Metal1
 GATE_POLY = (100, 560)
 GATE_CONTACT = (330, 490)
 GATE_BUS = (280, 540)
 POLY_OVER = 85       # poly past the outer fingers, so that their contacts keep 70 nm of it
 
-# rf tracks in the channel: Metal3, named by the part of the quad they serve, as tops below the top row's edge
-TRACKS = {"outer top": 600, "inner top": 1300, "window a": 2000, "window b": 2700, "inner bottom": 3400,
-          "outer bottom": 4100}
+# rf tracks in the channel: Metal3, named by the part of the quad they serve, by their middles, which lie
+# symmetric about the channel's middle as the gate buses do
+TRACKS = {"outer top": 3525, "inner top": 2115, "window a": 705, "window b": -705, "inner bottom": -2115,
+          "outer bottom": -3525}
 
-# the crossover window: each pair changes tracks through two rungs a net, at near and far distances from the axis
-GATE_WINDOW = {"a": (820, 1080), "b": (-580, -320)}  # Metal1 crossing tracks of GP and GN
+# the crossover window: each pair changes tracks through two rungs a net, at near and far distances from the axis;
+# GP and GN cross on Metal1 in the gaps above and below the rf crossing tracks, through rungs on Metal2, and the rf
+# pair crosses on Metal3 through rungs on Metal4
 GATE_RUNGS = (350, 1050)
-RF_RUNGS = (2150, 2850)  # on Metal4, clear of the gate rungs on Metal2
+RF_RUNGS = (2150, 3560)
 
 
 @dataclass
@@ -37,7 +40,7 @@ class Quad:
     half: db.Cell         # the left half, mirrored about the axis for the right
     window: db.Cell       # the crossings at the centre, drawn once
     inner: db.Box         # what the guard ring must enclose
-    ifp: list             # x of the IFP columns in the left half, Metal2 from bottom to top
+    ifp: list             # x of the IFP columns in the left half, Metal2 and Metal4 from bottom to top
     ifn: list
     top: int              # top of the rows, where the IFP columns reach the ring
     rfp: db.Box           # RFP's track at the left end of the half
@@ -45,13 +48,16 @@ class Quad:
 
 
 def track(name):
-    top = CHANNEL - TRACKS[name]
-    return top - TRACK, top
+    return TRACKS[name] - TRACK // 2, TRACKS[name] + TRACK // 2
 
 
 def middle(name):
-    low, high = track(name)
-    return (low + high) // 2
+    return TRACKS[name]
+
+
+def crossover_box():
+    """The crossover window: outside it the layout is its own mirror image with the nets renamed."""
+    return db.Box(-WINDOW, -CHANNEL, WINDOW, CHANNEL)
 
 
 def gate_bus(sign):
@@ -123,6 +129,10 @@ def draw(layout, switch):
             if index % 2 == 0:
                 columns.append(x)
                 rectangle(half_cell, METAL[2], db.Box(x - STRIP // 2, -CHANNEL - height, x + STRIP // 2, CHANNEL + height))
+                rectangle(half_cell, METAL[4], db.Box(x - STRAP // 2, -CHANNEL - height, x + STRAP // 2, CHANNEL + height))
+                for box in rows:
+                    rectangle(half_cell, METAL[3], box)
+                    stack(half_cell, box, 2, 4)
                 continue
 
             # rf strips drop into the channel, each to its row's track
@@ -169,9 +179,9 @@ def draw(layout, switch):
     via(half_cell, feed_x, feed_y, 1, 3)
 
     # rf tracks, each pair changing tracks between the halves: RFP down from the outer top, RFN up from the outer bottom
-    jog_p = outer + active.width() + 500
-    jog_n = inner - 500
-    if jog_n - jog_p < 800:
+    jog_p = outer + active.width() + SIGNAL // 2 + 275
+    jog_n = inner - SIGNAL // 2 - 275
+    if jog_n - jog_p < SIGNAL + 300:
         raise LayoutError("the gap between the halves leaves no room for the rf tracks to change")
     rfp_low, rfp_high = track("outer top")
     rfp = db.Box(ring_left - 500, rfp_low, jog_p + TRACK // 2, rfp_high)
@@ -181,9 +191,9 @@ def draw(layout, switch):
     rectangle(half_cell, METAL[3], db.Box(jog_n - TRACK // 2, track("inner top")[0], -WINDOW, track("inner top")[1]))
     rectangle(half_cell, METAL[3], db.Box(jog_p - TRACK // 2, track("inner bottom")[0], -WINDOW, track("inner bottom")[1]))
     for x, start, end in ((jog_p, "outer top", "inner bottom"), (jog_n, "outer bottom", "inner top")):
-        wire(half_cell, 2, (x, middle(start)), (x, middle(end)), RUNG)
+        wire(half_cell, 2, (x, middle(start)), (x, middle(end)), SIGNAL)
         for name in (start, end):
-            via(half_cell, x, middle(name), 2, 3)
+            via(half_cell, x, middle(name), 2, 3, SIGNAL)
 
     crossover(window)
     return Quad(half_cell, window, enclosure(active, spare), ifp, ifn, CHANNEL + height, rfp, (feed_x, feed_y))
@@ -196,26 +206,33 @@ def crossover(cell):
     """
     drawn = {}
 
-    # a: from the left on the upper track to the right on the lower one, b the other way; each net has one rung
-    # near the axis and one far from it, so that both keep the same distances to what lies outside
-    def twist(nets, metal, rung_metal, width, upper, lower, tracks, rungs):
+    # a runs from the left on the upper track to the right on the lower one, b the other way. Both take their far
+    # rung at -far, a above and b below, and their near rungs at +-near, and the crossing tracks lie symmetric about
+    # the middle of the pair's tracks, so that the rungs of the two nets have the same lengths at the same distances
+    # from the axis.
+    def twist(nets, metal, rung_metal, width, rung, landing, upper, lower, tracks, rungs):
         near, far = rungs
-        for net, sign, across in zip(nets, (1, -1), tracks):
-            corners = ((-sign * far, upper), (-sign * far, across), (sign * near, across), (sign * near, lower))
+        a_track, b_track = tracks
+        # the end pieces stop at the window's edge, where the halves' tracks take over
+        edge = WINDOW - width // 2
+        paths = (((-edge, upper), (-far, upper), (-far, a_track), (near, a_track), (near, lower), (edge, lower)),
+                 ((edge, upper), (-near, upper), (-near, b_track), (-far, b_track), (-far, lower), (-edge, lower)))
+        for net, points in zip(nets, paths):
             found = drawn.setdefault(net, [])
-            found.append((metal, wire(cell, metal, (-sign * WINDOW, upper), corners[0], width)))
-            found.append((rung_metal, wire(cell, rung_metal, corners[0], corners[1], RUNG)))
-            found.append((metal, wire(cell, metal, corners[1], corners[2], width)))
-            found.append((rung_metal, wire(cell, rung_metal, corners[2], corners[3], RUNG)))
-            found.append((metal, wire(cell, metal, corners[3], (sign * WINDOW, lower), width)))
-            for x, y in corners:
-                landing = via(cell, x, y, metal, rung_metal)
-                found += [(metal, landing), (rung_metal, landing)]
+            for index, (start, end) in enumerate(zip(points, points[1:])):
+                vertical = index % 2 == 1
+                found.append((rung_metal if vertical else metal,
+                              wire(cell, rung_metal if vertical else metal, start, end, rung if vertical else width)))
+            for x, y in points[1:-1]:
+                pad = via(cell, x, y, metal, rung_metal, landing)
+                found += [(metal, pad), (rung_metal, pad)]
 
     upper_low, upper_high = gate_bus(1)
-    gate_tracks = tuple((low + high) // 2 for low, high in (GATE_WINDOW["a"], GATE_WINDOW["b"]))
-    twist(("GP", "GN"), 1, 2, upper_high - upper_low, (upper_low + upper_high) // 2, sum(gate_bus(-1)) // 2,
+    gate_tracks = ((track("inner top")[0] + track("window a")[1]) // 2, (track("window b")[0] + track("inner bottom")[1]) // 2)
+    if sum(gate_tracks) != sum(gate_bus(1)) + sum(gate_bus(-1)):
+        raise LayoutError("the gate crossing tracks must lie symmetric about the channel's middle")
+    twist(("GP", "GN"), 1, 2, upper_high - upper_low, RUNG, PAD, (upper_low + upper_high) // 2, sum(gate_bus(-1)) // 2,
           gate_tracks, GATE_RUNGS)
-    twist(("RFN", "RFP"), 3, 4, TRACK, middle("inner top"), middle("inner bottom"),
+    twist(("RFN", "RFP"), 3, 4, TRACK, SIGNAL, SIGNAL, middle("inner top"), middle("inner bottom"),
           (middle("window a"), middle("window b")), RF_RUNGS)
     return drawn

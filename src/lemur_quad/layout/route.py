@@ -15,8 +15,9 @@ REGION_GAP = 1500    # guard ring to the drivers row
 LANE = 1500          # pitch of the long vertical wires on the left
 LANE_WIDTH = 600
 SPINE = 1000         # supply spines
-IF_BAR = (400, 800)  # Metal3 bars of the IF trees, as distances from the ring
-IF_WIRE = 600
+IF_BAR = (400, 1500)  # Metal4 bars of the IF trees, as distances from the ring
+IF_WIRE = 1500
+RF_WIRE = 1500       # RFP from the left edge to the ring
 EDGE = 1000          # last head to the block's edge along the axis
 TRACK = 400
 PIN_SIZE = 600
@@ -45,18 +46,15 @@ def draw(layout, devices):
     column = bias.draw(axis, devices, ring)
     labels = []
 
-    # IF trees: IFP's columns up to a bar over the ring, IFN's down to one under it, each leaving on the axis
+    # IF trees: IFP's straps up to a Metal4 bar over the ring, IFN's down to one under it, each leaving on the axis
     bars = {}
     for net, columns, sign, end in (("IFP", switches.ifp, 1, switches.top), ("IFN", switches.ifn, -1, -switches.top)):
         edge = ring.top if sign > 0 else ring.bottom
         low, high = sorted((edge + sign * IF_BAR[0], edge + sign * IF_BAR[1]))
-        y = (low + high) // 2
-        rectangle(half, METAL[3], db.Box(min(columns) - TRACK // 2, low, 0, high))
+        rectangle(half, METAL[4], db.Box(min(columns) - quad.STRAP // 2, low, 0, high))
         for x in columns:
-            rectangle(half, METAL[2], db.Box(x - quad.STRIP // 2, end, x + quad.STRIP // 2, y))
-            via(half, x, y, 2, 3)
-        via(axis, 0, y, 3, 4)
-        bars[net] = y
+            rectangle(half, METAL[4], db.Box(x - quad.STRAP // 2, end, x + quad.STRAP // 2, high if sign > 0 else low))
+        bars[net] = (low + high) // 2
     head = {"IFP": column.ifp, "IFN": column.ifn}
     ends = {"IFP": column.ifp + EDGE, "IFN": column.bottom - EDGE}
     for net in ("IFP", "IFN"):
@@ -115,8 +113,8 @@ def draw(layout, devices):
     x = lanes["VDD"]
     tracks["VDD"] += db.Box(x, tracks["VDD"].bottom, x, tracks["VDD"].top)
     wire(half, 2, (x, tracks["VDD"].center().y), (x, column.vdd), SPINE)
-    via(half, x, tracks["VDD"].center().y, 2, 3)
-    via(half, x, column.vdd, 2, 3)
+    via(half, x, tracks["VDD"].center().y, 2, 3, SPINE, buffer.TRACK)
+    via(half, x, column.vdd, 2, 3, SPINE, TRACK)
     wire(half, 3, (x, column.vdd), (0, column.vdd), TRACK)
     labels.append(("VDD", 3, db.Box(-PIN_SIZE // 2, column.vdd - TRACK // 2, PIN_SIZE // 2, column.vdd + TRACK // 2)))
 
@@ -128,15 +126,16 @@ def draw(layout, devices):
     half.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(shift)))
     near, far = block.pin("RFP").box.moved(shift), block.pin("VSS").box.moved(shift)
     via(half, near.center().x, rfp.center().y, 1, 3)
-    rectangle(half, METAL[3], db.Box(edge, rfp.bottom, rfp.right, rfp.top))
+    rectangle(half, METAL[3], db.Box(edge, rfp.center().y - RF_WIRE // 2, ring.left, rfp.center().y + RF_WIRE // 2))
+    rectangle(half, METAL[3], db.Box(ring.left, rfp.bottom, rfp.right, rfp.top))
     labels.append(("RFP", 3, db.Box(edge, rfp.bottom, edge + PIN_SIZE, rfp.top)))
     x = lanes["VSS"]
     via(half, far.center().x, far.center().y, 1, 2)
     wire(half, 2, (far.center().x, far.center().y), (x, far.center().y), TRACK)
     wire(half, 2, (x, far.center().y), (x, column.vss), SPINE)
     branch = (ring.bottom + switches.gn[1]) // 2
-    for y in (branch, tracks["VSS"].center().y, column.vss):
-        via(half, x, y, 2, 3)
+    for y, height in ((branch, TRACK), (tracks["VSS"].center().y, buffer.TRACK), (column.vss, bias.RAIL)):
+        via(half, x, y, 2, 3, SPINE, height)
     tracks["VSS"] += db.Box(x, tracks["VSS"].bottom, x, tracks["VSS"].top)
     wire(half, 3, (x, branch), (ring.left + guard.WIDTH // 2, branch), TRACK)
     via(half, ring.left + guard.WIDTH // 2, branch, 1, 3)

@@ -17,6 +17,8 @@ GRID = 5
 END = 50             # via enclosure at a metal's end
 ARRAY_SPACE = 290
 PAD = 400            # square landing of a single via, above the 0.144 um2 least area of Metal2 to Metal5
+# a via cut is some 9 ohm, so wires that carry the signal or a supply change layers through three by three
+SIGNAL = 1110
 
 
 @dataclass
@@ -75,10 +77,11 @@ def stack(cell, box, start, end):
         rectangle(cell, METAL[level], box)
 
 
-def via(cell, x, y, start, end, size=PAD):
-    """A square stack of single cuts at (x, y), with a landing on every metal it joins."""
+def via(cell, x, y, start, end, size=PAD, height=None):
+    """A stack of cuts centred at (x, y), as many as fit in its landing, with the landing on every metal it joins."""
     low, high = sorted((start, end))
-    box = db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    height = height or size
+    box = db.Box(x - size // 2, y - height // 2, x + size // 2, y + height // 2)
     for level in range(low, high + 1):
         rectangle(cell, METAL[level], box)
     stack(cell, box, low, high)

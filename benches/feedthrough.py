@@ -19,9 +19,11 @@ SETTLED_DB = 0.05
 # a balanced schematic leaves only rounding at the IF port, some -320 dB, where two windows differ by many dB
 FLOOR_DB = -150
 
-# an unsettled record runs again once, this many windows longer, and is judged after each window in turn
+# an unsettled record runs again once, this many windows longer, and is judged after each window in turn; the
+# mirror layout leaves -85 to -105 dB at the corners, which still drifts as the bias settles, its move halving in
+# each window from about 1 dB at 24 ns, so six are allowed
 EXTENSION_WINDOWS = 1
-EXTENSIONS = 2
+EXTENSIONS = 6
 EXTENSION = EXTENSION_WINDOWS * WINDOW
 
 TRAN = re.compile(r"tran (\S+) (\S+) 0 (\S+)")

@@ -248,9 +248,9 @@ def extended_record(levels_db, extensions=bench.EXTENSIONS, intermediate=0.0):
     return spectrum.Record("synthetic", lo_vectors(levels_db, NOMINAL + extensions * bench.EXTENSION, intermediate=intermediate))
 
 
-def test_extension_is_one_window_at_most_twice():
+def test_extension_is_one_window_at_most_six_times():
     assert bench.EXTENSION == pytest.approx(WINDOW)
-    assert bench.EXTENSIONS == 2
+    assert bench.EXTENSIONS == 6
     assert bench.SETTLED_DB == 0.05
 
 
@@ -275,40 +275,41 @@ def test_record_that_settles_in_the_first_extension_passes_with_its_figure():
 
 
 def test_record_that_settles_only_in_the_last_extension_passes_with_the_later_figure():
-    pairs = bench.judge(extended_record([-40.0, -40.06, -40.12, -40.13]), bench.EXTENSIONS)
+    pairs = bench.judge(extended_record([-40.0, -40.06, -40.12, -40.18, -40.24, -40.30, -40.36, -40.37]), bench.EXTENSIONS)
 
-    assert [pair.settled for pair in pairs] == [False, False, True]
-    assert pairs[-1].extensions == 2
-    assert pairs[-1].figure == pytest.approx(-40.13, abs=2e-4)
+    assert [pair.settled for pair in pairs] == [False] * 6 + [True]
+    assert pairs[-1].extensions == 6
+    assert pairs[-1].figure == pytest.approx(-40.37, abs=2e-4)
     assert pairs[-1].moved == pytest.approx(0.01, abs=2e-4)
 
 
 def test_record_that_never_settles_fails():
-    pairs = bench.judge(extended_record([-60.0, -60.06, -60.13, -60.21]), bench.EXTENSIONS)
+    pairs = bench.judge(extended_record([-60.0, -60.06, -60.13, -60.21, -60.30, -60.40, -60.51, -60.63]), bench.EXTENSIONS)
 
-    assert [pair.extensions for pair in pairs] == [0, 1, 2]
+    assert [pair.extensions for pair in pairs] == [0, 1, 2, 3, 4, 5, 6]
     assert not any(pair.settled for pair in pairs)
-    assert pairs[-1].moved == pytest.approx(0.08, abs=2e-4)
+    assert pairs[-1].moved == pytest.approx(0.12, abs=2e-4)
 
 
 def test_record_at_minus_41_db_moving_after_every_extension_fails():
-    pairs = bench.judge(extended_record([-41.0, -40.94, -40.88, -40.82], intermediate=0.1), bench.EXTENSIONS)
+    pairs = bench.judge(extended_record([-41.0, -40.94, -40.88, -40.82, -40.76, -40.70, -40.64, -40.58], intermediate=0.1),
+                        bench.EXTENSIONS)
 
-    assert len(pairs) == 3
+    assert len(pairs) == 7
     assert not any(pair.settled for pair in pairs)
-    assert [pair.moved for pair in pairs] == pytest.approx([0.06] * 3, abs=2e-4)
-    assert pairs[-1].figure == pytest.approx(-40.82, abs=2e-4)
+    assert [pair.moved for pair in pairs] == pytest.approx([0.06] * 7, abs=2e-4)
+    assert pairs[-1].figure == pytest.approx(-40.58, abs=2e-4)
 
 
 @pytest.mark.parametrize("change_db, settled", [(0.049, True), (-0.049, True), (0.051, False), (-0.051, False)])
 def test_extension_just_inside_and_just_past_the_limit(change_db, settled):
-    levels = [-45.0, -45.1, -45.1 + change_db, -45.1 + 2 * change_db]
+    levels = [-45.0, -45.1] + [-45.1 + step * change_db for step in range(1, 7)]
 
     pairs = bench.judge(extended_record(levels), bench.EXTENSIONS)
 
     assert pairs[1].moved == pytest.approx(abs(change_db), abs=2e-4)
     assert pairs[1].settled == settled
-    assert len(pairs) == (2 if settled else 3)
+    assert len(pairs) == (2 if settled else 7)
     assert pairs[-1].settled == settled
 
 
@@ -321,7 +322,7 @@ def test_floor_holds_at_an_extension():
 
 
 def test_window_just_over_the_floor_at_an_extension_is_held_to_the_limit():
-    pairs = bench.judge(extended_record([-100.0, -100.5, -160.0, -149.9]), bench.EXTENSIONS)
+    pairs = bench.judge(extended_record([-100.0, -100.5, -160.0, -149.9, -160.0, -149.9, -160.0, -149.9]), bench.EXTENSIONS)
 
     assert not any(pair.settled for pair in pairs)
     assert not pairs[-1].floor
@@ -414,22 +415,22 @@ def test_unsettled_run_runs_again_and_passes_with_the_extension(tmp_path):
     assert figures["lo_at_if_previous_db"] == pytest.approx(-88.64, abs=2e-4)
     assert figures["lo_at_if_settle_db"] == pytest.approx(0.02, abs=2e-4)
     assert figures["lo_at_if_extensions"] == 1
-    assert re.search(r"(?m)^note: the last two windows of the 24.00 ns record moved 0.06 dB, so the deck ran again to 31.63 ns$",
+    assert re.search(r"(?m)^note: the last two windows of the 24.00 ns record moved 0.06 dB, so the deck ran again to 46.90 ns$",
                      done.stdout)
-    assert "run 2 to 31.63 ns" in done.stdout
+    assert "run 2 to 46.90 ns" in done.stdout
     first, second = ((out / "run.sp").read_text().splitlines(), (out / "extended" / "run.sp").read_text().splitlines())
-    assert [(old, new) for old, new in zip(first, second) if old != new] == [("tran 4p 24n 0 4p", "tran 4p 3.16335878e-08 0 4p")]
+    assert [(old, new) for old, new in zip(first, second) if old != new] == [("tran 4p 24n 0 4p", "tran 4p 4.69007634e-08 0 4p")]
     assert any(line.startswith(".include") and line.endswith("header.spice") for line in second)
 
 
 def test_run_that_never_settles_fails(tmp_path):
-    done, figures, _ = command(tmp_path, [-41.0, -40.94, -40.88, -40.82])
+    done, figures, _ = command(tmp_path, [-41.0, -40.94, -40.88, -40.82, -40.76, -40.70, -40.64, -40.58])
 
     assert done.returncode != 0
     assert "has not settled" in done.stderr
-    assert "after 2 extensions" in done.stderr
-    assert figures["lo_at_if_extensions"] == 2
-    assert figures["lo_at_if_db"] == pytest.approx(-40.82, abs=2e-4)
+    assert "after 6 extensions" in done.stderr
+    assert figures["lo_at_if_extensions"] == 6
+    assert figures["lo_at_if_db"] == pytest.approx(-40.58, abs=2e-4)
     assert figures["lo_at_if_settle_db"] == pytest.approx(0.06, abs=2e-4)
 
 

@@ -73,8 +73,8 @@ on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 
 The feedthrough bench is a command, `benches/feedthrough.py --simulate`, that runs the deck
 `benches/feedthrough.sp` with the LO alone for 24 ns and the RF sources at zero, and
 prints `lo_at_if_db` over the last of two 20-period windows. When those two windows differ
-by more than 0.05 dB, it runs the deck once more to 31.6 ns, in the run's `extended`
-folder, and judges the last two windows again after one and then two further windows. It
+by more than 0.05 dB, it runs the deck once more to 46.9 ns, in the run's `extended`
+folder, and judges the last two windows again after each of up to six further windows. It
 prints the figures of the first pair that agrees and `lo_at_if_extensions`, the windows
 added, and it fails when the last pair still moves. Windows that both lie under -150 dB,
 the numerical floor of a balanced schematic, pass whatever they differ. Given a record,

@@ -40,6 +40,8 @@ TEMPERATURE = 27
 NEAR_UM = 6.0         # same-layer edges that face each other closer than this count as running beside
 # tight enough that a factor of 2 in the coupled current (6 dB) cannot agree
 AGREE_DB = 2.0
+# the bench must fall by at least this much without the couplings for them to carry the feedthrough
+CARRIED_DB = 6.0
 TOP = 3
 
 # layers as the generator draws them, with the MIM top plate reached through Vmim
@@ -47,8 +49,8 @@ CONDUCTORS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": 
               "TopMetal1": (126, 0), "MIM": (36, 0)}
 CUTS = (((19, 0), "Metal1", "Metal2"), ((29, 0), "Metal2", "Metal3"), ((49, 0), "Metal3", "Metal4"),
         ((66, 0), "Metal4", "Metal5"), ((125, 0), "Metal5", "TopMetal1"), ((129, 0), "MIM", "TopMetal1"))
-LABELS = ((30, 2), (30, 25))
-LABELLED = "Metal3"
+# a net is named by a pin or text label on any metal, joined to that metal alone
+LABELS = (2, 25)
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -193,6 +195,11 @@ def estimate(current, switching, folded, drive=LO_DRIVE):
     return 20 * math.log10(abs(output) / drive), output
 
 
+def carries(removed, bench, by=CARRIED_DB):
+    """Whether the bench falls by at least `by` dB once the couplings are taken out."""
+    return removed <= bench - by
+
+
 def agrees(figure, bench, within=AGREE_DB):
     return abs(figure - bench) <= within
 
@@ -269,9 +276,10 @@ def proximity(gds, first, second, near_um=NEAR_UM):
         extractor.connect(cut)
         extractor.connect(cut, layers[below])
         extractor.connect(cut, layers[above])
-    for index, spec in enumerate(LABELS):
-        text = extractor.make_text_layer(layout.layer(*spec), f"label{index}")
-        extractor.connect(layers[LABELLED], text)
+    for name, (number, _) in CONDUCTORS.items():
+        for datatype in LABELS:
+            text = extractor.make_text_layer(layout.layer(number, datatype), f"{name}.{datatype}")
+            extractor.connect(layers[name], text)
     extractor.extract_netlist()
 
     circuit = extractor.netlist().circuit_by_name(tops[0].name)
@@ -397,8 +405,8 @@ def render(found):
         "",
         "An LO-side net that couples more to one IF node than to the other injects a differential 5.24 GHz current "
         f"into the IF port. {found['schematic_text']}"
-        "Each net's two paths, to IFP and to IFN, are twins, and their difference carries the feedthrough. The "
-        "current is the difference times j 2 pi f times the net's LO phasor, taken from the same run at tt. "
+        "The current is the difference times j 2 pi f times the net's LO phasor, taken from the same run at tt. A net "
+        "and its mirror net carry opposite LO phases, so their currents cancel where their differences are equal. "
         "GP and GN each drive two switches, and the extraction keeps no capacitance of a single switch gate.",
         "",
         "| Net | Mirror net | C to IFP (fF) | C to IFN (fF) | Difference (fF) | LO at the net (mV peak) | Current (uA) |",
@@ -452,14 +460,17 @@ def render(found):
          "that the model leaves out, carries the difference."),
     ]
     if found["removed"] is not None:
+        carried = carries(found["removed"], found["bench"])
         lines[-1] += (" With every capacitor between an LO-side net and IFP or IFN taken out of the same netlist, the "
                       f"bench reads {found['removed']:.1f} dB (second simulation, `{GENERATOR} --removal`), so these "
-                      "couplings carry the feedthrough.")
+                      + ("couplings carry the feedthrough." if carried else
+                         f"couplings carry less than the {CARRIED_DB:g} dB that would show, and another path carries "
+                         "what is left."))
     lines += [
         "",
         "## Largest unbalanced couplings",
         "",
-        "These are the input to the cross-quad and router work. The layers come from the GDS: the study extracts "
+        "The layers come from the GDS: the study extracts "
         "the labelled nets over Metal1 to TopMetal1 and the MIM top plate with klayout.db and lists, for each net "
         f"and IF node, the area where a shape of the net lies across a shape of the IF node on another layer (the "
         f"net's layer first), and the length of the "

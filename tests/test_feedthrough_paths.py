@@ -163,6 +163,12 @@ def test_estimate_agrees_within_two_decibels(figure, bench, agree):
     assert paths.agrees(figure, bench) == agree
 
 
+@pytest.mark.parametrize("removed, bench, carried", [(-106.01, -100.0, True), (-105.99, -100.0, False),
+                                                     (-94.0, -100.0, False), (-46.0, -40.0, True)])
+def test_couplings_carry_the_feedthrough_only_past_six_decibels(removed, bench, carried):
+    assert paths.carries(removed, bench) == carried
+
+
 def test_estimate_a_factor_of_two_off_does_not_agree():
     assert not paths.agrees(-37.8 + 20 * math.log10(2), -37.8)
     assert not paths.agrees(-37.8 - 20 * math.log10(2), -37.8)
@@ -219,6 +225,23 @@ def test_layers_of_a_coupling(tmp_path):
     assert length == pytest.approx(10.0)
     assert gap == pytest.approx(0.3)
     assert "Metal4" not in found.beside
+
+
+def test_label_on_metal4_names_its_net(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("passive_mixer")
+    metal3, metal4 = layout.layer(30, 0), layout.layer(50, 0)
+    top.shapes(metal4).insert(db.Box(0, 0, 1500, 20000))         # IFN on the axis
+    top.shapes(metal3).insert(db.Box(-2000, 5000, 3000, 5400))    # GN across it
+    top.shapes(layout.layer(50, 2)).insert(db.Text("IFN", db.Trans(750, 19000)))
+    top.shapes(layout.layer(30, 25)).insert(db.Text("GN", db.Trans(-1500, 5200)))
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+
+    found = paths.proximity(path, "GN", "IFN")
+
+    assert found.overlaps == {("Metal3", "Metal4"): pytest.approx(0.6)}
 
 
 def test_unlabelled_net_fails(tmp_path):

@@ -52,6 +52,47 @@ The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
 the committed tables and rebuilds none of them.
 
+## Layout
+
+`lemur-quad gds` draws the block mirror-symmetric about one vertical axis at x = 0. The
+mirror maps LOP to LON, RFP to RFN and each LO-side net to its twin (INP and INN, PINP and
+PINN, ON and OP, GN and GP), while IFP, IFN, VDD, VSS, VG and VBN map onto themselves, so
+M1 swaps with M4 and M2 with M3. The generator draws the left half, the LO+ side, and
+places it a second time mirrored. The devices on the axis and the crossover window are
+drawn once, each symmetric about the axis by itself. Outside the window the layout is
+its own mirror image, shape for shape.
+
+The switches form a common-centroid cross-quad of two rows, M1 M2 M3 M4 over M4 M3 M2 M1.
+Each switch is split into two halves at p and -p from the quad's centre, each holding half
+the switch's fingers, and one dummy finger with every terminal on VSS closes each end
+of each row. A closed p+ guard ring of active, pSD, contacts and Metal1, tied to VSS,
+surrounds the quad. The gates are contacted in the channel between the rows, where the RF
+nets also run on Metal3. GP and GN, and RFP and RFN, cross the axis only in the crossover
+window at the quad's centre, where each net of a pair changes tracks through one rung
+near the axis and one far from it, so that both twins have the same length on each metal
+and the same cuts. The IF columns run on Metal2 with Metal4 straps over them. IFP's
+straps rise to a Metal4 bar over the ring and IFN's fall to one under it, and each IF
+wire leaves the block on the axis.
+
+| Part | Place |
+|---|---|
+| quad and guard ring | middle of the axis |
+| RCM3, IFP's wire over it | axis above the ring, VSS head on the ring |
+| RCM4, then MREF, RREF, RREP and MREP, with CVG over RREP | axis below the ring, IFN's wire over them |
+| MPP, RSP, MNP and RBP in a row, CPINP and CINP under them | left of the axis below the quad, mirrored on the right |
+| CGN with RGN beside the GN wire | left of the axis above the quad, mirrored on the right |
+| RCM1 on RFP's track | left edge, mirrored as RCM2 |
+| RFP and LOP, RFN and LON | left edge and right edge |
+| IFP and IFN | top and bottom edge, on the axis |
+| VDD and VSS | on the axis, in its lower part |
+
+Every port carries a pin label on metal in the top cell, and INP, INN, PINP, PINN, ON,
+OP, GP, GN, VG and VBN carry text labels. `lemur-quad gds` draws the design file's sizes
+in 94.66 by 183.88 um (17406 um2) in about a second. The modules are `quad.py` (the
+cross-quad and the crossover), `guard.py` (the ring and its outline), `buffer.py` (the LO
+path of one side), `bias.py` (the devices on the axis), `route.py` (the half, the mirror
+and the wires between them) and `generator.py` (the command) in `src/lemur_quad/layout/`.
+
 ## Benches
 
 Every mixer bench takes its supply, LO, 50 ohm source, 1 kohm load and 4 ps maximum step

@@ -22,8 +22,9 @@ EDGE = 1000          # last head to the block's edge along the axis
 TRACK = 400
 PIN_SIZE = 600
 
-# nets named in the top cell besides the ports, each where a bench probes it: net to its left-half twin
-PROBED = ("INP", "PINP", "ON", "GN", "VG", "VBN")
+# inner nets named on their channel tracks in the left half; the mirror names their twins
+NAMED = ("INP", "PINP", "ON", "VBN")
+# each net of the left half and its twin on the right
 TWINS = {"LOP": "LON", "RFP": "RFN", "INP": "INN", "PINP": "PINN", "ON": "OP", "GN": "GP"}
 NEEDED = ("MSW1", "RCM1", "RCM3", "RCM4", "MREF", "RREF", "RREP", "MREP", "CVG", "MPP", "RSP", "MNP", "RBP", "CPINP",
           "CINP", "CGN", "RGN")
@@ -122,7 +123,7 @@ def draw(layout, devices):
     block = resistor(layout, devices["RCM1"])
     near = block.pin("RFP").box
     rfp = switches.rfp
-    shift = db.Vector(lanes["ON"] + LANE - near.left, rfp.center().y - near.center().y)
+    shift = db.Vector(path.left - near.left, rfp.center().y - near.center().y)
     half.insert(db.CellInstArray(block.cell.cell_index(), db.Trans(shift)))
     near, far = block.pin("RFP").box.moved(shift), block.pin("VSS").box.moved(shift)
     via(half, near.center().x, rfp.center().y, 1, 3)
@@ -149,10 +150,10 @@ def draw(layout, devices):
     via(half, x, y, 3, 4)
     labels.append(("LOP", 3, db.Box(edge, y - TRACK // 2, edge + PIN_SIZE, y + TRACK // 2)))
 
-    # channel tracks, with the probed LO nets named on them
+    # channel tracks, with the inner nets named on them
     for net, box in tracks.items():
         rectangle(half, METAL[3], box)
-        if net in PROBED:
+        if net in NAMED:
             labels.append((net, 3, db.Box(box.right - PIN_SIZE, box.bottom, box.right, box.top)))
     labels.append(("VG", 2, db.Box(column.vg_x - PIN_SIZE - 400, column.vg - TRACK // 2, column.vg_x - 400, column.vg + TRACK // 2)))
 

@@ -5,7 +5,9 @@ The plan of lemur-quad was reviewed twice before design work. The first review w
 concrete cases with short ngspice runs and hand arithmetic (findings R1 to R8). Its
 figures are those of the design review of the plan and were not run again here unless a
 run of this repository is named beside them. The second review was a reading of the plan
-and the specification, with no simulation (cases S1 to S4). No limit was eased for any
+and the specification, with no simulation (cases S1 to S4). A third round, held before
+the second release, checked the layout plan with schematic runs (findings R9 to R13) and
+replaced the rule of case S2. No limit was eased for any
 finding. The last column names the test (file and test name) or the run (command and
 corner) that holds each finding in this repository, and says "not built yet" where
 nothing does.
@@ -139,11 +141,11 @@ Second review
        from RFN to IFN gated by LO-, so one axis can swap only two of the three twin
        pairs, and a check that demands three empty mirror XORs fails every correct
        quad.
-     - The LO and IF pairs are mirrored. RFP and RFN are each symmetric about the axis
-       and are compared with each other by per-layer length, via count and extracted
-       capacitance within 1%.
-     - Not built yet. The rule stands in the pending rows of the router and the layout
-       check.
+     - Replaced by R9. The rule first written here mirrored the LO and IF pairs and
+       kept each RF net on the axis, which makes the LO couplings add at the IF port.
+       The axis swaps the RF and LO pairs and maps IFP and IFN each onto itself, and
+       the twins that must cross it do so in the crossover window of R10.
+     - See R9 and R10.
    * - S3
      - With VCTRL tuning about 0.5 GHz, a code's centre must lie within a ratio of
        1.057, so eight codes cover at most 1.56x of spread against 2.35x. Dies between
@@ -157,3 +159,65 @@ Second review
      - At each corner the lowest and highest frequency and the tuning-gain linearity
        come from one coarse code swept by VCTRL alone across 5.14-5.35 GHz.
      - Not built yet. The rule stands in the pending row of the ring VCO.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The axis of case S2 swaps M1 with M3, so a coupling from OP to IFP is mirrored by
+       one from ON to IFN, and the two add at the IF port.
+     - high
+     - One vertical axis maps LOP to LON, RFP to RFN and every LO-side twin to its twin,
+       and IFP, IFN, the supplies and the bias nets each onto themselves, so M1 swaps
+       with M4 and M2 with M3. IFP and IFN are each one symmetric tree across the axis.
+     - ``tests/test_mirror_axis.py``. On the schematic at tt with the feedthrough
+       bench's deck, 4 fF from OP to IFP and 4 fF from ON to IFN read -31.58 dB
+       (``test_twins_coupled_to_both_if_nodes_add``, above -35 dB), and 4 fF from OP
+       and from ON to IFP read -105.2 and -103.6 dB over the last two windows, a
+       numerical residue that moves by dB from window to window
+       (``test_twins_coupled_to_one_if_node_cancel``, below -100 dB). The layout with
+       this axis is the second release's generator. The mirror part of the layout
+       check is not built yet.
+   * - R10
+     - A net that swaps with its twin cannot touch the axis, yet every switch of a
+       common-centroid quad has a half on each side, so GP, GN, RFP and RFN must cross
+       it, and a check of the whole mirror XOR would fail every correct layout.
+     - high
+     - One crossover window at the quad's centre, where each twin pair crosses twice
+       with its two metal layers exchanged. The mirror holds exactly outside it, and
+       inside it the twins are compared by length per layer and via count.
+     - The window is drawn by the second release's router. The check of the window and
+       its planted cases are not built yet.
+   * - R11
+     - A check of C(X, IFP) against C(X, IFN) fails the cancelling case of R9 and
+       compares a drain-to-gate wire with nothing for the bias twins.
+     - medium
+     - C(X, Z) is held against C(X', Z') under the map within 1% or 0.05 fF, and the
+       summed differential injection of the LO side is printed.
+     - ``tests/test_mirror_axis.py::test_one_coupling_without_its_twin``: 3.76 fF from
+       OP to IFP alone reads -38.12 dB on the schematic at tt, which puts the -40 dB
+       row near 3 fF. The capacitance check is not built yet.
+   * - R12
+     - A half-width switch planted before the mirror narrows M1 and M4 together, and
+       they cancel (-109 dB), so the fault would not fail its row.
+     - medium
+     - The fault is planted after the mirror on M1 alone, with its outline and pins
+       kept, and its test reads M1 at half width and M4 at full width in the extracted
+       netlist. About -36 dB is expected.
+     - Not built yet (``lemur_quad:fault_half_width_switch`` in ``signoff/pending``).
+   * - R13
+     - The package bench first printed gain at the pins, about 4 dB above the thesis's
+       gain from the source's available power.
+     - low
+     - Gain and IIP3 are referred to the source's available power beside the thesis,
+       and a gain at the pins is labelled as such.
+     - Not built yet (``lemur_quad:package_bench`` in ``signoff/pending``).

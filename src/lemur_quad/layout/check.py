@@ -45,3 +45,72 @@ def strips_without_vias(layout, least=LEAST_CUTS):
             if found < least:
                 missing.append(f"{cell.name} strip {number} ({found} cuts)")
     return missing
+
+
+# guard ring
+PSD = (14, 0)
+CONT = (6, 0)
+RING_LAYERS = {"Activ": ACTIV, "pSD": PSD, "Metal1": METAL[1]}
+# a stretch of a side longer than this without a contact collects little of the substrate current
+CONTACT_GAP = 2000  # nm
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def ring_parts(outer, inner):
+    """The four sides and four corners of a ring drawn between two boxes, by name."""
+    if not (outer.left < inner.left and outer.bottom < inner.bottom and inner.right < outer.right and inner.top < outer.top):
+        raise CheckError(f"the ring's inner box {inner} does not lie inside its outer box {outer}")
+    return {
+        "bottom side": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "right side": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        "top side": db.Box(inner.left, inner.top, inner.right, outer.top),
+        "left side": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "bottom-left corner": db.Box(outer.left, outer.bottom, inner.left, inner.bottom),
+        "bottom-right corner": db.Box(inner.right, outer.bottom, outer.right, inner.bottom),
+        "top-right corner": db.Box(inner.right, inner.top, outer.right, outer.top),
+        "top-left corner": db.Box(outer.left, inner.top, inner.left, outer.top),
+    }
+
+
+def _gaps(spans, low, high):
+    """The stretches of low to high that no span covers, longest first."""
+    found, cursor = [], low
+    for start, end in sorted(spans):
+        if start > cursor:
+            found.append((cursor, start))
+        cursor = max(cursor, end)
+    if cursor < high:
+        found.append((cursor, high))
+    return sorted(found, key=lambda gap: gap[0] - gap[1])
+
+
+def guard_ring_gaps(cell, outer, inner, contact_gap=CONTACT_GAP):
+    """Every part of the guard ring between outer and inner (boxes in dbu) that a ring layer leaves open, and every
+    side with a stretch longer than contact_gap without a contact, each named by its side or corner."""
+    parts = ring_parts(outer, inner)
+    found = []
+    for name, layer in RING_LAYERS.items():
+        drawn = _region(cell, layer)
+        for part, box in parts.items():
+            open_part = db.Region(box) - drawn
+            if not open_part.is_empty():
+                where = open_part.bbox()
+                found.append(f"{part}: {name} open over {where.width() / 1000:g} x {where.height() / 1000:g} um "
+                             f"at ({where.left / 1000:g}, {where.bottom / 1000:g})")
+    contacts = _region(cell, CONT)
+    for part, box in parts.items():
+        if not part.endswith("side"):
+            continue
+        along = part in ("bottom side", "top side")
+        inside = (contacts & db.Region(box)).each()
+        spans = [(shape.bbox().left, shape.bbox().right) if along else (shape.bbox().bottom, shape.bbox().top)
+                 for shape in inside]
+        low, high = (box.left, box.right) if along else (box.bottom, box.top)
+        gaps = [gap for gap in _gaps(spans, low, high) if gap[1] - gap[0] > contact_gap]
+        if gaps:
+            start, end = gaps[0]
+            found.append(f"{part}: no contact over {(end - start) / 1000:g} um from {start / 1000:g} um")
+    return found

@@ -1,7 +1,14 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from lemur_quad.layout.check import CheckError, guard_ring_gaps, ring_parts
+from lemur_quad import netlist
+from lemur_quad.layout import build, guard
+from lemur_quad.layout.check import CheckError, guard_ring_faults, guard_ring_gaps, ring_parts
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "passive_mixer.toml"
 
 # a ring of 1 um around a 20 by 10 um quad, in dbu
 OUTER = db.Box(-11000, -6000, 11000, 6000)
@@ -107,3 +114,53 @@ def test_longest_contact_gap_is_named_in_either_order(first, second):
     found = gaps(layout)
 
     assert len(found) == 1 and found[0].startswith("top side: no contact over 2.5 um")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ring") / "passive_mixer.gds"
+    build(DESIGN, path)
+    return path
+
+
+def planted(built, folder, cut):
+    """A copy of the built GDS with a box taken out of every layer of the guard ring's cell."""
+    layout = db.Layout()
+    layout.read(str(built))
+    cell = layout.cell(guard.RING_CELL)
+    for layer in ((1, 0), (14, 0), (6, 0), (8, 0)):
+        index = layout.layer(*layer)
+        kept = db.Region(cell.shapes(index)) - db.Region(cut)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    path = folder / "planted.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_real_ring_passes(built):
+    assert guard_ring_faults(built, DESIGN) == []
+
+
+def side_cuts():
+    """A 1 um cut across the middle of each side, and one over the top-left corner; the ring cell sits unmoved in the top cell."""
+    inner, outer = guard.outline(netlist.load(DESIGN))
+    middle_x, middle_y = inner.center().x, inner.center().y
+    return {
+        "bottom side": db.Box(middle_x - 500, outer.bottom - 100, middle_x + 500, inner.bottom + 100),
+        "top side": db.Box(middle_x - 500, inner.top - 100, middle_x + 500, outer.top + 100),
+        "left side": db.Box(outer.left - 100, middle_y - 500, inner.left + 100, middle_y + 500),
+        "right side": db.Box(inner.right - 100, middle_y - 500, outer.right + 100, middle_y + 500),
+        "top-left corner": db.Box(outer.left - 100, inner.top, inner.left, outer.top + 100),
+    }
+
+
+@pytest.mark.parametrize("part", ["bottom side", "top side", "left side", "right side", "top-left corner"])
+def test_planted_gap_in_the_real_ring_is_named(built, tmp_path, part):
+    found = guard_ring_faults(planted(built, tmp_path, side_cuts()[part]), DESIGN)
+    assert found and {line.split(":")[0] for line in found} == {part}, found
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(CheckError, match="no such GDS"):
+        guard_ring_faults(tmp_path / "absent.gds", DESIGN)

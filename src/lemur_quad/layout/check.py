@@ -1,5 +1,7 @@
 """Rules of the drawn mixer that the kit's deck does not hold."""
 
+from pathlib import Path
+
 import klayout.db as db
 
 from .generator import ACTIV, METAL, VIA
@@ -114,3 +116,19 @@ def guard_ring_gaps(cell, outer, inner, contact_gap=CONTACT_GAP):
             start, end = gaps[0]
             found.append(f"{part}: no contact over {(end - start) / 1000:g} um from {start / 1000:g} um")
     return found
+
+
+def guard_ring_faults(path, design):
+    """The guard-ring gaps of a built GDS, against the ring that the generator draws for the design."""
+    from .. import netlist
+    from . import guard
+
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS")
+    layout = db.Layout()
+    layout.read(str(path))
+    if not layout.has_cell(netlist.CELL):
+        raise CheckError(f"{path}: no cell {netlist.CELL}")
+    inner, outer = guard.outline(netlist.load(design) if isinstance(design, (str, Path)) else design)
+    return guard_ring_gaps(layout.cell(netlist.CELL), outer, inner)

@@ -35,9 +35,18 @@ WINDOWS = 20
 DRIVE_WINDOWS = 0.05
 DRIVE_TAIL_S = 2e-9
 
-# output noise is read over the bins of 2 to 18 MHz, less the tone's bin and its neighbours
-NOISE_BAND_HZ = (2e6, 18e6)
+# output noise is read over the bins of 1 to 50 MHz, less those within the guard of the tone and its harmonics,
+# because the trnoise-driven output density is flat there; a record needs at least MIN_BINS of them
+NOISE_BAND_HZ = (1e6, 50e6)
 TONE_GUARD_HZ = 0.6e6
+MIN_BINS = 40
+
+# the two halves of the band may differ by this many standard errors of exponential bins before a note
+TILT_ERRORS = 3.0
+
+# the tone's bin must stand this far above the mean noise bin, so that the noise moves the gain by 0.3 dB at most
+TONE_ABOVE_DB = 30.0
+DB = 10 / math.log(10)
 
 # a trnoise density more than 10% from its .noise value gets a note
 DIFFER = 0.10
@@ -226,14 +235,44 @@ def sizing(measured, sample=SAMPLE_S):
 
 
 def noise_bins(length, band=NOISE_BAND_HZ, tone=spectrum.IF_HZ, guard=TONE_GUARD_HZ):
-    """The frequencies of whole periods over the record inside band, less those near the tone."""
+    """The frequencies of whole periods over the record inside band, less those within guard of the tone or one of
+    its harmonics, the guard's own distance included."""
     first, last = math.ceil(band[0] * length - 1e-6), math.floor(band[1] * length + 1e-6)
-    return [k / length for k in range(max(first, 1), last + 1) if abs(k / length - tone) > guard]
+    frequencies = [k / length for k in range(max(first, 1), last + 1)]
+    # a bin at the guard's own distance is left out, whatever the rounding
+    return [frequency for frequency in frequencies
+            if abs(frequency - max(1, round(frequency / tone)) * tone) > guard + 1.0]
+
+
+def bin_densities(time, output, frequencies, settle, length):
+    """One-sided periodogram (V^2/Hz) of the output at each frequency over the record after settling."""
+    return [length * abs(spectrum.tone(time, output, frequency, settle, length)) ** 2 / 2 for frequency in frequencies]
+
+
+def band_density(densities):
+    """Mean of the bins' densities, its standard error in dB, and the tilt in dB of the upper half of the bins over
+    the lower half beside the tilt that exponential bins reach at TILT_ERRORS standard errors."""
+    densities = np.asarray(densities, dtype=float)
+    if densities.size < MIN_BINS:
+        raise NoiseError(f"only {densities.size} noise bins, and at least {MIN_BINS} are needed")
+    if not (np.all(np.isfinite(densities)) and np.all(densities >= 0)):
+        raise NoiseError("a noise bin holds a density that is not a finite number of at least 0")
+    density = float(np.mean(densities))
+    if not density > 0:
+        raise NoiseError("no noise in the band")
+    error = DB * float(np.std(densities, ddof=1)) / math.sqrt(densities.size) / density
+    lower, upper = densities[:densities.size // 2], densities[densities.size // 2:]
+    if not (lower.mean() > 0 and upper.mean() > 0):
+        raise NoiseError("no noise in one half of the band")
+    tilt = DB * math.log(upper.mean() / lower.mean())
+    limit = TILT_ERRORS * DB * math.sqrt(1 / lower.size + 1 / upper.size)
+    return density, error, tilt, limit
 
 
 def figure(record, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
     """Noise figure (dB) from one record: the output density around the IF over the source's density times the
-    tone's gain from the source emf, with the gain, the densities and the standard error of the figure."""
+    tone's gain from the source emf, with the gain, the densities, the standard error of the figure and the band's
+    tilt."""
     time = record.time
     length = time[-1] - settle
     periods = length * spectrum.IF_HZ
@@ -244,14 +283,18 @@ def figure(record, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
     if not gain > 0:
         raise NoiseError(f"{record.path}: no tone at the IF")
     bins = noise_bins(length)
-    if len(bins) < 4:
-        raise NoiseError(f"{record.path}: only {len(bins)} noise bins in a record of {length:g} s")
-    densities = np.array([length * abs(spectrum.tone(time, output, bin, settle, length)) ** 2 / 2 for bin in bins])
-    density = float(np.mean(densities))
+    if len(bins) < MIN_BINS:
+        raise NoiseError(f"{record.path}: only {len(bins)} noise bins in a record of {length:g} s, and at least "
+                         f"{MIN_BINS} are needed")
+    densities = bin_densities(time, output, bins, settle, length)
+    density, error, tilt, limit = band_density(densities)
+    above = 10 * math.log10(bin_densities(time, output, [spectrum.IF_HZ], settle, length)[0] / density)
+    if above < TONE_ABOVE_DB:
+        raise NoiseError(f"{record.path}: the tone stands {above:.1f} dB above the noise bins, less than {TONE_ABOVE_DB:g} dB")
     source = gain ** 2 * thermal_density(SOURCE_OHM)
-    error = float(np.std(densities, ddof=1) / math.sqrt(len(densities)) / density)
     return {"nf_db": 10 * math.log10(density / source), "gain": gain, "density": density, "source": source,
-            "bins": len(bins), "error_db": 10 * math.log10(1 + error), "length": length}
+            "bins": len(bins), "error_db": error, "length": length, "tilt_db": tilt, "tilt_limit_db": limit,
+            "frequencies": bins, "densities": densities}
 
 
 def drive(header, netlist, folder):
@@ -327,6 +370,12 @@ def main(arguments):
     print(f"output_nv = {1e9 * math.sqrt(found_figure['density']):.6g}")
     print(f"source_part_nv = {1e9 * math.sqrt(found_figure['source']):.6g}")
     print(f"nf_error_db = {found_figure['error_db']:.6g}")
+    print(f"noise_tilt_db = {found_figure['tilt_db']:.6g}")
+    if abs(found_figure["tilt_db"]) > found_figure["tilt_limit_db"]:
+        half = found_figure["frequencies"][len(found_figure["frequencies"]) // 2]
+        print(f"note: the density from {half / 1e6:g} MHz up is {found_figure['tilt_db']:+.2f} dB from that below, past "
+              f"{TILT_ERRORS:g} standard errors ({found_figure['tilt_limit_db']:.2f} dB), so the band is not flat and the "
+              f"figure may not be the density at the IF")
     print(f"cpu_s = {seconds:.6g}")
     print(f"nf_dsb_db = {found_figure['nf_db']:.6g}")
 

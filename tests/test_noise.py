@@ -162,18 +162,45 @@ def test_netlist_that_uses_the_noise_names_fails():
 def test_noise_bins_leave_out_the_tone():
     bins = noise.noise_bins(2e-6)
 
-    assert len(bins) == 30
-    assert bins[0] == pytest.approx(2e6) and bins[-1] == pytest.approx(18e6)
-    assert not any(abs(frequency - 10e6) < 0.6e6 for frequency in bins)
+    # 99 bins of 1 to 50 MHz, less 3 about each of 10, 20, 30 and 40 MHz and 2 below 50 MHz
+    assert len(bins) == 85
+    assert bins[0] == pytest.approx(1e6) and bins[-1] == pytest.approx(49e6)
+    assert not any(abs(frequency - harmonic) < 0.6e6 for frequency in bins for harmonic in (10e6, 20e6, 30e6, 40e6, 50e6))
 
 
-def synthetic(folder, gain, density, settle=20e-9, length=2e-6):
+def near(frequency, bins):
+    return any(abs(frequency - other) < 1 for other in bins)
+
+
+def test_noise_band_edges():
+    bins = noise.noise_bins(2e-6)
+    narrow = noise.noise_bins(2e-6, band=(1.5e6, 48e6))
+
+    assert near(1e6, bins) and not near(0.5e6, bins)
+    assert near(1.5e6, narrow) and not near(1e6, narrow)
+    assert near(48e6, narrow) and not near(48.5e6, narrow)
+    assert not near(50.5e6, noise.noise_bins(2e-6, band=(1e6, 51e6)))
+    assert near(51e6, noise.noise_bins(2e-6, band=(1e6, 51e6)))
+
+
+@pytest.mark.parametrize("harmonic", [10e6, 20e6, 30e6, 40e6])
+def test_guard_about_the_tone_and_its_harmonics(harmonic):
+    # 50 kHz bins over 20 us put one bin 0.05 MHz inside each side of the 0.6 MHz guard and one just past it
+    bins = noise.noise_bins(20e-6)
+
+    assert near(harmonic - 0.65e6, bins) and near(harmonic + 0.65e6, bins)
+    assert not near(harmonic - 0.55e6, bins) and not near(harmonic + 0.55e6, bins)
+    assert not near(harmonic, bins)
+
+
+def synthetic(folder, gain, density, settle=20e-9, length=2e-6, slope=0.0):
     """A record whose IF holds the tone at gain times the -40 dBm emf and a line at every noise bin whose
-    periodogram is density exactly."""
+    periodogram is density exactly, times 1 + slope (f - IF) with slope per Hz."""
     time = np.linspace(0, settle + length, round((settle + length) / 50e-12) + 1)
     output = gain * switch.emf_peak(-40) * np.cos(2 * math.pi * spectrum.IF_HZ * time)
     for index, frequency in enumerate(noise.noise_bins(length)):
-        output += math.sqrt(2 * density / length) * np.cos(2 * math.pi * frequency * (time - settle) + index)
+        line = density * (1 + slope * (frequency - spectrum.IF_HZ))
+        output += math.sqrt(2 * line / length) * np.cos(2 * math.pi * frequency * (time - settle) + index)
     spectrum.write_raw(folder / "noise.raw", {"time": time, "v(ifp)": output / 2, "v(ifn)": -output / 2})
     return spectrum.read_raw(folder / "noise.raw")
 
@@ -194,6 +221,116 @@ def test_record_of_no_whole_if_periods_fails(tmp_path):
 
     with pytest.raises(noise.NoiseError, match="whole periods"):
         noise.figure(record)
+
+
+def test_sloped_density_reads_its_value_at_the_mean_bin_frequency(tmp_path):
+    # 1 + (f - 10 MHz) / 50 MHz over the 85 bins, whose mean frequency is 25 MHz: the flat band reads the density
+    # there, 1.14 dB above its value at 10 MHz, and the halves (mean 12.43 and 37.28 MHz) differ by 1.68 dB,
+    # inside the 2.83 dB of the note
+    gain, density, slope = 0.5, 1e-18, 1 / 50e6
+    record = synthetic(tmp_path, gain, density, slope=slope)
+    source = gain ** 2 * noise.thermal_density(50.0)
+
+    found = noise.figure(record)
+
+    assert sum(found["frequencies"]) / found["bins"] == pytest.approx(25e6)
+    assert found["nf_db"] - 10 * math.log10(density / source) == pytest.approx(10 * math.log10(1.3), abs=0.01)
+    assert found["tilt_db"] == pytest.approx(1.685, abs=0.01)
+    assert abs(found["tilt_db"]) < found["tilt_limit_db"]
+
+
+def test_figure_of_a_flat_density_over_a_ten_us_record(tmp_path):
+    gain = 0.5
+    record = synthetic(tmp_path, gain, 3 * gain ** 2 * noise.thermal_density(50.0), length=10e-6)
+
+    found = noise.figure(record)
+
+    # 491 bins of 1 to 50 MHz at 0.1 MHz, less 13 about each of 10 to 40 MHz and 7 up to 50 MHz
+    assert found["bins"] == 491 - 4 * 13 - 7
+    assert found["nf_db"] == pytest.approx(10 * math.log10(3), abs=0.01)
+
+
+@pytest.mark.parametrize("length, bins", [(0.9e-6, 40), (0.8e-6, 35), (0.5e-6, 20)])
+def test_record_length_against_the_least_bins(tmp_path, length, bins):
+    record = synthetic(tmp_path, 0.5, 1e-18, length=length)
+
+    assert len(noise.noise_bins(length)) == bins
+    if bins >= noise.MIN_BINS:
+        assert noise.figure(record)["bins"] == bins
+    else:
+        with pytest.raises(noise.NoiseError, match=f"only {bins} noise bins"):
+            noise.figure(record)
+
+
+def test_garbled_record_fails(tmp_path):
+    synthetic(tmp_path, 0.5, 1e-18)
+    path = tmp_path / "noise.raw"
+    path.write_bytes(path.read_bytes()[:-1000])
+
+    with pytest.raises(spectrum.MeasureError, match="truncated"):
+        noise.figure(spectrum.read_raw(path))
+
+
+def test_record_without_the_if_pair_fails(tmp_path):
+    record = synthetic(tmp_path, 0.5, 1e-18)
+    spectrum.write_raw(tmp_path / "single.raw", {"time": record.time, "v(ifp)": record["ifp"]})
+
+    with pytest.raises(spectrum.MeasureError, match="no vector ifn"):
+        noise.figure(spectrum.read_raw(tmp_path / "single.raw"))
+
+
+@pytest.mark.parametrize("above_db, fails", [(30.1, False), (29.9, True), (None, True)])
+def test_tone_against_the_noise(tmp_path, above_db, fails):
+    # the tone's periodogram L (G E)^2 / 2 at above_db over a flat density of 1e-18 V^2/Hz, or no tone at all
+    density, length = 1e-18, 2e-6
+    gain = 0.0 if above_db is None else math.sqrt(2 * density * 10 ** (above_db / 10) / length) / switch.emf_peak(-40)
+    record = synthetic(tmp_path, gain, density)
+
+    if fails:
+        with pytest.raises(noise.NoiseError, match="no tone|less than 30 dB"):
+            noise.figure(record)
+    else:
+        assert noise.figure(record)["gain"] == pytest.approx(gain, rel=1e-3)
+
+
+def halves(lower, upper, count=85):
+    return [lower] * (count // 2) + [upper] * (count - count // 2)
+
+
+def test_band_density_of_exponential_bins():
+    # the standard error is 4.34 dB over the root of the count for bins of equal mean and spread
+    densities = np.random.default_rng(3).exponential(2e-18, size=4000)
+
+    density, error, _, _ = noise.band_density(densities)
+
+    assert density == pytest.approx(2e-18, rel=0.05)
+    assert error == pytest.approx(10 / math.log(10) / math.sqrt(4000), rel=0.05)
+
+
+@pytest.mark.parametrize("ratio_db, past", [(2.82, False), (2.84, True)])
+@pytest.mark.parametrize("upper_first", [False, True])
+def test_tilt_against_three_standard_errors(ratio_db, past, upper_first):
+    # 42 and 43 bins: three standard errors of exponential bins are 3 x 4.343 x sqrt(1/42 + 1/43) = 2.826 dB
+    high = 10 ** (ratio_db / 10)
+    densities = halves(1.0, high) if not upper_first else halves(high, 1.0)
+
+    _, _, tilt, limit = noise.band_density(densities)
+
+    assert limit == pytest.approx(2.826, abs=1e-3)
+    assert tilt == pytest.approx(ratio_db if not upper_first else -ratio_db, abs=1e-9)
+    assert (abs(tilt) > limit) == past
+
+
+@pytest.mark.parametrize("densities, message", [
+    ([1.0] * 39, "only 39 noise bins"),
+    ([1.0] * 84 + [math.nan], "not a finite number"),
+    ([1.0] * 84 + [-1.0], "not a finite number"),
+    ([0.0] * 85, "no noise in the band"),
+    (halves(0.0, 1.0), "no noise in one half"),
+])
+def test_garbled_bins_fail(densities, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.band_density(densities)
 
 
 def kit_header(folder):

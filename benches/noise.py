@@ -245,8 +245,11 @@ def noise_bins(length, band=NOISE_BAND_HZ, tone=spectrum.IF_HZ, guard=TONE_GUARD
 
 
 def bin_densities(time, output, frequencies, settle, length):
-    """One-sided periodogram (V^2/Hz) of the output at each frequency over the record after settling."""
-    return [length * abs(spectrum.tone(time, output, frequency, settle, length)) ** 2 / 2 for frequency in frequencies]
+    """One-sided periodogram (V^2/Hz) of the output at each frequency over the record after settling, each bin the
+    tone amplitude of spectrum.tone on a window that is cut once."""
+    points, values = spectrum.window(time, output, settle, length, frequencies)
+    return [length * abs(2 / length * np.trapezoid(values * np.exp(-2j * math.pi * frequency * points), points)) ** 2 / 2
+            for frequency in frequencies]
 
 
 def band_density(densities):

@@ -10,6 +10,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -112,7 +113,11 @@ def measure(folder):
         raise StudyError(f"{folder}: no bench.log")
     printed = figures(log.read_text(), log)
     record = spectrum.read_raw(folder / "transient" / "noise.raw")
-    new, old = noise.figure(record), old_figure(record)
+    start = time.process_time()
+    new = noise.figure(record)
+    middle = time.process_time()
+    old = old_figure(record)
+    new["python_s"], old["python_s"] = middle - start, time.process_time() - middle
 
     # a run of the former bench printed the former estimator's figure
     made = new if printed["noise_bins"] == new["bins"] else old
@@ -198,13 +203,15 @@ def table(rows):
                    f"| {row['new']['nf_db']:.2f} | {row['new']['error_db']:.2f} | {row['new']['tilt_db']:+.2f} "
                    f"| {row['cpu_s']:.0f} |")
     out += ["", "| Estimator | Band (MHz) | Bins | Records | Mean (dB) | Standard deviation (dB) | Mean stated error (dB) "
-                "| 4.34 / sqrt(bins) (dB) | CPU a record (s) |", "|---|---|---|---|---|---|---|---|---|"]
+                "| 4.34 / sqrt(bins) (dB) | ngspice a record (s) | Estimator a record (s) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     cpu = sum(row["cpu_s"] for row in rows) / len(rows)
     for name, key, low, high in (("former", "old", 2, 18), ("bench", "new", 1, 50)):
         found = summary([row[key]["nf_db"] for row in rows], [row[key]["error_db"] for row in rows])
         bins = rows[0][key]["bins"]
+        python = sum(row[key]["python_s"] for row in rows) / len(rows)
         out.append(f"| {name} | {low} to {high} | {bins} | {found['count']} | {found['mean']:.2f} | {found['std']:.2f} "
-                   f"| {found['stated']:.2f} | {DB / math.sqrt(bins):.2f} | {cpu:.0f} |")
+                   f"| {found['stated']:.2f} | {DB / math.sqrt(bins):.2f} | {cpu:.0f} | {python:.1f} |")
     out.append(f"\nTotal CPU of the {len(rows)} records: {sum(row['cpu_s'] for row in rows):.0f} s")
 
     found = pooled(rows)

@@ -99,6 +99,7 @@ def test_measure_against_the_printed_figure(tmp_path):
 
     assert found["new"]["nf_db"] == pytest.approx(expected, abs=1e-3)
     assert found["new"]["bins"] == 85 and found["old"]["bins"] == 30
+    assert found["new"]["python_s"] > 0 and found["old"]["python_s"] > 0
     assert len(found["frequencies"]) == 200
 
 
@@ -157,10 +158,10 @@ def test_table_of_two_records():
     rows = rows_of((generator.normal(size=(2, 200)) + 1j * generator.normal(size=(2, 200))) * 1e-6)
     for row, old, new in zip(rows, (9.0, 11.0), (9.5, 10.5)):
         row.update({"folder": Path(f"run_{old:.0f}"), "cpu_s": 700.0,
-                    "old": {"nf_db": old, "error_db": 0.7, "bins": 30},
-                    "new": {"nf_db": new, "error_db": 0.5, "bins": 85, "tilt_db": 0.1}})
+                    "old": {"nf_db": old, "error_db": 0.7, "bins": 30, "python_s": 0.5},
+                    "new": {"nf_db": new, "error_db": 0.5, "bins": 85, "tilt_db": 0.1, "python_s": 1.5}})
 
     lines = study.table(rows)
 
-    assert "| former | 2 to 18 | 30 | 2 | 10.00 | 1.41 | 0.70 | 0.79 | 700 |" in lines
-    assert "| bench | 1 to 50 | 85 | 2 | 10.00 | 0.71 | 0.50 | 0.47 | 700 |" in lines
+    assert "| former | 2 to 18 | 30 | 2 | 10.00 | 1.41 | 0.70 | 0.79 | 700 | 0.5 |" in lines
+    assert "| bench | 1 to 50 | 85 | 2 | 10.00 | 0.71 | 0.50 | 0.47 | 700 | 1.5 |" in lines

@@ -81,7 +81,9 @@ bench, and `studies/feedthrough_step.py` holds the feedthrough bench's step agai
 with 10, 20, 40 and 60 um switches at tt and ss_hot_low, beside the model and the
 thesis's Table 2, into `reports/width_sweep.md`. `reports/noise.md` describes the noise
 bench, and `python3 studies/noise_check.py` holds it against two noiseless ideal mixers
-whose figures are known by hand. CI runs neither study.
+whose figures are known by hand. `python3 studies/noise_scatter.py` runs the bench a
+given number of times at tt and sets the scatter of its figure beside the stated error.
+CI runs none of these studies.
 
 ## Tools
 

@@ -245,7 +245,7 @@ its Ron of 133.3 ohm (1.487 nV/rtHz).
 source's noise alone, no `.noise` and no switch noise) on two stand-ins at tt, with a
 kit header of the tt models, 27 C and 1.2 V. `tests/cases/noiseless_mixer.spice`
 multiplies the RF at the pins by a unit sine of the LO, at the gain of the schematic at
-tt, and gives 10 log10(2) = 3.01 dB by hand. `tests/cases/ideal_mixer.spice` commutes
+tt, and a hand calculation gives 10 log10(2) = 3.01 dB. `tests/cases/ideal_mixer.spice` commutes
 the RF by +/-1 with ideal switches. Its harmonic k folds the source's noise with weight
 8 / (pi k)^2, and the bench's bands hold k = 1, 3 and 5, so it gives
 10 log10(2 (1 + 1/9 + 1/25)) = 3.62 dB (3.92 dB with every harmonic). The run below used
@@ -312,7 +312,7 @@ on each side).
   switch. A partly-on switch during the LO edges is noisier than that, so the figure
   reads low by an amount that was not measured.
 - Only the switches and the source are noisy. The RF common-mode resistors (about
-  470 ohm each to VSS) would add about 0.2 dB by hand (their noise current is 5% of the
+  470 ohm each to VSS) would add about 0.2 dB in a hand calculation (their noise current is 5% of the
   source's), and the LO path, gate bias and IF common-mode resistors are not counted.
 - Source noise folded from the 7th LO harmonic and above is left out, at most 0.3 dB
   in the hard-switching limit.

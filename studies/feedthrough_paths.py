@@ -6,24 +6,18 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
-from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 from lemur_quad import kit, lut, ngspice, spectrum  # noqa: E402
-
-# lo side first as driven from LOP, then its twin; each gate net drives two switches
-TWINS = (("LOP", "LON"), ("INP", "INN"), ("PINP", "PINN"), ("ON", "OP"), ("GN", "GP"))
-LO_NETS = tuple(net for pair in TWINS for net in pair)
-IF_NETS = ("IFP", "IFN")
-COMMON_MODE = ("RFP", "RFN", "IFP", "IFN")
-VECTORS = {"LOP": "lop", "LON": "lon"}
+from lemur_quad.injection import (  # noqa: E402, F401, the tests reach the shared estimate through this module
+    AGREE_DB, IF_NETS, LO_NETS, PERIODS, TEMPERATURE, TWINS, Commutation, agrees, common_mode, commutation, couplings,
+    estimate, folded_ohm, if_capacitance, implied, injected, net_of, read_netlist, value)
+from lemur_quad.injection import InjectionError as PathsError  # noqa: E402
 
 BENCH = ROOT / "benches" / "feedthrough.sp"
 DESIGN = ROOT / "design" / "passive_mixer.toml"
@@ -32,14 +26,7 @@ RUN = ROOT / "build" / "signoff" / "passive_mixer" / "spec" / "feedthrough" / "t
 GDS = ROOT / "build" / "gds" / "passive_mixer.gds"
 GENERATOR = "studies/feedthrough_paths.py"
 
-PERIODS = 20
-LO_DRIVE = 0.6        # V peak, differential at the LO port
-SOURCE_OHM = 25.0     # each RF source's resistor
-LOAD_OHM = 1000.0     # IF load, differential
-TEMPERATURE = 27
 NEAR_UM = 6.0         # same-layer edges that face each other closer than this count as running beside
-# tight enough that a factor of 2 in the coupled current (6 dB) cannot agree
-AGREE_DB = 2.0
 # the bench must fall by at least this much without the couplings for them to carry the feedthrough
 CARRIED_DB = 6.0
 TOP = 3
@@ -52,206 +39,10 @@ CUTS = (((19, 0), "Metal1", "Metal2"), ((29, 0), "Metal2", "Metal3"), ((49, 0), 
 # a net is named by a pin or text label on any metal, joined to that metal alone
 LABELS = (2, 25)
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class PathsError(RuntimeError):
-    pass
-
-
-def value(text):
-    """A SPICE number such as 8.04e-15, 8.04f or 8.04fF."""
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not found:
-        raise PathsError(f"{text!r} is not a number")
-    return float(found[1]) * SCALE.get(found[2], 1.0)
-
-
-def net_of(node):
-    """The net that an extracted node belongs to: Magic names the pieces of net N as N__..."""
-    return node.split("__")[0].upper()
-
-
-@dataclass
-class Capacitance:
-    pairs: dict
-    nets: set
-    source: str
-
-    def between(self, first, second):
-        return self.pairs.get(frozenset((first, second)), 0.0)
-
-    def total(self, net, leaving=()):
-        return sum(value for pair, value in self.pairs.items() if net in pair and not pair & set(leaving))
-
-
-def cards(text):
-    """Each card of a netlist with its first line number, continuation lines joined."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def read_netlist(text, source="netlist"):
-    """Capacitance between every two nets, summed over their pieces, and the set of nets that any element touches."""
-    pairs, nets = defaultdict(float), set()
-    for number, line in cards(text):
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        head = fields[0].lower()
-        if head == ".subckt":
-            nets.update(net_of(node) for node in fields[2:] if "=" not in node)
-            continue
-        if head.startswith("."):
-            continue
-        nodes = [field for field in fields[1:] if "=" not in field]
-        if head.startswith("c"):
-            if len(nodes) < 3:
-                raise PathsError(f"{source} line {number}: a capacitor needs two nodes and a value: {line.strip()!r}")
-            try:
-                farad = value(nodes[2])
-            except PathsError as error:
-                raise PathsError(f"{source} line {number}: {error}") from None
-            first, second = net_of(nodes[0]), net_of(nodes[1])
-            if first != second:
-                pairs[frozenset((first, second))] += farad
-            nets.update((first, second))
-        else:
-            nets.update(net_of(node) for node in nodes[:-1])
-    if not pairs:
-        raise PathsError(f"{source}: no capacitor found")
-    return Capacitance(dict(pairs), nets, source)
-
-
-@dataclass
-class Coupling:
-    net: str
-    to_ifp: float
-    to_ifn: float
-
-    @property
-    def difference(self):
-        return self.to_ifp - self.to_ifn
-
-
-def couplings(capacitance, nets=LO_NETS):
-    """Each LO-side net's capacitance to IFP and to IFN, largest difference first; both paths of a net are twins."""
-    missing = [net for net in (*nets, *IF_NETS) if net not in capacitance.nets]
-    if missing:
-        raise PathsError(f"{capacitance.source}: no net {', '.join(missing)} in the netlist")
-    found = [Coupling(net, capacitance.between(net, "IFP"), capacitance.between(net, "IFN")) for net in nets]
-    return sorted(found, key=lambda coupling: -abs(coupling.difference))
-
-
-def injected(found, phasors, frequency=spectrum.LO_HZ):
-    """Differential current into the IF port (into IFP less into IFN) from each coupling, by its net's LO phasor."""
-    return {coupling.net: 1j * 2 * math.pi * frequency * coupling.difference * phasors[coupling.net] for coupling in found}
-
-
-def if_capacitance(capacitance):
-    """Differential capacitance of the IF port from the wiring: IFP to IFN, and each node's rest in series."""
-    positive = capacitance.total("IFP", leaving=("IFN",))
-    negative = capacitance.total("IFN", leaving=("IFP",))
-    rest = positive * negative / (positive + negative) if positive + negative > 0 else 0.0
-    return capacitance.between("IFP", "IFN") + rest
-
-
-@dataclass
-class Commutation:
-    fundamental: complex   # of s(t), the share of an IF node's current that reaches RFP less that to RFN
-    on_ohm: float          # mean resistance from an IF node to the RF sources
-
-
-def commutation(bias, gate_p, gate_n, resistance, source_ohm=SOURCE_OHM, steps=720):
-    """The quad as a commutator driven by sine gates: resistance(v) is one switch's Ron at gate voltage v."""
-    phase = np.arange(steps) / steps * 2 * math.pi
-    rotation = np.exp(1j * phase)
-    to_rfp = 1 / (resistance(bias + np.real(gate_p * rotation)) + source_ohm)
-    to_rfn = 1 / (resistance(bias + np.real(gate_n * rotation)) + source_ohm)
-    share = (to_rfp - to_rfn) / (to_rfp + to_rfn)
-    return Commutation(complex(2 * np.mean(share / rotation)), float(np.mean(1 / (to_rfp + to_rfn))))
-
-
-def folded_ohm(load_ohm, rf_pair_ohm, if_pair_ohm, frequency, if_farad):
-    """What the RF side's DC sees: the IF load, each port's common-mode pair in series across it, and the IF
-    capacitance flipped twice a period."""
-    return 1 / (1 / load_ohm + 1 / rf_pair_ohm + 1 / if_pair_ohm + 4 * frequency * if_farad)
-
-
-def estimate(current, switching, folded, drive=LO_DRIVE):
-    """Feedthrough in dB from the differential current into the IF port.
-
-    The quad folds the current into IFP to DC at the RF side, where it charges the 10 pF blocks until the folded
-    load carries it, and folds that DC back to the LO at the IF port. The part that reaches the sources directly
-    sees the on-resistance and the 25 ohm."""
-    single = current / 2
-    dc = folded * (switching.fundamental * single.conjugate()).real / 2
-    output = switching.fundamental * dc + current * switching.on_ohm
-    return 20 * math.log10(abs(output) / drive), output
-
 
 def carries(removed, bench, by=CARRIED_DB):
     """Whether the bench falls by at least `by` dB once the couplings are taken out."""
     return removed <= bench - by
-
-
-def agrees(figure, bench, within=AGREE_DB):
-    return abs(figure - bench) <= within
-
-
-def switch_resistance(corner="tt", temperature=TEMPERATURE, design=DESIGN):
-    sizes = tomllib.loads(Path(design).read_text())["switch"]
-    table = lut.load(corner)
-    threshold = table(temperature, sizes["l_um"], 0.0).vth
-    low, high = table.overdrives[0], table.top(temperature, sizes["l_um"])
-    overdrives = np.linspace(low, high, 200)
-    logs = np.log([table(temperature, sizes["l_um"], overdrive).ron_w / sizes["w_um"] for overdrive in overdrives])
-
-    # a gate under the table's lowest overdrive is held there: the switch is off either way
-    def resistance(gate):
-        return np.exp(np.interp(np.clip(gate - threshold, low, high), overdrives, logs))
-    return resistance
-
-
-def common_mode(text, source="netlist"):
-    """Each RF and IF node's resistance to VSS through the rppd resistors of the netlist, by sheet resistance and
-    squares; parallel resistors combine."""
-    conductance = defaultdict(float)
-    for number, line in cards(text):
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        nodes = [field for field in fields[1:] if "=" not in field]
-        if not nodes or nodes[-1].lower() != kit.RESISTOR:
-            continue
-        ends = {net_of(node) for node in nodes[:2]}
-        port = ends & set(COMMON_MODE)
-        if "VSS" not in ends or not port:
-            continue
-        sizes = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-        try:
-            squares = value(sizes["l"]) / value(sizes["w"])
-        except (KeyError, PathsError) as error:
-            raise PathsError(f"{source} line {number}: no readable l and w on the resistor ({error}): "
-                             f"{line.strip()!r}") from None
-        conductance[port.pop()] += 1 / (kit.RPPD_OHM_PER_SQUARE * squares)
-    missing = [net for net in COMMON_MODE if net not in conductance]
-    if missing:
-        raise PathsError(f"{source}: no {kit.RESISTOR} resistor from {', '.join(missing)} to VSS")
-    return {net: 1 / conductance[net] for net in COMMON_MODE}
-
-
-def phasors(record, nets=LO_NETS):
-    start, length = record.time[-1] - PERIODS / spectrum.LO_HZ, PERIODS / spectrum.LO_HZ
-    found = {net: spectrum.tone(record.time, record[VECTORS.get(net, f"xmixer.{net.lower()}")], spectrum.LO_HZ, start, length)
-             for net in nets}
-    bias = spectrum.mean(record.time, record["xmixer.gp"], start, length, [spectrum.LO_HZ])
-    return found, bias, spectrum.feedthrough_db(record, start, length)
 
 
 @dataclass
@@ -367,27 +158,18 @@ def report(run_folder, gds, command, removal_folder=None, schematic=None, schema
     if not netlist_path.is_file():
         raise PathsError(f"{netlist_path}: no extracted netlist (run the feedthrough bench at tt first)")
     text = netlist_path.read_text()
-    capacitance = read_netlist(text, str(netlist_path))
-    found = couplings(capacitance)
-    record = spectrum.read_raw(run_folder / "feedthrough.raw")
-    voltages, bias, bench = phasors(record)
-    currents = injected(found, voltages)
-    total = sum(currents.values())
-    switching = commutation(bias, voltages["GP"], voltages["GN"], switch_resistance())
-    if_farad = if_capacitance(capacitance)
-    resistors = common_mode(text, str(netlist_path))
-    folded = folded_ohm(LOAD_OHM, resistors["RFP"] + resistors["RFN"], resistors["IFP"] + resistors["IFN"],
-                        spectrum.LO_HZ, if_farad)
-    figure, _ = estimate(total, switching, folded)
-    largest = found[:TOP]
-    largest_only, _ = estimate(sum(currents[coupling.net] for coupling in largest), switching, folded)
+    found = implied(read_netlist(text, str(netlist_path)), text, spectrum.read_raw(run_folder / "feedthrough.raw"),
+                    design=DESIGN)
+    largest = found.found[:TOP]
+    largest_only, _ = estimate(sum(found.currents[coupling.net] for coupling in largest), found.switching, found.folded)
     removed = removal_run(text, removal_folder) if removal_folder else None
     layers = {coupling.net: {port: proximity(gds, coupling.net, port) for port in IF_NETS} for coupling in largest}
-    return render({"netlist_path": netlist_path, "gds": gds, "command": command, "found": found, "voltages": voltages,
-                   "currents": currents, "total": total, "bias": bias, "switching": switching, "if_farad": if_farad,
-                   "resistors": resistors, "folded": folded, "figure": figure, "largest_only": largest_only,
-                   "bench": bench, "removed": removed,
-                   "largest": largest, "layers": layers, "schematic_text": schematic_text(schematic, schematic_command)})
+    return render({"netlist_path": netlist_path, "gds": gds, "command": command, "found": found.found,
+                   "voltages": found.voltages, "currents": found.currents, "total": found.total, "bias": found.bias,
+                   "switching": found.switching, "if_farad": found.if_farad, "resistors": found.resistors,
+                   "folded": found.folded, "figure": found.figure, "largest_only": largest_only, "bench": found.bench,
+                   "removed": removed, "largest": largest, "layers": layers,
+                   "schematic_text": schematic_text(schematic, schematic_command)})
 
 
 def shown(path):

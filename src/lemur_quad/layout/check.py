@@ -1,10 +1,13 @@
 """Rules of the drawn mixer that the kit's deck does not hold."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
+from . import quad, route
 from .generator import ACTIV, METAL, VIA
+from .shapes import GATPOLY, MIM, PIN, TEXT, TOPMETAL, TOPVIA
 
 TRANSISTORS = ("nmos", "pmos")
 SHORTEST_STRIP = 1000  # nm
@@ -132,3 +135,255 @@ def guard_ring_faults(path, design):
         raise CheckError(f"{path}: no cell {netlist.CELL}")
     inner, outer = guard.outline(netlist.load(design) if isinstance(design, (str, Path)) else design)
     return guard_ring_gaps(layout.cell(netlist.CELL), outer, inner)
+
+
+# mirror axis: each net and its image
+ON_ITSELF = ("IFP", "IFN", "VDD", "VSS", "VG", "VBN")
+IMAGE = {**route.TWINS, **{twin: net for net, twin in route.TWINS.items()}, **{net: net for net in ON_ITSELF}}
+
+# conductors as the kit's layers, with the diffusion cut by the gates and each resistor body a net of its own
+POLYRES, VMIM = (128, 0), (129, 0)
+CONDUCTORS = {"Metal1": METAL[1], "Metal2": METAL[2], "Metal3": METAL[3], "Metal4": METAL[4], "Metal5": METAL[5],
+              "TopMetal1": TOPMETAL, "MIM": MIM}
+CUTS = {"Cont": (CONT, ()), "Via1": (VIA[1], ("Metal1", "Metal2")), "Via2": (VIA[2], ("Metal2", "Metal3")),
+        "Via3": (VIA[3], ("Metal3", "Metal4")), "Via4": (VIA[4], ("Metal4", "Metal5")),
+        "TopVia1": (TOPVIA, ("Metal5", "TopMetal1")), "Vmim": (VMIM, ("MIM", "TopMetal1"))}
+LABELS = (PIN, TEXT)
+LAYER_NAMES = {1: "Activ", 5: "GatPoly", 6: "Cont", 7: "nSD", 8: "Metal1", 10: "Metal2", 14: "pSD", 19: "Via1",
+               28: "SalBlock", 29: "Via2", 30: "Metal3", 31: "NWell", 32: "nBuLay", 36: "MIM", 40: "Substrate",
+               49: "Via3", 50: "Metal4", 51: "HeatTrans", 52: "HeatRes", 63: "TEXT", 66: "Via4", 67: "Metal5",
+               111: "EXTBlock", 125: "TopVia1", 126: "TopMetal1", 128: "PolyRes", 129: "Vmim"}
+UNNAMED = "an unnamed net"
+
+
+def layer_name(info):
+    name = LAYER_NAMES.get(info.layer, str(info.layer))
+    return {0: name, PIN: f"{name}.pin"}.get(info.datatype, f"{name} {info.layer}/{info.datatype}")
+
+
+def image_of(name):
+    """The image of a net under the axis map; a net with two labels maps label by label, a net the map does not
+    hold has none."""
+    if not name:
+        return None
+    images = [IMAGE.get(label) for label in name.split(",")]
+    return None if None in images else ",".join(sorted(images))
+
+
+def read_top(path):
+    """The built GDS flattened into its top cell."""
+    from ..netlist import CELL
+
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such GDS")
+    layout = db.Layout()
+    layout.read(str(path))
+    if not layout.has_cell(CELL):
+        raise CheckError(f"{path}: no cell {CELL}")
+    cell = layout.cell(CELL)
+    layout.flatten(cell.cell_index(), -1, True)
+    return layout, cell
+
+
+def drawn(cell, index):
+    """Polygons, boxes and paths of one layer, without labels."""
+    shapes = cell.begin_shapes_rec(index)
+    shapes.shape_flags = db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths
+    return db.Region(shapes)
+
+
+class Nets:
+    """Connectivity of a flattened cell, nets named by the pin and text labels on their metals."""
+
+    def __init__(self, cell):
+        layout = cell.layout()
+        self.layout = layout
+        extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.extractor = extractor
+
+        def layer(spec, name):
+            return extractor.make_layer(layout.layer(*spec), name)
+
+        activ, poly, body = layer(ACTIV, "Activ"), layer(GATPOLY, "GatPoly"), layer(POLYRES, "PolyRes")
+        diffusion = activ - poly
+        extractor.register(diffusion, "diffusion")
+        gates = poly - body
+        extractor.register(gates, "gates")
+        # each net layer under the layer of the drawing that it names
+        self.layers = {ACTIV: diffusion, GATPOLY: gates, POLYRES: body}
+        metals = {}
+        for name, spec in CONDUCTORS.items():
+            metals[name] = self.layers[spec] = layer(spec, name)
+        for region in self.layers.values():
+            extractor.connect(region)
+        for name, (spec, joined) in CUTS.items():
+            cut = self.layers[spec] = layer(spec, name)
+            extractor.connect(cut)
+            for other in joined:
+                extractor.connect(cut, metals[other])
+            if spec == CONT:
+                for other in (metals["Metal1"], diffusion, gates):
+                    extractor.connect(cut, other)
+        for name, spec in CONDUCTORS.items():
+            for datatype in LABELS:
+                extractor.connect(metals[name], extractor.make_text_layer(layout.layer(spec[0], datatype), f"{name}.{datatype}"))
+        extractor.extract_netlist()
+
+        circuit = extractor.netlist().circuit_by_name(cell.name)
+        self.nets = list(circuit.each_net()) if circuit else []
+        self._shapes = {}
+
+    def shapes(self, spec):
+        """Each net's shapes on one layer, by net name, None for an unnamed net, as (name, region) pairs."""
+        if spec not in self._shapes:
+            region = self.layers[spec]
+            found = [(net.name or None, self.extractor.shapes_of_net(net, region, True)) for net in self.nets]
+            self._shapes[spec] = [(name, shapes) for name, shapes in found if not shapes.is_empty()]
+        return self._shapes[spec]
+
+    def of(self, name, spec):
+        found = db.Region()
+        for other, shapes in self.shapes(spec):
+            if other == name:
+                found += shapes
+        return found
+
+    def at(self, spec, region):
+        """Names of the nets that touch region on one layer, UNNAMED for a net without a label, none off a net layer."""
+        if spec not in self.layers:
+            return []
+        return sorted({name or UNNAMED for name, shapes in self.shapes(spec) if not shapes.interacting(region).is_empty()})
+
+    def named(self):
+        return sorted({net.name for net in self.nets if net.name})
+
+
+def _piece(region, unit):
+    box = region.bbox()
+    count = region.count()
+    return (f"{region.area() * unit * unit:.4g} um2 in {count} piece{'s' if count > 1 else ''}, "
+            f"within ({box.left * unit:g}, {box.bottom * unit:g}) to ({box.right * unit:g}, {box.top * unit:g}) um")
+
+
+def crossing_nets(nets, window):
+    """The twin pairs that have shapes inside the crossover window, each pair once."""
+    inside = db.Region(window)
+    found = set()
+    for spec in nets.layers:
+        for name, shapes in nets.shapes(spec):
+            if name and not (shapes & inside).is_empty():
+                found.add(name)
+    return [(net, twin) for net, twin in route.TWINS.items() if net in found or twin in found]
+
+
+def mirror_differences(cell, nets, window, crossing, mirror=route.MIRROR):
+    """Every shape without its image under the mirror, and every image on a net that the axis map does not give,
+    by layer and net pair. Inside the window the shapes of the crossing nets are left to window_differences."""
+    layout = cell.layout()
+    unit = layout.dbu
+    inside = db.Region(window)
+    crossing_names = {name for pair in crossing for name in pair}
+    found = []
+    for index in sorted(layout.layer_indexes(), key=lambda index: (layout.get_info(index).layer, layout.get_info(index).datatype)):
+        info = layout.get_info(index)
+        spec = (info.layer, info.datatype)
+        shapes = drawn(cell, index)
+        if shapes.is_empty():
+            continue
+        image = shapes.transformed(mirror)
+        free = db.Region()
+        if spec in nets.layers:
+            for name in crossing_names:
+                own = nets.of(name, spec)
+                free += own + own.transformed(mirror)
+        free &= inside
+        name = layer_name(info)
+
+        # shapes without an image, grouped by their net
+        extra = (shapes - image - free).merged()
+        groups = {}
+        for polygon in extra.each():
+            piece = db.Region(polygon)
+            for net in nets.at(spec, piece) or [UNNAMED]:
+                groups.setdefault(net, db.Region()).insert(polygon)
+        for net, pieces in sorted(groups.items()):
+            if net == UNNAMED:
+                found.append(f"mirror: {name}: an unnamed shape has no image over {_piece(pieces, unit)}")
+            else:
+                found.append(f"mirror: {name}: {net} has no image on {image_of(net) or 'a net of the axis map'} over "
+                             f"{_piece(pieces, unit)}")
+
+        # images drawn, but on another net than the map gives
+        if spec not in nets.layers:
+            continue
+        for net, own in nets.shapes(spec):
+            if net is None:
+                continue
+            twin = image_of(net)
+            wrong = ((own.transformed(mirror) & shapes) - (nets.of(twin, spec) if twin else db.Region()) - free).merged()
+            if wrong.is_empty():
+                continue
+            on = ", ".join(nets.at(spec, wrong))
+            found.append(f"mirror: {name}: the image of {net} lies on {on}, not on {twin or 'a net of the axis map'}, "
+                         f"over {_piece(wrong, unit)}")
+    for net in nets.named():
+        if "," in net:
+            found.append(f"mirror: the labels {net.replace(',', ' and ')} lie on one net")
+    return found
+
+
+@dataclass
+class Figures:
+    length: float   # um, half the edge length of the net's merged shapes on a metal, so a straight wire's length and width
+    area: float     # um2
+    cuts: int
+
+
+def window_figures(nets, window, crossing):
+    """Each crossing pair's figures inside the window, by layer name: (first net's, second net's)."""
+    unit = nets.layout.dbu
+    inside = db.Region(window)
+    cut_layers = {spec for spec, _ in CUTS.values()}
+    found = {}
+    for pair in crossing:
+        layers = {}
+        for spec in nets.layers:
+            figures = []
+            for net in pair:
+                shapes = (nets.of(net, spec) & inside).merged()
+                if spec in cut_layers:
+                    figures.append(Figures(0.0, 0.0, shapes.count()))
+                else:
+                    figures.append(Figures(shapes.perimeter() * unit / 2, shapes.area() * unit * unit, 0))
+            if any(figure != Figures(0.0, 0.0, 0) for figure in figures):
+                layers[layer_name(db.LayerInfo(*spec))] = tuple(figures)
+        found[pair] = layers
+    return found
+
+
+def window_differences(figures):
+    """Each crossing pair whose length or area on a metal, or cuts on a via layer, differ inside the window."""
+    found = []
+    for (first, second), layers in figures.items():
+        for name, (one, other) in layers.items():
+            if one.cuts != other.cuts:
+                found.append(f"window: {first} and {second} differ on {name}: {one.cuts} against {other.cuts} cuts")
+            if (one.length, one.area) != (other.length, other.area):
+                found.append(f"window: {first} and {second} differ on {name}: length {one.length:g} against "
+                             f"{other.length:g} um, area {one.area:.6g} against {other.area:.6g} um2")
+    return found
+
+
+def mirror_check(path):
+    """The mirror's findings on a built GDS, and the crossing pairs' figures inside the window."""
+    layout, cell = read_top(path)
+    nets = Nets(cell)
+    labels = {label for net in nets.named() for label in net.split(",")}
+    unlabelled = [f"mirror: no net is labelled {net}" for net in IMAGE if net not in labels]
+    window = quad.crossover_box()
+    crossing = crossing_nets(nets, window)
+    figures = window_figures(nets, window, crossing)
+    found = mirror_differences(cell, nets, window, crossing) + window_differences(figures)
+    return unlabelled + found, figures
+

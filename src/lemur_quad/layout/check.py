@@ -387,3 +387,107 @@ def mirror_check(path):
     found = mirror_differences(cell, nets, window, crossing) + window_differences(figures)
     return unlabelled + found, figures
 
+
+# twin capacitances: C(X, Z) against C(X', Z') within the larger of a share of the larger and a floor
+TWIN_SHARE = 0.01
+TWIN_FLOOR = 0.05e-15  # F
+
+
+def magic_name(x, y, unit=0.001):
+    """Magic's name for an unlabelled net, from a corner in dbu: net_19_895_n23_17 for (19.895, -23.17) um."""
+    def number(value):
+        text = f"{abs(value) * unit:.3f}".rstrip("0").rstrip(".")
+        return ("n" if value < 0 else "") + text.replace(".", "_")
+    return f"net_{number(x)}_{number(y)}"
+
+
+def resistor_images(cell):
+    """Each resistor body's net as the extraction names it, by its lower-left corner, with the name of its image.
+
+    Magic puts every resistor body on a net of its own and names it by position, so twins get different names
+    and are paired here through the GDS."""
+    unit = cell.layout().dbu
+    found = {}
+    for polygon in drawn(cell, cell.layout().layer(*POLYRES)).merged().each():
+        box = polygon.bbox()
+        image = box.transformed(route.MIRROR)
+        found[magic_name(box.left, box.bottom, unit).upper()] = magic_name(image.left, image.bottom, unit).upper()
+    return found
+
+
+@dataclass
+class Twin:
+    nets: tuple
+    images: tuple
+    farad: float
+    image_farad: float
+
+    @property
+    def difference(self):
+        return abs(self.farad - self.image_farad)
+
+    @property
+    def bound(self):
+        return max(TWIN_SHARE * max(self.farad, self.image_farad), TWIN_FLOOR)
+
+    @property
+    def held(self):
+        return self.difference <= self.bound
+
+    def __str__(self):
+        return (f"C({', '.join(self.nets)}) {1e15 * self.farad:.4f} fF against C({', '.join(self.images)}) "
+                f"{1e15 * self.image_farad:.4f} fF, {1e15 * self.difference:.4f} fF apart where "
+                f"{1e15 * self.bound:.4f} fF is allowed")
+
+
+def twin_capacitances(capacitance, images):
+    """Every net pair's capacitance against its image pair's, each comparison once, and a finding for each net
+    whose image is not known."""
+    missing = [net for net in IMAGE if net not in capacitance.nets]
+    if missing:
+        raise CheckError(f"{capacitance.source}: no net {', '.join(missing)}")
+    compared, unknown, seen = [], set(), set()
+    for pair, farad in capacitance.pairs.items():
+        unknown.update(net for net in pair if net not in images)
+        if not pair <= images.keys():
+            continue
+        # the net that moves under the map comes first, so that a coupling reads as C(OP, IFP)
+        nets = tuple(sorted(pair, key=lambda net: (images[net] == net, net)))
+        twins = tuple(images[net] for net in nets)
+        image = frozenset(twins)
+        key = frozenset((pair, image))
+        if image == pair or key in seen:
+            continue
+        seen.add(key)
+        compared.append(Twin(nets, twins, farad, capacitance.pairs.get(image, 0.0)))
+    found = [f"capacitance: {net} has no image, being neither a net of the axis map nor a resistor body of the GDS"
+             for net in sorted(unknown)]
+    found += [f"capacitance: {twin}" for twin in compared if not twin.held]
+    return found, compared
+
+
+def largest(compared):
+    """The comparison nearest its bound."""
+    return max(compared, key=lambda twin: twin.difference / twin.bound, default=None)
+
+
+def read_extracted(path):
+    """Capacitances of an extracted netlist and its text; the netlist must hold the cell's section."""
+    from .. import injection
+    from ..netlist import CELL
+
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such netlist")
+    text = path.read_text()
+    lines = [line.split() for line in text.splitlines()]
+    starts = [index for index, fields in enumerate(lines) if fields[:2] == [".subckt", CELL]]
+    ends = [index for index, fields in enumerate(lines) if fields[:1] == [".ends"]]
+    if len(starts) != 1 or not any(end > starts[0] for end in ends):
+        raise CheckError(f"{path}: no single .subckt {CELL} section closed by .ends")
+    try:
+        return injection.read_netlist(text, str(path)), text
+    except injection.InjectionError as error:
+        raise CheckError(str(error)) from None
+
+

@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff prove lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis clean
 
 all: mixer
 
@@ -46,7 +46,7 @@ gds: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: $(DESIGN) $(LAYOUT_SOURCES) | $(TOOL)
 	lemur-quad gds $(DESIGN) -o $@
 
-test: fresh gds pytest signoff
+test: fresh gds pytest signoff check
 
 pytest: | $(TOOL)
 	python3 -m pytest -q tests
@@ -54,6 +54,11 @@ pytest: | $(TOOL)
 signoff:
 	signoff run signoff/$(CELL).toml
 	@echo; echo "== signoff/pending"; cat signoff/pending
+
+# the layout check of the built GDS, with the extracted netlist and the tt feedthrough record of the last signoff run
+check: | $(TOOL)
+	lemur-quad check --gds build/gds/$(CELL).gds --design $(DESIGN) \
+	  --netlist build/signoff/$(CELL)/netlists/$(CELL).spice --record build/signoff/$(CELL)/spec/feedthrough/tt
 
 # the model beside the benches: the schematic runs here, the extracted ones from the last whole signoff run
 prove: | $(TOOL)

@@ -1,5 +1,6 @@
 """Rules of the drawn mixer that the kit's deck does not hold."""
 
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -145,7 +146,7 @@ IMAGE = {**route.TWINS, **{twin: net for net, twin in route.TWINS.items()}, **{n
 POLYRES, VMIM = (128, 0), (129, 0)
 CONDUCTORS = {"Metal1": METAL[1], "Metal2": METAL[2], "Metal3": METAL[3], "Metal4": METAL[4], "Metal5": METAL[5],
               "TopMetal1": TOPMETAL, "MIM": MIM}
-CUTS = {"Cont": (CONT, ()), "Via1": (VIA[1], ("Metal1", "Metal2")), "Via2": (VIA[2], ("Metal2", "Metal3")),
+CUTS = {"Cont": (CONT, ("Metal1",)), "Via1": (VIA[1], ("Metal1", "Metal2")), "Via2": (VIA[2], ("Metal2", "Metal3")),
         "Via3": (VIA[3], ("Metal3", "Metal4")), "Via4": (VIA[4], ("Metal4", "Metal5")),
         "TopVia1": (TOPVIA, ("Metal5", "TopMetal1")), "Vmim": (VMIM, ("MIM", "TopMetal1"))}
 LABELS = (PIN, TEXT)
@@ -210,7 +211,7 @@ class Nets:
         extractor.register(diffusion, "diffusion")
         gates = poly - body
         extractor.register(gates, "gates")
-        # each net layer under the layer of the drawing that it names
+        # net layers by the drawn layer whose shapes they name
         self.layers = {ACTIV: diffusion, GATPOLY: gates, POLYRES: body}
         metals = {}
         for name, spec in CONDUCTORS.items():
@@ -222,12 +223,12 @@ class Nets:
             extractor.connect(cut)
             for other in joined:
                 extractor.connect(cut, metals[other])
-            if spec == CONT:
-                for other in (metals["Metal1"], diffusion, gates):
-                    extractor.connect(cut, other)
+        for other in (diffusion, gates):
+            extractor.connect(self.layers[CONT], other)
         for name, spec in CONDUCTORS.items():
             for datatype in LABELS:
-                extractor.connect(metals[name], extractor.make_text_layer(layout.layer(spec[0], datatype), f"{name}.{datatype}"))
+                text = extractor.make_text_layer(layout.layer(spec[0], datatype), f"{name}.{datatype}")
+                extractor.connect(metals[name], text)
         extractor.extract_netlist()
 
         circuit = extractor.netlist().circuit_by_name(cell.name)
@@ -253,7 +254,8 @@ class Nets:
         """Names of the nets that touch region on one layer, UNNAMED for a net without a label, none off a net layer."""
         if spec not in self.layers:
             return []
-        return sorted({name or UNNAMED for name, shapes in self.shapes(spec) if not shapes.interacting(region).is_empty()})
+        return sorted({name or UNNAMED for name, shapes in self.shapes(spec)
+                       if not shapes.interacting(region).is_empty()})
 
     def named(self):
         return sorted({net.name for net in self.nets if net.name})
@@ -285,7 +287,8 @@ def mirror_differences(cell, nets, window, crossing, mirror=route.MIRROR):
     inside = db.Region(window)
     crossing_names = {name for pair in crossing for name in pair}
     found = []
-    for index in sorted(layout.layer_indexes(), key=lambda index: (layout.get_info(index).layer, layout.get_info(index).datatype)):
+    for index in sorted(layout.layer_indexes(), key=lambda index: (layout.get_info(index).layer,
+                                                                   layout.get_info(index).datatype)):
         info = layout.get_info(index)
         spec = (info.layer, info.datatype)
         shapes = drawn(cell, index)
@@ -491,3 +494,70 @@ def read_extracted(path):
         raise CheckError(str(error)) from None
 
 
+
+def injection_check(capacitance, text, folder, design):
+    """The LO side's summed injection with the swings of a feedthrough record, and the feedthrough it implies."""
+    from .. import injection, spectrum
+
+    record = Path(folder) / "feedthrough.raw"
+    if not record.is_file():
+        raise CheckError(f"{record}: no feedthrough record")
+    try:
+        return injection.implied(capacitance, text, spectrum.read_raw(record), design=design)
+    except injection.InjectionError as error:
+        raise CheckError(str(error)) from None
+
+
+def main(argv=None):
+    import argparse
+
+    from .. import injection, kit, lut, netlist, spectrum
+
+    cell = netlist.CELL
+    parser = argparse.ArgumentParser(prog="lemur-quad check", description="the layout check of the built mixer")
+    parser.add_argument("--gds", default=f"build/gds/{cell}.gds")
+    parser.add_argument("--design", default=f"design/{cell}.toml")
+    parser.add_argument("--netlist", default=f"build/signoff/{cell}/netlists/{cell}.spice", help="the extracted netlist")
+    parser.add_argument("--record", default=f"build/signoff/{cell}/spec/feedthrough/tt",
+                        help="a run folder of the feedthrough bench at tt, for the LO swings")
+    options = parser.parse_args(argv)
+    findings = []
+
+    def show(found):
+        findings.extend(found)
+        for line in found:
+            print(line)
+
+    try:
+        ring = guard_ring_faults(options.gds, options.design)
+        print(f"guard ring: {len(ring)} gaps")
+        show(ring)
+
+        mirrored, figures = mirror_check(options.gds)
+        print(f"mirror: {len(mirrored)} differences")
+        for (first, second), layers in figures.items():
+            shown = [f"{name} {one.cuts} and {other.cuts} cuts" if one.cuts or other.cuts else
+                     f"{name} {one.length:g} and {other.length:g} um" for name, (one, other) in layers.items()]
+            print(f"window: {first} and {second}: {', '.join(shown)}")
+        show(mirrored)
+
+        capacitance, text = read_extracted(options.netlist)
+        layout, top = read_top(options.gds)
+        twins, compared = twin_capacitances(capacitance, {**IMAGE, **resistor_images(top)})
+        worst = largest(compared)
+        print(f"capacitance: {len(compared)} net pairs against their images"
+              + (f", nearest its bound {worst}" if worst else ""))
+        show(twins)
+
+        found = injection_check(capacitance, text, options.record, options.design)
+        print(f"injection: {1e6 * abs(found.total):.3g} uA into the IF port from the LO side at the swings of "
+              f"{options.record}, which implies {found.figure:.1f} dB where the record reads {found.bench:.1f} dB "
+              f"over the same {injection.PERIODS} periods")
+    except (CheckError, netlist.DesignError, kit.KitError, lut.TableError, spectrum.MeasureError, OSError) as error:
+        print(f"lemur-quad check: {error}", file=sys.stderr)
+        return 2
+    print(f"layout check: {len(findings)} findings" if findings else "layout check: no findings")
+    return 1 if findings else 0
+
+if __name__ == "__main__":
+    sys.exit(main())

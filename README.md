@@ -28,7 +28,7 @@ that a 10 pF DC block before the pins charges in about 5 ns. The block has no bi
 ## Use
 
     make mixer    # sizing, netlist and layout from the design file, then the whole sign-off
-    make test     # pytest, the whole sign-off run, and the pending list
+    make test     # pytest, the whole sign-off run, the pending list and the layout check
 
 Both commands first build the project's own Python environment in `build/venv` from
 `pyproject.toml` (once, and again when that file changes) and run the tool from there,
@@ -44,6 +44,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | Target | Job |
 |---|---|
 | `make lo-path` | the LO buffer bench at the four sign-off corners |
+| `make check` | after `make test` or a whole sign-off run: the layout check (`lemur-quad check`) of the built GDS, with the extracted netlist and the feedthrough record at tt of that run |
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
@@ -92,6 +93,41 @@ in 94.66 by 183.88 um (17406 um2) in about a second. The modules are `quad.py` (
 cross-quad and the crossover), `guard.py` (the ring and its outline), `buffer.py` (the LO
 path of one side), `bias.py` (the devices on the axis), `route.py` (the half, the mirror
 and the wires between them) and `generator.py` (the command) in `src/lemur_quad/layout/`.
+
+### Layout check
+
+`lemur-quad check` holds the built layout to its mirror and to the guard ring. `make check`
+runs it as the last step of `make test`, on `build/gds/passive_mixer.gds` and on the
+extracted netlist and the feedthrough record at tt of the sign-off run just before it. It
+prints each finding and exits with 1 on any finding, and with 2 when it cannot run, for
+example on a missing GDS, netlist or record, or a netlist without its `.subckt` section.
+
+| Part | Holds |
+|---|---|
+| guard ring | every side and corner of the ring closed on Activ, pSD and Metal1, and no side without a contact over 2 um |
+| mirror | every shape on every layer equal to its image about x = 0, and each image on the net that the axis map gives |
+| window | each pair that crosses the axis (GP and GN, RFP and RFN) of the same length and area on each metal, and the same cut count on each via layer, inside the crossover window |
+| capacitance | every coupling C(X, Z) of the extracted netlist within 1% of the larger or 0.05 fF, whichever is larger, of its image C(X', Z') |
+
+The mirror and window parts extract the nets of the flattened GDS with klayout.db over
+diffusion, poly, Metal1 to TopMetal1, the MIM plate and their cuts, and name them by the
+pin and text labels on the metals. Each resistor body (PolyRes) is a net of its own, as
+it is in Magic's extraction. Both parts are exact, with no tolerance. The mirror is held
+inside the window too, except on the crossing nets' shapes, which are held by the window
+figures instead. A difference names the layer, the net and the image that the map asks
+for, and a shape on no labelled net is named as unnamed. A net's length in the window is
+half the edge length of its merged shapes, which for a straight wire is its length plus
+its width.
+
+The capacitance part adds up the pieces of each net (NET__...). Magic names the net of
+each resistor body by the body's lower-left corner (net_19_895_n23_17 for 19.895 and
+-23.17 um), so twin bodies get different names, and the check pairs them through the
+PolyRes shapes of the GDS. A net that is neither on the map nor a resistor body is a
+finding. The check then prints the LO side's summed differential injection, the sum over
+the LO-side nets X of (C(X, IFP) - C(X, IFN)) times the LO phasor of X in the record,
+and the feedthrough it implies, by the model of the LO feedthrough paths report. That
+figure is printed and not held, because it misses the bench by 9 dB on the mirror layout
+(the layout check report).
 
 ## Benches
 

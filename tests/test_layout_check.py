@@ -108,7 +108,7 @@ def test_check_fails_on_the_planted_coupling(runs, capsys):
 
     assert status == 1
     assert "capacitance: C(OP, IFP) 3.7600 fF against C(ON, IFP) 0.0000 fF" in output
-    assert output.splitlines()[-1] == "layout check: 1 findings"
+    assert output.splitlines()[-1] == "layout check: 1 finding"
 
 
 @pytest.mark.parametrize("missing, message", [("gds", "no such GDS"), ("netlist", "no such netlist"),

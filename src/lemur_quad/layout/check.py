@@ -556,7 +556,8 @@ def main(argv=None):
     except (CheckError, netlist.DesignError, kit.KitError, lut.TableError, spectrum.MeasureError, OSError) as error:
         print(f"lemur-quad check: {error}", file=sys.stderr)
         return 2
-    print(f"layout check: {len(findings)} findings" if findings else "layout check: no findings")
+    count = len(findings)
+    print(f"layout check: {count} finding{'s' if count > 1 else ''}" if findings else "layout check: no findings")
     return 1 if findings else 0
 
 if __name__ == "__main__":

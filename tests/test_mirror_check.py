@@ -75,8 +75,8 @@ def remove_via(layout, cell, nets):
 def test_via_removed_from_lon_is_named(built, tmp_path):
     found = findings(planted(built, tmp_path, remove_via))
 
-    assert len(found) == 1
-    assert found[0].startswith("mirror: Via4: LOP has no image on LON over 0.0361 um2 in 1 piece")
+    assert found == ["mirror: Via4: LOP has no image on LON over 0.0361 um2 in 1 piece, within (-28.03, -61.935) to "
+                     "(-27.84, -61.745) um"]
 
 
 def longer(net):
@@ -143,7 +143,8 @@ def test_ifp_arm_moved_one_database_unit_is_named(built, tmp_path):
     # the mirror is exact, so a move under the 5 nm grid is a difference too
     found = findings(planted(built, tmp_path, move_arm(1)))
 
-    assert len(found) == 1 and found[0].startswith("mirror: Metal4: IFP has no image on IFP over 0.0036 um2")
+    assert found == ["mirror: Metal4: IFP has no image on IFP over 0.0036 um2 in 2 pieces, within (-9.62, 9.83) to "
+                     "(10.22, 11.63) um"]
 
 
 def test_unnamed_shape_inside_the_window_is_named(built, tmp_path):

@@ -185,8 +185,12 @@ Third review
        and from ON to IFP read -105.2 and -103.6 dB over the last two windows, a
        numerical residue that moves by dB from window to window
        (``test_twins_coupled_to_one_if_node_cancel``, below -100 dB). The layout with
-       this axis is the second release's generator. The mirror part of the layout
-       check is not built yet.
+       this axis is the second release's generator, and ``lemur-quad check`` (``make
+       check``, the last step of ``make test``) holds its mirror with the nets renamed
+       by this map, tested in ``tests/test_mirror_check.py`` with planted cases on a
+       copy of the built GDS. After extraction the feedthrough reads -100.0 dB at the
+       worst corner and -62.0 dB over the 40 samples (the whole ``signoff run`` of the
+       two-core CI on commit 1ebc1ee).
    * - R10
      - A net that swaps with its twin cannot touch the axis, yet every switch of a
        common-centroid quad has a half on each side, so GP, GN, RFP and RFN must cross
@@ -195,8 +199,12 @@ Third review
      - One crossover window at the quad's centre, where each twin pair crosses twice
        with its two metal layers exchanged. The mirror holds exactly outside it, and
        inside it the twins are compared by length per layer and via count.
-     - The window is drawn by the second release's router. The check of the window and
-       its planted cases are not built yet.
+     - The window is drawn by ``quad.crossover`` in ``src/lemur_quad/layout/quad.py``.
+       ``lemur-quad check`` holds the mirror outside it exactly and each twin's length
+       per metal and cut count inside it, tested by
+       ``tests/test_mirror_check.py::test_rfn_longer_inside_the_window_is_named``,
+       ``test_cut_missing_inside_the_window_is_counted`` and
+       ``test_ifp_arm_moved_one_grid_step_is_named``.
    * - R11
      - A check of C(X, IFP) against C(X, IFN) fails the cancelling case of R9 and
        compares a drain-to-gate wire with nothing for the bias twins.
@@ -205,7 +213,14 @@ Third review
        summed differential injection of the LO side is printed.
      - ``tests/test_mirror_axis.py::test_one_coupling_without_its_twin``: 3.76 fF from
        OP to IFP alone reads -38.12 dB on the schematic at tt, which puts the -40 dB
-       row near 3 fF. The capacitance check is not built yet.
+       row near 3 fF. The capacitance part of ``lemur-quad check`` holds the twins of
+       the extracted netlist, tested in ``tests/test_twin_capacitance.py`` (R9's two
+       cases among them). On the extracted netlist with 3.76 fF added from OP to IFP
+       the summed injection implies -37.7 dB against -38.6 dB from the bench
+       (``tests/test_layout_check.py::test_planted_coupling_implies_the_bench_within_two_decibels``).
+       On the mirror layout itself it implies -93.5 dB against -102.6 dB, a listed miss
+       (``test_real_layout_implies_the_bench_within_two_decibels``, a strict expected
+       failure), because the matched couplings no longer carry what is left.
    * - R12
      - A half-width switch planted before the mirror narrows M1 and M4 together, and
        they cancel (-109 dB), so the fault would not fail its row.

@@ -56,9 +56,32 @@ def test_progress_line(capsys):
 
 
 def test_snap_draws_whole_fingers_on_the_grid():
-    size = optimise.snap([3.6, 4.987, 2.2, 33.3])
+    size = optimise.snap([1.6, 4.987, 2.2, 33.3])
     assert size == Size(19.96, 0.15, 4, 33.5)
     assert round(size.width_um / size.fingers * 100, 6) == round(size.width_um / size.fingers * 100)
+
+
+@pytest.mark.parametrize("half, fingers", [(1.0, 2), (1.49, 2), (1.51, 4), (2.6, 6), (5.6, 12), (6.0, 12)])
+def test_snap_gives_each_half_of_a_switch_whole_fingers(half, fingers):
+    assert optimise.snap([half, 5.0, 0, 40.0]).fingers == fingers
+
+
+class Peaked:
+    """A stand-in model whose score is best at 5 fingers, a count that the layout cannot draw."""
+
+    def __init__(self):
+        self.fingers = set()
+
+    def score(self, size):
+        self.fingers.add(size.fingers)
+        return -abs(size.fingers - 5) - abs(size.width_um / size.fingers - 5) - abs(size.feed_um - 40) / 100
+
+
+def test_search_chooses_only_even_fingers():
+    model = Peaked()
+    chosen, best, count = optimise.size(model, generations=8)
+    assert chosen.fingers in (4, 6)
+    assert model.fingers <= {2, 4, 6, 8, 10, 12} and {2, 12} <= model.fingers
 
 
 def drive_file(path, rows):

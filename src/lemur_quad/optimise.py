@@ -24,7 +24,8 @@ AREA_LIMIT_UM2 = 20000.0
 # the model leaves out the wiring and the charge of the devices, so the floor keeps 1 dB above the -7 dB row
 GAIN_FLOOR_DB = -6.0
 
-FINGERS = (2, 12)
+# the layout draws each switch as two halves of equal fingers, so the search runs over the fingers of a half
+HALF_FINGERS = (1, 6)
 # the tables hold Cgg / W of 5 um fingers, which depends on the finger layout, so fingers stay near it
 FINGER_UM = (4.5, 5.5)
 LENGTHS_UM = tuple(round(0.13 + 0.01 * step, 2) for step in range(13))
@@ -251,8 +252,8 @@ def penalty(gain_db, current_ma, area_um2):
 
 
 def snap(vector):
-    """A candidate vector (fingers, finger width, length index, feed length) as a drawable size."""
-    fingers = int(round(vector[0]))
+    """A candidate vector (fingers of a half, finger width, length index, feed length) as a drawable size."""
+    fingers = 2 * int(round(vector[0]))
     finger = round(float(vector[1]) * 100) / 100
     length = LENGTHS_UM[int(round(vector[2]))]
     feed = round(float(vector[3]) * 2) / 2
@@ -286,7 +287,7 @@ def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, p
 
 
 def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
-    bounds = [FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
+    bounds = [HALF_FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
     vector, best, count = search(lambda vector: model.score(snap(vector)), bounds, [True, False, True, False],
                                  seed, generations, population, progress)
     return snap(vector), best, count

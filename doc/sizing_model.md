@@ -45,9 +45,11 @@ set the layout's width and height.
 ## Search
 
 The search is scipy's differential evolution with seed 7, 20 generations and a
-population of 6 per variable, over the fingers (2 to 12, whole), the finger width (4.5 to
+population of 6 per variable, over the fingers (2 to 12, even), the finger width (4.5 to
 5.5 um, because the tables hold Cgg of 5 um fingers), the length (0.13 to 0.25 um in
-10 nm steps) and the feed resistor length (10 to 80 um in 0.5 um steps). It maximises the
+10 nm steps) and the feed resistor length (10 to 80 um in 0.5 um steps). The layout draws
+each switch as two halves of equal fingers and refuses an odd count, so the search runs
+over the fingers of one half (1 to 6). It maximises the
 worst IIP3 over the 27 grid points, and each estimate past its bound costs 100 dB per dB
 of gain under the -6 dB floor, per mA over 6 mA and per 1000 um2 over 20000 um2. The
 floor keeps 1 dB above the specification's -7 dB for what the model leaves out.

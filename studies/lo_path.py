@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -179,19 +180,23 @@ def extracted(folder, corner):
         raise LoPathError(f"{log}: a figure is not a number") from None
 
 
-def record_extracted(path, folder, names, arguments):
+def record_extracted(path, folder, names, arguments, design=ROOT / "design" / "passive_mixer.toml"):
+    """Replace the extracted rows of a drive table, and the comment lines that named their command, with one
+    row per corner from the conversion posts in folder, at the design file's switch width."""
     path = Path(path)
     if not path.is_file():
         raise LoPathError(f"{path}: the bench rows must come first")
-    design = tomllib.loads((ROOT / "design" / "passive_mixer.toml").read_text())
-    width = float(design["switch"]["w_um"])
-    lines = [f"# python3 studies/lo_path.py {arguments}"]
+    width = float(tomllib.loads(Path(design).read_text())["switch"]["w_um"])
+    rows = []
     for corner in names:
         swing, current = extracted(folder, corner)
         process, vdd, temperature = CORNERS[corner]
-        lines.append(f"{corner},{process},{vdd:g},{temperature:g},{width:g},{swing:.1f},{current:.3f},extracted")
-    with open(path, "a") as handle:
-        handle.write("\n".join(lines) + "\n")
+        rows.append(f"{corner},{process},{vdd:g},{temperature:g},{width:g},{swing:.1f},{current:.3f},extracted")
+
+    # the sizing model reads exactly one extracted row per corner, so an earlier set goes
+    kept = [line for line in path.read_text().splitlines()
+            if not line.endswith(",extracted") and not (line.startswith("#") and "--extracted" in line)]
+    path.write_text("\n".join([*kept, f"# python3 studies/lo_path.py {arguments}", *rows]) + "\n")
 
 
 def main():
@@ -204,16 +209,23 @@ def main():
                         help="run folder, one subfolder per corner")
     parser.add_argument("--csv", type=Path, help="add the chosen path's rows (split_inverter) to this file")
     parser.add_argument("--extracted", type=Path, metavar="SIGNOFF_FOLDER",
-                        help="add, instead of running, the delivered swing and current after extraction from the "
-                             "conversion posts of a signoff run (build/signoff/passive_mixer) to the --csv file")
+                        help="instead of running, replace the extracted rows of the --csv file with the delivered "
+                             "swing and current from the conversion posts of a signoff run (build/signoff/passive_mixer)")
+    parser.add_argument("--run", help="with --extracted: the signoff command that filled the folder, kept in the "
+                                      "comment line over the rows")
     args = parser.parse_args()
 
     chosen = args.corner or list(CORNERS)
+    if args.run and not args.extracted:
+        raise SystemExit("lo_path: --run goes with --extracted")
     if args.extracted:
         if not args.csv:
             raise SystemExit("lo_path: --extracted needs --csv")
+        # every earlier extracted row is replaced, so one set must hold every corner
+        if args.corner:
+            raise SystemExit("lo_path: --extracted reads all four corners, without --corner")
         try:
-            record_extracted(args.csv, args.extracted, chosen, " ".join(sys.argv[1:]))
+            record_extracted(args.csv, args.extracted, chosen, shlex.join(sys.argv[1:]))
         except LoPathError as error:
             raise SystemExit(f"lo_path: {error}") from None
         return

@@ -173,3 +173,39 @@ def test_drive_rows_are_recorded_per_corner(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[1] == lo_path.DRIVE_COLUMNS
     assert lines[3:] == ["tt,tt,1.2,27,10,640.0,2.000,bench", "ss_cold_low,ss,1.08,-40,10,571.0,1.632,bench"]
+
+
+def test_extracted_rows_replace_the_earlier_set(tmp_path):
+    for corner in lo_path.CORNERS:
+        post_log(tmp_path / "run", corner, "idd_ma = 2.13216\ngate_swing_mv = 523.743\n")
+    design = tmp_path / "design.toml"
+    design.write_text("[switch]\nw_um = 9.68\nl_um = 0.13\nng = 2\n")
+    path = tmp_path / "drive.csv"
+    bench = ["# generated", lo_path.DRIVE_COLUMNS, "# python3 studies/lo_path.py --set switch_w=20u",
+             "tt,tt,1.2,27,20,639.9,2.001,bench"]
+    path.write_text("\n".join([*bench, "# python3 studies/lo_path.py --extracted old --csv drive.csv",
+                               "tt,tt,1.2,27,20,518.9,2.623,extracted"]) + "\n")
+
+    for _ in range(2):
+        lo_path.record_extracted(path, tmp_path / "run", list(lo_path.CORNERS), "--extracted run --csv drive.csv",
+                                 design)
+
+    lines = path.read_text().splitlines()
+    assert lines[:4] == bench
+    assert lines[4] == "# python3 studies/lo_path.py --extracted run --csv drive.csv"
+    assert lines[5:] == [f"{corner},{process},{vdd:g},{temperature:g},9.68,523.7,2.132,extracted"
+                         for corner, (process, vdd, temperature) in lo_path.CORNERS.items()]
+
+
+def test_extracted_rows_need_every_post_log(tmp_path):
+    post_log(tmp_path / "run", "tt", "idd_ma = 2.1\ngate_swing_mv = 523.7\n")
+    path = tmp_path / "drive.csv"
+    path.write_text(f"{lo_path.DRIVE_COLUMNS}\ntt,tt,1.2,27,20,518.9,2.623,extracted\n")
+    with pytest.raises(lo_path.LoPathError, match="no conversion post log"):
+        lo_path.record_extracted(path, tmp_path / "run", list(lo_path.CORNERS), "--extracted run")
+    assert path.read_text().endswith("2.623,extracted\n")
+
+
+def test_extracted_rows_without_a_drive_table_fail(tmp_path):
+    with pytest.raises(lo_path.LoPathError, match="bench rows must come first"):
+        lo_path.record_extracted(tmp_path / "drive.csv", tmp_path, ["tt"], "--extracted run")

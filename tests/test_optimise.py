@@ -103,6 +103,22 @@ def test_drive_at_a_measured_corner(tmp_path):
     assert drive.at("ss", -40, 1.08, 40, extracted=False)[0] == pytest.approx(1 / (3 / 0.570 - 2 / 0.600))
 
 
+def test_extracted_row_between_the_bench_widths(tmp_path):
+    rows = BENCH[:4] + ["ss_cold_low,ss,1.08,-40,15,460,2.0,extracted", "ss_hot_low,ss,1.08,125,15,430,2.1,extracted"]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    assert drive.at("ss", -40, 1.08, 15) == pytest.approx((0.460, 2.0e-3))
+    # the fit at 15 um is the mean of 1 / A at the two bench widths
+    kept = 0.460 * (1 / 0.600 + 1 / 0.570) / 2
+    assert drive.at("ss", -40, 1.08, 20) == pytest.approx((0.570 * kept, 2.1e-3))
+
+
+def test_drive_table_names_its_extracted_rows(tmp_path):
+    rows = BENCH[:4] + ["# python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"] + BENCH[4:]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    assert drive.notes == ["python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"]
+    assert [fields[0] for fields in drive.extracted_rows] == ["ss_cold_low", "ss_hot_low"]
+
+
 @pytest.mark.parametrize("order", [BENCH, BENCH[::-1]])
 def test_drive_between_two_temperatures_in_either_order(tmp_path, order):
     drive = LoDrive(drive_file(tmp_path / "drive.csv", order))

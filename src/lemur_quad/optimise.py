@@ -71,8 +71,8 @@ class LoDrive:
     """Gate swing and supply current that the LO path delivers, from the bench and the extracted runs.
 
     The bench rows give swing = A0 / (1 + k W) and a current linear in W at each sign-off corner. The
-    extracted rows give, at the committed width, the share of the swing that survives the wiring and
-    the current that it adds. A grid point takes the corners of its own process, interpolated in
+    extracted rows give, at the width of the extracted layout, the share of the fitted swing that survives
+    the wiring and the current that it adds. A grid point takes the corners of its own process, interpolated in
     temperature where there are two, and scales swing and current with its supply.
     """
 
@@ -80,12 +80,25 @@ class LoDrive:
         self.path = Path(path)
         if not self.path.is_file():
             raise SizingError(f"lo drive table {self.path} is missing (studies/lo_path.py --csv writes it)")
-        lines = [line for line in self.path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+        lines = [line for line in self.path.read_text().splitlines() if line.strip()]
+        rows = [line for line in lines if not line.startswith("#")]
         columns = "corner,process,vdd,temperature_c,switch_w_um,swing_mv,current_ma,source"
-        if not lines or lines[0].strip() != columns:
+        if not rows or rows[0].strip() != columns:
             raise SizingError(f"{self.path}: the column line {columns!r} is missing")
+
+        # the extracted rows and the comment lines over them, as the sizing report shows them
+        self.extracted_rows, self.notes = [], []
+        note = None
+        for line in lines:
+            if line.startswith("#"):
+                note = line.lstrip("# ")
+            elif line.endswith(",extracted"):
+                self.extracted_rows.append(line.split(","))
+                if note and note not in self.notes:
+                    self.notes.append(note)
+
         bench, extracted = {}, {}
-        for line in lines[1:]:
+        for line in rows[1:]:
             fields = line.split(",")
             if len(fields) != 8 or fields[7] not in ("bench", "extracted"):
                 raise SizingError(f"{self.path}: garbled line {line!r}")
@@ -110,10 +123,9 @@ class LoDrive:
             if key not in extracted or len(extracted[key]) != 1:
                 raise SizingError(f"{self.path}: {key} needs one extracted row")
             (reference, (swing_out, current_out)), = extracted[key].items()
-            if reference not in rows:
-                raise SizingError(f"{self.path}: {key} has no bench row at the extracted width {reference:g} um")
-            kept = swing_out / rows[reference][0]
-            added = current_out - rows[reference][1]
+            # the extracted run is held against the fit at its own width, which need not be a bench width
+            kept = swing_out * (offset + slope * reference)
+            added = current_out - (current_offset + current_slope * reference)
             self.fits[key] = (offset, slope, current_offset, current_slope, kept, added)
 
     def _corners(self, process):

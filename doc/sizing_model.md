@@ -31,10 +31,12 @@ fundamental and the higher IM3 product. P1dB is found by bisection to 0.05 dB be
 |---|---|
 | Ron and Cgg of the switch | lookup tables in `data/lut/`, by process, temperature and length |
 | gate DC | replica diode curves in `data/lut/replica_*.csv`, solved against the feed resistor at 260 ohm/sq |
-| LO swing and current | `data/lo_path/drive.csv`: the LO path bench at switch widths of 10, 20 and 40 um, and the delivered swing and current after extraction at the committed width |
+| LO swing and current | `data/lo_path/drive.csv`: the LO path bench at switch widths of 10, 20 and 40 um, and the delivered swing and current after extraction at the width of the extracted layout |
 
 The swing at a width W is A0 / (1 + k W), fitted to the bench rows of each sign-off
-corner, times the share of the swing that survived extraction at that corner. A longer
+corner, times the share of the swing that survived extraction at that corner. That share,
+and the current that the extracted layout adds, are taken against the fit at the extracted
+width, so the model gives back the extracted run's own figures at that width. A longer
 gate counts as a wider one in proportion to its Cgg per um. A grid point takes the
 sign-off corners of its own process, interpolated in temperature where there are two
 (ss), and scales the swing and the current with its supply. The area estimate is the box

@@ -242,6 +242,48 @@ def test_write_changes_only_the_sized_keys(tmp_path):
     assert changed == {"switch", "replica", "replica_feed"}
 
 
+def test_rounds_follow_one_another(tmp_path):
+    path = tmp_path / "sizing.md"
+    assert optimise.earlier(path, 1) == ""
+    optimise.report(path, "", ["## Round 1", "", "first", ""])
+    text = optimise.earlier(path, 2)
+    assert text.startswith("# Switch sizing\n") and text.endswith("## Round 1\n\nfirst\n")
+    optimise.report(path, text, ["## Round 2", "", "second", ""])
+    assert path.read_text().count("## Round") == 2 and path.read_text().endswith("second\n")
+
+
+@pytest.mark.parametrize("written, number, message", [
+    (None, 2, "no round 1 to follow"),
+    (["## Round 1", ""], 3, "no round 2 to follow"),
+    (["## Round 1", "", "## Round 2", ""], 2, "round 2 already"),
+    (None, 0, "not a round"),
+])
+def test_round_out_of_turn_fails(tmp_path, written, number, message):
+    path = tmp_path / "sizing.md"
+    if written:
+        optimise.report(path, "", written)
+    with pytest.raises(SizingError, match=message):
+        optimise.earlier(path, number)
+
+
+def test_round_names_its_drive_rows_and_whether_the_sizes_moved(tmp_path):
+    rows = BENCH[:4] + ["# python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"] + BENCH[4:]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    before = Size(9.68, 0.13, 2, 16.0)
+    moved = optimise.section(2, "lemur-quad size --round 2", drive, before, Size(10.2, 0.13, 2, 16.0), ["body"])
+    assert moved[0] == "## Round 2"
+    assert "`python3 studies/lo_path.py --extracted build/round1 --csv drive.csv`" in moved[2]
+    assert "| ss_hot_low | 20 | 420 | 2.2 |" in moved
+    assert "The sizes moved from W 9.68 um, L 0.13 um, 2 fingers and a 16 um replica feed." in moved
+    assert "The sizes did not move." in optimise.section(2, "", drive, before, before, [])
+
+
+def test_round_without_a_report_fails(capsys):
+    with pytest.raises(SystemExit):
+        optimise.main(["--round", "1"])
+    assert "--round goes with --report" in capsys.readouterr().err
+
+
 def test_write_without_a_key_fails(tmp_path):
     text = DESIGN.read_text().replace("[replica_feed]", "[replica_fed]")
     with pytest.raises(SizingError, match=r"no l_um in \[replica_feed\]"):

@@ -51,3 +51,52 @@ switch W 18.04 um, L 0.13 um, 4 fingers; replica feed 22 um; worst-corner IIP3 l
 - worst iip3_dbm: 9.73 at ss_125c_1p08v
 - worst current_ma: 2.73 at ff_m40c_1p32v
 - area estimate 18298 um2; 672 candidates; 200 s of CPU
+## Round 2
+
+Made with `lemur-quad size design/passive_mixer.toml --report reports/sizing.md --round 2`. The extracted rows of the drive table were written by `python3 studies/lo_path.py --extracted build/round2 --csv data/lo_path/drive.csv --run 'signoff sim signoff/passive_mixer.toml conversion -j 4 --out build/round2, layout of commit b253a24'`.
+
+| corner | switch W (um) | swing (mV peak) | current (mA) |
+|---|---|---|---|
+| tt | 18.04 | 471.6 | 2.223 |
+| ss_hot_low | 18.04 | 389.3 | 1.806 |
+| ss_cold_low | 18.04 | 406.6 | 1.746 |
+| ff_cold_high | 18.04 | 535.3 | 2.628 |
+
+The sizes moved from W 18.04 um, L 0.13 um, 4 fingers and a 22 um replica feed.
+
+switch W 18 um, L 0.13 um, 4 fingers; replica feed 24.5 um; worst-corner IIP3 less penalties 9.16 dBm.
+
+| corner | gain (dB) | IIP3 (dBm) | P1dB (dBm) | current (mA) | gate dc (V) | swing (mV peak) |
+|---|---|---|---|---|---|---|
+| tt_m40c_1p08v | -4.81 | 10.1 | 1.7 | 2.00 | 0.620 | 425 |
+| tt_m40c_1p2v | -4.68 | 11.1 | 2.9 | 2.22 | 0.637 | 472 |
+| tt_m40c_1p32v | -4.57 | 12.0 | 4.0 | 2.44 | 0.653 | 519 |
+| tt_27c_1p08v | -4.92 | 10.1 | 1.6 | 2.00 | 0.591 | 425 |
+| tt_27c_1p2v | -4.78 | 11.1 | 2.8 | 2.22 | 0.609 | 472 |
+| tt_27c_1p32v | -4.67 | 12.0 | 3.8 | 2.44 | 0.625 | 519 |
+| tt_125c_1p08v | -5.22 | 10.0 | 1.3 | 2.00 | 0.550 | 425 |
+| tt_125c_1p2v | -5.05 | 11.0 | 2.4 | 2.22 | 0.569 | 472 |
+| tt_125c_1p32v | -4.92 | 11.9 | 3.4 | 2.44 | 0.586 | 519 |
+| ss_m40c_1p08v | -4.84 | 9.7 | 1.3 | 1.75 | 0.662 | 407 |
+| ss_m40c_1p2v | -4.70 | 10.7 | 2.5 | 1.94 | 0.680 | 452 |
+| ss_m40c_1p32v | -4.59 | 11.6 | 3.5 | 2.13 | 0.697 | 497 |
+| ss_27c_1p08v | -4.97 | 9.5 | 1.0 | 1.77 | 0.636 | 400 |
+| ss_27c_1p2v | -4.82 | 10.5 | 2.2 | 1.97 | 0.655 | 444 |
+| ss_27c_1p32v | -4.71 | 11.4 | 3.2 | 2.16 | 0.672 | 488 |
+| ss_125c_1p08v | -5.32 | 9.2 | 0.4 | 1.81 | 0.598 | 389 |
+| ss_125c_1p2v | -5.14 | 10.2 | 1.5 | 2.01 | 0.617 | 433 |
+| ss_125c_1p32v | -5.00 | 11.1 | 2.6 | 2.21 | 0.636 | 476 |
+| ff_m40c_1p08v | -4.78 | 10.4 | 2.1 | 2.15 | 0.573 | 438 |
+| ff_m40c_1p2v | -4.66 | 11.4 | 3.2 | 2.39 | 0.590 | 487 |
+| ff_m40c_1p32v | -4.56 | 12.3 | 4.3 | 2.63 | 0.605 | 535 |
+| ff_27c_1p08v | -4.89 | 10.4 | 1.9 | 2.15 | 0.544 | 438 |
+| ff_27c_1p2v | -4.77 | 11.4 | 3.1 | 2.39 | 0.561 | 487 |
+| ff_27c_1p32v | -4.67 | 12.3 | 4.1 | 2.63 | 0.576 | 535 |
+| ff_125c_1p08v | -5.19 | 10.3 | 1.6 | 2.15 | 0.504 | 438 |
+| ff_125c_1p2v | -5.04 | 11.3 | 2.7 | 2.39 | 0.522 | 487 |
+| ff_125c_1p32v | -4.92 | 12.2 | 3.7 | 2.63 | 0.538 | 535 |
+
+- worst gain_db: -5.32 at ss_125c_1p08v
+- worst iip3_dbm: 9.16 at ss_125c_1p08v
+- worst current_ma: 2.63 at ff_m40c_1p32v
+- area estimate 18537 um2; 672 candidates; 206 s of CPU

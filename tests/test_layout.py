@@ -144,8 +144,9 @@ def test_guard_ring_is_closed_around_the_quad(built):
     contacts = region(layout, 6) & ring
     for name, side in guard.sides(inner).items():
         assert (contacts & db.Region(side)).count() > 10, f"no contacts on the {name} side"
+    # every switch finger and one dummy at each end of each row
     switches = region(layout, 5) & region(layout, 1) & db.Region(inner)
-    assert switches.count() == 12
+    assert switches.count() == 4 * design()["switch"]["ng"] + 4
 
 
 def test_pmos_sits_in_nwell(built):

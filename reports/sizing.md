@@ -100,3 +100,52 @@ switch W 18 um, L 0.13 um, 4 fingers; replica feed 24.5 um; worst-corner IIP3 le
 - worst iip3_dbm: 9.16 at ss_125c_1p08v
 - worst current_ma: 2.63 at ff_m40c_1p32v
 - area estimate 18537 um2; 672 candidates; 206 s of CPU
+## Round 3
+
+Made with `lemur-quad size design/passive_mixer.toml --report reports/sizing.md --round 3`. The extracted rows of the drive table were written by `python3 studies/lo_path.py --extracted build/round3 --csv data/lo_path/drive.csv --run 'signoff sim signoff/passive_mixer.toml conversion -j 4 --out build/round3, layout of commit 165ba20'`.
+
+| corner | switch W (um) | swing (mV peak) | current (mA) |
+|---|---|---|---|
+| tt | 18 | 472.1 | 2.217 |
+| ss_hot_low | 18 | 389.8 | 1.802 |
+| ss_cold_low | 18 | 407.0 | 1.742 |
+| ff_cold_high | 18 | 535.8 | 2.620 |
+
+The sizes did not move.
+
+switch W 18 um, L 0.13 um, 4 fingers; replica feed 24.5 um; worst-corner IIP3 less penalties 9.17 dBm.
+
+| corner | gain (dB) | IIP3 (dBm) | P1dB (dBm) | current (mA) | gate dc (V) | swing (mV peak) |
+|---|---|---|---|---|---|---|
+| tt_m40c_1p08v | -4.81 | 10.1 | 1.7 | 2.00 | 0.620 | 425 |
+| tt_m40c_1p2v | -4.67 | 11.1 | 2.9 | 2.22 | 0.637 | 472 |
+| tt_m40c_1p32v | -4.57 | 12.0 | 4.0 | 2.44 | 0.653 | 519 |
+| tt_27c_1p08v | -4.92 | 10.1 | 1.6 | 2.00 | 0.591 | 425 |
+| tt_27c_1p2v | -4.78 | 11.1 | 2.8 | 2.22 | 0.609 | 472 |
+| tt_27c_1p32v | -4.67 | 12.0 | 3.8 | 2.44 | 0.625 | 519 |
+| tt_125c_1p08v | -5.22 | 10.0 | 1.3 | 2.00 | 0.550 | 425 |
+| tt_125c_1p2v | -5.05 | 11.0 | 2.4 | 2.22 | 0.569 | 472 |
+| tt_125c_1p32v | -4.92 | 11.9 | 3.4 | 2.44 | 0.586 | 519 |
+| ss_m40c_1p08v | -4.84 | 9.7 | 1.3 | 1.74 | 0.662 | 407 |
+| ss_m40c_1p2v | -4.70 | 10.7 | 2.5 | 1.94 | 0.680 | 452 |
+| ss_m40c_1p32v | -4.59 | 11.6 | 3.5 | 2.13 | 0.697 | 497 |
+| ss_27c_1p08v | -4.97 | 9.5 | 1.0 | 1.77 | 0.636 | 400 |
+| ss_27c_1p2v | -4.82 | 10.5 | 2.2 | 1.96 | 0.655 | 444 |
+| ss_27c_1p32v | -4.71 | 11.4 | 3.2 | 2.16 | 0.672 | 489 |
+| ss_125c_1p08v | -5.32 | 9.2 | 0.5 | 1.80 | 0.598 | 390 |
+| ss_125c_1p2v | -5.14 | 10.2 | 1.5 | 2.00 | 0.617 | 433 |
+| ss_125c_1p32v | -5.00 | 11.1 | 2.6 | 2.20 | 0.636 | 476 |
+| ff_m40c_1p08v | -4.78 | 10.4 | 2.1 | 2.14 | 0.573 | 438 |
+| ff_m40c_1p2v | -4.66 | 11.4 | 3.3 | 2.38 | 0.590 | 487 |
+| ff_m40c_1p32v | -4.56 | 12.3 | 4.3 | 2.62 | 0.605 | 536 |
+| ff_27c_1p08v | -4.89 | 10.4 | 2.0 | 2.14 | 0.544 | 438 |
+| ff_27c_1p2v | -4.77 | 11.4 | 3.1 | 2.38 | 0.561 | 487 |
+| ff_27c_1p32v | -4.67 | 12.3 | 4.1 | 2.62 | 0.576 | 536 |
+| ff_125c_1p08v | -5.19 | 10.3 | 1.6 | 2.14 | 0.504 | 438 |
+| ff_125c_1p2v | -5.04 | 11.3 | 2.7 | 2.38 | 0.522 | 487 |
+| ff_125c_1p32v | -4.92 | 12.2 | 3.7 | 2.62 | 0.538 | 536 |
+
+- worst gain_db: -5.32 at ss_125c_1p08v
+- worst iip3_dbm: 9.17 at ss_125c_1p08v
+- worst current_ma: 2.62 at ff_m40c_1p32v
+- area estimate 18537 um2; 672 candidates; 202 s of CPU

@@ -88,10 +88,11 @@ wire leaves the block on the axis.
 
 Every port carries a pin label on metal in the top cell, and INP, INN, PINP, PINN, ON,
 OP, GP, GN, VG and VBN carry text labels. `lemur-quad gds` draws the design file's sizes
-in 94.66 by 183.88 um (17406 um2) in about a second. The modules are `quad.py` (the
-cross-quad and the crossover), `guard.py` (the ring and its outline), `buffer.py` (the LO
-path of one side), `bias.py` (the devices on the axis), `route.py` (the half, the mirror
-and the wires between them) and `generator.py` (the command) in `src/lemur_quad/layout/`.
+(18 um switches in four fingers) in 96.70 by 191.70 um (18537 um2) in about a second.
+The modules are `quad.py` (the cross-quad and the crossover), `guard.py` (the ring and
+its outline), `buffer.py` (the LO path of one side), `bias.py` (the devices on the
+axis), `route.py` (the half, the mirror and the wires between them) and `generator.py`
+(the command) in `src/lemur_quad/layout/`.
 
 ## Benches
 
@@ -135,6 +136,10 @@ thesis's Table 2, into `reports/width_sweep.md`. `reports/noise.md` describes th
 bench, and `python3 studies/noise_check.py` holds it against two noiseless ideal mixers
 whose figures are known by hand. `python3 studies/noise_scatter.py` runs the bench a
 given number of times at tt and sets the scatter of its figure beside the stated error.
+`python3 studies/wiring_resistance.py --command COMMAND` reads the extracted netlist and
+the conversion and two-tone posts of a signoff run folder and writes
+`reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the
+quad model's gain and IIP3 beside the benches, without and with that resistance.
 CI runs none of these studies.
 
 ## Tools

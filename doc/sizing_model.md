@@ -67,8 +67,25 @@ floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
   about 0 dBm is optimistic
 - the gate's own response: the gate is a sine of the delivered swing about the replica's
   DC, where the split-gate inverter drives a waveform nearer a square
+- the resistance of the RF and IF wiring, which the report Wiring resistance of the
+  switches reads from the extracted netlist of the whole signoff run of the 18 um
+  switches: 10.9 ohm from the pins to M1 and M4, and 18.4 ohm to M2 and M3, mostly
+  because IFN's route past the devices on the axis is longer than IFP's (8.8 against
+  3.9 ohm)
+
+Lumped into the source in that report, the wiring lowers the model's gain by 0.54 to
+0.57 dB, which puts it 0.43 to 0.52 dB under the bench, and raises its IIP3 by 0.35 to
+0.38 dB. The wiring resistance therefore does not explain why the mirror layout's IIP3 on
+the extracted netlist lies 0.60 to 1.53 dB under the model (report Model against the
+benches, section iip3). The layout before the mirror had more of it, 20.7 to 21.9 ohm at
+the 9.68 um switches, against 11.9 and 18.9 ohm in the mirror layout at the same sizes.
 
 ## Checks
 
 `reports/width_sweep.md` sets the model's gain and IIP3 beside the conversion and
 two-tone benches on the schematic at switch widths of 10 to 60 um, at tt and ss_hot_low.
+
+The extracted rows of the drive table come from the conversion bench on the layout of the
+committed sizes once the sizing loop has stopped, so at those sizes the model gives back
+the extracted swing and current. The extracted current rows of the report Model against
+the benches then agree by construction.

@@ -249,7 +249,7 @@ def test_rounds_follow_one_another(tmp_path):
     text = optimise.earlier(path, 2)
     assert text.startswith("# Switch sizing\n") and text.endswith("## Round 1\n\nfirst\n")
     optimise.report(path, text, ["## Round 2", "", "second", ""])
-    assert path.read_text().count("## Round") == 2 and path.read_text().endswith("second\n")
+    assert path.read_text().endswith("first\n\n## Round 2\n\nsecond\n")
 
 
 @pytest.mark.parametrize("written, number, message", [

@@ -51,6 +51,7 @@ switch W 18.04 um, L 0.13 um, 4 fingers; replica feed 22 um; worst-corner IIP3 l
 - worst iip3_dbm: 9.73 at ss_125c_1p08v
 - worst current_ma: 2.73 at ff_m40c_1p32v
 - area estimate 18298 um2; 672 candidates; 200 s of CPU
+
 ## Round 2
 
 Made with `lemur-quad size design/passive_mixer.toml --report reports/sizing.md --round 2`. The extracted rows of the drive table were written by `python3 studies/lo_path.py --extracted build/round2 --csv data/lo_path/drive.csv --run 'signoff sim signoff/passive_mixer.toml conversion -j 4 --out build/round2, layout of commit b253a24'`.
@@ -100,6 +101,7 @@ switch W 18 um, L 0.13 um, 4 fingers; replica feed 24.5 um; worst-corner IIP3 le
 - worst iip3_dbm: 9.16 at ss_125c_1p08v
 - worst current_ma: 2.63 at ff_m40c_1p32v
 - area estimate 18537 um2; 672 candidates; 206 s of CPU
+
 ## Round 3
 
 Made with `lemur-quad size design/passive_mixer.toml --report reports/sizing.md --round 3`. The extracted rows of the drive table were written by `python3 studies/lo_path.py --extracted build/round3 --csv data/lo_path/drive.csv --run 'signoff sim signoff/passive_mixer.toml conversion -j 4 --out build/round3, layout of commit 165ba20'`.

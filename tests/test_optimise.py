@@ -56,9 +56,32 @@ def test_progress_line(capsys):
 
 
 def test_snap_draws_whole_fingers_on_the_grid():
-    size = optimise.snap([3.6, 4.987, 2.2, 33.3])
+    size = optimise.snap([1.6, 4.987, 2.2, 33.3])
     assert size == Size(19.96, 0.15, 4, 33.5)
     assert round(size.width_um / size.fingers * 100, 6) == round(size.width_um / size.fingers * 100)
+
+
+@pytest.mark.parametrize("half, fingers", [(1.0, 2), (1.49, 2), (1.51, 4), (2.6, 6), (5.6, 12), (6.0, 12)])
+def test_snap_gives_each_half_of_a_switch_whole_fingers(half, fingers):
+    assert optimise.snap([half, 5.0, 0, 40.0]).fingers == fingers
+
+
+class Peaked:
+    """A stand-in model whose score is best at 5 fingers, a count that the layout cannot draw."""
+
+    def __init__(self):
+        self.fingers = set()
+
+    def score(self, size):
+        self.fingers.add(size.fingers)
+        return -abs(size.fingers - 5) - abs(size.width_um / size.fingers - 5) - abs(size.feed_um - 40) / 100
+
+
+def test_search_chooses_only_even_fingers():
+    model = Peaked()
+    chosen, best, count = optimise.size(model, generations=8)
+    assert chosen.fingers in (4, 6)
+    assert model.fingers <= {2, 4, 6, 8, 10, 12} and {2, 12} <= model.fingers
 
 
 def drive_file(path, rows):
@@ -78,6 +101,22 @@ def test_drive_at_a_measured_corner(tmp_path):
     assert drive.at("ss", -40, 1.08, 20) == pytest.approx((0.450, 2.1e-3))
     # 1 / A is a straight line in W through the two bench widths
     assert drive.at("ss", -40, 1.08, 40, extracted=False)[0] == pytest.approx(1 / (3 / 0.570 - 2 / 0.600))
+
+
+def test_extracted_row_between_the_bench_widths(tmp_path):
+    rows = BENCH[:4] + ["ss_cold_low,ss,1.08,-40,15,460,2.0,extracted", "ss_hot_low,ss,1.08,125,15,430,2.1,extracted"]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    assert drive.at("ss", -40, 1.08, 15) == pytest.approx((0.460, 2.0e-3))
+    # the fit at 15 um is the mean of 1 / A at the two bench widths
+    kept = 0.460 * (1 / 0.600 + 1 / 0.570) / 2
+    assert drive.at("ss", -40, 1.08, 20) == pytest.approx((0.570 * kept, 2.1e-3))
+
+
+def test_drive_table_names_its_extracted_rows(tmp_path):
+    rows = BENCH[:4] + ["# python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"] + BENCH[4:]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    assert drive.notes == ["python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"]
+    assert [fields[0] for fields in drive.extracted_rows] == ["ss_cold_low", "ss_hot_low"]
 
 
 @pytest.mark.parametrize("order", [BENCH, BENCH[::-1]])
@@ -201,6 +240,48 @@ def test_write_changes_only_the_sized_keys(tmp_path):
     assert after["replica"]["l_um"] == 0.14 and after["replica_feed"]["l_um"] == 31.5
     changed = {name for name in before if before[name] != after[name]}
     assert changed == {"switch", "replica", "replica_feed"}
+
+
+def test_rounds_follow_one_another(tmp_path):
+    path = tmp_path / "sizing.md"
+    assert optimise.earlier(path, 1) == ""
+    optimise.report(path, "", ["## Round 1", "", "first", ""])
+    text = optimise.earlier(path, 2)
+    assert text.startswith("# Switch sizing\n") and text.endswith("## Round 1\n\nfirst\n")
+    optimise.report(path, text, ["## Round 2", "", "second", ""])
+    assert path.read_text().endswith("first\n\n## Round 2\n\nsecond\n")
+
+
+@pytest.mark.parametrize("written, number, message", [
+    (None, 2, "no round 1 to follow"),
+    (["## Round 1", ""], 3, "no round 2 to follow"),
+    (["## Round 1", "", "## Round 2", ""], 2, "round 2 already"),
+    (None, 0, "not a round"),
+])
+def test_round_out_of_turn_fails(tmp_path, written, number, message):
+    path = tmp_path / "sizing.md"
+    if written:
+        optimise.report(path, "", written)
+    with pytest.raises(SizingError, match=message):
+        optimise.earlier(path, number)
+
+
+def test_round_names_its_drive_rows_and_whether_the_sizes_moved(tmp_path):
+    rows = BENCH[:4] + ["# python3 studies/lo_path.py --extracted build/round1 --csv drive.csv"] + BENCH[4:]
+    drive = LoDrive(drive_file(tmp_path / "drive.csv", rows))
+    before = Size(9.68, 0.13, 2, 16.0)
+    moved = optimise.section(2, "lemur-quad size --round 2", drive, before, Size(10.2, 0.13, 2, 16.0), ["body"])
+    assert moved[0] == "## Round 2"
+    assert "`python3 studies/lo_path.py --extracted build/round1 --csv drive.csv`" in moved[2]
+    assert "| ss_hot_low | 20 | 420 | 2.2 |" in moved
+    assert "The sizes moved from W 9.68 um, L 0.13 um, 2 fingers and a 16 um replica feed." in moved
+    assert "The sizes did not move." in optimise.section(2, "", drive, before, before, [])
+
+
+def test_round_without_a_report_fails(capsys):
+    with pytest.raises(SystemExit):
+        optimise.main(["--round", "1"])
+    assert "--round goes with --report" in capsys.readouterr().err
 
 
 def test_write_without_a_key_fails(tmp_path):

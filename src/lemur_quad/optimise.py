@@ -3,6 +3,7 @@
 import argparse
 import math
 import re
+import shlex
 import sys
 import time
 from dataclasses import dataclass
@@ -24,7 +25,8 @@ AREA_LIMIT_UM2 = 20000.0
 # the model leaves out the wiring and the charge of the devices, so the floor keeps 1 dB above the -7 dB row
 GAIN_FLOOR_DB = -6.0
 
-FINGERS = (2, 12)
+# the layout draws each switch as two halves of equal fingers, so the search runs over the fingers of a half
+HALF_FINGERS = (1, 6)
 # the tables hold Cgg / W of 5 um fingers, which depends on the finger layout, so fingers stay near it
 FINGER_UM = (4.5, 5.5)
 LENGTHS_UM = tuple(round(0.13 + 0.01 * step, 2) for step in range(13))
@@ -70,8 +72,8 @@ class LoDrive:
     """Gate swing and supply current that the LO path delivers, from the bench and the extracted runs.
 
     The bench rows give swing = A0 / (1 + k W) and a current linear in W at each sign-off corner. The
-    extracted rows give, at the committed width, the share of the swing that survives the wiring and
-    the current that it adds. A grid point takes the corners of its own process, interpolated in
+    extracted rows give, at the width of the extracted layout, the share of the fitted swing that survives
+    the wiring and the current that it adds. A grid point takes the corners of its own process, interpolated in
     temperature where there are two, and scales swing and current with its supply.
     """
 
@@ -79,12 +81,25 @@ class LoDrive:
         self.path = Path(path)
         if not self.path.is_file():
             raise SizingError(f"lo drive table {self.path} is missing (studies/lo_path.py --csv writes it)")
-        lines = [line for line in self.path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+        lines = [line for line in self.path.read_text().splitlines() if line.strip()]
+        rows = [line for line in lines if not line.startswith("#")]
         columns = "corner,process,vdd,temperature_c,switch_w_um,swing_mv,current_ma,source"
-        if not lines or lines[0].strip() != columns:
+        if not rows or rows[0].strip() != columns:
             raise SizingError(f"{self.path}: the column line {columns!r} is missing")
+
+        # the extracted rows and the comment lines over them, as the sizing report shows them
+        self.extracted_rows, self.notes = [], []
+        note = None
+        for line in lines:
+            if line.startswith("#"):
+                note = line.lstrip("# ")
+            elif line.endswith(",extracted"):
+                self.extracted_rows.append(line.split(","))
+                if note and note not in self.notes:
+                    self.notes.append(note)
+
         bench, extracted = {}, {}
-        for line in lines[1:]:
+        for line in rows[1:]:
             fields = line.split(",")
             if len(fields) != 8 or fields[7] not in ("bench", "extracted"):
                 raise SizingError(f"{self.path}: garbled line {line!r}")
@@ -109,10 +124,9 @@ class LoDrive:
             if key not in extracted or len(extracted[key]) != 1:
                 raise SizingError(f"{self.path}: {key} needs one extracted row")
             (reference, (swing_out, current_out)), = extracted[key].items()
-            if reference not in rows:
-                raise SizingError(f"{self.path}: {key} has no bench row at the extracted width {reference:g} um")
-            kept = swing_out / rows[reference][0]
-            added = current_out - rows[reference][1]
+            # the extracted run is held against the fit at its own width, which need not be a bench width
+            kept = swing_out * (offset + slope * reference)
+            added = current_out - (current_offset + current_slope * reference)
             self.fits[key] = (offset, slope, current_offset, current_slope, kept, added)
 
     def _corners(self, process):
@@ -251,8 +265,8 @@ def penalty(gain_db, current_ma, area_um2):
 
 
 def snap(vector):
-    """A candidate vector (fingers, finger width, length index, feed length) as a drawable size."""
-    fingers = int(round(vector[0]))
+    """A candidate vector (fingers of a half, finger width, length index, feed length) as a drawable size."""
+    fingers = 2 * int(round(vector[0]))
     finger = round(float(vector[1]) * 100) / 100
     length = LENGTHS_UM[int(round(vector[2]))]
     feed = round(float(vector[3]) * 2) / 2
@@ -286,7 +300,7 @@ def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, p
 
 
 def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
-    bounds = [FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
+    bounds = [HALF_FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
     vector, best, count = search(lambda vector: model.score(snap(vector)), bounds, [True, False, True, False],
                                  seed, generations, population, progress)
     return snap(vector), best, count
@@ -336,10 +350,16 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=GENERATIONS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--report", type=Path, help="also write what is printed to this markdown file")
+    parser.add_argument("--round", type=int, help="with --report: the round of the sizing loop, where round 1 starts "
+                                                  "the report and each later one is added to it")
     args = parser.parse_args(argv)
+
+    if args.round is not None and not args.report:
+        parser.error("--round goes with --report")
 
     started = time.process_time()
     try:
+        before = earlier(args.report, args.round) if args.report else ""
         design = netlist.load(args.design)
         model = Model(design)
         chosen, best, count = size(model, args.seed, args.generations, progress=show_progress)
@@ -358,10 +378,46 @@ def main(argv=None):
     print("\n".join(worst_lines))
     print(cost)
     if args.report:
-        command = "lemur-quad size " + " ".join(argv if argv is not None else sys.argv[1:])
-        text = ["# Switch sizing", "",
-                f"Generated by {GENERATOR} with `{command}`. The figures are the model's predictions over the "
-                "27-point grid, with the swing and current that the LO path delivers after extraction.", "",
-                summary + ".", "", *lines, "", *(f"- {line}" for line in worst_lines), f"- {cost}", ""]
-        args.report.write_text("\n".join(text))
+        command = "lemur-quad size " + shlex.join(argv if argv is not None else sys.argv[1:])
+        body = [summary + ".", "", *lines, "", *(f"- {line}" for line in worst_lines), f"- {cost}", ""]
+        if args.round is None:
+            body = [f"Made with `{command}`.", "", *body]
+        else:
+            body = section(args.round, command, model.drive, size_of(design), chosen, body)
+        report(args.report, before, body)
     return 0
+
+
+def section(number, command, drive, before, chosen, body):
+    """One round of the sizing loop: its command, the extracted drive rows it read, and what it chose."""
+    moved = "The sizes did not move." if chosen == before else (
+        f"The sizes moved from W {before.width_um:g} um, L {before.length_um:g} um, {before.fingers} fingers and a "
+        f"{before.feed_um:g} um replica feed.")
+    rows = ["| corner | switch W (um) | swing (mV peak) | current (mA) |", "|---|---|---|---|"]
+    rows += [f"| {fields[0]} | {fields[4]} | {fields[5]} | {fields[6]} |" for fields in drive.extracted_rows]
+    notes = " and ".join(f"`{note}`" for note in drive.notes) or "no command line"
+    return [f"## Round {number}", "", f"Made with `{command}`. The extracted rows of the drive table were written "
+            f"by {notes}.", "", *rows, "", moved, "", *body]
+
+
+def earlier(path, number):
+    """What a round of the sizing loop follows in the report: nothing for round 1 or no round, else the report of
+    exactly the rounds before it."""
+    if number is None or number == 1:
+        return ""
+    if number < 1:
+        raise SizingError(f"round {number} is not a round of the sizing loop")
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    if f"\n## Round {number - 1}\n" not in text:
+        raise SizingError(f"{path} holds no round {number - 1} to follow")
+    if f"\n## Round {number}\n" in text:
+        raise SizingError(f"{path} holds round {number} already")
+    return text
+
+
+def report(path, before, body):
+    """Write the sizing report, or add a round to the text of the rounds before it."""
+    head = ["# Switch sizing", "",
+            f"Generated by {GENERATOR}. The figures are the model's predictions over the 27-point grid, with the "
+            "swing and current that the LO path delivers after extraction.", ""]
+    Path(path).write_text(before.rstrip("\n") + "\n\n" + "\n".join(body) if before else "\n".join([*head, *body]))

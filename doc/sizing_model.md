@@ -31,10 +31,12 @@ fundamental and the higher IM3 product. P1dB is found by bisection to 0.05 dB be
 |---|---|
 | Ron and Cgg of the switch | lookup tables in `data/lut/`, by process, temperature and length |
 | gate DC | replica diode curves in `data/lut/replica_*.csv`, solved against the feed resistor at 260 ohm/sq |
-| LO swing and current | `data/lo_path/drive.csv`: the LO path bench at switch widths of 10, 20 and 40 um, and the delivered swing and current after extraction at the committed width |
+| LO swing and current | `data/lo_path/drive.csv`: the LO path bench at switch widths of 10, 20 and 40 um, and the delivered swing and current after extraction at the width of the extracted layout |
 
 The swing at a width W is A0 / (1 + k W), fitted to the bench rows of each sign-off
-corner, times the share of the swing that survived extraction at that corner. A longer
+corner, times the share of the swing that survived extraction at that corner. That share,
+and the current that the extracted layout adds, are taken against the fit at the extracted
+width, so the model gives back the extracted run's own figures at that width. A longer
 gate counts as a wider one in proportion to its Cgg per um. A grid point takes the
 sign-off corners of its own process, interpolated in temperature where there are two
 (ss), and scales the swing and the current with its supply. The area estimate is the box
@@ -45,9 +47,11 @@ set the layout's width and height.
 ## Search
 
 The search is scipy's differential evolution with seed 7, 20 generations and a
-population of 6 per variable, over the fingers (2 to 12, whole), the finger width (4.5 to
+population of 6 per variable, over the fingers (2 to 12, even), the finger width (4.5 to
 5.5 um, because the tables hold Cgg of 5 um fingers), the length (0.13 to 0.25 um in
-10 nm steps) and the feed resistor length (10 to 80 um in 0.5 um steps). It maximises the
+10 nm steps) and the feed resistor length (10 to 80 um in 0.5 um steps). The layout draws
+each switch as two halves of equal fingers and refuses an odd count, so the search runs
+over the fingers of one half (1 to 6). It maximises the
 worst IIP3 over the 27 grid points, and each estimate past its bound costs 100 dB per dB
 of gain under the -6 dB floor, per mA over 6 mA and per 1000 um2 over 20000 um2. The
 floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
@@ -63,8 +67,25 @@ floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
   about 0 dBm is optimistic
 - the gate's own response: the gate is a sine of the delivered swing about the replica's
   DC, where the split-gate inverter drives a waveform nearer a square
+- the resistance of the RF and IF wiring, which the report Wiring resistance of the
+  switches reads from the extracted netlist of the whole signoff run of the 18 um
+  switches: 10.9 ohm from the pins to M1 and M4, and 18.4 ohm to M2 and M3, mostly
+  because IFN's route past the devices on the axis is longer than IFP's (8.8 against
+  3.9 ohm)
+
+Lumped into the source in that report, the wiring lowers the model's gain by 0.54 to
+0.57 dB, which puts it 0.43 to 0.52 dB under the bench, and raises its IIP3 by 0.35 to
+0.38 dB. The wiring resistance therefore does not explain why the mirror layout's IIP3 on
+the extracted netlist lies 0.60 to 1.53 dB under the model (report Model against the
+benches, section iip3). The layout before the mirror had more of it, 20.7 to 21.9 ohm at
+the 9.68 um switches, against 11.9 and 18.9 ohm in the mirror layout at the same sizes.
 
 ## Checks
 
 `reports/width_sweep.md` sets the model's gain and IIP3 beside the conversion and
 two-tone benches on the schematic at switch widths of 10 to 60 um, at tt and ss_hot_low.
+
+The extracted rows of the drive table come from the conversion bench on the layout of the
+committed sizes once the sizing loop has stopped, so at those sizes the model gives back
+the extracted swing and current. The extracted current rows of the report Model against
+the benches then agree by construction.

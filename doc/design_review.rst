@@ -189,8 +189,10 @@ Third review
        check``, the last step of ``make test``) holds its mirror with the nets renamed
        by this map, tested in ``tests/test_mirror_check.py`` with planted cases on a
        copy of the built GDS. After extraction the feedthrough reads -100.0 dB at the
-       worst corner and -62.0 dB over the 40 samples (the whole ``signoff run`` of the
-       two-core CI on commit 1ebc1ee).
+       worst corner and -62.0 dB over the 40 samples with 9.68 um switches (the whole
+       ``signoff run`` of the two-core CI on commit 1ebc1ee), and -90.2 dB and -58.1 dB
+       with the 18 um switches of the sizing on this layout (the whole ``signoff run``
+       on commit d6665b0).
    * - R10
      - A net that swaps with its twin cannot touch the axis, yet every switch of a
        common-centroid quad has a half on each side, so GP, GN, RFP and RFN must cross
@@ -215,10 +217,13 @@ Third review
        OP to IFP alone reads -38.12 dB on the schematic at tt, which puts the -40 dB
        row near 3 fF. The capacitance part of ``lemur-quad check`` holds the twins of
        the extracted netlist, tested in ``tests/test_twin_capacitance.py`` (R9's two
-       cases among them). On the extracted netlist with 3.76 fF added from OP to IFP
-       the summed injection implies -37.7 dB against -38.6 dB from the bench
+       cases among them). On the extracted netlist of the 9.68 um switches with 3.76 fF
+       added from OP to IFP the summed injection implied -37.7 dB against -38.6 dB from
+       the bench
        (``tests/test_layout_check.py::test_planted_coupling_implies_the_bench_within_two_decibels``).
-       On the mirror layout itself it implies -93.5 dB against -102.6 dB, a listed miss
+       On the mirror layout itself it implies -93.5 dB against -102.6 dB (9.68 um) and
+       -92.4 dB against -90.0 dB (18 um, ``make check`` on the run of commit d6665b0),
+       a listed miss
        (``test_real_layout_implies_the_bench_within_two_decibels``, a strict expected
        failure), because the matched couplings no longer carry what is left.
    * - R12

@@ -13,9 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
-sys.path.insert(0, str(ROOT / "studies"))
 from lemur_quad import corners, netlist, optimise, switch  # noqa: E402
-from feedthrough_paths import PathsError, cards, net_of, value  # noqa: E402
+from lemur_quad.injection import InjectionError, cards, net_of, value  # noqa: E402
 
 # switch: rf net, if net, gate net
 SWITCHES = {"M1": ("RFP", "IFP", "GP"), "M2": ("RFN", "IFN", "GP"), "M3": ("RFP", "IFN", "GN"),
@@ -51,7 +50,7 @@ def read(text, source="netlist"):
                 raise WiringError(f"{source} line {number}: a resistor needs two nodes and a value: {line.strip()!r}")
             try:
                 resistors.append((nodes[0], nodes[1], value(nodes[2])))
-            except PathsError as error:
+            except InjectionError as error:
                 raise WiringError(f"{source} line {number}: {error}") from None
         elif head.startswith("x") and len(nodes) == 5 and nodes[4] == "sg13_lv_nmos":
             drain, gate, source_node = nodes[0], nodes[1], nodes[2]

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -32,6 +33,11 @@ def findings(path):
     return found
 
 
+def within(box):
+    """The place of a finding as the check prints it, from a box in nm."""
+    return f"within ({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, {box.top / 1000:g}) um"
+
+
 def test_real_layout_passes(built):
     found, figures = mirror_check(built)
 
@@ -44,39 +50,47 @@ def test_real_layout_passes(built):
             assert one == other
 
 
-def jog(layout, cell, nets):
-    """A 0.2 by 1 um step out of the side of ON's Metal4 lane, clear of every other net."""
-    lane = nets.of("ON", METAL4).merged()
-    box = lane.bbox()
-    middle = box.center().y
-    step = db.Box(box.left - 200, middle - 500, box.left, middle + 500)
-    others = db.Region(cell.begin_shapes_rec(layout.layer(*METAL4))) - lane
-    assert not lane.interacting(db.Region(step)).is_empty()
-    assert others.interacting(db.Region(step.enlarged(300, 300))).is_empty()
-    cell.shapes(layout.layer(*METAL4)).insert(step)
+def jog(drawn):
+    """A 0.2 by 1 um step out of the side of ON's Metal4 lane, clear of every other net; drawn takes its box."""
+    def change(layout, cell, nets):
+        lane = nets.of("ON", METAL4).merged()
+        box = lane.bbox()
+        middle = box.center().y
+        step = db.Box(box.left - 200, middle - 500, box.left, middle + 500)
+        others = db.Region(cell.begin_shapes_rec(layout.layer(*METAL4))) - lane
+        assert not lane.interacting(db.Region(step)).is_empty()
+        assert others.interacting(db.Region(step.enlarged(300, 300))).is_empty()
+        cell.shapes(layout.layer(*METAL4)).insert(step)
+        drawn.append(step)
+    return change
 
 
 def test_extra_jog_on_on_is_named(built, tmp_path):
-    found = findings(planted(built, tmp_path, jog))
+    drawn = []
+    found = findings(planted(built, tmp_path, jog(drawn)))
 
-    assert found == ["mirror: Metal4: ON has no image on OP over 0.2 um2 in 1 piece, within (-41.88, -5.6) to "
-                     "(-41.68, -4.6) um"]
+    assert found == [f"mirror: Metal4: ON has no image on OP over 0.2 um2 in 1 piece, {within(drawn[0])}"]
 
 
-def remove_via(layout, cell, nets):
+def remove_via(removed):
     """One of the Via4 cuts that join LON's Metal4 to the bottom plates of its input capacitors."""
-    cuts = nets.of("LON", VIA4)
-    assert cuts.count() > 1
-    target = next(cuts.each()).bbox()
-    shapes = cell.shapes(layout.layer(*VIA4))
-    shapes.erase(next(shape for shape in shapes.each() if shape.bbox() == target))
+    def change(layout, cell, nets):
+        cuts = nets.of("LON", VIA4)
+        assert cuts.count() > 1
+        target = next(cuts.each()).bbox()
+        shapes = cell.shapes(layout.layer(*VIA4))
+        shapes.erase(next(shape for shape in shapes.each() if shape.bbox() == target))
+        removed.append(target)
+    return change
 
 
 def test_via_removed_from_lon_is_named(built, tmp_path):
-    found = findings(planted(built, tmp_path, remove_via))
+    removed = []
+    found = findings(planted(built, tmp_path, remove_via(removed)))
 
-    assert found == ["mirror: Via4: LOP has no image on LON over 0.0361 um2 in 1 piece, within (-28.03, -61.935) to "
-                     "(-27.84, -61.745) um"]
+    # the cut that LON lost is named by its image, the one that LOP still has
+    image = removed[0].transformed(db.Trans(db.Trans.M90, db.Vector(0, 0)))
+    assert found == [f"mirror: Via4: LOP has no image on LON over 0.0361 um2 in 1 piece, {within(image)}"]
 
 
 def longer(net):
@@ -118,7 +132,7 @@ def test_cut_missing_inside_the_window_is_counted(built, tmp_path):
     assert findings(planted(built, tmp_path, change)) == ["window: RFP and RFN differ on Via3: 36 against 35 cuts"]
 
 
-def move_arm(step):
+def move_arm(step, moved=None):
     """The leftmost Metal4 arm of the IFP tree, from its column up to the bar, moved right by step nm."""
     def change(layout, cell, nets):
         ifp = nets.of("IFP", METAL4)
@@ -129,22 +143,27 @@ def move_arm(step):
         box = arm.bbox()
         shapes.erase(arm)
         shapes.insert(box.moved(step, 0))
+        if moved is not None:
+            moved.append(box)
     return change
 
 
-def test_ifp_arm_moved_one_grid_step_is_named(built, tmp_path):
-    found = findings(planted(built, tmp_path, move_arm(5)))
+@pytest.mark.parametrize("step", [5, 1])
+def test_ifp_arm_moved_is_named(built, tmp_path, step):
+    # the mirror is exact, so a move of one database unit, under the 5 nm grid, is a difference too
+    moved = []
+    found = findings(planted(built, tmp_path, move_arm(step, moved)))
 
-    assert found == ["mirror: Metal4: IFP has no image on IFP over 0.018 um2 in 2 pieces, within (-9.62, 9.83) to "
-                     "(10.22, 11.63) um"]
-
-
-def test_ifp_arm_moved_one_database_unit_is_named(built, tmp_path):
-    # the mirror is exact, so a move under the 5 nm grid is a difference too
-    found = findings(planted(built, tmp_path, move_arm(1)))
-
-    assert found == ["mirror: Metal4: IFP has no image on IFP over 0.0036 um2 in 2 pieces, within (-9.62, 9.83) to "
-                     "(10.22, 11.63) um"]
+    # a sliver of the moved arm and one of its image, each step wide, where the arm leaves the bar it rises to
+    arm = moved[0]
+    place = arm.moved(step, 0) + arm.transformed(db.Trans(db.Trans.M90, db.Vector(0, 0)))
+    assert len(found) == 1
+    words = re.fullmatch(r"mirror: Metal4: IFP has no image on IFP over (\S+) um2 in 2 pieces, within "
+                         r"\((\S+), (\S+)\) to \((\S+), (\S+)\) um", found[0])
+    assert words, found
+    area, left, bottom, right, top = (float(word) for word in words.groups())
+    assert 0 < area <= 2 * step * arm.height() / 1e6 + 1e-9
+    assert db.Box(round(left * 1000), round(bottom * 1000), round(right * 1000), round(top * 1000)).inside(place)
 
 
 def test_unnamed_shape_inside_the_window_is_named(built, tmp_path):

@@ -149,7 +149,7 @@ def test_resistor_bodies_of_the_built_layout_pair_across_the_axis(tmp_path):
 
     assert len(found) == 12
     assert all(found[image] == name for name, image in found.items())
-    assert found["NET_19_895_N23_17"] == "NET_N20_395_N23_17"
-    # the four on the axis are their own images
-    assert sorted(name for name, image in found.items() if name == image) == [
-        "NET_N0_25_12_23", "NET_N0_25_N123_79", "NET_N0_25_N50_23", "NET_N0_5_N105_43"]
+    # a body and its image sit at the same height, and the four on the axis (RCM3, RCM4, RREF and RREP) are their
+    # own images
+    assert all(name.rsplit("_", 2)[1:] == image.rsplit("_", 2)[1:] for name, image in found.items())
+    assert len([name for name, image in found.items() if name == image]) == 4

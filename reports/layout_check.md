@@ -31,6 +31,26 @@ The check prints the implied figure and does not hold it, and
 `test_real_layout_implies_the_bench_within_two_decibels` in `tests/test_layout_check.py`
 stands as a strict expected failure.
 
+## At the 18 um switches
+
+The sizing on the mirror layout moved the switches to 18 um in 4 fingers. `lemur-quad
+check` on the GDS of commit 42b8b23 with the extracted netlist and the tt record of the
+whole `signoff run signoff/passive_mixer.toml -j 4` on commit d6665b0 (the same layout)
+found nothing in 1.6 s.
+
+| Part | Result |
+|---|---|
+| guard ring, mirror, window | no gap, no difference, the window's figures as above |
+| capacitance | 54 net pairs against their images, none past its bound |
+| nearest its bound | C(RFN, VSS) 4.9488 fF against C(RFP, VSS) 4.9833 fF, 0.0346 fF apart where 0.0500 fF is allowed |
+| summed LO-side injection | 0.175 uA |
+| feedthrough that the injection implies | -92.4 dB |
+| bench, last 20 periods of the tt record | -90.0 dB |
+
+The implied figure is 2.4 dB from the bench here, still outside the 2 dB of the test,
+which stays a strict expected failure. The planted cases below were run at the 9.68 um
+switches, and their places move with the sizes.
+
 ## Planted coupling
 
 Design review R11 reads 3.76 fF from OP to IFP alone at -38.1 dB on the schematic. The

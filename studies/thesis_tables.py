@@ -1,4 +1,5 @@
-"""Extract Tables 2, 4, 5, 6, 7 and 8 of the thesis on a 5 GHz WLAN passive mixer from its text into data/thesis/."""
+"""Extract Tables 2 to 8 of the thesis on a 5 GHz WLAN passive mixer, and the RF interconnection of its section 4.2.2,
+from its text into data/thesis/."""
 
 import re
 import sys
@@ -7,10 +8,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from lemur_quad.thesis import GENERATOR, MARKER, TABLES  # noqa: E402
+from lemur_quad.thesis import GENERATOR, INTERCONNECT, INTERCONNECT_HEADER, MARKER, TABLES  # noqa: E402
 
 EXPONENT = {"": 0, "n": -9, "p": -12, "f": -15}
 TOKEN = re.compile(r"(-?\d+(?:\.\d+)?)([npf]?)(\*?)")
+
+# a row of Table 3 names its part in words, then a capacitance in fF and a resistance in ohm, either as a dash
+PART = re.compile(r"\s*(\S.*?)\s+(-|\d+(?:\.\d+)?fF)\s+(-|\d+(?:\.\d+)?\s*\u03a9)\s*")
+RF_INTERCONNECT = re.compile(r"The RF\s+interconnection will have a capacitance to ground of (\d+(?:\.\d+)?)fF and a series"
+                             r"\s+resistance of (\d+(?:\.\d+)?) \u03a9")
 
 # the thesis's footnote sits between the rows and the caption of Table 7
 FOOTNOTE_LINES = 5
@@ -22,6 +28,8 @@ class ExtractError(ValueError):
 
 def parse_row(line, table):
     """The fields of one row as text in the columns' units, or None if the line is no row of this table."""
+    if table.columns[0].text:
+        return parse_part(line)
     tokens = line.split()
     if len(tokens) != len(table.columns):
         return None
@@ -35,6 +43,22 @@ def parse_row(line, table):
         if column.adjustable:
             flags.append("1" if found[3] else "0")
     return values + flags
+
+
+def parse_part(line):
+    """A row of Table 3 as its part, fF and ohm, with the thesis's dash (no such element) as 0."""
+    found = PART.fullmatch(line)
+    if not found:
+        return None
+    values = ["0" if field == "-" else re.sub(r"\s*(fF|\u03a9)$", "", field) for field in found.group(2, 3)]
+    return [found[1]] + values
+
+
+def interconnect(text):
+    found = RF_INTERCONNECT.findall(text)
+    if len(found) != 1:
+        raise ExtractError(f"section 4.2.2: {len(found)} sentences give the RF interconnection, expected 1")
+    return list(found[0])
 
 
 def extract(text):
@@ -69,6 +93,7 @@ def extract(text):
         second = [_key(TABLES[performance], row) for row in tables[performance]]
         if first != second:
             raise ExtractError(f"{performance}: bond inductance, L and C differ from {match}")
+    tables[INTERCONNECT] = [interconnect(text)]
     return tables
 
 
@@ -81,11 +106,19 @@ def write(tables, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, rows in tables.items():
+        if name == INTERCONNECT:
+            lines = [f"{MARKER} from the thesis on a 5 GHz WLAN passive mixer, section 4.2.2 "
+                     "(the RF interconnection of the co-package design); do not edit", ",".join(INTERCONNECT_HEADER)]
+            lines += [",".join(row) for row in rows]
+            (folder / f"{name}.csv").write_text("\n".join(lines) + "\n", encoding="utf-8")
+            continue
         table = TABLES[name]
         lines = [f"{MARKER} from the thesis on a 5 GHz WLAN passive mixer, "
                  f"Table {table.number} ({table.title}); do not edit"]
         if any(column.adjustable for column in table.columns):
             lines.append("# an adjusted flag of 1 is the thesis's asterisk: a calculated value adjusted for a good match")
+        if any(column.text for column in table.columns):
+            lines.append("# a 0 is the thesis's dash: the part has no such element")
         lines.append(",".join(table.header))
         lines += [",".join(row) for row in rows]
         (folder / f"{name}.csv").write_text("\n".join(lines) + "\n", encoding="utf-8")

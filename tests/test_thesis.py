@@ -102,5 +102,38 @@ def test_short_table_fails():
 
 def test_missing_caption_fails():
     rows = "\n".join(ROWS)
-    with pytest.raises(thesis_tables.ExtractError, match="Table 4 .*0 captions"):
+    with pytest.raises(thesis_tables.ExtractError, match="Table 3 .*0 captions"):
         thesis_tables.extract(f"{rows}\n\nTable 2 Performance versus transistor width.\n")
+
+
+def test_parts_of_table_3():
+    assert thesis_tables.parse_part("Bondpad on chip 81fF -") == ["Bondpad on chip", "81", "0"]
+    assert thesis_tables.parse_part("Interconnect 200x10μm 24fF 0.7 Ω") == ["Interconnect 200x10μm", "24", "0.7"]
+    assert thesis_tables.parse_part("Vias - 1Ω") == ["Vias", "0", "1"]
+    assert thesis_tables.parse_part("Bondpad on chip 81pF -") is None
+
+
+def test_rf_interconnect_sentence():
+    sentence = ("The RF \ninterconnection will have a capacitance to ground of 6fF and a series \n"
+                "resistance of 1.175 Ω. For the IF")
+    assert thesis_tables.interconnect(sentence) == ["6", "1.175"]
+    with pytest.raises(thesis_tables.ExtractError, match="0 sentences"):
+        thesis_tables.interconnect(sentence.replace("6fF", "6 fF"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("6,1.175", "6,"),
+    lambda text: text.replace("6,1.175", "6,-1.175"),
+    lambda text: text.replace("c_ff,r_ohm", "c_pf,r_ohm"),
+    lambda text: text + "7,2\n",
+])
+def test_garbled_interconnect_fails(tmp_path, change):
+    (tmp_path / "rf_interconnect.csv").write_text(change((DATA / "rf_interconnect.csv").read_text()))
+    with pytest.raises(thesis.ThesisError):
+        thesis.interconnect(tmp_path)
+
+
+def test_empty_part_name_fails(tmp_path):
+    folder = garble(tmp_path, "table3", lambda text: text.replace("Vias,0,1", ",0,1"))
+    with pytest.raises(thesis.ThesisError, match="empty"):
+        thesis.read(folder, "table3")

@@ -18,6 +18,7 @@ class Column:
     name: str
     prefix: str = ""
     adjustable: bool = False
+    text: bool = False
 
     @property
     def flag(self):
@@ -48,6 +49,8 @@ TABLES = {table.name: table for table in (
     Table(2, "Performance versus transistor width", 4,
           (Column("width_um"), Column("gain_db"), Column("noise_1khz_nv", "n"), Column("noise_10mhz_nv", "n"),
            Column("iip3_db"))),
+    Table(3, "Capacitances and resistances for parts", 4,
+          (Column("part", text=True), Column("c_ff", "f"), Column("r_ohm"))),
     Table(4, "Inductor data at 5.25GHz", 5,
           (Column("nominal_nh", "n"), Column("xl_ohm"), Column("rl_ohm"), Column("inductance_nh", "n"))),
     Table(5, "On-chip RF matchnet values", 12,
@@ -76,6 +79,7 @@ def read(folder, name):
     if not records or records[0] != table.header:
         found = ",".join(records[0]) if records else "nothing"
         raise ThesisError(f"{path}: header is {found}, expected {','.join(table.header)}")
+    texts = {column.name for column in table.columns if column.text}
     rows = []
     for number, record in enumerate(records[1:], start=1):
         if len(record) != len(table.header):
@@ -86,6 +90,11 @@ def read(folder, name):
                 if field not in ("0", "1"):
                     raise ThesisError(f"{path}: row {number}, {key} is {field!r}, expected 0 or 1")
                 row[key] = field == "1"
+                continue
+            if key in texts:
+                if not field.strip():
+                    raise ThesisError(f"{path}: row {number}, {key} is empty")
+                row[key] = field
                 continue
             try:
                 value = float(field)
@@ -98,3 +107,28 @@ def read(folder, name):
     if len(rows) != table.rows:
         raise ThesisError(f"{path}: {len(rows)} rows, the thesis's Table {table.number} has {table.rows}")
     return rows
+
+
+# the co-package design's RF interconnection, given in the text of section 4.2.2 and in no table
+INTERCONNECT = "rf_interconnect"
+INTERCONNECT_HEADER = ["c_ff", "r_ohm"]
+
+
+def interconnect(folder):
+    """Capacitance to ground (fF) and series resistance (ohm) of the co-package RF interconnection."""
+    path = Path(folder) / f"{INTERCONNECT}.csv"
+    if not path.is_file():
+        raise ThesisError(f"{path}: no such table; it is made by {GENERATOR}")
+    lines = path.read_text(encoding="utf-8").splitlines()
+    if not lines or not lines[0].startswith(MARKER):
+        raise ThesisError(f"{path}: does not begin with the generator's line ({MARKER})")
+    records = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    if len(records) != 2 or records[0] != INTERCONNECT_HEADER or len(records[1]) != 2:
+        raise ThesisError(f"{path}: expected the header {','.join(INTERCONNECT_HEADER)} and one row of two numbers")
+    try:
+        values = [float(field) for field in records[1]]
+    except ValueError:
+        values = [math.nan]
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ThesisError(f"{path}: {','.join(records[1])} are not two positive numbers")
+    return dict(zip(INTERCONNECT_HEADER, values))

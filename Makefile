@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis package clean
 
 all: mixer
 
@@ -77,6 +77,11 @@ lut: | $(TOOL)
 
 match-thesis: | $(TOOL)
 	python3 studies/match_vs_thesis.py
+
+# outside ci, after make mixer: the package bench on the extracted netlist of the last signoff run, with a fixed
+# count of parallel ngspice runs (JOBS=n changes it)
+package: | $(TOOL)
+	lemur-quad package --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf build

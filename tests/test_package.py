@@ -154,3 +154,19 @@ def test_match_reflection_at_the_pins_below_15_db(tmp_path, given):
     path, _ = package.simulate(package.deck(IDEAL, parts), tmp_path / "match")
     found = package.single(path, given.load_ohm).impedance
     assert package.reflection_db(parts, found, given.source) < -15
+
+
+def test_gains_of_the_ideal_mixer_against_hand(tmp_path, given):
+    # with the source straight at the pins a side sees 25 ohm and the DC block; the ideal quad passes 2/pi of
+    # the pin voltage to 10 MHz, so the IF power over the available power is (4/pi^2) |Zin / (Zin + Zs)|^2 400 / 2000
+    path, _ = package.simulate(package.deck(IDEAL, []), tmp_path / "reference")
+    found = package.single(path, given.load_ohm)
+    zin = hand_impedance()
+    share = abs(zin / (zin + given.source)) ** 2
+    assert found.pin_gain_db == pytest.approx(20 * math.log10(2 / math.pi), abs=0.02)
+    assert found.power_gain_db == pytest.approx(10 * math.log10(4 / math.pi ** 2 * share * 400 / 2000), abs=0.02)
+
+
+def test_two_tone_reading_needs_the_post(tmp_path):
+    with pytest.raises(package.PackageError, match="no post.log"):
+        package.two_tone_reading(tmp_path)

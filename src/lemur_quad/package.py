@@ -3,21 +3,21 @@ sections 4.1 and 4.2, at its twelve bond inductances."""
 
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import lmatch, ngspice, spectrum, thesis
+from . import kit, lmatch, ngspice, spectrum, thesis
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "signoff" / "passive_mixer" / "netlists" / "passive_mixer.spice"
 CONVERSION = ROOT / "build" / "signoff" / "passive_mixer" / "spec" / "conversion" / "tt"
+TWO_TONE = ROOT / "build" / "signoff" / "passive_mixer" / "spec" / "two_tone" / "tt"
 CONDITIONS = ROOT / "benches" / "mixer_conditions.inc"
 THESIS = ROOT / "data" / "thesis"
 RUNS = ROOT / "build" / "package"
@@ -35,8 +35,10 @@ TWO_TONE_DBM = -20.0
 TWO_TONE_SETTLE = "40n"
 STEP = "4p"
 JOBS = 2
-# the reference probe and signoff's conversion run must give the same impedance within this share
+# the reference probe and signoff's conversion run must give the same impedance within this share, and the
+# bench's reading of signoff's two-tone record the same IIP3 as that bench's post within this many dB
 REFERENCE_SHARE = 0.01
+READING_DB = 0.001
 FIGURES = "figures.txt"
 
 
@@ -204,13 +206,11 @@ def side_lines(parts, side):
     return lines, node
 
 
-def deck(netlist, parts, two_tone=False, cell="passive_mixer"):
+def deck(netlist, parts, two_tone=False, cell="passive_mixer", windows=1):
     """A single-tone deck at -30 dBm or a two-tone deck at -20 dBm per tone, with the parts on each side."""
-    from . import kit
-
     power = TWO_TONE_DBM if two_tone else SINGLE_DBM
     lines = [f"* package bench, {'two tones' if two_tone else 'one tone'} at {power:g} dBm", *kit.model_lines("tt"),
-             ".temp 27", f".include {Path(netlist).resolve()}", f".param power_dbm={power:g} windows=1",
+             ".temp 27", f".include {Path(netlist).resolve()}", f".param power_dbm={power:g} windows={windows}",
              f".include {CONDITIONS.resolve()}", f".param max_step={STEP}"]
     if two_tone:
         lines += [f".param settle={TWO_TONE_SETTLE}", f".param first_hz={TONES[0]:g} second_hz={TONES[1]:g}",
@@ -238,11 +238,12 @@ class Tone:
     power_gain_db: float
 
 
-def single(path, load_ohm):
-    """Per-side impedance at the pins, gain at the pins and gain from the source's available power, last window."""
+def single(path, load_ohm, back=0):
+    """Per-side impedance at the pins, gain at the pins and gain from the source's available power, over the last
+    window or, with back=1, the window before it."""
     record = spectrum.read_raw(path)
     length = spectrum.WINDOW
-    start = record.time[-1] - length
+    start = record.time[-1] - (back + 1) * length
 
     def at(name, frequency=RF_HZ):
         return spectrum.tone(record.time, record[name], frequency, start, length)
@@ -259,11 +260,12 @@ def single(path, load_ohm):
                 float(10 * math.log10(delivered / available)))
 
 
-def intercept(path):
-    """IIP3 from the available power per tone, as the two-tone bench reads it, over the last window."""
+def intercept(path, back=0):
+    """IIP3 from the available power per tone, as the two-tone bench reads it, over the last window or the one
+    before it."""
     record = spectrum.read_raw(path)
     length = spectrum.WINDOW
-    start = record.time[-1] - length
+    start = record.time[-1] - (back + 1) * length
     emf = spectrum.amplitudes(record.time, record["sourcep"] - record["sourcen"], TONES, start, length)
     powers = [spectrum.available_dbm(amplitude) for amplitude in emf]
     if abs(powers[0] - powers[1]) > 0.01:
@@ -371,6 +373,19 @@ def run_point(case, bond_nh, netlist, given, runs):
     return point
 
 
+def settling(case, bond_nh, netlist, given, runs):
+    """The match and two-tone runs of one point with two windows each; the figures of both windows."""
+    folder = Path(runs) / f"settling_{folder_name(case, bond_nh)}"
+    probe, first = simulate(deck(netlist, network(case, bond_nh, given)), folder / "probe")
+    parts = network(case, bond_nh, given, design(case, bond_nh, single(probe, given.load_ohm).impedance, given))
+    with ThreadPoolExecutor(2) as pool:
+        matched = pool.submit(simulate, deck(netlist, parts, windows=2), folder / "match")
+        two = pool.submit(simulate, deck(netlist, parts, two_tone=True, windows=2), folder / "two_tone")
+        (matched, second), (two, third) = matched.result(), two.result()
+    windows = [(single(matched, given.load_ohm, back), intercept(two, back)) for back in (1, 0)]
+    return windows, first + second + third
+
+
 @dataclass
 class Reference:
     """The bench's probe with the source straight at the pins, as in signoff's conversion run, beside that run."""
@@ -417,6 +432,20 @@ def check_reference(found):
         raise PackageError(f"the reference probe reads {text(found.probe)} ohm and signoff's conversion run "
                            f"{text(found.conversion)} ohm, {100 * found.share:.2f}% apart (at most "
                            f"{100 * REFERENCE_SHARE:g}%)")
+
+
+def two_tone_reading(folder=TWO_TONE):
+    """IIP3 as this bench reads signoff's two-tone record at tt, and as that bench's post printed it."""
+    folder = Path(folder)
+    post = (folder / "post.log").read_text() if (folder / "post.log").is_file() else ""
+    printed = re.findall(r"(?m)^iip3_dbm = (\S+)$", post)
+    if len(printed) != 1:
+        raise PackageError(f"{folder}: no post.log with one iip3_dbm line, so no two-tone run of signoff to compare with")
+    own = intercept(folder / "two_tone_low.raw")
+    if not abs(own - float(printed[0])) <= READING_DB:
+        raise PackageError(f"{folder}: this bench reads IIP3 {own:.4f} dBm from the record and the two-tone post "
+                           f"printed {float(printed[0]):.4f} dBm (at most {READING_DB:g} dB apart)")
+    return own, float(printed[0])
 
 
 def children_cpu():
@@ -511,17 +540,19 @@ def kept(earlier):
     return "\n" + earlier[found.start():] if found else ""
 
 
-def render(points, found, record, rows, given):
+def render(points, found, record, rows, given, reading):
     by_case = {case: sorted((point for point in points if point.case == case), key=lambda point: point.bond_nh)
                for case in CASES}
     matched = [point.matched for point in points]
     moves = [100 * point.move for point in points]
     cpu_min = record["cpu_s"] / 60
+    netlist = Path(record["netlist"])
+    netlist = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
     lines = [
         "# Package bench",
         "",
         f"Generated by `{record['command']}` (src/lemur_quad/package.py) at commit {record['commit']}, on the extracted "
-        f"netlist `{record['netlist']}` of the last signoff run, at tt (mos_tt, typical resistors and MIM, 27 C, "
+        f"netlist `{netlist}` of the last signoff run, at tt (mos_tt, typical resistors and MIM, 27 C, "
         f"1.2 V). Do not edit this part. The bench keeps the sections from the trends on when it runs again.",
         "",
         "The bench puts the mixer behind the package of the thesis on a 5 GHz WLAN passive mixer, sections 4.1 and "
@@ -546,7 +577,9 @@ def render(points, found, record, rows, given):
         "## Method",
         "",
         "Each point takes three transient runs at a maximum step of 4 ps, each read over one 100 ns window after "
-        f"the settling time (20 ns, or {TWO_TONE_SETTLE}s for two tones, as in the shared conditions).",
+        "the settling time (20 ns, or 40 ns for two tones, as in the shared conditions). The node after each DC "
+        "block has no DC path once the match C is in place, so a 1 Mohm resistor to ground gives it one, which "
+        "changes the 25 ohm that the node sees by 25 ppm.",
         "",
         "| Run | Network | Drive | Figures |",
         "|---|---|---|---|",
@@ -612,6 +645,11 @@ def render(points, found, record, rows, given):
         "",
         f"They differ by {100 * found.share:.2f}%, against the {100 * REFERENCE_SHARE:g}% that the bench allows.",
         "",
+        "The IIP3 reading is held against the two-tone bench of signoff. This bench reads signoff's record "
+        f"`{TWO_TONE.relative_to(ROOT)}/two_tone_low.raw` as {reading[0]:.4f} dBm, and that bench's post printed "
+        f"{reading[1]:.4f} dBm. The gain from the available power is held against a hand calculation on an ideal "
+        "mixer in `tests/test_package.py`.",
+        "",
         "## Gain and IIP3 against the thesis",
         "",
         "The thesis's figures are printed as comparison only. Its mixer is a 0.35 um design with its own input "
@@ -651,10 +689,15 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(RUNS), help="run folders, one for each run")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report and plot again from the run folders of an earlier sweep")
+    parser.add_argument("--settling", nargs=2, metavar=("CASE", "LBOND_NH"),
+                        help="run one point's match and two-tone runs with two windows each and print both windows' "
+                        "figures, instead of the sweep")
     parser.add_argument("-o", "--output", default=str(REPORT))
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if options.settling:
+        return trust(options)
     command = f"{COMMAND} --jobs {options.jobs}"
     try:
         if options.report_only:
@@ -662,7 +705,7 @@ def main(argv=None):
         else:
             points, found, record = sweep(options.netlist, options.runs, options.jobs, command)
         check_reference(found)
-        text_out = render(points, found, record, thesis_rows(), conditions())
+        text_out = render(points, found, record, thesis_rows(), conditions(), two_tone_reading())
         output = Path(options.output)
         text_out += kept(output.read_text()) if output.is_file() else ""
         plot(points, thesis_rows(), output.with_suffix(".png"))
@@ -679,4 +722,23 @@ def main(argv=None):
     print(f"wrote {output} and {output.with_suffix('.png')}")
     print(f"sweep CPU {record['cpu_s']:.0f} s ({record['cpu_s'] / 60:.1f} min), ngspice analysis {record['analysis_s']:.0f} s, "
           f"wall {record['wall_s']:.0f} s with {record['jobs']} parallel runs")
+    return 0
+
+
+def trust(options):
+    case, bond = options.settling
+    try:
+        if not Path(options.netlist).is_file():
+            raise PackageError(f"{options.netlist}: no extracted netlist; run make mixer first, whose signoff run writes it")
+        windows, seconds = settling(case, float(bond), options.netlist, conditions(), options.runs)
+    except (PackageError, ValueError, thesis.ThesisError, lmatch.MatchError, ngspice.NgspiceError,
+            spectrum.MeasureError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 2
+    for name, (tone, iip3) in zip(("previous window", "last window"), windows):
+        print(f"{name:16} Zin {text(tone.impedance, 2)} ohm  gain {tone.power_gain_db:.4f} dB  "
+              f"at the pins {tone.pin_gain_db:.4f} dB  IIP3 {iip3:.4f} dBm")
+    (before, before_iip3), (after, after_iip3) = windows
+    print(f"moves: gain {abs(after.power_gain_db - before.power_gain_db):.4f} dB, IIP3 {abs(after_iip3 - before_iip3):.4f} dB, "
+          f"Zin {100 * abs(after.impedance / before.impedance - 1):.3f}%; CPU of the analyses {seconds:.0f} s")
     return 0

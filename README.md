@@ -179,6 +179,14 @@ the conversion and two-tone posts of a signoff run folder and writes
 quad model's gain and IIP3 beside the benches, without and with that resistance.
 CI runs none of these studies.
 
+`lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
+behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at
+its twelve bond inductances, at tt, and writes `reports/package.md` and its plot. It
+fails when that netlist, or signoff's conversion and two-tone runs at tt, are missing.
+With `--report-only` it writes the report again from the run folders in `build/package/`,
+and `--settling CASE LBOND_NH` runs one point's match and two-tone runs with two windows
+each and prints the figures of both windows. CI runs neither.
+
 ## Tools
 
 The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the IHP

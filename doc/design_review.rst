@@ -240,4 +240,9 @@ Third review
      - low
      - Gain and IIP3 are referred to the source's available power beside the thesis,
        and a gain at the pins is labelled as such.
-     - Not built yet (``lemur_quad:package_bench`` in ``signoff/pending``).
+     - ``make package`` (``lemur-quad package``) prints both gains and IIP3 beside the
+       thesis's Tables 6 and 8 in ``reports/package.md``. The sweep at commit fc20538
+       read -8.76 to -9.12 dB from the available power and -3.85 to -4.19 dB at the
+       pins. The gains' definitions are held against a hand calculation on an ideal
+       mixer (``tests/test_package.py::test_gains_of_the_ideal_mixer_against_hand``),
+       and the input impedance against signoff's conversion run at tt in the report.

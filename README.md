@@ -48,6 +48,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
+| `make package` | after `make mixer`, outside CI: the package bench (`lemur-quad package`) on the extracted netlist at tt, on-chip and co-package at the thesis's twelve bond inductances, into `reports/package.md` and its plot (two parallel ngspice runs unless `JOBS=n`) |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
@@ -177,6 +178,14 @@ the conversion and two-tone posts of a signoff run folder and writes
 `reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the
 quad model's gain and IIP3 beside the benches, without and with that resistance.
 CI runs none of these studies.
+
+`lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
+behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at
+its twelve bond inductances, at tt, and writes `reports/package.md` and its plot. It
+fails when that netlist, or signoff's conversion and two-tone runs at tt, are missing.
+With `--report-only` it writes the report again from the run folders in `build/package/`,
+and `--settling CASE LBOND_NH` runs one point's match and two-tone runs with two windows
+each and prints the figures of both windows. CI runs neither.
 
 ## Tools
 

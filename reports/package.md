@@ -134,7 +134,9 @@ The IIP3 level follows from the match by hand. With signoff's shared source at t
 
 ## Against the design review
 
-Design review R13 quotes a per-side input impedance of 206 - j53 ohm at tt on the schematic, matches with L of 1.6 to 2.6 nH and C of 196 to 598 fF, a move of 1.0 to 3.4% with the match in place, and -4.4 to -4.6 dB at the pins against about -8.4 dB from the available power. On the extracted netlist of this run the impedance has a real part of 122 to 127 ohm and an imaginary part of -79 to -84 ohm, and signoff's conversion run agrees, so L (1.28 to 1.97 nH) and C (217 to 918 fF) differ, the impedance moves 0.4 to 1.7%, and the gain reads -3.85 to -4.19 dB at the pins and -8.76 to -9.12 dB from the available power. The two gains differ by about 5 dB here and by about 4 dB in R13. The schematic was not run here, so the cause of the different impedance is not established.
+Design review R13 quotes a per-side input impedance of 206 - j53 ohm at tt on the schematic, matches with L of 1.6 to 2.6 nH and C of 196 to 598 fF, a move of 1.0 to 3.4% with the match in place, and -4.4 to -4.6 dB at the pins against about -8.4 dB from the available power. On the extracted netlist of this run the impedance has a real part of 122 to 127 ohm and an imaginary part of -79 to -84 ohm, and signoff's conversion run agrees, so L (1.28 to 1.97 nH) and C (217 to 918 fF) differ, the impedance moves 0.4 to 1.7%, and the gain reads -3.85 to -4.19 dB at the pins and -8.76 to -9.12 dB from the available power. The two gains differ by about 5 dB here and by about 4 dB in R13.
+
+Most of the difference comes from the wider switches and the wiring. R13 read the schematic of the 9.68 um switches. The schematic of the present 18 um switches, run with `signoff sim signoff/passive_mixer.toml conversion --corner tt --schematic --samples 0` at commit df3f811 and read with this bench's hand calculation from the pin voltage, gives 167.41 - j65.56 ohm a side. The wider switches lower the real part from 206 to 167 ohm, and the extracted wiring's capacitance at the pins takes it on to 126.5 - j82.4 ohm. The share of each was not separated further.
 
 ## Settling and budget
 

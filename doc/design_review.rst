@@ -72,9 +72,10 @@ First review
        the closing note of each issue that changes a bench. The P1dB search is
        ``benches/compression.py``, at most six runs a corner, tested by
        ``tests/test_compression.py::test_search_closes_a_quarter_db_within_six_runs``.
-       The corner and L-match faults are in ``signoff/passive_mixer.toml``, and the
-       half-width, IF-route and metal1 faults are not built yet. The noise bench runs at
-       tt only, as the row ``nf_dsb`` names.
+       All five faults are in ``signoff/passive_mixer.toml``, the half-width fault
+       aimed at ``lo_feedthrough_corners`` (four feedthrough runs). The three layout
+       faults took about 1 CPU-minute in the faults check of the run named under R12.
+       The noise bench runs at tt only, as the row ``nf_dsb`` names.
    * - R4
      - In the design review's estimate every grid point running every row costs 203
        CPU-minutes (421 with NF), more than one issue can hold.
@@ -233,7 +234,13 @@ Third review
      - The fault is planted after the mirror on M1 alone, with its outline and pins
        kept, and its test reads M1 at half width and M4 at full width in the extracted
        netlist. About -36 dB is expected.
-     - Not built yet (``lemur_quad:fault_half_width_switch`` in ``signoff/pending``).
+     - The fault ``half_width_switch`` in ``signoff/passive_mixer.toml``.
+       ``tests/test_layout_faults.py::test_half_width_fault_narrows_m1_alone`` finds
+       M1 at 9 um and M4 at 18 um in the faulted copy's extracted netlist, and
+       ``test_clean_copy_has_both_switches_at_full_width`` 18 um for both. The faulted
+       copy reads -36.03, -36.25, -36.57 and -35.91 dB at tt, ss_hot_low, ss_cold_low
+       and ff_cold_high, so the row fails at every corner (``signoff run
+       signoff/passive_mixer.toml --only spec,faults -j 1`` on commit 7532e38).
    * - R13
      - The package bench first printed gain at the pins, about 4 dB above the thesis's
        gain from the source's available power.

@@ -130,6 +130,38 @@ and the feedthrough it implies, by the model of the LO feedthrough paths report.
 figure is printed and not held, because it misses the bench by 9 dB on the mirror layout
 (the layout check report).
 
+### Planted faults
+
+Signoff's faults check plants each fault of `signoff/passive_mixer.toml` in a copy of
+the project and its build, and the fault must fail the item named below. The first lines
+of each patch and script say that it is a deliberate test bug.
+
+| Fault | Planted by | Must fail |
+|---|---|---|
+| M1 alone at half width in the schematic and the layout | `tests/faults/half_width_switch.patch`, then the schematic and GDS rebuilt | `spec:lo_feedthrough_corners` |
+| IFP's Metal4 wire on the axis cut 1 um above the bar over the ring | `tests/faults/open_if_route.py` on the GDS | `lvs` |
+| a floating Metal1 square 0.14 um from the guard ring, under the kit's 0.18 um space | `tests/faults/cut_metal1_space.py` on the GDS | `drc` (M1.b) |
+| min and max swapped in the corner reduction | `tests/faults/corner_minmax_swap.patch` | `tests/test_corners.py` |
+| the sign of the match reactance flipped | `tests/faults/match_reactance_sign.patch` | `tests/test_lmatch.py` |
+
+M1 and M4 are mirror images, so a switch narrowed before the mirror narrows both, and
+the two cancel at the IF port. The patch therefore narrows M1's two halves after the
+mirror, with a narrower PCell at the same places and on the same strips, so that the
+routes still land and LVS passes. `tests/test_layout_faults.py` applies it to a copy,
+extracts that copy with `signoff extract` and finds M1 at 9 um and M4 at 18 um, against
+18 um for both in a clean copy. It also holds each GDS script to the one shape that it
+changes.
+
+In `signoff run signoff/passive_mixer.toml --only spec,faults -j 1` on commit 7532e38,
+the faulted copy read the LO feedthrough below against the -40 dB limit. The IF cut left
+the switches' IFP side as a net of its own in LVS, and the Metal1 square gave one M1.b
+violation and nothing else. The three faults took 44 s, 0.5 s and 15 s in their checks,
+on one core.
+
+| Corner | tt | ss_hot_low | ss_cold_low | ff_cold_high |
+|---|---|---|---|---|
+| LO feedthrough with M1 at half width (dB) | -36.03 | -36.25 | -36.57 | -35.91 |
+
 ## Benches
 
 Every mixer bench takes its supply, LO, 50 ohm source, 1 kohm load and 4 ps maximum step

@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove corners lo-path lut match-thesis clean
 
 all: mixer
 
@@ -66,6 +66,10 @@ prove: | $(TOOL)
 	lemur-quad prove --schematic build/prove_schematic --extracted build/signoff/$(CELL) \
 	  --schematic-command "signoff sim signoff/$(CELL).toml conversion two_tone compression --schematic --samples 0" \
 	  --extracted-command "signoff run signoff/$(CELL).toml"
+
+# outside ci: the grid and the crossings on the extracted netlist, JOBS parallel runs (default 2) in each signoff sim
+corners: gds | $(TOOL)
+	python3 studies/corner_grid.py --jobs $(or $(JOBS),2)
 
 lo-path: | $(TOOL)
 	python3 studies/lo_path.py

@@ -24,11 +24,15 @@ def read(report_path):
     spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
     if not spec:
         raise TimesError(f"{report_path}: the report has no spec check, so no bench ran")
+    return runs(report_path.parent / "spec")
 
+
+def runs(spec):
+    """The CPU seconds of each bench's runs in a spec folder of signoff, by bench, with the corner or sample of each."""
     # one folder per bench, one per corner or sample below it, and a command bench's own runs one level deeper
-    points = sorted(path for path in (report_path.parent / "spec").glob("*/*") if path.is_dir())
+    points = sorted(path for path in Path(spec).glob("*/*") if path.is_dir())
     if not points:
-        raise TimesError(f"{report_path.parent / 'spec'}: no bench runs")
+        raise TimesError(f"{spec}: no bench runs")
     times = defaultdict(list)
     for point in points:
         logs = [log for log in [point / "run.log", *sorted(point.glob("*/run.log"))] if log.is_file()]

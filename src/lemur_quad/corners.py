@@ -14,6 +14,7 @@ class Corner:
     process: str
     vdd: float
     temperature: float
+    passives: str = "typ"
 
 
 # the locked sign-off corners, as the specification names them
@@ -36,6 +37,14 @@ def grid_name(process, temperature, vdd):
 
 GRID = tuple(Corner(grid_name(process, temperature, vdd), process, vdd, temperature)
              for process in PROCESSES for temperature in TEMPERATURES for vdd in SUPPLIES)
+
+# the crossings run outside CI with every bench; passives names the corner of both the resistors and the MIM
+# capacitors, bcs being the kit's low-value (fast) one and wcs its high-value (slow) one
+CROSSINGS = (
+    Corner(grid_name("ff", 125, 1.08), "ff", 1.08, 125),
+    Corner(grid_name("ss", 27, 1.2) + "_res_cap_bcs", "ss", 1.2, 27, "bcs"),
+    Corner(grid_name("ff", 27, 1.2) + "_res_cap_wcs", "ff", 1.2, 27, "wcs"),
+)
 
 
 def worst(values, sense, corners=None):

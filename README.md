@@ -44,6 +44,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | Target | Job |
 |---|---|
 | `make lo-path` | the LO buffer bench at the four sign-off corners |
+| `make corners` | outside CI: the conversion and feedthrough benches on the extracted netlist at the 27 grid points and the full bench set at the three crossings, into `reports/corners.md` (`JOBS=n` sets the parallel runs, default 2) |
 | `make check` | after `make test` or a whole sign-off run: the layout check (`lemur-quad check`) of the built GDS, with the extracted netlist and the feedthrough record at tt of that run |
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |

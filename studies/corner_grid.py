@@ -30,6 +30,7 @@ GENERATOR = "studies/corner_grid.py"
 GRID_BENCHES = ("conversion", "feedthrough")
 CROSSING_BENCHES = ("two_tone", "compression")
 HEADER = ["row", "where", "value", "unit", "netlist"]
+BUDGET_MINUTES = 60
 
 
 @dataclass(frozen=True)
@@ -247,7 +248,10 @@ def render(values, verdicts, run, times, bounds=frozenset()):
         f"({', '.join(str(core) for core in run['cores'])}) and {run['cpu'] / 60:.1f} CPU-minutes, counting every "
         f"process that it started (signoff, the extraction, the post scripts and ngspice). Of these, "
         f"{cpu_seconds / 60:.1f} minutes are ngspice's analysis time, by bench below. The machine was shared with "
-        "other runs.",
+        "other runs. "
+        + (f"This is within the budget of {BUDGET_MINUTES} CPU-minutes for the command."
+           if run["cpu"] <= BUDGET_MINUTES * 60 else
+           f"This is over the budget of {BUDGET_MINUTES} CPU-minutes for the command."),
         "",
         bench_times.table(times),
         "",

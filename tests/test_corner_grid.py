@@ -197,6 +197,17 @@ def test_report_tables_every_point(tmp_path):
     assert "| conversion_gain | at least -7 dB | -5.00 dB |" in text
     assert "No point misses a row" in text
     assert "10.0 min of wall time on 2 cores (2, 3) and 20.0 CPU-minutes" in text
+    assert "within the budget of 60 CPU-minutes" in text
+
+
+def test_report_says_when_the_run_is_over_its_budget(tmp_path):
+    work = make_work(tmp_path / "work", passing())
+    run = json.loads((work / "run.json").read_text())
+    (work / "run.json").write_text(json.dumps(run | {"cpu": 3600.5}))
+    output = tmp_path / "corners.md"
+    corner_grid.main(["--report", "--work", str(work), "-o", str(output)])
+    assert "60.0 CPU-minutes" in output.read_text()
+    assert "over the budget of 60 CPU-minutes" in output.read_text()
 
 
 def test_report_with_a_miss_names_it_and_fails(tmp_path):

@@ -4,7 +4,8 @@ import sys
 
 COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut",
             "replica": "lemur_quad.replica", "match": "lemur_quad.lmatch", "size": "lemur_quad.optimise",
-            "prove": "lemur_quad.prove", "check": "lemur_quad.layout.check"}
+            "prove": "lemur_quad.prove", "check": "lemur_quad.layout.check",
+            "size-vco": "lemur_quad.vco_sizing"}
 
 
 def main(argv=None):

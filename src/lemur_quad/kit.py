@@ -12,6 +12,19 @@ CAPACITOR = "cap_cmim"
 
 RPPD_OHM_PER_SQUARE = 260.0
 CMIM_FF_PER_UM2 = 1.5
+
+# rppd and cap_cmim model cards: sheet resistance at each resistor corner, temperature coefficients about 27 C,
+# the contact resistance of each end (ohm um over the width) and the drawn width's offset; the mim's perimeter
+# capacitance and its area scale at each capacitor corner
+RPPD_SHEET_OHM = {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_END_OHM_UM = 35.0
+RPPD_END_TC1 = -950e-6
+RPPD_WIDTH_OFFSET_UM = 0.006
+CMIM_FF_PER_UM = 0.04
+CMIM_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
+CMIM_MIN_SIDE_UM = 1.14
 MIN_GATE_LENGTH_UM = 0.13
 MAX_VDD = 1.32
 

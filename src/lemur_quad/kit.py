@@ -25,6 +25,9 @@ RPPD_WIDTH_OFFSET_UM = 0.006
 CMIM_FF_PER_UM = 0.04
 CMIM_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
 CMIM_MIN_SIDE_UM = 1.14
+# an off sg13_lv_nmos seen from its drain at 0 V, gate, source and bulk grounded, per um of single-finger width:
+# an AC run at 5.24 GHz and mos_tt gave 0.52 fF for 0.5 um and 1.02 fF for 1 um
+NMOS_OFF_DRAIN_FF_PER_UM = 1.0
 MIN_GATE_LENGTH_UM = 0.13
 MAX_VDD = 1.32
 

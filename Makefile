@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove lo-path lut match-thesis vco vco-cells clean
 
 all: mixer
 
@@ -33,13 +33,16 @@ $(TOOL): pyproject.toml
 netlist: cells/$(CELL).spice fresh
 
 # ci builds only this copy, so that the committed netlist is compared and never rewritten
-fresh: build/cells/$(CELL).spice
+fresh: build/cells/$(CELL).spice build/cells/ring_vco.spice
 
 cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py | $(TOOL)
 	lemur-quad netlist $(DESIGN) -o $@
 
 build/cells/$(CELL).spice: $(DESIGN) src/lemur_quad/netlist.py | $(TOOL)
 	lemur-quad netlist $(DESIGN) -o $@
+
+build/cells/ring_vco.spice: design/ring_vco.toml src/lemur_quad/netlist.py src/lemur_quad/ring_vco.py | $(TOOL)
+	lemur-quad netlist design/ring_vco.toml -o $@
 
 gds: build/gds/$(CELL).gds
 
@@ -77,6 +80,17 @@ lut: | $(TOOL)
 
 match-thesis: | $(TOOL)
 	python3 studies/match_vs_thesis.py
+
+# the ring vco on its schematic: sizing, netlist, and the tuning bench at the four sign-off corners
+vco: | $(TOOL)
+	lemur-quad size-vco design/ring_vco.toml
+	lemur-quad netlist design/ring_vco.toml -o cells/ring_vco.spice
+	$(MAKE) build/cells/ring_vco.spice
+	signoff sim signoff/ring_vco.toml tuning --schematic $(if $(JOBS),-j $(JOBS))
+
+# the unloaded delay cells and the whole block at the ends of its range, which calibrate the sizing model
+vco-cells: | $(TOOL)
+	python3 studies/vco_cells.py $(if $(JOBS),--jobs $(JOBS)) --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -140,6 +140,12 @@ def test_a_silent_point_inside_the_band_voids_the_tuning_gain():
         oscillation.kvco_deviation(points)
 
 
+def test_a_silent_point_between_the_band_and_its_outer_neighbour_voids_the_tuning_gain():
+    points = line(0, [0.3, 0.35, 0.4, 0.45, 0.5], 5.16e9, 0.3e9) + [Point(0, 0.0, 5.05e9), Point(0, 0.2, None, "silent")]
+    with pytest.raises(TuningError, match="0.2 V inside the band's span does not oscillate"):
+        oscillation.kvco_deviation(points)
+
+
 def test_band_edges_covered_only_just():
     assert oscillation.covers(5.14e9, 5.35e9)
     assert not oscillation.covers(5.1401e9, 5.35e9)

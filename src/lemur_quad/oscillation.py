@@ -114,8 +114,13 @@ def kvco_deviation(points, band=BAND, least=MIN_POINTS_IN_BAND):
     chosen = inside(ordered, band)
     if len(chosen) < least:
         raise TuningError(f"{len(chosen)} points inside {band[0] / 1e9:g}-{band[1] / 1e9:g} GHz, {least} needed")
-    span = [point for point in ordered if chosen[0].vctrl <= point.vctrl <= chosen[-1].vctrl]
-    silent = [point for point in span if not point.oscillates]
+    # the span reaches out to the oscillating neighbours outside the band, so a silent stretch at an edge voids it too
+    heard = [point for point in ordered if point.oscillates]
+    before = [point for point in heard if point.vctrl < chosen[0].vctrl]
+    after = [point for point in heard if point.vctrl > chosen[-1].vctrl]
+    low = before[-1].vctrl if before else chosen[0].vctrl
+    high = after[0].vctrl if after else chosen[-1].vctrl
+    silent = [point for point in ordered if not point.oscillates and low < point.vctrl < high]
     if silent:
         raise TuningError(f"VCTRL {', '.join(f'{point.vctrl:.4g}' for point in silent)} V inside the band's span "
                           "does not oscillate")

@@ -380,6 +380,7 @@ class Verdict:
     bank_range: float
     spread: float
     end_margin: float
+    loop_gain: float = 0.0
 
     @property
     def valid(self):
@@ -387,7 +388,7 @@ class Verdict:
                 and self.bank_range > self.spread)
 
 
-def judge(model, size, found_points):
+def judge(model, found_points, size):
     """The least coverage margin over the points and where, the largest step, the bank's least range at the middle
     of VCTRL, and the cell's spread there at the middle code."""
     verdicts = _evaluate(model, found_points, [size.load_um], [size.varactor_um], [size.unit_um], size.bits, size.control_top_v)
@@ -441,16 +442,20 @@ def _evaluate_loads(model, found_points, loads, varactors, units, bits, top):
     spread = middle_code.max(axis=3) / middle_code.min(axis=3)
     ends = (np.minimum(fast_end[..., 0] / high_edge, low_edge / slow_end[..., -1]) - 1).min(axis=3)
 
+    # the pair's gm R by the square law, 2 swing / Vov, at the weakest point
+    gain = np.array([min(2 / model.bias(point.corner, point.resistor, length)[3] for point in found_points)
+                     for length in loads])
     verdicts = []
     for i, j, k in np.ndindex(least.shape):
         verdicts.append(Verdict(Size(loads[i], varactors[j], units[k], bits, top), float(least[i, j, k]),
                                 found_points[worst[i, j, k]].name, float(step[i, j, k]), float(bank_range[i, j, k]),
-                                float(spread[i, j, k]), float(ends[i, j, k])))
+                                float(spread[i, j, k]), float(ends[i, j, k]), float(gain[i])))
     return verdicts
 
 
 def size(model, found_points=None, progress=None):
-    """The valid size with the fewest bits, then the widest least coverage margin, then the smallest bank."""
+    """The valid size with the fewest bits, then the largest loop gain at the weakest point, which sets the swing
+    into the buffer, then the widest least coverage margin, then the smallest bank."""
     found_points = found_points or points()
     best, count = None, 0
     for bits in BITS:
@@ -459,8 +464,12 @@ def size(model, found_points=None, progress=None):
             count += len(verdicts)
             valid = [verdict for verdict in verdicts if verdict.valid]
             if valid:
-                chosen = max(valid, key=lambda verdict: (round(verdict.margin, 3), -verdict.size.unit_um, -verdict.size.varactor_um))
-                if best is None or chosen.margin > best.margin:
+                def rank(verdict):
+                    return (round(verdict.loop_gain, 2), round(verdict.margin, 3), -verdict.size.unit_um,
+                            -verdict.size.varactor_um)
+
+                chosen = max(valid, key=rank)
+                if best is None or rank(chosen) > rank(best):
                     best = chosen
             if progress:
                 progress(bits, top, len(valid), best)
@@ -513,7 +522,8 @@ def main(argv=None):
         design = netlist.load(args.design)
         model = Model(design)
         chosen, count = size(model, progress=lambda bits, top, valid, best: print(
-            f"{bits} bits, VCTRL to {top:g} V: {valid} valid sizes" + (f", best margin so far {best.margin:.1%}" if best else ""),
+            f"{bits} bits, VCTRL to {top:g} V: {valid} valid sizes" + (f", best so far: loop gain {best.loop_gain:.2f}, margin "
+                                                                 f"{best.margin:.1%}" if best else ""),
             flush=True))
         write(args.output or args.design, chosen.size, Path(args.design).read_text())
     except (SizingError, netlist.DesignError, lut.TableError, corners.CornerError, kit.KitError) as error:
@@ -523,7 +533,8 @@ def main(argv=None):
     found = chosen.size
     print(f"load l {found.load_um:g} um, varactor w {found.varactor_um:g} um, unit {found.unit_um:g} um square, "
           f"{found.bits} bits, VCTRL 0 to {found.control_top_v:g} V")
-    print(f"least coverage margin {chosen.margin:.2%} at {chosen.worst}; largest step {chosen.step:.2%}; "
+    print(f"least loop gain {chosen.loop_gain:.2f}; least coverage margin {chosen.margin:.2%} at {chosen.worst}; "
+          f"largest step {chosen.step:.2%}; "
           f"bank range {chosen.bank_range:.3f} against a spread of {chosen.spread:.3f}; room at the bank's ends "
           f"{chosen.end_margin:.1%}")
     print(f"delay factor {model.delay_factor:.3f}, overdrive factor {model.overdrive_factor:.3f}, parasitic share "

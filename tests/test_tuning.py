@@ -1,0 +1,146 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lemur_quad import corners, netlist, ngspice, oscillation, spectrum
+from lemur_quad.oscillation import Point
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("tuning", ROOT / "benches" / "tuning.py")
+tuning = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tuning)
+spec = importlib.util.spec_from_file_location("vco_cells", ROOT / "studies" / "vco_cells.py")
+vco_cells = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco_cells)
+
+
+class Runner:
+    """The bench's runner with an analytic ring in place of ngspice: f = top / (1 + step x code) x (1 + tune x vctrl)."""
+
+    def __init__(self, top=4.9e9, step=0.03, tune=0.12, silent=(), amplitude=0.35):
+        self.top, self.step, self.tune, self.silent, self.amplitude = top, step, tune, silent, amplitude
+        self.points, self.extras, self.seconds = {}, {}, 0.0
+
+    def frequency(self, code, vctrl):
+        if any(code == silent_code and low <= vctrl <= high for silent_code, low, high in self.silent):
+            return None
+        return self.top / (1 + self.step * code) * (1 + self.tune * vctrl)
+
+    def __call__(self, code, vctrl):
+        return self.many([(code, vctrl)])[0].frequency
+
+    def many(self, pairs):
+        found = []
+        for code, vctrl in pairs:
+            key = (code, round(vctrl, 6))
+            if key not in self.points:
+                frequency = self.frequency(code, vctrl)
+                self.points[key] = Point(code, vctrl, frequency, "" if frequency else "does not oscillate (test)")
+                self.extras[key] = (self.amplitude, 0.015) if frequency else None
+                self.seconds += 10.0
+            found.append(self.points[key])
+        return found
+
+
+def test_figures_come_from_one_code_with_enough_points_in_the_band():
+    runner = Runner()
+    figures, notes = tuning.tune(runner, 4, 0.0, 1.0)
+    code = figures["code"][0]
+    assert figures["covered"][0] == 1
+    assert all(key[0] == code for key in runner.points if 0 < key[1] < 1)
+    assert figures["f_low_ghz"][0] == pytest.approx(runner.frequency(code, 0.0) / 1e9)
+    assert figures["f_high_ghz"][0] == pytest.approx(runner.frequency(code, 1.0) / 1e9)
+    assert figures["points_in_band"][0] >= oscillation.MIN_POINTS_IN_BAND
+    assert figures["lo_amplitude_mv"][0] == pytest.approx(350)
+    assert figures["lo_frequency_ghz"][0] == pytest.approx(5.24, rel=2e-3)
+    assert notes == []
+    assert len(runner.points) <= 5 + 6 + tuning.COARSE + tuning.IN_BAND + tuning.EXTRA + 1
+
+
+def test_no_covering_code_still_prints_every_figure_with_a_note(capsys):
+    runner = Runner(top=5.4e9, tune=0.02)
+    figures, notes = tuning.tune(runner, 4, 0.0, 1.0)
+    tuning.show(figures, notes, runner)
+    printed = capsys.readouterr().out
+    assert figures["covered"][0] == 0
+    assert any("no code covers the band" in note for note in notes)
+    for name in ("f_low_ghz", "f_high_ghz", "kvco_deviation_pct", "lo_amplitude_mv"):
+        assert f"\n{name} = " in "\n" + printed
+    assert "kvco_deviation_pct = nan" in printed
+    assert figures["f_low_ghz"][0] > 5.14 or figures["f_high_ghz"][0] < 5.35
+
+
+def test_a_silent_point_in_the_band_is_never_read_as_a_frequency(capsys):
+    probe = Runner()
+    code = tuning.tune(probe, 4, 0.0, 1.0)[0]["code"][0]
+    runner = Runner(silent=[(code, 0.3, 0.6)])
+    figures, notes = tuning.tune(runner, 4, 0.0, 1.0)
+    tuning.show(figures, notes, runner)
+    printed = capsys.readouterr().out
+    assert figures["code"][0] == code
+    assert "kvco_deviation_pct = nan" in printed
+    assert "does not oscillate" in printed
+    assert "f_low_ghz = 0" not in printed
+
+
+def test_a_ring_that_never_starts_prints_nan_and_never_zero(capsys):
+    runner = Runner(silent=[(code, -1, 2) for code in range(16)])
+    figures, notes = tuning.tune(runner, 4, 0.0, 1.0)
+    tuning.show(figures, notes, runner)
+    printed = capsys.readouterr().out
+    for name in ("f_low_ghz", "f_high_ghz", "kvco_deviation_pct", "lo_amplitude_mv"):
+        assert f"{name} = nan" in printed
+
+
+def test_deck_ties_the_code_and_loads_the_mixer(tmp_path):
+    text = tuning.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 4, 0b1010, 0.45)
+    assert "vb0 b0 0 0" in text and "vb1 b1 0 {vdd}" in text and "vb2 b2 0 0" in text and "vb3 b3 0 {vdd}" in text
+    assert "xvco vctrl b0 b1 b2 b3 lop lon vdd vss ring_vco" in text
+    assert "xmixer rfp rfn lop lon ifp ifn vdd vss passive_mixer" in text
+    assert "vctrl vctrl 0 0.45" in text
+    assert f"tran 1e-12 {tuning.STOP:.4g} 0 1e-12" in text
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / tuning.RAW
+    path.write_bytes(b"Title: x\nNo. Variables: 3\nBinary:\n\x00\x01")
+    with pytest.raises(spectrum.MeasureError):
+        tuning.read_point(path, 0, 0.5)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(spectrum.MeasureError, match="no such raw file"):
+        tuning.read_point(tmp_path / tuning.RAW, 0, 0.5)
+
+
+def test_command_without_signoff_settings_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tuning.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no header, netlist, out" in done.stderr
+
+
+def test_frequency_of_a_real_ring_agrees_with_the_fft_of_its_record(tmp_path):
+    # the unloaded core of the design at tt, 4 ns: crossings against the peak of a zero-padded FFT of the same record
+    design = netlist.load(ROOT / "design" / "ring_vco.toml")
+    lines, outputs, kick = vco_cells.cml_ring(design, 0)
+    deck = vco_cells.deck(lines, outputs, kick, corners.SIGNOFF[0], "res_typ").replace(f"{vco_cells.STOP:g} 0", "4e-09 0")
+    ngspice.batch(deck, tmp_path, "ring.raw", name="ring")
+    record = spectrum.read_raw(tmp_path / "ring.raw")
+    signal = record[outputs[0]] - record[outputs[1]]
+    found = oscillation.measure(record.time, signal, 1e-9)
+
+    step = 0.5e-12
+    grid = np.arange(found.start, found.stop, step)
+    values = np.interp(grid, record.time, signal)
+    values = (values - values.mean()) * np.hanning(values.size)
+    bins = np.abs(np.fft.rfft(values, 64 * values.size))
+    peak = np.fft.rfftfreq(64 * values.size, step)[np.argmax(bins)]
+    assert peak == pytest.approx(found.frequency, rel=0.01)
+    assert 5e9 < found.frequency < 15e9

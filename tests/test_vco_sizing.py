@@ -90,7 +90,7 @@ def test_missing_calibration_fails(tmp_path):
 def test_garbled_calibration_fails(tmp_path):
     path = tmp_path / "rows.csv"
     lines = calibration_text().splitlines()
-    path.write_text("\n".join(lines[:3] + ["tt,res_typ,5,fast,1,1,24,1,0.85"]) + "\n")
+    path.write_text("\n".join(lines[:3] + ["tt,res_typ,5,fast,1,1,24,1,0.85,96"]) + "\n")
     with pytest.raises(SizingError, match="not a row of numbers"):
         vco_sizing.calibration(path)
     path.write_text("\n".join(lines[2:]) + "\n")
@@ -101,7 +101,7 @@ def test_garbled_calibration_fails(tmp_path):
 def test_calibration_of_other_sizes_is_refused(tmp_path):
     path = tmp_path / "rows.csv"
     path.write_text(calibration_text().replace(",24,1,", ",12,1,"))
-    with pytest.raises(SizingError, match="12 um pairs"):
+    with pytest.raises(SizingError, match="pairs, loads and tails of 12, 1"):
         vco_sizing.Model(netlist.load(DESIGN), calibration_path=path)
 
 

@@ -89,7 +89,8 @@ def bank_ff(unit_um, switch_um, bits, code, capacitor):
     return code * unit + (2 ** bits - 1 - code) * off
 
 
-COLUMNS = ["corner", "resistor", "extra_ff", "frequency_ghz", "current_ma", "swing_mv", "pair_w_um", "load_w_um", "load_l_um"]
+COLUMNS = ["corner", "resistor", "extra_ff", "frequency_ghz", "current_ma", "swing_mv", "pair_w_um", "load_w_um", "load_l_um",
+           "tail_w_um"]
 
 
 @dataclass(frozen=True)
@@ -106,6 +107,7 @@ class Calibration:
     pair_w_um: float
     load_w_um: float
     load_l_um: float
+    tail_w_um: float
 
 
 def calibration(path=CALIBRATION):
@@ -206,10 +208,12 @@ class Model:
         self.tables = tables or {name: lut.load(name) for name in lut.CORNERS}
         self._bias, self._curves = {}, {}
         found = calibration(calibration_path)
-        if found.pair_w_um != design["pair"]["w_um"] or found.load_w_um != design["load"]["w_um"]:
-            raise SizingError(f"{calibration_path}: the runs had {found.pair_w_um:g} um pairs and {found.load_w_um:g} um "
-                              f"loads, the design {design['pair']['w_um']:g} and {design['load']['w_um']:g} um; run "
-                              "python3 studies/vco_cells.py again")
+        had = (found.pair_w_um, found.load_w_um, found.tail_w_um)
+        wanted = (design["pair"]["w_um"], design["load"]["w_um"], design["tail"]["w_um"])
+        if had != wanted:
+            raise SizingError(f"{calibration_path}: the runs had pairs, loads and tails of {', '.join(f'{value:g}' for value in had)} "
+                              f"um, the design {', '.join(f'{value:g}' for value in wanted)} um; run python3 "
+                              "studies/vco_cells.py again")
         self.delay_factor, self.overdrive_factor, self.parasitic_share, self.load_scale = self._fit(
             found, loaded_calibration(loaded_path))
 

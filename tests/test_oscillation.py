@@ -205,10 +205,19 @@ def test_a_code_that_misses_by_a_step_leaves_a_gap():
     assert any("no code covers the band" in note for note in choice.notes)
 
 
-def test_a_silent_fastest_code_is_reported_and_not_covered():
-    choice = oscillation.choose_code(Bank(6.0e9, 0.04, 0.12, silent={0}), 32, 0.0, 0.8)
+def test_a_silent_fastest_code_is_stepped_over_with_a_note():
+    bank = Bank(6.0e9, 0.04, 0.12, silent={0, 1})
+    choice = oscillation.choose_code(bank, 32, 0.0, 0.8)
+    assert choice.covered
+    assert oscillation.covers(bank(choice.code, 0.0), bank(choice.code, 0.8))
+    assert choice.notes[:2] == ["code 0 does not oscillate at VCTRL 0 V and 0.8 V",
+                                "code 1 does not oscillate at VCTRL 0 V and 0.8 V"]
+
+
+def test_more_silent_codes_than_may_be_stepped_over_are_not_covered():
+    choice = oscillation.choose_code(Bank(6.0e9, 0.04, 0.12, silent=set(range(oscillation.SILENT_CODES + 1))), 32, 0.0, 0.8)
     assert not choice.covered
-    assert "does not oscillate" in choice.notes[0]
+    assert f"code {oscillation.SILENT_CODES}, the fastest that was tried, does not oscillate" in choice.notes[-1]
 
 
 def test_too_slow_everywhere_is_reported():

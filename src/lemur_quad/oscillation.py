@@ -11,6 +11,8 @@ BAND = (5.14e9, 5.35e9)
 CENTRE = 5.24e9
 PERIODS = 20
 MIN_POINTS_IN_BAND = 5
+# codes at the fast end of the bank that may be stepped over when the ring does not oscillate there
+SILENT_CODES = 3
 
 # a differential swing under this is taken for a ring that has stopped, whatever its crossings say
 MIN_AMPLITUDE = 0.02
@@ -159,7 +161,7 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
     frequency_at(code, vctrl) gives Hz, or None where the ring does not oscillate. The frequency must fall as the
     code rises. The search takes the highest code whose fast end reaches the band's top by bisection, then up to
     neighbours codes below it, and of those that cover the band it keeps the one whose span is centred nearest the
-    centre frequency.
+    centre frequency. Up to SILENT_CODES codes at the fast end that do not oscillate are stepped over, with a note.
     """
     if codes < 1:
         raise TuningError("no coarse code to search")
@@ -170,8 +172,13 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
             ends[code, vctrl] = frequency_at(code, vctrl)
         return ends[code, vctrl]
 
-    # the fast end of the control range is found on the first code
-    first_low, first_high = end(0, low), end(0, high)
+    # the search starts at the fastest code that oscillates at both ends of VCTRL, which also tells the fast end
+    notes, start = [], 0
+    while start < min(codes - 1, SILENT_CODES) and (end(start, low) is None or end(start, high) is None):
+        silent = [f"{vctrl:g} V" for vctrl in (low, high) if end(start, vctrl) is None]
+        notes.append(f"code {start} does not oscillate at VCTRL {' and '.join(silent)}")
+        start += 1
+    first_low, first_high = end(start, low), end(start, high)
     if first_low is not None and first_high is not None and first_low > first_high:
         fast, slow = low, high
     else:
@@ -181,14 +188,13 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
         top = end(code, fast)
         return top is not None and top >= band[1]
 
-    notes = []
-    if not reaches(0):
-        top = end(0, fast)
+    if not reaches(start):
+        top = end(start, fast)
         shown = "does not oscillate" if top is None else f"tops out at {top / 1e9:.4g} GHz"
-        notes.append(f"code 0, the fastest, {shown} at VCTRL {fast:g} V, under {band[1] / 1e9:g} GHz")
-        return Choice(0, False, _pairs(ends), notes)
+        notes.append(f"code {start}, the fastest that was tried, {shown} at VCTRL {fast:g} V, under {band[1] / 1e9:g} GHz")
+        return Choice(start, False, _pairs(ends), notes)
 
-    reached, missed = 0, codes
+    reached, missed = start, codes
     if reaches(codes - 1):
         reached = codes - 1
     while missed - reached > 1:
@@ -199,7 +205,7 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
             missed = middle
 
     covering = []
-    for code in range(reached, max(reached - neighbours, 0) - 1, -1):
+    for code in range(reached, max(reached - neighbours, start) - 1, -1):
         bottom, top = end(code, slow), end(code, fast)
         if covers(bottom, top, band):
             covering.append(code)

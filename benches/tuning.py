@@ -43,12 +43,12 @@ def deck(header, netlist, bits, code, vctrl, stop=STOP, step=STEP, mixer=MIXER):
 
 
 def read_point(path, code, vctrl):
-    """A point of the sweep from its record, with a note where the ring does not oscillate."""
+    """A point of the sweep from its record, with a note where the record gives no frequency."""
     record = spectrum.read_raw(path)
     try:
         found = oscillation.measure(record.time, record["lop"] - record["lon"], SETTLE)
     except oscillation.NotOscillating as reason:
-        return oscillation.Point(code, vctrl, None, f"does not oscillate ({reason})"), None
+        return oscillation.Point(code, vctrl, None, f"gives no frequency ({reason})"), None
     sides = [oscillation.fundamental(record.time, record[name], found) for name in ("lop", "lon")]
     current = -spectrum.mean(record.time, record["i(vdd)"], found.start, found.window, [found.frequency])
     return oscillation.Point(code, vctrl, found.frequency), (min(sides), current)
@@ -116,7 +116,7 @@ def tune(runner, bits, low, high):
         figures["f_high_ghz"] = (max(heard) / 1e9, "")
     else:
         for name in ("f_low_ghz", "f_high_ghz"):
-            figures[name] = (None, f"code {code} does not oscillate at any VCTRL")
+            figures[name] = (None, f"code {code} gives no frequency at any VCTRL")
     figures["points_in_band"] = (len(oscillation.inside(points)), "")
 
     try:

@@ -57,8 +57,17 @@ First review
      - Multipath or CML cells, coarse band bits for the spread, VCTRL for about
        0.5 GHz, a band-edge search with at least five points inside the band, and
        non-oscillating points in ``may_fail``.
-     - Not built yet (ring VCO release). Listed under ``ring_vco:*`` in
-       ``signoff/pending``.
+     - The cell report (``python3 studies/vco_cells.py``, ``reports/vco_cells.md``)
+       runs the inverter, multipath and CML rings unloaded at the four corners, and
+       the CML cell was chosen. ``benches/tuning.py`` searches the coarse codes and
+       puts six points inside the band at each corner, tested by
+       ``tests/test_oscillation.py::test_five_points_inside_the_band_are_enough`` and
+       ``test_four_points_inside_the_band_are_not``. A point that gives no frequency is
+       handled in the command itself, because ``may_fail`` covers only the failed
+       measures of a deck: it is never read as a frequency
+       (``tests/test_tuning.py::test_a_silent_point_in_the_band_is_never_read_as_a_frequency``
+       and ``test_a_ring_that_never_starts_prints_nan_and_never_zero``). The layout is
+       not built yet (``ring_vco:*`` in ``signoff/pending``).
    * - R3
      - Seven corners with a level-swept P1dB, a 40-sample fault re-run and NF at every
        corner took 80-107 minutes on two cores in the design review's estimate,
@@ -152,13 +161,22 @@ Second review
        the sign-off corners would have no code that covers the band.
      - At least 16 coarse codes (five bits) with steps of at most 5% and a total range
        above 2.35x, chosen before the delay cells are sized.
-     - Not built yet. The rule stands in the pending row of the ring VCO.
+     - ``lemur-quad size-vco`` holds every step of the bank to 4.5% in its model and
+       its range above the CML cell's spread over the grid and the resistor and
+       capacitor corners (1.43 against 1.42, ``reports/vco_sizing.md``). The CML cell
+       spreads far less than an inverter ring, so four bits do. The rules are tested
+       by ``tests/test_vco_sizing.py::test_a_step_just_over_the_rule_is_refused`` and
+       ``test_bank_range_just_under_the_spread_is_refused``.
    * - S4
      - The tuning rows pass with a gap inside the band when the low and high edges
        come from different coarse codes.
      - At each corner the lowest and highest frequency and the tuning-gain linearity
        come from one coarse code swept by VCTRL alone across 5.14-5.35 GHz.
-     - Not built yet. The rule stands in the pending row of the ring VCO.
+     - ``oscillation.choose_code`` in ``src/lemur_quad/oscillation.py`` picks one code
+       whose sweep alone covers the band, and every tuning figure comes from it, tested by
+       ``tests/test_oscillation.py::test_a_code_that_covers_only_just_is_chosen``,
+       ``test_a_code_that_misses_by_a_step_leaves_a_gap`` and
+       ``test_points_of_two_codes_are_refused``.
 
 Third review
 ------------

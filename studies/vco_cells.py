@@ -173,7 +173,7 @@ def write_table(rows, path, command, design):
 
 
 def shown(value, digits):
-    return "no oscillation" if value is None else f"{value:.{digits}f}"
+    return "no frequency" if value is None else f"{value:.{digits}f}"
 
 
 def write_report(rows, loaded, path, command, commit):

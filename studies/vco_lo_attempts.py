@@ -18,20 +18,22 @@ REPORT = ROOT / "reports" / "vco_lo_attempts.md"
 CORNERS = ("tt", "ss_hot_low", "ss_cold_low")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# each attempt changes these design values; the first is the design as sized
-ATTEMPTS = {
-    "as sized": {},
-    "buffer bias doubled": {("buffer_reference", "l_um"): 4.0},
-    "the mixer's own buffer sizes": {("buffer_n", "w_um"): 30.0, ("buffer_n", "ng"): 6, ("buffer_p", "w_um"): 90.0,
-                                     ("buffer_p", "ng"): 10, ("buffer_cap", "w_um"): 25.0, ("buffer_cap", "l_um"): 25.0},
-    "ring tails 1.5 times wider": {("tail", "w_um"): 96.0, ("tail", "ng"): 12},
-}
+# each attempt changes these design values, given the design as sized, which is the first
+def attempts(design):
+    tail = design["tail"]
+    return {
+        "as sized": {},
+        "buffer bias doubled": {("buffer_reference", "l_um"): design["buffer_reference"]["l_um"] / 2},
+        "the mixer's own buffer sizes": {("buffer_n", "w_um"): 30.0, ("buffer_n", "ng"): 6, ("buffer_p", "w_um"): 90.0,
+                                         ("buffer_p", "ng"): 10, ("buffer_cap", "w_um"): 25.0, ("buffer_cap", "l_um"): 25.0},
+        "ring tails 1.5 times wider": {("tail", "w_um"): 1.5 * tail["w_um"], ("tail", "ng"): round(1.5 * tail["ng"])},
+    }
 
 
 def variant(text, changes):
     for (table, key), value in changes.items():
         pattern = rf"(?ms)^(\[{table}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*$"
-        text, count = re.subn(pattern, lambda match: match.group(1) + f"{value}", text)
+        text, count = re.subn(pattern, lambda match: match.group(1) + f"{value:g}", text)
         if count != 1:
             raise ValueError(f"the design file has no {key} in [{table}]")
     return text
@@ -71,7 +73,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     found = lo_points(options.runs)
-    jobs = [(name, changes, corner, *found[corner][:2]) for name, changes in ATTEMPTS.items() for corner in CORNERS]
+    chosen = attempts(netlist.load(ROOT / "design" / "ring_vco.toml"))
+    jobs = [(name, changes, corner, *found[corner][:2]) for name, changes in chosen.items() for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         rows = list(pool.map(lambda job: run(*job, ROOT / "build" / "vco_lo_attempts"), jobs))
 

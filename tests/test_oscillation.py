@@ -136,13 +136,13 @@ def test_points_of_two_codes_are_refused():
 
 def test_a_silent_point_inside_the_band_voids_the_tuning_gain():
     points = line(0, [0.1, 0.2, 0.4, 0.5, 0.6], 5.15e9, 0.3e9) + [Point(0, 0.3, None, "does not oscillate")]
-    with pytest.raises(TuningError, match="0.3 V inside the band's span does not oscillate"):
+    with pytest.raises(TuningError, match="0.3 V inside the band's span gives no frequency"):
         oscillation.kvco_deviation(points)
 
 
 def test_a_silent_point_between_the_band_and_its_outer_neighbour_voids_the_tuning_gain():
     points = line(0, [0.3, 0.35, 0.4, 0.45, 0.5], 5.16e9, 0.3e9) + [Point(0, 0.0, 5.05e9), Point(0, 0.2, None, "silent")]
-    with pytest.raises(TuningError, match="0.2 V inside the band's span does not oscillate"):
+    with pytest.raises(TuningError, match="0.2 V inside the band's span gives no frequency"):
         oscillation.kvco_deviation(points)
 
 
@@ -210,14 +210,14 @@ def test_a_silent_fastest_code_is_stepped_over_with_a_note():
     choice = oscillation.choose_code(bank, 32, 0.0, 0.8)
     assert choice.covered
     assert oscillation.covers(bank(choice.code, 0.0), bank(choice.code, 0.8))
-    assert choice.notes[:2] == ["code 0 does not oscillate at VCTRL 0 V and 0.8 V",
-                                "code 1 does not oscillate at VCTRL 0 V and 0.8 V"]
+    assert choice.notes[:2] == ["code 0 gives no frequency at VCTRL 0 V and 0.8 V",
+                                "code 1 gives no frequency at VCTRL 0 V and 0.8 V"]
 
 
 def test_more_silent_codes_than_may_be_stepped_over_are_not_covered():
     choice = oscillation.choose_code(Bank(6.0e9, 0.04, 0.12, silent=set(range(oscillation.SILENT_CODES + 1))), 32, 0.0, 0.8)
     assert not choice.covered
-    assert f"code {oscillation.SILENT_CODES}, the fastest that was tried, does not oscillate" in choice.notes[-1]
+    assert f"code {oscillation.SILENT_CODES}, the fastest that was tried, gives no frequency" in choice.notes[-1]
 
 
 def test_too_slow_everywhere_is_reported():

@@ -84,7 +84,7 @@ def test_a_silent_point_in_the_band_is_never_read_as_a_frequency(capsys):
     printed = capsys.readouterr().out
     assert figures["code"][0] == code
     assert "kvco_deviation_pct = nan" in printed
-    assert "does not oscillate" in printed
+    assert "gives no frequency" in printed
     assert "f_low_ghz = 0" not in printed
 
 

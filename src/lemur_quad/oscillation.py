@@ -11,7 +11,7 @@ BAND = (5.14e9, 5.35e9)
 CENTRE = 5.24e9
 PERIODS = 20
 MIN_POINTS_IN_BAND = 5
-# codes at the fast end of the bank that may be stepped over when the ring does not oscillate there
+# codes at the fast end of the bank that may be stepped over when they give no frequency
 SILENT_CODES = 3
 
 # a differential swing under this is taken for a ring that has stopped, whatever its crossings say
@@ -125,7 +125,7 @@ def kvco_deviation(points, band=BAND, least=MIN_POINTS_IN_BAND):
     silent = [point for point in ordered if not point.oscillates and low < point.vctrl < high]
     if silent:
         raise TuningError(f"VCTRL {', '.join(f'{point.vctrl:.4g}' for point in silent)} V inside the band's span "
-                          "does not oscillate")
+                          "gives no frequency")
     voltage = np.array([point.vctrl for point in chosen])
     frequency = np.array([point.frequency for point in chosen])
     if np.any(np.diff(voltage) <= 0):
@@ -158,7 +158,7 @@ class Choice:
 def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighbours=2):
     """The coarse code whose VCTRL sweep alone covers the band, found with a bounded number of runs.
 
-    frequency_at(code, vctrl) gives Hz, or None where the ring does not oscillate. The frequency must fall as the
+    frequency_at(code, vctrl) gives Hz, or None where it gives no frequency (a ring that stops, or one too slow for the record). The frequency must fall as the
     code rises. The search takes the highest code whose fast end reaches the band's top by bisection, then up to
     neighbours codes below it, and of those that cover the band it keeps the one whose span is centred nearest the
     centre frequency. Up to SILENT_CODES codes at the fast end that do not oscillate are stepped over, with a note.
@@ -176,7 +176,7 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
     notes, start = [], 0
     while start < min(codes - 1, SILENT_CODES) and (end(start, low) is None or end(start, high) is None):
         silent = [f"{vctrl:g} V" for vctrl in (low, high) if end(start, vctrl) is None]
-        notes.append(f"code {start} does not oscillate at VCTRL {' and '.join(silent)}")
+        notes.append(f"code {start} gives no frequency at VCTRL {' and '.join(silent)}")
         start += 1
     first_low, first_high = end(start, low), end(start, high)
     if first_low is not None and first_high is not None and first_low > first_high:
@@ -190,7 +190,7 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
 
     if not reaches(start):
         top = end(start, fast)
-        shown = "does not oscillate" if top is None else f"tops out at {top / 1e9:.4g} GHz"
+        shown = "gives no frequency" if top is None else f"tops out at {top / 1e9:.4g} GHz"
         notes.append(f"code {start}, the fastest that was tried, {shown} at VCTRL {fast:g} V, under {band[1] / 1e9:g} GHz")
         return Choice(start, False, _pairs(ends), notes)
 
@@ -213,7 +213,7 @@ def choose_code(frequency_at, codes, low, high, band=BAND, centre=CENTRE, neighb
             break
     if not covering:
         bottom = end(reached, slow)
-        shown = "does not oscillate" if bottom is None else f"bottoms out at {bottom / 1e9:.4g} GHz"
+        shown = "gives no frequency" if bottom is None else f"bottoms out at {bottom / 1e9:.4g} GHz"
         notes.append(f"no code covers the band: code {reached}, the slowest that reaches {band[1] / 1e9:g} GHz, "
                      f"{shown} at VCTRL {slow:g} V, above {band[0] / 1e9:g} GHz")
         return Choice(reached, False, _pairs(ends), notes)

@@ -3,8 +3,8 @@
 lemur-quad is a Python sizing tool for passive CMOS mixers. It is proved on
 `passive_mixer`, a double-balanced passive mixer for the 5.15-5.35 GHz WLAN band
 (RF 5.25 GHz, LO 5.24 GHz, IF 10 MHz) with its LO buffer and gate bias, drawn and signed
-off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO
-follows in a later release.
+off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO,
+`ring_vco`, is sized and simulated on its schematic and not yet laid out.
 
 The mixer is a quad of four sg13_lv_nmos switches. Each LO side drives a split-gate
 inverter, whose NMOS and PMOS gates take the LO through separate MIM capacitors. The
@@ -48,6 +48,8 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
+| `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
+| `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
@@ -177,6 +179,66 @@ the conversion and two-tone posts of a signoff run folder and writes
 `reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the
 quad model's gain and IIP3 beside the benches, without and with that resistance.
 CI runs none of these studies.
+
+## Ring VCO
+
+`ring_vco` is the mixer's LO source, a four-stage differential CML ring. Each stage is an
+sg13_lv_nmos pair with rppd loads and a tail mirrored from a resistor-fed diode of the
+block's own. VCTRL tunes the ring through an NMOS varactor on every output node, with its
+source and drain on VCTRL. A coarse bank of binary-weighted MIM capacitors, each switched to
+VSS by an NMOS driven from one code input, sits on every node as well. The last stage drives
+one split-gate inverter per side, like the mixer's LO buffer, AC-coupled to it, and the
+inverters drive LOP and LON. `design/ring_vco.toml` holds the sizes and
+`cells/ring_vco.spice` is written from it.
+
+| Port | Direction | Function |
+|---|---|---|
+| VCTRL | in | fine control, from 0 V up to `vctrl_max` of the design file |
+| B0 to B3 | in | coarse code, B0 the least significant bit, each tied to VDD or VSS; a higher code is a lower frequency |
+| LOP, LON | out | LO to one mixer LO port |
+| VDD, VSS | supply | 1.2 V nominal |
+
+    make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic
+    make vco-cells    # the cell study, which also calibrates the sizing model
+
+`lemur-quad size-vco` picks the load resistor, the varactor width, the bank's unit
+capacitor and bit count, and the top of VCTRL. Its model gives each stage a delay of
+a R C, stretched by the pair's overdrive over the swing, where R comes from the rppd model
+card at each resistor corner and temperature, and C from the switch tables' Cgg of the next
+pair, the varactor at the common mode of a bias model built on the same tables, the bank
+with its off switches, and the buffer's input. Its four constants are fitted to the cell
+study's runs of the unloaded core and of the whole block at the ends of its range. Over the
+27-point grid and the three resistor and capacitor corners it keeps every step of the bank
+under 4.5%, the bank's range above the cell's spread, and a code at every point whose
+VCTRL sweep covers 5.14-5.35 GHz, and among such sizes it takes the fewest bits and then the
+largest loop gain at the weakest point. It rewrites the design file only when the sizes
+change. `reports/vco_sizing.md` sets its frequency beside every point of the tuning bench.
+
+The tuning bench, `benches/tuning.py`, is a command. At each corner it finds by bisection the
+slowest code whose VCTRL sweep reaches 5.35 GHz, keeps that code or one of the two faster ones
+that covers the band with its span centred nearest 5.24 GHz, sweeps VCTRL over that code at
+five points and then at six inside the band, and runs once more at the VCTRL interpolated for
+5.24 GHz. Each run is 8 ns at a 1 ps step into one copy of the mixer, whose RF and IF are
+terminated as in the mixer benches, and a 50 ps current pulse into one ring node starts it.
+The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
+port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
+change of the mixer reaches the bench with nothing to keep in step.
+The frequency comes from the rising zero crossings of LOP - LON over the last 20 periods
+after 2 ns. A record with fewer periods, a swing under 20 mV, periods more than 10% apart or
+a swing that falls across the window gives no frequency, and such a point is never read as
+one. Every figure is printed; one that cannot be formed is printed as nan under a note.
+
+| Figure | Definition |
+|---|---|
+| `f_low_ghz`, `f_high_ghz` | lowest and highest frequency of the chosen code over its VCTRL points |
+| `kvco_deviation_pct` | largest deviation of the local slope between neighbouring points inside the band from the slope of a straight-line fit through them |
+| `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
+| `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `idd_ma`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
+
+`python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
+hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
+the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and
+`python3 studies/vco_sizing_check.py RUNS --command ...` writes `reports/vco_sizing.md`.
 
 ## Tools
 

@@ -45,7 +45,7 @@ def main(argv=None):
     command = (f"python3 studies/vco_step.py --corner {options.corner} --code {options.code} --vctrl {options.vctrl:g}"
                + (f" --jobs {options.jobs}" if options.jobs != 1 else ""))
     lines = ["# Step of the tuning bench", "",
-             f"One tuning point ({options.corner}, code {options.code}, VCTRL {options.vctrl:g} V) ran at three largest "
+             f"One tuning point ({options.corner}, code {options.code}, VCTRL {options.vctrl:g} V) ran at three maximum "
              f"steps with `{command}`. The errors are against the finest step. The bench runs at 1 ps.", "",
              "| Step (ps) | Frequency (GHz) | Error (ppm) | LO amplitude (mV) | Error (mV) | CPU (s) |", "|---|---|---|---|---|---|"]
     for step, frequency, amplitude, seconds in rows:

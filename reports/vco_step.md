@@ -1,6 +1,6 @@
 # Step of the tuning bench
 
-One tuning point (tt, code 4, VCTRL 0.385205 V) ran at three largest steps with `python3 studies/vco_step.py --corner tt --code 4 --vctrl 0.385205 --jobs 2`. The errors are against the finest step. The bench runs at 1 ps.
+One tuning point (tt, code 4, VCTRL 0.385205 V) ran at three maximum steps with `python3 studies/vco_step.py --corner tt --code 4 --vctrl 0.385205 --jobs 2`. The errors are against the finest step. The bench runs at 1 ps.
 
 | Step (ps) | Frequency (GHz) | Error (ppm) | LO amplitude (mV) | Error (mV) | CPU (s) |
 |---|---|---|---|---|---|

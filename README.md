@@ -235,6 +235,25 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
 | `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `idd_ma`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 
+On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 3` on commit
+323a78d gave the figures below, in 7 min 21 s on three cores (906 s of CPU, 206 to 237 s and
+21 to 23 runs at each corner). Every corner found a code that covers the band with six or
+seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
+`reports/vco_lo_attempts.md` records the attempts at it.
+
+| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Supply current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 16.5 |
+| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 11.6 |
+| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 11.8 |
+| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 21.2 |
+
+The supply current, about 16 mA at tt, has no row, and most of it is the ring's four tails.
+The sizing loop (size-vco, the netlist, then
+`make vco-cells` for fresh calibration runs) settles into two sizes one grid step apart,
+varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
+size-vco writes from the committed calibration rows, which were run on the other.
+
 `python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
 hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
 the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and

@@ -163,8 +163,10 @@ Second review
        above 2.35x, chosen before the delay cells are sized.
      - ``lemur-quad size-vco`` holds every step of the bank to 4.5% in its model and
        its range above the CML cell's spread over the grid and the resistor and
-       capacitor corners (1.43 against 1.42, ``reports/vco_sizing.md``). The CML cell
-       spreads far less than an inverter ring, so four bits do. The rules are tested
+       capacitor corners (1.43 against 1.42 in the model). The CML cell spreads far less
+       than an inverter ring, so four bits do. On the schematic the largest step is 3.84%
+       (``python3 studies/vco_bank_steps.py --jobs 3`` at the four corners, commit
+       07e17a9, ``reports/vco_bank_steps.md``). The rules are tested
        by ``tests/test_vco_sizing.py::test_a_step_just_over_the_rule_is_refused`` and
        ``test_bank_range_just_under_the_spread_is_refused``.
    * - S4

@@ -22,6 +22,22 @@ def pairs(bits):
     return [(0, 1), (top - 1, top)]
 
 
+def judge(rows):
+    """The largest step over rows of (corner, VCTRL, code, next code, its point, the next code's point), infinite
+    where a point gives no frequency, and a table line for each row."""
+    worst, lines = 0.0, []
+    for corner, vctrl, first, second, faster, slower in rows:
+        if not (faster.oscillates and slower.oscillates):
+            lines.append(f"| {corner} | {vctrl:g} | {first} to {second} | no frequency | |")
+            worst = float("inf")
+            continue
+        step = faster.frequency / slower.frequency - 1
+        worst = max(worst, step)
+        lines.append(f"| {corner} | {vctrl:g} | {first} to {second} | {faster.frequency / 1e9:.4f} to "
+                     f"{slower.frequency / 1e9:.4f} | {step:.2%} |")
+    return worst, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1)
@@ -48,20 +64,11 @@ def main(argv=None):
              f"first step and the step into the top bit are the ones that a binary bank makes largest; the rule is at "
              f"most {LIMIT:.0%}.", "",
              "| Corner | VCTRL (V) | Codes | Frequencies (GHz) | Step |", "|---|---|---|---|---|"]
-    worst = 0.0
-    for corner in corners.SIGNOFF:
-        points = runners[corner.name].points
-        for vctrl in (low, high):
-            for first, second in pairs(bits):
-                faster, slower = points[first, round(vctrl, 6)], points[second, round(vctrl, 6)]
-                if not (faster.oscillates and slower.oscillates):
-                    lines.append(f"| {corner.name} | {vctrl:g} | {first} to {second} | no frequency | |")
-                    worst = float("inf")
-                    continue
-                step = faster.frequency / slower.frequency - 1
-                worst = max(worst, step)
-                lines.append(f"| {corner.name} | {vctrl:g} | {first} to {second} | {faster.frequency / 1e9:.4f} to "
-                             f"{slower.frequency / 1e9:.4f} | {step:.2%} |")
+    rows = [(corner.name, vctrl, first, second, runners[corner.name].points[first, round(vctrl, 6)],
+             runners[corner.name].points[second, round(vctrl, 6)])
+            for corner in corners.SIGNOFF for vctrl in (low, high) for first, second in pairs(bits)]
+    worst, shown = judge(rows)
+    lines += shown
     lines += ["", f"The largest step is {worst:.2%}.", ""]
     options.report.write_text("\n".join(lines))
     print("\n".join(lines))

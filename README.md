@@ -254,6 +254,13 @@ The sizing loop (size-vco, the netlist, then
 varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
 size-vco writes from the committed calibration rows, which were run on the other.
 
+The bank's largest steps, the first code step and the step into the top bit, were run on the
+schematic with `python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the
+four corners (`reports/vco_bank_steps.md`), and none is over 3.84%. The bench's 1 ps step
+reads the frequency 65 ppm under a 0.5 ps run of the same point and the LO amplitude within
+0.1 mV, and a 2 ps step would read it 325 ppm under (`python3 studies/vco_step.py`,
+`reports/vco_step.md`).
+
 `python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
 hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
 the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and

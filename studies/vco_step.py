@@ -36,6 +36,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--report", type=Path, default=REPORT)
+    parser.add_argument("--commit", default="(uncommitted)")
     options = parser.parse_args(argv)
 
     runs = ROOT / "build" / "vco_step"
@@ -46,7 +47,8 @@ def main(argv=None):
                + (f" --jobs {options.jobs}" if options.jobs != 1 else ""))
     lines = ["# Step of the tuning bench", "",
              f"One tuning point ({options.corner}, code {options.code}, VCTRL {options.vctrl:g} V) ran at three maximum "
-             f"steps with `{command}`. The errors are against the finest step. The bench runs at 1 ps.", "",
+             f"steps with `{command}` on commit {options.commit}. The errors are against the finest step. The bench runs at "
+             "1 ps.", "",
              "| Step (ps) | Frequency (GHz) | Error (ppm) | LO amplitude (mV) | Error (mV) | CPU (s) |", "|---|---|---|---|---|---|"]
     for step, frequency, amplitude, seconds in rows:
         lines.append(f"| {step * 1e12:g} | {frequency / 1e9:.5f} | {1e6 * (frequency / finest[1] - 1):+.0f} | "

@@ -5,7 +5,7 @@ import sys
 COMMANDS = {"netlist": "lemur_quad.netlist", "gds": "lemur_quad.layout", "lut": "lemur_quad.lut",
             "replica": "lemur_quad.replica", "match": "lemur_quad.lmatch", "size": "lemur_quad.optimise",
             "prove": "lemur_quad.prove", "check": "lemur_quad.layout.check",
-            "package": "lemur_quad.package"}
+            "package": "lemur_quad.package", "size-vco": "lemur_quad.vco_sizing"}
 
 
 def main(argv=None):

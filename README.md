@@ -3,8 +3,8 @@
 lemur-quad is a Python sizing tool for passive CMOS mixers. It is proved on
 `passive_mixer`, a double-balanced passive mixer for the 5.15-5.35 GHz WLAN band
 (RF 5.25 GHz, LO 5.24 GHz, IF 10 MHz) with its LO buffer and gate bias, drawn and signed
-off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO
-follows in a later release.
+off in IHP SG13G2 1.2 V CMOS. A four-stage differential ring VCO that supplies the LO,
+`ring_vco`, is sized and simulated on its schematic and not yet laid out.
 
 The mixer is a quad of four sg13_lv_nmos switches. Each LO side drives a split-gate
 inverter, whose NMOS and PMOS gates take the LO through separate MIM capacitors. The
@@ -50,6 +50,8 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
 | `make package` | after `make mixer`, outside CI: the package bench (`lemur-quad package`) on the extracted netlist at tt, on-chip and co-package at the thesis's twelve bond inductances, into `reports/package.md` and its plot (two parallel ngspice runs unless `JOBS=n`) |
+| `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
+| `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
@@ -219,6 +221,92 @@ fails when that netlist, or signoff's conversion and two-tone runs at tt, are mi
 With `--report-only` it writes the report again from the run folders in `build/package/`,
 and `--settling CASE LBOND_NH` runs one point's match and two-tone runs with two windows
 each and prints the figures of both windows. CI runs neither.
+
+## Ring VCO
+
+`ring_vco` is the mixer's LO source, a four-stage differential CML ring. Each stage is an
+sg13_lv_nmos pair with rppd loads and a tail mirrored from a resistor-fed diode of the
+block's own. VCTRL tunes the ring through an NMOS varactor on every output node, with its
+source and drain on VCTRL. A coarse bank of binary-weighted MIM capacitors, each switched to
+VSS by an NMOS driven from one code input, sits on every node as well. The last stage drives
+one split-gate inverter per side, like the mixer's LO buffer, AC-coupled to it, and the
+inverters drive LOP and LON. `design/ring_vco.toml` holds the sizes and
+`cells/ring_vco.spice` is written from it.
+
+| Port | Direction | Function |
+|---|---|---|
+| VCTRL | in | fine control, from 0 V up to `vctrl_max` of the design file |
+| B0 to B3 | in | coarse code, B0 the least significant bit, each tied to VDD or VSS; a higher code is a lower frequency |
+| LOP, LON | out | LO to one mixer LO port |
+| VDD, VSS | supply | 1.2 V nominal |
+
+    make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic
+    make vco-cells    # the cell study, which also calibrates the sizing model
+
+`lemur-quad size-vco` picks the load resistor, the varactor width, the bank's unit
+capacitor and bit count, and the top of VCTRL. Its model gives each stage a delay of
+a R C, stretched by the pair's overdrive over the swing, where R comes from the rppd model
+card at each resistor corner and temperature, and C from the switch tables' Cgg of the next
+pair, the varactor at the common mode of a bias model built on the same tables, the bank
+with its off switches, and the buffer's input. Its four constants are fitted to the cell
+study's runs of the unloaded core and of the whole block at the ends of its range. Over the
+27-point grid and the three resistor and capacitor corners it keeps every step of the bank
+under 4.5%, the bank's range above the cell's spread, and a code at every point whose
+VCTRL sweep covers 5.14-5.35 GHz, and among such sizes it takes the fewest bits and then the
+largest loop gain at the weakest point. It rewrites the design file only when the sizes
+change. `reports/vco_sizing.md` sets its frequency beside every point of the tuning bench.
+
+The tuning bench, `benches/tuning.py`, is a command. At each corner it finds by bisection the
+slowest code whose VCTRL sweep reaches 5.35 GHz, keeps that code or one of the two faster ones
+that covers the band with its span centred nearest 5.24 GHz, sweeps VCTRL over that code at
+five points and then at six inside the band, and runs once more at the VCTRL interpolated for
+5.24 GHz. Each run is 8 ns at a 1 ps step into one copy of the mixer, whose RF and IF are
+terminated as in the mixer benches, and a 50 ps current pulse into one ring node starts it.
+The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
+port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
+change of the mixer reaches the bench with nothing to keep in step.
+The frequency comes from the rising zero crossings of LOP - LON over the last 20 periods
+after 2 ns. A record with fewer periods, a swing under 20 mV, periods more than 10% apart or
+a swing that falls across the window gives no frequency, and such a point is never read as
+one. Every figure is printed; one that cannot be formed is printed as nan under a note.
+
+| Figure | Definition |
+|---|---|
+| `f_low_ghz`, `f_high_ghz` | lowest and highest frequency of the chosen code over its VCTRL points |
+| `kvco_deviation_pct` | largest deviation of the local slope between neighbouring points inside the band from the slope of a straight-line fit through them |
+| `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
+| `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `idd_ma`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
+
+On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 3` on commit
+323a78d gave the figures below, in 7 min 21 s on three cores (906 s of CPU, 206 to 237 s and
+21 to 23 runs at each corner). Every corner found a code that covers the band with six or
+seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
+`reports/vco_lo_attempts.md` records the attempts at it.
+
+| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Supply current (mA) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 16.5 |
+| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 11.6 |
+| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 11.8 |
+| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 21.2 |
+
+The supply current, about 16 mA at tt, has no row, and most of it is the ring's four tails.
+The sizing loop (size-vco, the netlist, then
+`make vco-cells` for fresh calibration runs) settles into two sizes one grid step apart,
+varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
+size-vco writes from the committed calibration rows, which were run on the other.
+
+The bank's largest steps, the first code step and the step into the top bit, were run on the
+schematic with `python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the
+four corners (`reports/vco_bank_steps.md`), and none is over 3.84%. The bench's 1 ps step
+reads the frequency 65 ppm under a 0.5 ps run of the same point and the LO amplitude within
+0.1 mV, and a 2 ps step would read it 325 ppm under (`python3 studies/vco_step.py`,
+`reports/vco_step.md`).
+
+`python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
+hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
+the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and
+`python3 studies/vco_sizing_check.py RUNS --command ...` writes `reports/vco_sizing.md`.
 
 ## Tools
 

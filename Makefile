@@ -54,8 +54,10 @@ test: fresh gds pytest signoff check
 pytest: | $(TOOL)
 	python3 -m pytest -q tests
 
+# the ring vco has no layout yet, so its run holds the tuning rows on the schematic
 signoff:
 	signoff run signoff/$(CELL).toml
+	signoff run signoff/ring_vco.toml
 	@echo; echo "== signoff/pending"; cat signoff/pending
 
 # the layout check of the built GDS, with the extracted netlist and the tt feedthrough record of the last signoff run

@@ -177,7 +177,7 @@ def main(arguments):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--corner", help="a sign-off corner for a run by hand, in place of --header")
     parser.add_argument("--design", default=str(DESIGN), help="the design file that gives the bank's bits and VCTRL span")
-    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (default 1, as under signoff)")
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs inside the corner (default 1)")
     options = parser.parse_args(arguments)
 
     if options.corner:

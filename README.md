@@ -28,7 +28,7 @@ that a 10 pF DC block before the pins charges in about 5 ns. The block has no bi
 ## Use
 
     make mixer    # sizing, netlist and layout from the design file, then the whole sign-off
-    make test     # pytest, the whole sign-off run, the pending list and the layout check
+    make test     # pytest, the whole sign-off run of each block, the pending list and the layout check
 
 Both commands first build the project's own Python environment in `build/venv` from
 `pyproject.toml` (once, and again when that file changes) and run the tool from there,
@@ -314,7 +314,9 @@ The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the 
 SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of `pyproject.toml`), and
 `signoff`, the project's sign-off command. A block is signed off only when the last line
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, with its reason. `.ci/run`
+everything that failed is listed in `signoff/pending`, with its reason. `make test` also
+runs `signoff run signoff/ring_vco.toml`, which ends OPEN, because signoff judges no
+specification whose rows are all stretch rows (the `tool:` row of `signoff/pending`). `.ci/run`
 installs the system packages that make cannot, checks that the tools are on PATH and runs
 `make test` with an empty HOME.
 

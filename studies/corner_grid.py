@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "studies"))
 import bench_times  # noqa: E402
 from lemur_quad import corners  # noqa: E402
+from lemur_quad.revision import RevisionError, commit  # noqa: E402
 
 PROJECT = "signoff/passive_mixer.toml"
 LIMITS = ROOT / "signoff" / "passive_mixer.limits.toml"
@@ -163,14 +164,6 @@ def lower_bounds(spec):
     return found
 
 
-def commit():
-    found = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if found.returncode != 0 or not found.stdout.strip():
-        raise GridError("not a git checkout, so the commit of the runs cannot be named")
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
 
 def number(value, digits=2):
     return f"{value:.{digits}f}"
@@ -287,7 +280,7 @@ def collect(work):
 
 def measure(work, jobs):
     """Both runs, with their commands, exit codes, wall time and the CPU time of every process that they started."""
-    revision = commit()
+    revision = commit(ROOT)
     work.mkdir(parents=True, exist_ok=True)
     configuration_path = work / "corners.toml"
     configuration_path.write_text(configuration())
@@ -325,7 +318,7 @@ def main(argv=None):
             (work / "run.json").write_text(json.dumps(run, indent=1) + "\n")
         values, bounds, times = collect(work)
         verdicts = judge(values, table_rows)
-    except (GridError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
+    except (RevisionError, GridError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"corner_grid: {error}")
 
     # signoff sim exits 1 on a missed row, which the report shows; any other failure of a run leaves a point out

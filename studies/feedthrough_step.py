@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 from lemur_quad import kit, ngspice, spectrum  # noqa: E402
+from lemur_quad.revision import RevisionError, commit  # noqa: E402
 
 BENCH = ROOT / "benches" / "feedthrough.sp"
 LIMITS = ROOT / "signoff" / "passive_mixer.limits.toml"
@@ -75,14 +75,6 @@ def table(found):
     return rows
 
 
-def commit():
-    found = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if found.returncode != 0 or not found.stdout.strip():
-        raise StepError("not a git checkout, so the commit of the runs cannot be named")
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
 
 def render(rows, netlist, command, revision):
     worst = max(abs(row[3]) for row in rows)
@@ -125,7 +117,7 @@ def main(argv=None):
     known = corners()
     jobs = [(name, step) for name, steps in STEPS.items() for step in steps]
     try:
-        revision = commit()
+        revision = commit(ROOT)
         netlists = {name: Path(options.run, name, "cells.spice") for name in STEPS}
         for name, path in netlists.items():
             if not path.is_file():
@@ -134,7 +126,7 @@ def main(argv=None):
             futures = {job: pool.submit(simulate, netlists[job[0]].resolve(), known[job[0]], job[1], options.work) for job in jobs}
             found = {job: future.result() for job, future in futures.items()}
         text = render(table(found), Path(options.run) / "<corner>" / "cells.spice", options.command, revision)
-    except (StepError, ngspice.NgspiceError, spectrum.MeasureError, kit.KitError) as error:
+    except (RevisionError, StepError, ngspice.NgspiceError, spectrum.MeasureError, kit.KitError) as error:
         sys.exit(f"feedthrough_step: {error}")
     output = Path(options.output)
     text += kept(output.read_text()) if output.is_file() else ""

@@ -5,7 +5,6 @@ import argparse
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit, lmatch, ngspice, spectrum, thesis
+from .revision import RevisionError, commit
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "signoff" / "passive_mixer" / "netlists" / "passive_mixer.spice"
@@ -457,14 +457,6 @@ def text(impedance, digits=1):
     return f"{impedance.real:.{digits}f} {'-' if impedance.imag < 0 else '+'} j{abs(impedance.imag):.{digits}f}"
 
 
-def commit():
-    found = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True)
-    if found.returncode != 0 or not found.stdout.strip():
-        raise PackageError("not a git checkout, so the commit of the runs cannot be named")
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
 
 SWEEP = {"command": str, "commit": str, "netlist": str, "jobs": int, "runs": int, "cpu_s": float, "analysis_s": float,
          "wall_s": float}
@@ -477,7 +469,7 @@ def sweep(netlist, runs, jobs, command):
         raise PackageError(f"{netlist}: no extracted netlist; run make mixer first, whose signoff run writes it")
     given = conditions()
     bonds = bond_inductances()
-    revision = commit()
+    revision = commit(ROOT)
     started, cpu = time.monotonic(), children_cpu()
     jobs_list = [(case, bond) for case in CASES for bond in bonds]
     with ThreadPoolExecutor(jobs) as pool:
@@ -710,7 +702,7 @@ def main(argv=None):
         output = Path(options.output)
         text_out += kept(output.read_text()) if output.is_file() else ""
         plot(points, thesis_rows(), output.with_suffix(".png"))
-    except (PackageError, thesis.ThesisError, lmatch.MatchError, ngspice.NgspiceError, spectrum.MeasureError) as error:
+    except (RevisionError, PackageError, thesis.ThesisError, lmatch.MatchError, ngspice.NgspiceError, spectrum.MeasureError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2
     output.write_text(text_out)
@@ -732,7 +724,7 @@ def trust(options):
         if not Path(options.netlist).is_file():
             raise PackageError(f"{options.netlist}: no extracted netlist; run make mixer first, whose signoff run writes it")
         windows, seconds = settling(case, float(bond), options.netlist, conditions(), options.runs)
-    except (PackageError, ValueError, thesis.ThesisError, lmatch.MatchError, ngspice.NgspiceError,
+    except (RevisionError, PackageError, ValueError, thesis.ThesisError, lmatch.MatchError, ngspice.NgspiceError,
             spectrum.MeasureError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2

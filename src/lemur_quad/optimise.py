@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import shlex
 import sys
 import time
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from . import corners, kit, lut, netlist, replica, switch
+from . import corners, design_file, kit, lut, netlist, replica, switch
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "passive_mixer.toml"
@@ -313,17 +312,10 @@ def show_progress(generation, best, count):
 
 def write(path, size, design_text):
     """The design file with its switch, replica length and replica feed replaced, and nothing else touched."""
-    text = design_text
-    for table, key, value in (("switch", "w_um", f"{size.width_um:g}"), ("switch", "l_um", f"{size.length_um:g}"),
-                              ("switch", "ng", f"{size.fingers}"), ("replica", "l_um", f"{size.length_um:g}"),
-                              ("replica_feed", "l_um", f"{size.feed_um:g}")):
-        pattern = rf"(?ms)^(\[{table}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*$"
-        text, count = re.subn(pattern, lambda match: match.group(1) + (value if "." in value or key == "ng" else f"{value}.0"), text)
-        if count != 1:
-            raise SizingError(f"the design file has no {key} in [{table}]")
-    # an unchanged design keeps its date, so make rebuilds nothing after it
-    if not Path(path).is_file() or Path(path).read_text() != text:
-        Path(path).write_text(text)
+    design_file.rewrite(path, design_text, (
+        ("switch", "w_um", design_file.decimal(size.width_um)), ("switch", "l_um", design_file.decimal(size.length_um)),
+        ("switch", "ng", f"{size.fingers}"), ("replica", "l_um", design_file.decimal(size.length_um)),
+        ("replica_feed", "l_um", design_file.decimal(size.feed_um))), SizingError)
 
 
 def table(model, size):

@@ -3,7 +3,6 @@ capacitor corners, from the switch tables and the kit's passive model cards."""
 
 import argparse
 import math
-import re
 import sys
 import time
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, kit, lut, netlist, oscillation, ring_vco
+from . import corners, design_file, kit, lut, netlist, oscillation, ring_vco
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "design" / "ring_vco.toml"
@@ -488,17 +487,10 @@ def size(model, found_points=None, progress=None):
 
 def write(path, chosen, design_text):
     """The design file with the sized values replaced and nothing else touched; unchanged sizes leave it as it was."""
-    text = design_text
-    for table, key, value in (("load", "l_um", f"{chosen.load_um:g}"), ("varactor", "w_um", f"{chosen.varactor_um:g}"),
-                              ("bank", "unit_side_um", f"{chosen.unit_um:g}"), ("bank", "bits", f"{chosen.bits}"),
-                              ("control", "vctrl_max", f"{chosen.control_top_v:g}")):
-        pattern = rf"(?ms)^(\[{table}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*$"
-        shown = value if ("." in value or key == "bits") else f"{value}.0"
-        text, count = re.subn(pattern, lambda match: match.group(1) + shown, text)
-        if count != 1:
-            raise SizingError(f"the design file has no {key} in [{table}]")
-    if not Path(path).is_file() or Path(path).read_text() != text:
-        Path(path).write_text(text)
+    design_file.rewrite(path, design_text, (
+        ("load", "l_um", design_file.decimal(chosen.load_um)), ("varactor", "w_um", design_file.decimal(chosen.varactor_um)),
+        ("bank", "unit_side_um", design_file.decimal(chosen.unit_um)), ("bank", "bits", f"{chosen.bits}"),
+        ("control", "vctrl_max", design_file.decimal(chosen.control_top_v))), SizingError)
 
 
 def predictions(model, size, grid=corners.SIGNOFF):

@@ -34,11 +34,13 @@ def deck(header, netlist, bits, code, vctrl, stop=STOP, step=STEP, mixer=MIXER):
     lines += [f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(bits)]
     lines += [f"xvco vctrl {' '.join(f'b{bit}' for bit in range(bits))} lop lon vdd vss ring_vco", KICK,
               "* the mixer as the load, rf sources at zero behind 25 ohm and 10 pF, 1 kohm at the if port",
-              "xmixer rfp rfn lop lon ifp ifn vdd vss passive_mixer",
+              "* the mixer has a supply source of its own, so that i(vdd) is the vco's current alone",
+              "vddmixer vddmixer 0 {vdd}",
+              "xmixer rfp rfn lop lon ifp ifn vddmixer vss passive_mixer",
               "vrfp sourcep 0 0", "vrfn sourcen 0 0", "rsourcep sourcep blockp 25", "rsourcen sourcen blockn 25",
               "cblockp blockp rfp 10p", "cblockn blockn rfn 10p", "rload ifp ifn 1k",
               ".control", "set num_threads=1", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "rusage time",
-              f"write {RAW} v(lop) v(lon) i(vdd)", ".endc", ".end"]
+              f"write {RAW} v(lop) v(lon) i(vdd) i(vddmixer)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -50,8 +52,9 @@ def read_point(path, code, vctrl):
     except oscillation.NotOscillating as reason:
         return oscillation.Point(code, vctrl, None, f"gives no frequency ({reason})"), None
     sides = [oscillation.fundamental(record.time, record[name], found) for name in ("lop", "lon")]
-    current = -spectrum.mean(record.time, record["i(vdd)"], found.start, found.window, [found.frequency])
-    return oscillation.Point(code, vctrl, found.frequency), (min(sides), current)
+    vco, mixer = (-spectrum.mean(record.time, record[name], found.start, found.window, [found.frequency])
+                  for name in ("i(vdd)", "i(vddmixer)"))
+    return oscillation.Point(code, vctrl, found.frequency), (min(sides), vco, mixer)
 
 
 class Runner:
@@ -137,7 +140,8 @@ def tune(runner, bits, low, high):
             figures["lo_amplitude_mv"] = (1e3 * extra[0], "")
             figures["lo_frequency_ghz"] = (point.frequency / 1e9, "")
             figures["lo_vctrl_v"] = (vctrl, "")
-            figures["idd_ma"] = (1e3 * extra[1], "")
+            figures["vco_idd_ma"] = (1e3 * extra[1], "")
+            figures["mixer_idd_ma"] = (1e3 * extra[2], "")
         else:
             figures["lo_amplitude_mv"] = (None, f"VCTRL {vctrl:.4g} V, interpolated for {oscillation.CENTRE / 1e9:g} GHz, "
                                                 f"{point.note}")

@@ -262,6 +262,8 @@ that covers the band with its span centred nearest 5.24 GHz, sweeps VCTRL over t
 five points and then at six inside the band, and runs once more at the VCTRL interpolated for
 5.24 GHz. Each run is 8 ns at a 1 ps step into one copy of the mixer, whose RF and IF are
 terminated as in the mixer benches, and a 50 ps current pulse into one ring node starts it.
+The mixer is fed from a VDD source of its own, so the VCO's current is read from its source
+alone.
 The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
 port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
 change of the mixer reaches the bench with nothing to keep in step.
@@ -275,22 +277,26 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `f_low_ghz`, `f_high_ghz` | lowest and highest frequency of the chosen code over its VCTRL points |
 | `kvco_deviation_pct` | largest deviation of the local slope between neighbouring points inside the band from the slope of a straight-line fit through them |
 | `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
-| `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `idd_ma`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
+| `vco_idd_ma` | the VCO's supply current at the LO point, from its own VDD source |
+| `mixer_idd_ma` | the loading mixer's supply current at the LO point, from a VDD source of its own |
+| `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 
-On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 3` on commit
-323a78d gave the figures below, in 7 min 21 s on three cores (906 s of CPU, 206 to 237 s and
-21 to 23 runs at each corner). Every corner found a code that covers the band with six or
-seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
+On the schematic, `signoff run signoff/ring_vco.toml` on commit 1da96f0 gave the figures
+below, with its spec check taking 251 s on a shared machine (1,144 s of CPU in the runs, 279
+to 293 s and 21 to 23 runs at each corner). Every corner found a code that covers the band
+with six or seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
 `reports/vco_lo_attempts.md` records the attempts at it.
 
-| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Supply current (mA) |
-|---|---|---|---|---|---|---|
-| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 16.5 |
-| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 11.6 |
-| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 11.8 |
-| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 21.2 |
+| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | VCO current (mA) | Mixer current (mA) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 14.5 | 1.97 |
+| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 9.93 | 1.64 |
+| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 10.2 | 1.58 |
+| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 18.9 | 2.27 |
 
-The supply current, about 16 mA at tt, has no row, and most of it is the ring's four tails.
+The VCO's own current meets the stretch row of at most 10 mA only at ss_hot_low, and most of
+it is the ring's four tails. Before the mixer had a supply source of its own, the bench
+printed the two currents together (16.5 mA at tt).
 The sizing loop (size-vco, the netlist, then
 `make vco-cells` for fresh calibration runs) settles into two sizes one grid step apart,
 varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
@@ -315,8 +321,8 @@ SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of
 `signoff`, the project's sign-off command. A block is signed off only when the last line
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. `make test` also
-runs `signoff run signoff/ring_vco.toml`, which ends OPEN, because signoff judges no
-specification whose rows are all stretch rows (the `tool:` row of `signoff/pending`). `.ci/run`
+runs `signoff run signoff/ring_vco.toml`, which ends OPEN, because the LO amplitude misses
+300 mV at the ss corners and the VCO has no layout yet (rows of `signoff/pending`). `.ci/run`
 installs the system packages that make cannot, checks that the tools are on PATH and runs
 `make test` with an empty HOME.
 

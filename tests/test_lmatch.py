@@ -114,3 +114,13 @@ def test_command_without_solution_fails(capsys):
     status = cli.main(["match", "--rin", "10", "--xin", "-10", "--rout", "50", "--resistance", "0"])
     assert status == 2
     assert "no inductance brings" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing", ["--rin", "--xin", "--rout"])
+def test_command_without_each_required_figure_fails(capsys, missing):
+    arguments = {"--rin": "200", "--xin": "0", "--rout": "50"}
+    del arguments[missing]
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["match", *(word for pair in arguments.items() for word in pair), "--resistance", "0"])
+    assert stop.value.code == 2
+    assert f"the following arguments are required: {missing}" in capsys.readouterr().err

@@ -1,3 +1,4 @@
+import datetime
 import math
 import re
 
@@ -87,6 +88,25 @@ def test_overlap_case_of_the_design_review(tables, tmp_path):
     assert table_cgg == pytest.approx(cgg, rel=0.02)
     assert 30e-15 < cgg < 40e-15
     assert operating_point_cgg < cgg / 2
+
+
+def test_report_prints_the_overlap_figures_it_returns(tmp_path):
+    done = lut.Build(81, 12.5, 3.2, 1, datetime.date.today().isoformat())
+    target = tmp_path / "lut.md"
+    table_cgg, ac_cgg, op_cgg = lut.report(done, lut.FOLDER, tmp_path / "runs", target, tmp_path / "lut.png",
+                                           "lemur-quad lut --jobs 1")
+    text = target.read_text()
+
+    printed = {source: float(value) for source, value in
+               re.findall(r"(?m)^\| (table|AC gate current|operating-point cgg)\b.* \| ([0-9.]+) \|$", text)}
+    assert printed["table"] == pytest.approx(table_cgg * 1e15, abs=0.006)
+    assert printed["AC gate current"] == pytest.approx(ac_cgg * 1e15, abs=0.006)
+    assert printed["operating-point cgg"] == pytest.approx(op_cgg * 1e15, abs=0.006)
+    assert 30 < printed["AC gate current"] < 40 and 5 < printed["operating-point cgg"] < printed["AC gate current"] / 2
+
+    ratio = float(re.search(r"operating-point cgg is ([0-9.]+) times smaller", text).group(1))
+    assert ratio == pytest.approx(ac_cgg / op_cgg, abs=0.006)
+    assert "| 81 | 12.5 | 3.2 | 1 |" in text
 
 
 def test_ron_cgg_is_the_product(tables):

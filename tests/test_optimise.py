@@ -4,10 +4,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from lemur_quad import corners, kit, netlist, ngspice, optimise
-from lemur_quad.layout import build
+from lemur_quad import cli, corners, kit, netlist, ngspice, optimise
 from lemur_quad.optimise import LoDrive, Size, SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -170,11 +170,28 @@ def test_area_estimate_of_the_reference_is_its_layout(model):
     assert model.area(optimise.REFERENCE) == pytest.approx(optimise.REFERENCE_AREA_UM2, rel=1e-9)
 
 
-def test_area_estimate_against_the_generator(model, tmp_path):
-    for size in (Size(60.0, 0.13, 12, 40.0), Size(9.6, 0.13, 2, 15.0)):
-        box = build(model.design_for(size), tmp_path / "sized.gds")
-        drawn = box.width() * box.height()
-        assert model.area(size) == pytest.approx(drawn, rel=0.05)
+def drawn_box(size, folder):
+    """The bounding box (um) of the GDS that `lemur-quad gds` writes for a copy of the design file at this size."""
+    design, gds = folder / "passive_mixer.toml", folder / "passive_mixer.gds"
+    optimise.write(design, size, DESIGN.read_text())
+    assert cli.main(["gds", str(design), str(gds)]) == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout.top_cell().dbbox()
+
+
+@pytest.mark.parametrize("size", [
+    optimise.REFERENCE, Size(9.6, 0.13, 2, 15.0), Size(60.0, 0.13, 12, 40.0),
+    # longer gates than the reference's, so that the dummies' share of the width moves
+    Size(18.0, 0.16, 4, 24.5), Size(30.0, 0.25, 6, 62.5),
+], ids=lambda size: f"w{size.width_um:g}_l{size.length_um:g}_ng{size.fingers}_feed{size.feed_um:g}")
+def test_area_estimate_against_the_drawn_layout(model, tmp_path, size, capsys):
+    box = drawn_box(size, tmp_path)
+    width, height = model.extent(size)
+    assert width == pytest.approx(box.width(), abs=0.01)
+    assert height == pytest.approx(box.height(), abs=0.01)
+    assert model.area(size) == pytest.approx(box.width() * box.height(), rel=1e-4)
+    assert f"{box.width():.2f} x {box.height():.2f} um" in capsys.readouterr().out
 
 
 def test_score_penalises_a_gain_under_the_floor(model, monkeypatch):

@@ -192,10 +192,15 @@ class Model:
         design["replica_feed"] = dict(design["replica_feed"], l_um=size.feed_um)
         return design
 
-    def area(self, size):
-        """Layout area estimate: the reference layout's box, widened and lengthened as the sizes change it."""
+    def extent(self, size):
+        """Layout width and height estimate (um): the reference layout's box, widened and lengthened as the sizes
+        change it."""
         width, height = outline(self.design_for(size))
-        return (REFERENCE_WIDTH_UM + width - self.reference[0]) * (REFERENCE_HEIGHT_UM + height - self.reference[1])
+        return REFERENCE_WIDTH_UM + width - self.reference[0], REFERENCE_HEIGHT_UM + height - self.reference[1]
+
+    def area(self, size):
+        width, height = self.extent(size)
+        return width * height
 
     @property
     def common_ohm(self):

@@ -42,7 +42,9 @@ sign-off corners of its own process, interpolated in temperature where there are
 (ss), and scales the swing and the current with its supply. The area estimate is the box
 that `lemur-quad gds` draws at a reference size, widened by the quad's rows and lengthened
 by the switch fingers and the resistors and the replica diode on the mirror axis, which
-set the layout's width and height.
+set the layout's width and height. The tests hold that width and height to within 0.01 um
+of the box that `lemur-quad gds` draws, at five sizes from 2 to 12 fingers and from L 0.13
+to 0.25 um.
 
 ## Search
 

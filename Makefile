@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff check prove corners lo-path lut match-thesis package vco vco-cells clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco check prove corners lo-path lut match-thesis package vco vco-cells clean
 
 all: mixer
 
@@ -54,11 +54,14 @@ test: fresh gds pytest signoff check
 pytest: | $(TOOL)
 	python3 -m pytest -q tests
 
-# the ring vco has no layout yet, so its run holds the tuning rows on the schematic
+# the two blocks' sign-offs run side by side, each printed whole when it ends; the ring vco has no layout yet, so
+# its run holds the tuning rows on the schematic
 signoff:
-	signoff run signoff/$(CELL).toml
-	signoff run signoff/ring_vco.toml
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-$(CELL) signoff-ring_vco
 	@echo; echo "== signoff/pending"; cat signoff/pending
+
+signoff-$(CELL) signoff-ring_vco:
+	signoff run signoff/$(@:signoff-%=%).toml
 
 # the layout check of the built GDS, with the extracted netlist and the tt feedthrough record of the last signoff run
 check: | $(TOOL)

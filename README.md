@@ -320,8 +320,9 @@ The project needs ngspice, KLayout (with its Python module), Magic, Netgen, the 
 SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of `pyproject.toml`), and
 `signoff`, the project's sign-off command. A block is signed off only when the last line
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`, with its reason. `make test` also
-runs `signoff run signoff/ring_vco.toml`, which ends OPEN, because the LO amplitude misses
+everything that failed is listed in `signoff/pending`, with its reason. `make test` runs
+`signoff run signoff/ring_vco.toml` side by side with the mixer's run, and prints each run
+whole when it ends. The VCO's run ends OPEN, because the LO amplitude misses
 300 mV at the ss corners and the VCO has no layout yet (rows of `signoff/pending`). `.ci/run`
 installs the system packages that make cannot, checks that the tools are on PATH and runs
 `make test` with an empty HOME.

@@ -2,37 +2,52 @@
 """The feedthrough bench at several maximum steps on the extracted netlist, to choose its step."""
 
 import argparse
+import importlib.util
 import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 from lemur_quad import kit, ngspice, spectrum  # noqa: E402
+from lemur_quad.injection import InjectionError, value  # noqa: E402
 from lemur_quad.revision import RevisionError, commit  # noqa: E402
 
 BENCH = ROOT / "benches" / "feedthrough.sp"
 LIMITS = ROOT / "signoff" / "passive_mixer.limits.toml"
 REPORT = ROOT / "reports" / "feedthrough_step.md"
 GENERATOR = "studies/feedthrough_step.py"
-PERIODS = 20
 STEPS = {"tt": ("1p", "2p", "4p"), "ss_hot_low": ("2p", "4p"), "ss_cold_low": ("2p", "4p"), "ff_cold_high": ("2p", "4p")}
 WORKERS = 2
 MOVED_DB = 0.05
+
+specification = importlib.util.spec_from_file_location("feedthrough_bench", ROOT / "benches" / "feedthrough.py")
+feedthrough = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(feedthrough)
 
 
 class StepError(RuntimeError):
     pass
 
 
+@dataclass
+class Run:
+    nominal_db: float   # last window of the deck's own record
+    bench_db: float     # the pair that the bench takes, with its extensions
+    extensions: int
+    seconds: float
+
+
 def corners(limits=LIMITS):
     return {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
 
 
-def deck(netlist, corner, step, bench=BENCH):
-    """The bench with the kit's models at the corner, the given netlist and the given maximum step."""
+def deck(netlist, corner, step, bench=BENCH, extensions=0):
+    """The bench with the kit's models at the corner, the given netlist and maximum step, run on by the bench's
+    extensions."""
     models = iter(kit.model_lines(corner["process"]))
     lines, found = [], set()
     for line in Path(bench).read_text().splitlines():
@@ -45,7 +60,11 @@ def deck(netlist, corner, step, bench=BENCH):
             line = f".param vdd={corner['vdd']}"
             found.add("vdd")
         elif match := re.fullmatch(r"tran \S+ (\S+) 0 \S+", line):
-            line = f"tran {step} {match[1]} 0 {step}"
+            try:
+                stop = value(match[1]) + extensions * feedthrough.EXTENSION
+            except InjectionError as error:
+                raise StepError(f"{bench}: the tran line's stop: {error}") from None
+            line = f"tran {step} {stop:.9g} 0 {step}"
             found.add("tran")
         lines.append(line)
     missing = {"include", "vdd", "tran"} - found
@@ -54,44 +73,62 @@ def deck(netlist, corner, step, bench=BENCH):
     return "\n".join(lines) + "\n"
 
 
+def measure(record, extensions=feedthrough.EXTENSIONS):
+    """The deck's own last window and the pair that the bench takes, from a record run on by every extension."""
+    pairs = feedthrough.judge(record, extensions)
+    if not pairs[-1].settled:
+        raise StepError(f"the windows still moved {pairs[-1].moved:.3g} dB after {extensions} extensions")
+    return pairs[0].figure, pairs[-1].figure, pairs[-1].extensions
+
+
 def simulate(netlist, corner, step, folder):
-    result = ngspice.batch(deck(netlist, corner, step), Path(folder) / f"{corner['name']}_{step}", "feedthrough.raw", name="feedthrough")
-    record = spectrum.read_raw(result.folder / "feedthrough.raw")
-    length = PERIODS / spectrum.LO_HZ
-    seconds = re.search(r"Total analysis time \(seconds\) = (\S+)", result.log)
-    if not seconds:
+    text = deck(netlist, corner, step, extensions=feedthrough.EXTENSIONS)
+    result = ngspice.batch(text, Path(folder) / f"{corner['name']}_{step}", "feedthrough.raw", name="feedthrough")
+    if not re.search(r"Total analysis time \(seconds\) = \S+", result.log):
         raise StepError(f"{result.folder}: no analysis time in the log")
-    return spectrum.feedthrough_db(record, record.time[-1] - length, length), float(seconds[1])
+    try:
+        nominal, figure, extensions = measure(spectrum.read_raw(result.folder / "feedthrough.raw"))
+    except StepError as error:
+        raise StepError(f"{result.folder}: {error}") from None
+    return Run(nominal, figure, extensions, result.seconds)
 
 
 def table(found):
-    """Rows of corner, step, figure, change from the corner's 2 ps figure and cpu seconds."""
+    """Rows of corner, step, run, and the changes of the deck's last window and of the bench's figure from the
+    corner's 2 ps run."""
     rows = []
-    for (name, step), (figure, seconds) in found.items():
+    for (name, step), run in found.items():
         reference = found.get((name, "2p"))
         if reference is None:
             raise StepError(f"{name}: no 2 ps run to compare with")
-        rows.append((name, step, figure, figure - reference[0], seconds))
+        rows.append((name, step, run, run.nominal_db - reference.nominal_db, run.bench_db - reference.bench_db))
     return rows
 
 
-
 def render(rows, netlist, command, revision):
-    worst = max(abs(row[3]) for row in rows)
+    worst = max(max(abs(nominal), abs(bench)) for *_, nominal, bench in rows)
+    stop = 1e9 * value(re.search(r"(?m)^tran \S+ (\S+) 0 \S+$", BENCH.read_text())[1])
+    longest = stop + 1e9 * feedthrough.EXTENSIONS * feedthrough.EXTENSION
     lines = [
         "# Feedthrough bench step",
         "",
         f"Generated by `{GENERATOR}` at commit {revision} from the extracted netlists `{netlist}`, which `{command}` "
         "wrote. Do not edit this part. The study keeps the sections after it when it runs again.",
         "",
-        "The feedthrough bench runs 24 ns and reads the LO at the IF port over the last 20 LO periods. Each run "
-        "below is the bench deck with its maximum step set, on the corner's netlist, with the kit's models at the corner. "
+        f"The feedthrough bench reads the LO at the IF port over windows of {feedthrough.PERIODS} LO periods. It "
+        f"takes the last two windows of a {stop:g} ns record and, when they differ by more than "
+        f"{feedthrough.SETTLED_DB} dB, runs the deck again to {longest:.2f} ns and takes the first pair that agrees "
+        f"after up to {feedthrough.EXTENSIONS} further windows. Each run below is the bench deck run once to "
+        f"{longest:.2f} ns with its maximum step set, on the corner's netlist, with the kit's models at the corner. "
+        f"Its last window at {stop:g} ns and the pair that the bench would take are both read from that record. "
         "The CPU seconds are ngspice's analysis time on a machine shared with other runs.",
         "",
-        "| Corner | Max step | lo_at_if_db | Change from 2 ps (dB) | CPU (s) |",
-        "|---|---|---|---|---|",
+        f"| Corner | Max step | Window at {stop:g} ns (dB) | Change from 2 ps (dB) | lo_at_if_db | Windows added "
+        "| Change from 2 ps (dB) | CPU (s) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    lines += [f"| {name} | {step} | {figure:.4f} | {change:+.4f} | {seconds:.1f} |" for name, step, figure, change, seconds in rows]
+    lines += [f"| {name} | {step} | {run.nominal_db:.4f} | {nominal:+.4f} | {run.bench_db:.4f} | {run.extensions} | "
+              f"{bench:+.4f} | {run.seconds:.1f} |" for name, step, run, nominal, bench in rows]
     lines += [
         "",
         f"The largest change from 2 ps is {worst:.4f} dB, against {MOVED_DB} dB allowed, so the bench runs at "

@@ -29,7 +29,7 @@ rload ifp ifn 1k
 
 .options reltol=1e-4
 
-* 16 ns to settle, then two windows of 20 lo periods; 4 ps moved no corner by 0.01 dB against 2 ps
+* 16 ns to settle, then two windows of 20 lo periods; 4 ps moved no corner by 0.02 dB against 2 ps
 .control
 set num_threads=1
 tran 4p 24n 0 4p

@@ -181,8 +181,9 @@ bench, whose IM3 products settle later than the gain.
 | noise | command at tt only: a `.noise` of each on-switch, then a 2 us transient with trnoise sources sized from it | `nf_dsb_db`, with the trnoise sizing beside the `.noise` values |
 
 `signoff sim signoff/passive_mixer.toml BENCH --corner tt` runs one bench at one corner
-on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
-4 ps (see `reports/step_study.md`).
+on the extracted netlist. `python3 studies/step_study.py --jobs 2 --report` runs the
+conversion and two-tone benches at tt at 1, 2 and 4 ps and writes its part of
+`reports/step_study.md`, which names the largest step that holds.
 
 The feedthrough bench is a command, `benches/feedthrough.py --simulate`, that runs the deck
 `benches/feedthrough.sp` with the LO alone for 24 ns and the RF sources at zero, and
@@ -200,7 +201,8 @@ studies rewrite its lines, and `tests/test_feedthrough.py` holds that copy equal
 netlist, the 24 ns record and the layout of a feedthrough run at tt and writes
 `reports/feedthrough_paths.md`, the LO-to-IF couplings with a hand estimate beside the
 bench, and `studies/feedthrough_step.py` holds the feedthrough bench's step against 1 and
-2 ps in `reports/feedthrough_step.md`. CI runs neither study.
+2 ps in `reports/feedthrough_step.md`, each run taken on to the bench's longest record.
+CI runs none of the three studies.
 
 `python3 studies/width_sweep.py` runs the conversion and two-tone benches on schematics
 with 10, 20, 40 and 60 um switches at tt and ss_hot_low, beside the model and the

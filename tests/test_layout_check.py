@@ -74,10 +74,9 @@ def test_planted_coupling_implies_the_bench_within_two_decibels(runs):
     assert -42 < found.bench < -35
 
 
-@pytest.mark.xfail(strict=True, reason="on the mirror layout the LO-side couplings to IFP and IFN match within a few aF, "
-                   "and the feedthrough that is left (about -103 dB at tt) comes by a path that the summed injection "
-                   "leaves out: the injection implies about -93.5 dB, 9 dB over the bench, as the feedthrough paths "
-                   "report also reads")
+@pytest.mark.xfail(strict=True, reason="listed miss lemur_quad:miss:implied_feedthrough: at the 18 um switches the "
+                   "injection implies -92.4 dB where the tt record reads -90.0 dB, 2.4 dB apart, because part of the "
+                   "feedthrough comes by a path that the summed injection leaves out")
 def test_real_layout_implies_the_bench_within_two_decibels(runs):
     found = implied(runs, "real")
 

@@ -131,8 +131,9 @@ PolyRes shapes of the GDS. A net that is neither on the map nor a resistor body 
 finding. The check then prints the LO side's summed differential injection, the sum over
 the LO-side nets X of (C(X, IFP) - C(X, IFN)) times the LO phasor of X in the record,
 and the feedthrough it implies, by the model of the LO feedthrough paths report. That
-figure is printed and not held, because it misses the bench by 9 dB on the mirror layout
-(the layout check report).
+figure is printed and not held, because it misses the bench by 2.4 dB at the 18 um switches
+(-92.4 dB against -90.0 dB at tt, the layout check report), outside the 2 dB that its test
+allows.
 
 ### Planted faults
 

@@ -116,3 +116,48 @@ def test_common_mode_resistors_sit_on_their_own_nodes(rf_common, if_common):
     # lo+ joins RFP to IFP, lo- joins RFP to IFN
     assert nodes[:, 0] == pytest.approx([rf, -rf, intermediate, -intermediate], rel=1e-5)
     assert nodes[:, 1] == pytest.approx([rf, -rf, -intermediate, intermediate], rel=1e-5)
+
+
+@pytest.fixture(scope="module")
+def unequal():
+    tt, ss = switch.Channel(lut.load("tt"), 27, 0.13), switch.Channel(lut.load("ss"), 125, 0.2)
+    return [switch.Drive(20.0, tt, 0.57, 0.52), switch.Drive(9.6, ss, 0.66, 0.38, rf_common_ohm=5000.0),
+            switch.Drive(60.0, tt, 0.50, 0.61, if_common_ohm=2000.0, source_ohm=50.0)]
+
+
+@pytest.mark.parametrize("block", [switch.BLOCK_POINTS, 1000])
+def test_batch_gives_each_drive_its_own_figures_in_either_order(unequal, block, monkeypatch):
+    monkeypatch.setattr(switch, "BLOCK_POINTS", block)
+    alone_gain = [switch.model_gain_db(drive) for drive in unequal]
+    alone_two_tone = [switch.model_two_tone(drive) for drive in unequal]
+    time = switch.time_points()
+    emf = switch.emf_peak(-20) * np.cos(2 * np.pi * (1 + 2 / switch.PERIODS) * time)
+    alone_nodes = [switch.solve(drive, emf, time) for drive in unequal]
+
+    for order in ([0, 1, 2], [2, 1, 0]):
+        batch = [unequal[index] for index in order]
+        assert switch.model_gain_db(batch) == pytest.approx([alone_gain[index] for index in order], abs=1e-9)
+        for index, found in zip(order, switch.model_two_tone(batch)):
+            assert found == pytest.approx(alone_two_tone[index], abs=1e-9)
+        for index, nodes in zip(order, switch.solve(batch, emf, time)):
+            assert nodes == pytest.approx(alone_nodes[index], abs=1e-12)
+    # the three differ by far more than the tolerance, so a swapped result would show
+    assert min(abs(a - b) for a, b in zip(alone_gain, alone_gain[1:] + alone_gain[:1])) > 0.1
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_elimination_against_numpy(seed):
+    generator = np.random.default_rng(seed)
+    # column diagonally dominant, as a nodal matrix with a conductance to ground at every node is
+    matrix = -generator.random((4, 4, 50))
+    for node in range(4):
+        matrix[node, node] = 0.1 - (matrix[:, node].sum(axis=0) - matrix[node, node])
+    vector = generator.random((4, 50)) - 0.5
+    expected = np.linalg.solve(np.moveaxis(matrix, -1, 0), vector.T[..., None])[..., 0].T
+    assert switch.eliminate(matrix.copy(), vector.copy()) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+
+def test_quad_that_does_not_settle_fails(unequal, monkeypatch):
+    monkeypatch.setattr(switch, "ITERATIONS", 1)
+    with pytest.raises(switch.ModelError, match="did not settle in 1 newton steps"):
+        switch.model_gain_db(unequal[0])

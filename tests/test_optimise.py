@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from scipy.optimize import differential_evolution
 
 from lemur_quad import corners, kit, netlist, ngspice, optimise
 from lemur_quad.layout import build
@@ -15,8 +16,8 @@ DESIGN = ROOT / "design" / "passive_mixer.toml"
 
 
 def test_search_finds_a_known_optimum_with_integer_fingers():
-    def objective(vector):
-        return -(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2
+    def objective(vectors):
+        return [-(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2 for vector in vectors]
 
     vector, best, count = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=30)
 
@@ -27,8 +28,8 @@ def test_search_finds_a_known_optimum_with_integer_fingers():
 
 
 def test_search_is_the_same_every_run():
-    def objective(vector):
-        return -abs(vector[0] - 5) - abs(vector[1] - 1.3)
+    def objective(vectors):
+        return [-abs(vector[0] - 5) - abs(vector[1] - 1.3) for vector in vectors]
 
     first = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=5)
     second = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=5)
@@ -36,8 +37,8 @@ def test_search_is_the_same_every_run():
 
 
 def test_search_reports_each_generation():
-    def objective(vector):
-        return -(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2
+    def objective(vectors):
+        return [-(vector[0] - 3) ** 2 - (vector[1] - 0.7) ** 2 for vector in vectors]
 
     lines = []
     vector, best, count = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=4,
@@ -48,6 +49,28 @@ def test_search_reports_each_generation():
     assert lines[-1][1] == pytest.approx(best)
     assert all(earlier[2] < later[2] for earlier, later in zip(lines, lines[1:]))
     assert lines[-1][2] == count
+
+
+def test_batched_search_makes_the_trials_of_one_candidate_at_a_time():
+    def value(vector):
+        return -(vector[0] - 3) ** 2 - abs(vector[1] - 0.7)
+
+    batched, alone = [], []
+
+    def objective(vectors):
+        batched.extend(tuple(vector) for vector in vectors)
+        return [value(vector) for vector in vectors]
+
+    def one(vector):
+        alone.append(tuple(vector))
+        return -value(vector)
+
+    vector, best, count = optimise.search(objective, [(1, 8), (0, 2)], [True, False], generations=6)
+    result = differential_evolution(one, [(1, 8), (0, 2)], integrality=[True, False], seed=optimise.SEED, maxiter=6,
+                                    popsize=optimise.POPULATION, tol=0, polish=False, updating="deferred", init="sobol")
+
+    assert batched == alone
+    assert vector.tolist() == result.x.tolist() and best == -result.fun and count == result.nfev
 
 
 def test_progress_line(capsys):
@@ -75,6 +98,9 @@ class Peaked:
     def score(self, size):
         self.fingers.add(size.fingers)
         return -abs(size.fingers - 5) - abs(size.width_um / size.fingers - 5) - abs(size.feed_um - 40) / 100
+
+    def scores(self, sizes):
+        return [self.score(size) for size in sizes]
 
 
 def test_search_chooses_only_even_fingers():
@@ -175,6 +201,30 @@ def test_area_estimate_against_the_generator(model, tmp_path):
         box = build(model.design_for(size), tmp_path / "sized.gds")
         drawn = box.width() * box.height()
         assert model.area(size) == pytest.approx(drawn, rel=0.05)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 1, 0]])
+def test_batched_figures_match_one_size_at_a_time(order):
+    design = netlist.load(DESIGN)
+    sizes = [Size(18.0, 0.13, 4, 24.5), Size(30.0, 0.2, 6, 60.0), Size(9.6, 0.15, 2, 15.0)]
+    batched = optimise.Model(design, grid=corners.SIGNOFF)
+    found = batched.figures_of([sizes[index] for index in order] + [sizes[order[0]]])
+    alone = optimise.Model(design, grid=corners.SIGNOFF)
+
+    assert found[0] is found[-1]
+    for index, rows in zip(order, found):
+        for name, row in alone.figures(sizes[index]).items():
+            assert rows[name] == pytest.approx(row, abs=1e-9)
+    assert batched.scores([sizes[index] for index in order]) == pytest.approx(
+        [alone.score(sizes[index]) for index in order], abs=1e-9)
+
+
+def test_sizing_gives_back_the_committed_size():
+    design = netlist.load(DESIGN)
+    chosen, best, count = optimise.size(optimise.Model(design))
+    assert chosen == optimise.size_of(design)
+    # scipy rounds the population of 24 up to 32 for its sobol start, and scores it once and then each generation
+    assert count == 32 * (optimise.GENERATIONS + 1)
 
 
 def test_score_penalises_a_gain_under_the_floor(model, monkeypatch):

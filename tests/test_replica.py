@@ -73,3 +73,14 @@ def test_garbled_table_fails(tmp_path, change, message):
 def test_feed_that_cannot_bias_fails(curves):
     with pytest.raises(ReplicaError, match="no gate voltage"):
         replica.gate_voltage(curves["tt"], 27, 0.13, 1.2, -1000)
+
+
+@pytest.mark.parametrize("temperature, length, vdd", [(125.1, 0.13, 1.2), (27, 0.51, 1.2), (27, 0.13, 1.33)])
+def test_gate_voltage_past_each_edge_of_the_table_raises(curves, temperature, length, vdd):
+    with pytest.raises(ReplicaError, match="outside"):
+        replica.gate_voltage(curves["tt"], temperature, length, vdd, 10000)
+
+
+def test_curve_is_the_query_at_the_table_gates(curves):
+    table = curves["ss"]
+    assert np.array_equal(table.curve(60, 0.17), table(60, 0.17, table.gates))

@@ -176,6 +176,7 @@ class Model:
         self.tables = {process: lut.load(process) for process in {corner.process for corner in grid}}
         self.curves = {process: replica.Curves(replica.path(process)) for process in self.tables}
         self.channels = {}
+        self.gates = {}
         self.reference = outline(self.design_for(REFERENCE))
         self.cache = {}
 
@@ -213,8 +214,12 @@ class Model:
         replica_width = self.design["replica"]["w_um"]
         for corner in self.grid:
             channel = self.channel(corner.process, corner.temperature, size.length_um)
-            gate = replica.gate_voltage(self.curves[corner.process], corner.temperature, size.length_um, corner.vdd,
-                                        self.feed_ohm(size), replica_width)
+            # gate dc, kept for the sizes of the same length and feed
+            key = (corner, size.length_um, size.feed_um)
+            if key not in self.gates:
+                self.gates[key] = replica.gate_voltage(self.curves[corner.process], corner.temperature,
+                                                       size.length_um, corner.vdd, self.feed_ohm(size), replica_width)
+            gate = self.gates[key]
             # a longer gate loads the lo path more; the drive table is at the minimum length
             load = self.channel(corner.process, corner.temperature, kit.MIN_GATE_LENGTH_UM).cgg(0.5)
             width = size.width_um * channel.cgg(0.5) / load
@@ -228,17 +233,24 @@ class Model:
         extracted takes the swing and current that the lo path delivers after extraction; without it,
         those of the schematic's lo path bench.
         """
-        key = (size.key(), samples, extracted)
-        if key not in self.cache:
-            found = self.drives(size, extracted)
-            drives = [drive for drive, _ in found]
+        return self.figures_of([size], samples, extracted)[0]
+
+    def figures_of(self, sizes, samples=32, extracted=True):
+        """figures() of several sizes, where every size not yet cached is solved in one batch."""
+        keys = [(size.key(), samples, extracted) for size in sizes]
+        fresh = list({key: size for key, size in zip(keys, sizes) if key not in self.cache}.items())
+        if fresh:
+            found = [self.drives(size, extracted) for _, size in fresh]
+            drives = [drive for rows in found for drive, _ in rows]
             gains = switch.model_gain_db(drives, samples=samples)
             intercepts = switch.model_two_tone(drives, samples=samples)
-            self.cache[key] = {
-                corner.name: {"gain_db": gain, "iip3_dbm": iip3[0], "gate_v": drive.gate_dc, "swing_v": drive.swing,
-                              "current_ma": current * 1e3}
-                for corner, gain, iip3, (drive, current) in zip(self.grid, gains, intercepts, found)}
-        return self.cache[key]
+            for number, ((key, _), rows) in enumerate(zip(fresh, found)):
+                span = slice(number * len(self.grid), (number + 1) * len(self.grid))
+                self.cache[key] = {
+                    corner.name: {"gain_db": gain, "iip3_dbm": iip3[0], "gate_v": drive.gate_dc,
+                                  "swing_v": drive.swing, "current_ma": current * 1e3}
+                    for corner, gain, iip3, (drive, current) in zip(self.grid, gains[span], intercepts[span], rows)}
+        return [self.cache[key] for key in keys]
 
     def p1db(self, size, corner, row):
         """The model's P1dB (dBm) at one corner, from that corner's row of figures(), and whether it is a lower bound."""
@@ -253,6 +265,11 @@ class Model:
         gain, _ = corners.worst({name: row["gain_db"] for name, row in found.items()}, "floor", self.grid)
         current, _ = corners.worst({name: row["current_ma"] for name, row in found.items()}, "ceiling", self.grid)
         return iip3 - penalty(gain, current, self.area(size))
+
+    def scores(self, sizes):
+        """score() of several sizes, with their figures solved in one batch first."""
+        self.figures_of(sizes)
+        return [self.score(size) for size in sizes]
 
 
 def penalty(gain_db, current_ma, area_um2):
@@ -275,16 +292,18 @@ def snap(vector):
 def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
     """Maximise objective over bounds with differential evolution, a fixed seed and a fixed count of generations.
 
+    objective takes the candidate vectors of a whole generation, one row each, and returns their values.
     progress, when given, is called after each generation with its number, the best value so far and the count
     of evaluations.
     """
     count = 0
     generation = 0
 
-    def negative(vector):
+    def negative(columns):
         nonlocal count
-        count += 1
-        return -objective(vector)
+        vectors = np.asarray(columns).T
+        count += len(vectors)
+        return -np.asarray(objective(vectors), dtype=float)
 
     def report(intermediate_result):
         nonlocal generation
@@ -292,16 +311,18 @@ def search(objective, bounds, integrality, seed=SEED, generations=GENERATIONS, p
         if progress:
             progress(generation, -intermediate_result.fun, count)
 
+    # vectorized hands over a whole generation at once, and with deferred updating its trials are those of one
+    # candidate at a time
     result = differential_evolution(negative, bounds, integrality=integrality, seed=seed, maxiter=generations,
                                     popsize=population, tol=0, polish=False, updating="deferred", workers=1,
-                                    init="sobol", callback=report)
-    return result.x, -result.fun, result.nfev
+                                    vectorized=True, init="sobol", callback=report)
+    return result.x, -result.fun, count
 
 
 def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION, progress=None):
     bounds = [HALF_FINGERS, FINGER_UM, (0, len(LENGTHS_UM) - 1), FEED_UM]
-    vector, best, count = search(lambda vector: model.score(snap(vector)), bounds, [True, False, True, False],
-                                 seed, generations, population, progress)
+    vector, best, count = search(lambda vectors: model.scores([snap(vector) for vector in vectors]), bounds,
+                                 [True, False, True, False], seed, generations, population, progress)
     return snap(vector), best, count
 
 

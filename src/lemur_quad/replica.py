@@ -95,17 +95,21 @@ class Curves:
 
     def __call__(self, temperature, length_um, vgs):
         """Current per um of width (uA/um) at one temperature and length, over an array of gate voltages."""
-        for name, value, axis in (("temperature", temperature, self.temperatures), ("L", length_um, self.lengths)):
-            if not axis[0] <= value <= axis[-1]:
-                raise ReplicaError(f"{self.path}: {name} {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
+        curve = self.curve(temperature, length_um)
         vgs = np.asarray(vgs, dtype=float)
         if np.any(vgs < self.gates[0]) or np.any(vgs > self.gates[-1]):
             raise ReplicaError(f"{self.path}: a gate voltage lies outside {self.gates[0]:g} to {self.gates[-1]:g} V")
+        return np.interp(vgs, self.gates, curve)
+
+    def curve(self, temperature, length_um):
+        """Current per um of width (uA/um) at every gate voltage of the table, at one temperature and length."""
+        for name, value, axis in (("temperature", temperature, self.temperatures), ("L", length_um, self.lengths)):
+            if not axis[0] <= value <= axis[-1]:
+                raise ReplicaError(f"{self.path}: {name} {value:g} is outside the table ({axis[0]:g} to {axis[-1]:g})")
         (low, high), share = _between(self.temperatures, temperature)
         (short, long), part = _between(self.lengths, length_um)
-        curve = ((1 - share) * ((1 - part) * self.current[low, short] + part * self.current[low, long])
-                 + share * ((1 - part) * self.current[high, short] + part * self.current[high, long]))
-        return np.interp(vgs, self.gates, curve)
+        return ((1 - share) * ((1 - part) * self.current[low, short] + part * self.current[low, long])
+                + share * ((1 - part) * self.current[high, short] + part * self.current[high, long]))
 
 
 def _between(axis, value):
@@ -119,8 +123,13 @@ def _between(axis, value):
 
 def gate_voltage(curves, temperature, length_um, vdd, feed_ohm, width_um=WIDTH_UM):
     """The replica's gate voltage, where the feed resistor's current from vdd equals the diode's."""
+    # a corner or a supply outside the table raises here, and the search then reads the curve directly
+    curves(temperature, length_um, [0.0, vdd])
+    curve = curves.curve(temperature, length_um)
+
     def excess(vgs):
-        return (vdd - vgs) / feed_ohm - width_um * curves(temperature, length_um, vgs) * 1e-6
+        return (vdd - vgs) / feed_ohm - width_um * np.interp(vgs, curves.gates, curve) * 1e-6
+
     if excess(vdd) >= 0 or excess(0.0) <= 0:
         raise ReplicaError(f"no gate voltage between 0 and {vdd:g} V balances a {feed_ohm:.0f} ohm feed")
     return brentq(excess, 0.0, vdd, xtol=1e-7)

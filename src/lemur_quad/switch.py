@@ -66,6 +66,8 @@ TAIL_ROWS = 5
 GRID_LOW_V = -2.0
 GRID_HIGH_V = 3.0
 GRID_STEP_V = 0.0005
+# at most this many time points are solved together, which bounds the memory of a batch
+BLOCK_POINTS = 65536
 
 
 class ModelError(ValueError):
@@ -157,14 +159,27 @@ def solve(drives, emf, time):
     """Node voltages RFP, RFN, IFP, IFN at each time point for a differential source emf (V).
 
     drives is one Drive or a list of them; a list is solved in one batch and its results come back
-    side by side, one window of len(time) points for each drive.
+    side by side, one window of len(time) points for each drive. Every time point takes its own
+    newton steps and stops when its own step has settled, so a drive gets the same result alone as
+    in any batch.
     """
     single = isinstance(drives, Drive)
     drives = [drives] if single else list(drives)
+    points = len(time)
+    emf, time = np.asarray(emf, dtype=float), np.asarray(time, dtype=float)
+    per_block = max(1, BLOCK_POINTS // points)
+    found = []
+    for start in range(0, len(drives), per_block):
+        nodes = _solve_block(drives[start:start + per_block], emf, time)
+        found += [nodes[:, index:index + points] for index in range(0, nodes.shape[1], points)]
+    return found[0] if single else found
+
+
+def _solve_block(drives, emf, time):
+    """The node voltages of every drive's window side by side, as an array (4, len(drives) * len(time))."""
     count, points = len(drives), len(time)
-    spans = [slice(index * points, (index + 1) * points) for index in range(count)]
-    phase = np.tile(2 * np.pi * np.asarray(time), count)
-    emf = np.tile(np.asarray(emf, dtype=float), count)
+    phase = np.tile(2 * np.pi * time, count)
+    emf = np.tile(emf, count)
 
     def each(attribute):
         return np.repeat([getattr(drive, attribute) for drive in drives], points)
@@ -175,78 +190,120 @@ def solve(drives, emf, time):
     # switch k joins nodes (a, b) and is gated by gates[g]: M1 RFP-IFP, M2 RFN-IFN on LO+, M3 RFP-IFN, M4 RFN-IFP on LO-
     switches = ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1))
     total = count * points
-    fixed = np.zeros((total, 4, 4))
-    for node in range(4):
-        fixed[:, node, node] += 1 / each("rf_common_ohm" if node < 2 else "if_common_ohm")
+
+    # the resistors: each node to ground, and the load across the IF
     source = each("source_ohm")
+    load = 1 / LOAD_OHM
+    grounded = np.zeros((4, total))
+    for node in range(4):
+        grounded[node] += 1 / each("rf_common_ohm" if node < 2 else "if_common_ohm")
     for node in range(2):
-        fixed[:, node, node] += 1 / source
-    for a, b in ((2, 3), (3, 2)):
-        fixed[:, a, a] += 1 / LOAD_OHM
-        fixed[:, a, b] -= 1 / LOAD_OHM
-    current = np.zeros((total, 4))
-    current[:, 0] = emf / 2 / source
-    current[:, 1] = -emf / 2 / source
-    nodes = np.zeros((4, total))
+        grounded[node] += 1 / source
+    grounded[2:] += load
 
-    # every drive's sampled channel side by side, so that one lookup serves the whole batch
+    # the inputs of each time point as the rows of one array, so that the points still moving are picked in one step
+    known = np.vstack((grounded, emf / 2 / source, -emf / 2 / source, gates[0] - vth, gates[1] - vth, width))
+
+    # each channel's samples once, however many drives share it
+    offsets = {}
+    for drive in drives:
+        offsets.setdefault(id(drive.channel), (len(offsets), drive.channel))
     size = len(drives[0].channel.grid)
-    values = np.concatenate([drive.channel.values for drive in drives])
-    integrals = np.concatenate([drive.channel.integral for drive in drives])
-    base = np.repeat(np.arange(count) * size, points)
+    values = np.concatenate([channel.values for _, channel in offsets.values()])
+    integrals = np.concatenate([channel.integral for _, channel in offsets.values()])
+    base = np.repeat([offsets[id(drive.channel)][0] * size for drive in drives], points)
 
-    def channel(overdrive):
-        """F and g (the integral and the conductance, both times the width) at each overdrive."""
-        # a newton step may overshoot for a moment; only a settled overdrive outside the grid is an error
-        position = np.clip((overdrive - GRID_LOW_V) / GRID_STEP_V, 0, size - 1)
-        index = np.minimum(position.astype(int), size - 2)
-        share = position - index
-        index = index + base
-        low, high = values[index], values[index + 1]
-        integral = integrals[index] + GRID_STEP_V * share * (low + (high - low) * share / 2)
-        return width * integral, width * (low + (high - low) * share)
+    def evaluate(nodes, known, base):
+        """KCL residual (A) and its jacobian at the time points whose inputs are the columns of known."""
+        grounded, current, overdrives, width = known[:4], known[4:6], known[6:8], known[8]
 
-    def evaluate(nodes, with_jacobian=True):
-        """KCL residual at every node and time point (A), and its jacobian."""
-        residual = np.einsum("tij,jt->ti", fixed, nodes) - current
-        jacobian = fixed.copy() if with_jacobian else None
+        def channel(overdrive):
+            """F and g (the integral and the conductance, both times the width) at each overdrive."""
+            # a newton step may overshoot for a moment; only a settled overdrive outside the grid is an error
+            position = np.clip((overdrive - GRID_LOW_V) / GRID_STEP_V, 0, size - 1)
+            index = np.minimum(position.astype(int), size - 2)
+            share = position - index
+            index += base
+            low, high = values[index], values[index + 1]
+            rise = high - low
+            integral = integrals[index] + GRID_STEP_V * share * (low + rise * share / 2)
+            return width * integral, width * (low + rise * share)
+
+        residual = grounded * nodes
+        residual[:2] -= current
+        residual[2] -= load * nodes[3]
+        residual[3] -= load * nodes[2]
+        jacobian = np.zeros((4, 4, len(width)))
+        for node in range(4):
+            jacobian[node, node] = grounded[node]
+        jacobian[2, 3] = jacobian[3, 2] = -load
         for a, b, gate in switches:
-            near, by_a = channel(gates[gate] - nodes[a] - vth)
-            far, by_b = channel(gates[gate] - nodes[b] - vth)
+            near, by_a = channel(overdrives[gate] - nodes[a])
+            far, by_b = channel(overdrives[gate] - nodes[b])
             flow = far - near
-            residual[:, a] += flow
-            residual[:, b] -= flow
-            if with_jacobian:
-                jacobian[:, a, a] += by_a
-                jacobian[:, a, b] -= by_b
-                jacobian[:, b, a] -= by_a
-                jacobian[:, b, b] += by_b
+            residual[a] += flow
+            residual[b] -= flow
+            jacobian[a, a] += by_a
+            jacobian[a, b] -= by_b
+            jacobian[b, a] -= by_a
+            jacobian[b, b] += by_b
         return residual, jacobian
 
     # newton steps, halved at each time point where the full step would raise the residual
-    residual, jacobian = evaluate(nodes)
+    nodes = np.zeros((4, total))
+    moving = np.arange(total)
+    here = nodes.copy()
+    residual, jacobian = evaluate(here, known, base)
     for _ in range(ITERATIONS):
-        step = np.linalg.solve(jacobian, residual[..., None])[..., 0].T
-        norm = np.sum(residual ** 2, axis=1)
-        scale = np.ones(total)
+        norm = np.sum(residual ** 2, axis=0)
+        step = eliminate(jacobian, residual)
+        scale = np.ones(len(moving))
+
+        # each trial leaves its residual and jacobian for the next step
+        residual, jacobian = evaluate(here - step, known, base)
+        trying = np.flatnonzero(np.sum(residual ** 2, axis=0) > norm)
         for _ in range(HALVINGS):
-            trial = nodes - scale * step
-            trial_residual, _ = evaluate(trial, with_jacobian=False)
-            worse = np.sum(trial_residual ** 2, axis=1) > norm
-            if not worse.any():
+            if not trying.size:
                 break
-            scale[worse] /= 2
+            scale[trying] /= 2
+            trial_residual, trial_jacobian = evaluate(here[:, trying] - scale[trying] * step[:, trying],
+                                                      known[:, trying], base[trying])
+            residual[:, trying], jacobian[:, :, trying] = trial_residual, trial_jacobian
+            trying = trying[np.sum(trial_residual ** 2, axis=0) > norm[trying]]
+
         taken = scale * step
-        nodes = nodes - taken
-        change = np.max(np.abs(taken))
-        residual, jacobian = evaluate(nodes)
-        if change < TOLERANCE_V:
+        here = here - taken
+        change = np.max(np.abs(taken), axis=0)
+        going = change >= TOLERANCE_V
+        if not going.all():
+            nodes[:, moving[~going]] = here[:, ~going]
+            moving, base = moving[going], base[going]
+            here, known, residual, jacobian = (array.compress(going, axis=-1)
+                                               for array in (here, known, residual, jacobian))
+        if not moving.size:
             for node, gate in ((a, gate) for a, b, gate in switches for a in (a, b)):
                 overdrive = gates[gate] - nodes[node] - vth
                 if overdrive.min() < GRID_LOW_V or overdrive.max() > GRID_HIGH_V:
                     raise ModelError(f"an overdrive lies outside {GRID_LOW_V} to {GRID_HIGH_V} V")
-            return nodes if single else [nodes[:, span] for span in spans]
-    raise ModelError(f"the quad model did not settle in {ITERATIONS} newton steps (last step {change:.3g} V)")
+            return nodes
+    raise ModelError(f"the quad model did not settle in {ITERATIONS} newton steps (last step {change.max():.3g} V)")
+
+
+def eliminate(matrix, vector):
+    """The solution x of matrix x = vector at every point, for a matrix (4, 4, n) and a vector (4, n), both overwritten.
+
+    No pivots are taken. The nodal matrix is column diagonally dominant, because every node has its own
+    conductance to ground, so the plain elimination is stable.
+    """
+    for k in range(3):
+        for i in range(k + 1, 4):
+            factor = matrix[i, k] / matrix[k, k]
+            matrix[i, k + 1:] -= factor * matrix[k, k + 1:]
+            vector[i] -= factor * vector[k]
+    found = np.empty_like(vector)
+    for i in range(3, -1, -1):
+        found[i] = (vector[i] - np.sum(matrix[i, i + 1:] * found[i + 1:], axis=0)) / matrix[i, i]
+    return found
 
 
 def tone(time, signal, frequency):

@@ -35,7 +35,7 @@ Both commands first build the project's own Python environment in `build/venv` f
 so no package has to be installed beforehand.
 
 `make mixer` starts with `lemur-quad size`, which sizes the switches and their gate bias
-over the 27-point corner grid in a few minutes of CPU and prints a line after each
+over the 27-point corner grid in about half a minute of CPU and prints a line after each
 generation of its search. It rewrites the design file only
 when the sizes change, and `doc/sizing_model.md` describes its model. `make netlist`
 writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make gds` writes

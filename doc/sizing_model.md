@@ -25,7 +25,8 @@ grid of 1/16 of the LO frequency, in the same order as in the benches. Gain is t
 differential IF over the differential RF at the pins at -30 dBm. IIP3 comes from two
 tones at -20 dBm per tone, two and three grid steps above the LO, from the lower
 fundamental and the higher IM3 product. P1dB is found by bisection to 0.05 dB between
--30 and +10 dBm.
+-30 and +10 dBm. Each time point stops when its own Newton step falls under 1e-12 V, so
+a drive gets the same figures alone as in a batch with others.
 
 | Input | Source |
 |---|---|
@@ -55,6 +56,10 @@ over the fingers of one half (1 to 6). It maximises the
 worst IIP3 over the 27 grid points, and each estimate past its bound costs 100 dB per dB
 of gain under the -6 dB floor, per mA over 6 mA and per 1000 um2 over 20000 um2. The
 floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
+
+Each generation is scored as one batch, with its candidates at all 27 grid points solved
+together. The population is updated only after the whole generation is scored, so the
+trials are the same as when each candidate is scored on its own.
 
 ## What the model leaves out
 

@@ -214,6 +214,14 @@ the conversion and two-tone posts of a signoff run folder and writes
 quad model's gain and IIP3 beside the benches, without and with that resistance.
 CI runs none of these studies.
 
+`python3 studies/klu_check.py` runs every bench of both blocks at tt and at one extreme
+corner, once with ngspice's default solver and once with KLU, and writes
+`reports/klu_check.md`, figure by figure with the CPU of each run. signoff gives a
+block's `[spice] options` to every one of its benches, so KLU is asked for only where
+each bench of the block holds equal under it. The ring VCO's configuration asks for it.
+The mixer's keeps the default solver, because ngspice 45 runs no `.noise` under KLU and
+the noise bench sizes its trnoise sources with one. CI does not run the study.
+
 `lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
 behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at
 its twelve bond inductances, at tt, and writes `reports/package.md` and its plot. It

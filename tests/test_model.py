@@ -11,6 +11,7 @@ class Step:
 
     def __init__(self, siemens_um, vth=0.5, knee=0.002):
         self.vth = vth
+        self.body = (1.0, 1.0)
         self.grid = np.arange(switch.GRID_LOW_V, switch.GRID_HIGH_V + switch.GRID_STEP_V / 2, switch.GRID_STEP_V)
         self.values = siemens_um / (1 + np.exp(np.clip(-self.grid / knee, -700, 700))) + 1e-12
         self.integral = switch.integral(self.values)
@@ -116,3 +117,54 @@ def test_common_mode_resistors_sit_on_their_own_nodes(rf_common, if_common):
     # lo+ joins RFP to IFP, lo- joins RFP to IFN
     assert nodes[:, 0] == pytest.approx([rf, -rf, intermediate, -intermediate], rel=1e-5)
     assert nodes[:, 1] == pytest.approx([rf, -rf, -intermediate, intermediate], rel=1e-5)
+
+
+def test_body_slopes_against_an_integral_along_each_channel():
+    # a second calculation: each switch's current is integrated along its channel with scipy, at the local overdrive
+    # gate - vth - n v, and the quad's four nodes are solved with fsolve
+    from scipy.integrate import quad
+    from scipy.optimize import fsolve
+
+    below, above = 1.25, 1.10
+    channel = switch.Channel(lut.load("tt"), 27, 0.13, body=(below, above))
+    drive = switch.Drive(20.0, channel, 0.6, 0.3, rf_common_ohm=468.0, if_common_ohm=19760.0)
+    time, emf = np.array([0.1]), np.array([1.2])
+    gates = (0.6 + 0.3 * math.sin(2 * math.pi * 0.1), 0.6 - 0.3 * math.sin(2 * math.pi * 0.1))
+
+    def flow(gate, a, b):
+        def conductance(level):
+            return channel.exact(gate - channel.vth - (below if level < 0 else above) * level)
+        return 20.0 * quad(conductance, b, a, points=[0.0] if min(a, b) < 0 < max(a, b) else None, limit=500)[0]
+
+    def residual(nodes):
+        rfp, rfn, ifp, ifn = nodes
+        out = [rfp / 468.0 + (rfp - emf[0] / 2) / 25.0, rfn / 468.0 + (rfn + emf[0] / 2) / 25.0,
+               ifp / 19760.0 + (ifp - ifn) / 1000.0, ifn / 19760.0 + (ifn - ifp) / 1000.0]
+        for a, b, gate in ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1)):
+            current = flow(gates[gate], nodes[a], nodes[b])
+            out[a] += current
+            out[b] -= current
+        return out
+
+    expected = fsolve(residual, [0.3, -0.3, 0.2, -0.2], xtol=1e-12)
+    nodes = switch.solve(drive, emf, time)[:, 0]
+    assert min(nodes) < 0 < max(nodes)
+    assert nodes == pytest.approx(expected, abs=2e-5)
+
+
+def test_unit_body_slopes_leave_the_charge_sheet_form():
+    # with n = 1 on both sides each switch carries F(gate - vth - vb) - F(gate - vth - va), as before the body term
+    plain = switch.Channel(lut.load("tt"), 27, 0.13, body=(1.0, 1.0))
+    drive = switch.Drive(20.0, plain, 0.6, 0.5, rf_common_ohm=468.0, if_common_ohm=19760.0)
+    time = switch.time_points(samples=16)
+    emf = 0.8 * np.cos(2 * np.pi * (1 + 1 / switch.PERIODS) * time)
+    rfp, rfn, ifp, ifn = nodes = switch.solve(drive, emf, time)
+    gates = (0.6 + 0.5 * np.sin(2 * np.pi * time), 0.6 - 0.5 * np.sin(2 * np.pi * time))
+    residual = [rfp / 468.0 + (rfp - emf / 2) / 25.0, rfn / 468.0 + (rfn + emf / 2) / 25.0,
+                ifp / 19760.0 + (ifp - ifn) / 1000.0, ifn / 19760.0 + (ifn - ifp) / 1000.0]
+    for a, b, gate in ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1)):
+        current = 20.0 * (np.interp(gates[gate] - plain.vth - nodes[b], plain.grid, plain.integral)
+                          - np.interp(gates[gate] - plain.vth - nodes[a], plain.grid, plain.integral))
+        residual[a] = residual[a] + current
+        residual[b] = residual[b] - current
+    assert np.max(np.abs(residual)) < 1e-7

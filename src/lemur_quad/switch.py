@@ -66,6 +66,9 @@ TAIL_ROWS = 5
 GRID_LOW_V = -2.0
 GRID_HIGH_V = 3.0
 GRID_STEP_V = 0.0005
+# the bulk sits at 0 V, so a channel end at v sees its threshold moved: the local overdrive is gate - vth - n v,
+# with n fitted to the kit's device below and above the bulk by studies/model_gaps.py
+BODY_SLOPES = (1.19, 1.17)
 
 
 class ModelError(ValueError):
@@ -77,10 +80,12 @@ class Channel:
 
     Below the table the conductance falls on the subthreshold slope of its first rows, and above it
     rises on the slope of its last rows, because the gate and the signal together can leave the
-    table's range for a moment of every LO period.
+    table's range for a moment of every LO period. body holds the slopes of the local overdrive
+    against the channel level below and above the bulk.
     """
 
-    def __init__(self, table, temperature, length_um):
+    def __init__(self, table, temperature, length_um, body=BODY_SLOPES):
+        self.body = tuple(body)
         top = table.top(temperature, length_um)
         overdrives = table.overdrives[table.overdrives <= top + 1e-9]
         points = [table(temperature, length_um, float(overdrive)) for overdrive in overdrives]
@@ -171,6 +176,7 @@ def solve(drives, emf, time):
 
     width, level, swing = each("width_um"), each("gate_dc"), each("swing")
     vth = np.repeat([drive.channel.vth for drive in drives], points)
+    below, above = (np.repeat([drive.channel.body[side] for drive in drives], points) for side in (0, 1))
     gates = (level + swing * np.sin(phase), level - swing * np.sin(phase))
     # switch k joins nodes (a, b) and is gated by gates[g]: M1 RFP-IFP, M2 RFN-IFN on LO+, M3 RFP-IFN, M4 RFN-IFP on LO-
     switches = ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1))
@@ -206,14 +212,23 @@ def solve(drives, emf, time):
         integral = integrals[index] + GRID_STEP_V * share * (low + (high - low) * share / 2)
         return width * integral, width * (low + (high - low) * share)
 
+    def local(gate, node):
+        """Overdrive at a channel end and the body slope on its side of the bulk."""
+        slope = np.where(node < 0, below, above)
+        return gates[gate] - vth - slope * node, slope
+
+    # each switch carries (F(at 0 V) - F(a)) / n_a - (F(at 0 V) - F(b)) / n_b, the integral of g along its channel
+    centres = [channel(gate - vth)[0] for gate in gates]
+
     def evaluate(nodes, with_jacobian=True):
         """KCL residual at every node and time point (A), and its jacobian."""
         residual = np.einsum("tij,jt->ti", fixed, nodes) - current
         jacobian = fixed.copy() if with_jacobian else None
         for a, b, gate in switches:
-            near, by_a = channel(gates[gate] - nodes[a] - vth)
-            far, by_b = channel(gates[gate] - nodes[b] - vth)
-            flow = far - near
+            (overdrive_a, slope_a), (overdrive_b, slope_b) = local(gate, nodes[a]), local(gate, nodes[b])
+            near, by_a = channel(overdrive_a)
+            far, by_b = channel(overdrive_b)
+            flow = (centres[gate] - near) / slope_a - (centres[gate] - far) / slope_b
             residual[:, a] += flow
             residual[:, b] -= flow
             if with_jacobian:
@@ -242,7 +257,7 @@ def solve(drives, emf, time):
         residual, jacobian = evaluate(nodes)
         if change < TOLERANCE_V:
             for node, gate in ((a, gate) for a, b, gate in switches for a in (a, b)):
-                overdrive = gates[gate] - nodes[node] - vth
+                overdrive, _ = local(gate, nodes[node])
                 if overdrive.min() < GRID_LOW_V or overdrive.max() > GRID_HIGH_V:
                     raise ModelError(f"an overdrive lies outside {GRID_LOW_V} to {GRID_HIGH_V} V")
             return nodes if single else [nodes[:, span] for span in spans]

@@ -179,3 +179,37 @@ def test_header_names_the_corner(tmp_path):
     corner = corners.SIGNOFF[1]
     text = model_gaps.header(corner, tmp_path).read_text()
     assert "mos_ss" in text and ".temp 125" in text and ".param vdd=1.08" in text
+
+
+def fake_results(gap_schematic_iip3):
+    """Figures of every try at two corners, with the model after the mend off the schematic's IIP3 by the given gap."""
+    grid = corners.SIGNOFF[:2]
+    names = [corner.name for corner in grid]
+    figure = {"iip3": 10.0, "p1db": 1.0, "gain": -4.8, "p1db_bound": False}
+    runs = {name: {key: dict(figure) for key in ("cell", "replay", "sine_schematic", "sine_extracted", "slow_1",
+                                                 f"slow_{model_gaps.SLOW}")} for name in names}
+    benches = {kind: {name: dict(figure) for name in names} for kind in ("schematic", "extracted")}
+    model = {"iip3": 11.0, "p1db": 3.5, "pins": -1.0}
+    models = {label: {kind: {name: dict(model) for name in names} for kind in ("schematic", "extracted")}
+              for label in ("before", "after")}
+    models["after"]["schematic"][names[1]]["iip3"] = 10.0 + gap_schematic_iip3
+    models["after"]["extracted"][names[0]]["p1db"] = 1.5
+    models["after"]["extracted"][names[1]]["p1db"] = 1.5
+    models["after"]["schematic"][names[0]]["p1db"] = 1.5
+    models["after"]["schematic"][names[1]]["p1db"] = 1.5
+    end = {"power": 6.0, "swing": 0.47, "third": 0.01, "pins": -1.2}
+    held = {kind: {name: {"low": dict(end, power=-30.0), "high": end} for name in names} for kind in ("schematic", "extracted")}
+    slopes = {name: (1.19, 1.17) for name in names}
+    size = model_gaps.optimise.Size(18.0, 0.13, 4, 24.5)
+    sizing = {"chosen": {"size": size, "score": 7.75}, "committed": {"size": size, "score": 7.75}}
+    return grid, 0.13, {"study": "python3 studies/model_gaps.py"}, benches, models, runs, held, slopes, sizing
+
+
+@pytest.mark.parametrize("gap, missed", [(-2.01, True), (-1.99, False), (2.01, True)])
+def test_report_marks_a_miss_just_past_the_bound(gap, missed):
+    text = model_gaps.report(*fake_results(gap))
+    row = next(line for line in text.splitlines() if line.startswith("| schematic | ss_hot_low | 10.00 | 11.00"))
+    assert row.endswith("(miss) |") == missed
+    assert ("IIP3 on the schematic netlist at ss_hot_low" in text) == missed
+    # the model before misses P1dB by 2.5 dB on all four rows
+    assert text.count("(miss)") == (5 if missed else 4)

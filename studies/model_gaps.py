@@ -37,6 +37,8 @@ SLOPES = np.arange(0.8, 1.6, 0.001)
 # the model's constant may differ from the mean of the fits by this much
 SLOPE_TOLERANCE = 0.01
 
+# a swing that moves less than this share under RF counts as held
+HELD_SWING = 0.01
 # a better size must beat the committed one by this much before the report asks for a move
 SIZE_MARGIN_DB = 0.1
 
@@ -388,7 +390,7 @@ def report(grid, length_um, commands, benches, models, runs, held, slopes, sizin
 
     moved = max(abs(held[kind][name]["high"]["swing"] / held[kind][name]["low"]["swing"] - 1) for kind in kinds
                 for name in names)
-    pins = span([held["extracted"][name]["low"]["pins"] - after["extracted"][name]["pins"] for name in names])
+    pins = [after["extracted"][name]["pins"] - held["extracted"][name]["low"]["pins"] for name in names]
     ideal = {figure: span([runs[name]["sine_extracted"][figure] - benches["extracted"][name][figure] for name in names])
              for figure in ("p1db", "iip3")}
     thirds = {kind: np.mean([held[kind][name]["low"]["third"] for name in names]) for kind in kinds}
@@ -409,12 +411,15 @@ def report(grid, length_um, commands, benches, models, runs, held, slopes, sizin
              "| Run | Command |", "|---|---|"]
     lines += [f"| {name} | `{text}` |" for name, text in commands.items()]
 
-    lines += ["", "## Gate drive and source under a large RF signal", "",
-              "The gates' fundamental and third harmonic and the RF at the pins were read from the records of each "
-              "compression search at its least and greatest power. The swing moves by at most "
-              f"{moved * 100:.2f}%, so the LO buffer keeps the gates under a large RF signal. On the extracted netlist "
-              f"the pins take {pins} dB of the source emf against the model, which would put the bench's intercepts "
-              "above the model's, not below.", "",
+    drive_text = ("The gates' fundamental and third harmonic and the RF at the pins were read from the records of each "
+                  f"compression search at its least and greatest power. The swing moves by at most {moved * 100:.2f}%"
+                  + (", so the LO buffer keeps the gates under a large RF signal." if moved < HELD_SWING else
+                     ", which the model's fixed swing does not follow."))
+    if min(pins) > 0:
+        drive_text += (f" On the extracted netlist the pins take {min(pins):.2f} to {max(pins):.2f} dB less of the "
+                       "source emf than in the model. Taken alone, that would put the bench's intercepts above the "
+                       "model's.")
+    lines += ["", "## Gate drive and source under a large RF signal", "", drive_text, "",
               "| Netlist | Corner | Least power (dBm) | Swing (mV) | Greatest power (dBm) | Swing (mV) "
               "| Third harmonic (%) | Pins over emf, bench (dB) | Pins over emf, model (dB) |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -455,7 +460,9 @@ def report(grid, length_um, commands, benches, models, runs, held, slopes, sizin
     lines += ["", f"The model takes n = {switch.BODY_SLOPES[0]:g} below and {switch.BODY_SLOPES[1]:g} above the bulk at "
               "every corner. Each switch's current is the integral of the table's conductance at the local overdrive "
               "between its ends, which stays in closed form with one slope on each side of the bulk, so the solver "
-              "keeps one table lookup for each end."]
+              "keeps one table lookup for each end. On the extracted netlist the model's IIP3 then lies "
+              f"{span(gaps(after, 'extracted', 'iip3'))} dB and its P1dB {span(gaps(after, 'extracted', 'p1db'))} dB "
+              "from the bench."]
 
     lines += ["", "## Gate waveform on the schematic", "",
               "The schematic's LO path drives the gates with a flattened sine, whose third harmonic is "

@@ -212,7 +212,9 @@ given number of times at tt and sets the scatter of its figure beside the stated
 the conversion and two-tone posts of a signoff run folder and writes
 `reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the
 quad model's gain and IIP3 beside the benches, without and with that resistance.
-CI runs none of these studies.
+`python3 studies/model_gaps.py --run-command COMMAND` runs the tries behind the model's
+body effect against the benches of a signoff run folder, two ngspice runs at a time, and
+writes `reports/model_gaps.md`. CI runs none of these studies.
 
 `lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
 behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at

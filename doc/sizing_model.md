@@ -9,13 +9,18 @@ do not change.
 
 ## Model of the quad
 
-Each switch is a charge-sheet channel. The current from terminal a to terminal b is
-F(VG - Vb - Vth) - F(VG - Va - Vth) times the width, where F is the integral over
-overdrive of the channel conductance per um that the lookup tables give (1 / Ron x W at
-2 mV drain bias). For a small drain voltage this is the table's Ron at the mid-point
-overdrive, and for a large one the current saturates as a channel does. Below the table
-the conductance falls on the subthreshold slope of its first five rows, and above it
-rises on the slope of its last five.
+Each switch is a charge-sheet channel whose threshold follows the channel level. At a
+point of the channel at level v against the bulk (VSS), the local overdrive is
+u = VG - Vth - n v, with n = 1.19 below the bulk and 1.17 above it. The current from
+terminal a to terminal b is the integral of the conductance along the channel,
+(F(VG - Vth) - F(ua)) / na - (F(VG - Vth) - F(ub)) / nb times the width, where F is the
+integral over overdrive of the channel conductance per um that the lookup tables give
+(1 / Ron x W at 2 mV drain bias, with source and bulk at 0 V). For a small drain voltage
+this is the table's Ron at the mid-point overdrive, and for a large one the current
+saturates as a channel does. Below the table the conductance falls on the subthreshold
+slope of its first five rows, and above it rises on the slope of its last five. The two
+slopes are fitted to dc sweeps of the kit's switch at the four sign-off corners, which
+the report Model gaps holds with the runs that set them.
 
 The four switches, the two 25 ohm source halves, the 1 kohm IF load and the four
 common-mode resistors form a resistive network with no charge, so every time point of a
@@ -60,24 +65,25 @@ floor keeps 1 dB above the specification's -7 dB for what the model leaves out.
 
 - the charge of the switches (Cgs, Cgd and the junctions), so the LO feedthrough and the
   capacitive part of the distortion are not predicted
-- the body effect: the tables are at zero source-to-bulk voltage, while the RF and IF
-  nodes carry the signal about VSS
 - the 10 pF DC blocks of the bench, whose reactance at 5.25 GHz is 3 ohm
 - the forward bias of the source and drain junctions at large signals, so P1dB above
   about 0 dBm is optimistic
 - the gate's own response: the gate is a sine of the delivered swing about the replica's
-  DC, where the split-gate inverter drives a waveform nearer a square
+  DC. After extraction this holds to about 1% in the third harmonic, but on the schematic
+  the split-gate inverter drives a flattened sine whose third harmonic raises the bench's
+  IIP3 over that of sine gates, so the model reads the schematic's IIP3 low (report Model
+  gaps, section Gate waveform on the schematic)
 - the resistance of the RF and IF wiring, which the report Wiring resistance of the
   switches reads from the extracted netlist of the whole signoff run of the 18 um
   switches: 10.9 ohm from the pins to M1 and M4, and 18.4 ohm to M2 and M3, mostly
   because IFN's route past the devices on the axis is longer than IFP's (8.8 against
   3.9 ohm)
 
-Lumped into the source in that report, the wiring lowers the model's gain by 0.54 to
-0.57 dB, which puts it 0.43 to 0.52 dB under the bench, and raises its IIP3 by 0.35 to
-0.38 dB. The wiring resistance therefore does not explain why the mirror layout's IIP3 on
-the extracted netlist lies 0.60 to 1.53 dB under the model (report Model against the
-benches, section iip3). The layout before the mirror had more of it, 20.7 to 21.9 ohm at
+Lumped into the source in that report, which uses the model before the body effect, the
+wiring lowers the model's gain by 0.54 to 0.57 dB and raises its IIP3 by 0.35 to
+0.38 dB. The wiring resistance therefore does not explain why the mirror layout's IIP3 on the
+extracted netlist lay 0.60 to 1.53 dB under that model. The body effect does, and with it
+the model's P1dB, which lay about 2 dB over the extracted bench (report Model gaps). The layout before the mirror had more of it, 20.7 to 21.9 ohm at
 the 9.68 um switches, against 11.9 and 18.9 ohm in the mirror layout at the same sizes.
 
 ## Checks

@@ -236,10 +236,14 @@ def test_batched_figures_match_one_size_at_a_time(order):
         [alone.score(sizes[index]) for index in order], abs=1e-9)
 
 
-def test_sizing_gives_back_the_committed_size():
+def test_sizing_keeps_the_committed_size():
     design = netlist.load(DESIGN)
-    chosen, best, count = optimise.size(optimise.Model(design))
-    assert chosen == optimise.size_of(design)
+    model = optimise.Model(design)
+    found, found_score, count = optimise.size(model)
+    committed = optimise.size_of(design)
+    committed_score = model.scores([committed])[0]
+    assert found_score - committed_score <= optimise.KEEP_DB
+    assert optimise.kept(committed, committed_score, found, found_score) == (committed, committed_score)
     # scipy rounds the population of 24 up to 32 for its sobol start, and scores it once and then each generation
     assert count == 32 * (optimise.GENERATIONS + 1)
 
@@ -373,3 +377,16 @@ def test_gain_at_tt_against_a_transient_of_the_schematic(tmp_path):
     simulated = float(re.search(r"(?m)^gain_db = (\S+)$", post.stdout).group(1))
 
     assert predicted == pytest.approx(simulated, abs=0.5)
+
+
+@pytest.mark.parametrize("gain, moves", [(optimise.KEEP_DB - 0.001, False), (optimise.KEEP_DB + 0.001, True)])
+def test_kept_size_moves_only_past_the_margin(gain, moves):
+    committed, found = Size(18.0, 0.13, 4, 24.5), Size(18.04, 0.13, 4, 27.5)
+    expected = (found, 7.0 + gain) if moves else (committed, 7.0)
+    assert optimise.kept(committed, 7.0, found, 7.0 + gain) == expected
+
+
+def test_kept_size_takes_the_higher_score_in_either_order():
+    committed, found = Size(18.0, 0.13, 4, 24.5), Size(18.04, 0.13, 4, 27.5)
+    assert optimise.kept(committed, 7.2, found, 7.0) == (committed, 7.2)
+    assert optimise.kept(found, 7.0, committed, 7.2) == (committed, 7.2)

@@ -31,6 +31,9 @@ FINGER_UM = (4.5, 5.5)
 LENGTHS_UM = tuple(round(0.13 + 0.01 * step, 2) for step in range(13))
 FEED_UM = (10.0, 80.0)
 SEED = 7
+# the design file's own size stays while it scores within this of the search's best, because the model is no closer
+# than that to the benches and a smaller move would redraw the layout for nothing
+KEEP_DB = 0.05
 GENERATIONS = 20
 POPULATION = 6
 PENALTY = 100.0
@@ -331,6 +334,13 @@ def size(model, seed=SEED, generations=GENERATIONS, population=POPULATION, progr
     return snap(vector), best, count
 
 
+def kept(committed, committed_score, found, found_score, margin=KEEP_DB):
+    """The size to write and its score: the design file's own unless the search's best beats it by more than margin."""
+    if found_score - committed_score > margin:
+        return found, found_score
+    return committed, committed_score
+
+
 def show_progress(generation, best, count):
     print(f"generation {generation}: best worst-corner IIP3 less penalties {best:.2f} dBm, {count} evaluations",
           flush=True)
@@ -380,7 +390,13 @@ def main(argv=None):
         before = earlier(args.report, args.round) if args.report else ""
         design = netlist.load(args.design)
         model = Model(design)
-        chosen, best, count = size(model, args.seed, args.generations, progress=show_progress)
+        found, found_score, count = size(model, args.seed, args.generations, progress=show_progress)
+        committed = size_of(design)
+        chosen, best = kept(committed, model.scores([committed])[0], found, found_score)
+        if chosen != found:
+            print(f"the search's best, W {found.width_um:g} um, L {found.length_um:g} um, {found.fingers} fingers, "
+                  f"feed {found.feed_um:g} um, scores {found_score:.3f} dBm, within {KEEP_DB:g} dB of the design "
+                  f"file's size at {best:.3f} dBm, which is kept")
         lines, worst_lines = table(model, chosen)
         write(args.output or args.design, chosen, Path(args.design).read_text())
     except (SizingError, netlist.DesignError, lut.TableError, replica.ReplicaError, switch.ModelError,

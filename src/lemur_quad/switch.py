@@ -68,6 +68,9 @@ GRID_HIGH_V = 3.0
 GRID_STEP_V = 0.0005
 # at most this many time points are solved together, which bounds the memory of a batch
 BLOCK_POINTS = 65536
+# the bulk sits at 0 V, so a channel end at v sees its threshold moved: the local overdrive is gate - vth - n v,
+# with n fitted to the kit's device below and above the bulk by studies/model_gaps.py
+BODY_SLOPES = (1.19, 1.17)
 
 
 class ModelError(ValueError):
@@ -79,10 +82,12 @@ class Channel:
 
     Below the table the conductance falls on the subthreshold slope of its first rows, and above it
     rises on the slope of its last rows, because the gate and the signal together can leave the
-    table's range for a moment of every LO period.
+    table's range for a moment of every LO period. body holds the slopes of the local overdrive
+    against the channel level below and above the bulk.
     """
 
-    def __init__(self, table, temperature, length_um):
+    def __init__(self, table, temperature, length_um, body=BODY_SLOPES):
+        self.body = tuple(body)
         top = table.top(temperature, length_um)
         overdrives = table.overdrives[table.overdrives <= top + 1e-9]
         points = [table(temperature, length_um, float(overdrive)) for overdrive in overdrives]
@@ -186,6 +191,7 @@ def _solve_block(drives, emf, time):
 
     width, level, swing = each("width_um"), each("gate_dc"), each("swing")
     vth = np.repeat([drive.channel.vth for drive in drives], points)
+    below, above = (np.repeat([drive.channel.body[side] for drive in drives], points) for side in (0, 1))
     gates = (level + swing * np.sin(phase), level - swing * np.sin(phase))
     # switch k joins nodes (a, b) and is gated by gates[g]: M1 RFP-IFP, M2 RFN-IFN on LO+, M3 RFP-IFN, M4 RFN-IFP on LO-
     switches = ((0, 2, 0), (1, 3, 0), (0, 3, 1), (1, 2, 1))
@@ -202,7 +208,13 @@ def _solve_block(drives, emf, time):
     grounded[2:] += load
 
     # the inputs of each time point as the rows of one array, so that the points still moving are picked in one step
-    known = np.vstack((grounded, emf / 2 / source, -emf / 2 / source, gates[0] - vth, gates[1] - vth, width))
+    known = np.vstack((grounded, emf / 2 / source, -emf / 2 / source, gates[0] - vth, gates[1] - vth, width, below,
+                       above))
+
+    def local(gate, node):
+        """Overdrive at a channel end and the body slope on its side of the bulk, at every time point."""
+        slope = np.where(node < 0, below, above)
+        return gates[gate] - vth - slope * node, slope
 
     # each channel's samples once, however many drives share it
     offsets = {}
@@ -215,7 +227,7 @@ def _solve_block(drives, emf, time):
 
     def evaluate(nodes, known, base):
         """KCL residual (A) and its jacobian at the time points whose inputs are the columns of known."""
-        grounded, current, overdrives, width = known[:4], known[4:6], known[6:8], known[8]
+        grounded, current, overdrives, width, slopes = known[:4], known[4:6], known[6:8], known[8], known[9:11]
 
         def channel(overdrive):
             """F and g (the integral and the conductance, both times the width) at each overdrive."""
@@ -237,10 +249,14 @@ def _solve_block(drives, emf, time):
         for node in range(4):
             jacobian[node, node] = grounded[node]
         jacobian[2, 3] = jacobian[3, 2] = -load
+
+        # each switch carries (F(at 0 V) - F(a)) / n_a - (F(at 0 V) - F(b)) / n_b, the integral of g along its channel
+        centres = [channel(overdrive)[0] for overdrive in overdrives]
         for a, b, gate in switches:
-            near, by_a = channel(overdrives[gate] - nodes[a])
-            far, by_b = channel(overdrives[gate] - nodes[b])
-            flow = far - near
+            slope_a, slope_b = (np.where(nodes[end] < 0, slopes[0], slopes[1]) for end in (a, b))
+            near, by_a = channel(overdrives[gate] - slope_a * nodes[a])
+            far, by_b = channel(overdrives[gate] - slope_b * nodes[b])
+            flow = (centres[gate] - near) / slope_a - (centres[gate] - far) / slope_b
             residual[a] += flow
             residual[b] -= flow
             jacobian[a, a] += by_a
@@ -282,7 +298,7 @@ def _solve_block(drives, emf, time):
                                                for array in (here, known, residual, jacobian))
         if not moving.size:
             for node, gate in ((a, gate) for a, b, gate in switches for a in (a, b)):
-                overdrive = gates[gate] - nodes[node] - vth
+                overdrive, _ = local(gate, nodes[node])
                 if overdrive.min() < GRID_LOW_V or overdrive.max() > GRID_HIGH_V:
                     raise ModelError(f"an overdrive lies outside {GRID_LOW_V} to {GRID_HIGH_V} V")
             return nodes

@@ -36,8 +36,9 @@ so no package has to be installed beforehand.
 
 `make mixer` starts with `lemur-quad size`, which sizes the switches and their gate bias
 over the 27-point corner grid in about half a minute of CPU and prints a line after each
-generation of its search. It rewrites the design file only
-when the sizes change, and `doc/sizing_model.md` describes its model. `make netlist`
+generation of its search. The design file's own size is kept while it scores within
+0.05 dB of the search's best, so the file is rewritten only when a size beats it by more
+than that, and `doc/sizing_model.md` describes its model. `make netlist`
 writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make gds` writes
 `build/gds/passive_mixer.gds`.
 
@@ -215,7 +216,9 @@ given number of times at tt and sets the scatter of its figure beside the stated
 the conversion and two-tone posts of a signoff run folder and writes
 `reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the
 quad model's gain and IIP3 beside the benches, without and with that resistance.
-CI runs none of these studies.
+`python3 studies/model_gaps.py --run-command COMMAND` runs the tries behind the model's
+body effect against the benches of a signoff run folder, two ngspice runs at a time, and
+writes `reports/model_gaps.md`. CI runs none of these studies.
 
 `python3 studies/klu_check.py` runs every bench of both blocks at tt and at one extreme
 corner, once with ngspice's default solver and once with KLU, and writes

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,19 +28,24 @@ SAMPLE_S = 1e-9
 BANDS = (0, 1, 3, 5)
 ROOT_TWO = 1.41421356
 
-# a tone well under compression, and a record of 20 windows of 100 ns after settling
+# a tone well under compression, and 20 windows of 100 ns after settling in all, split into independent records
+# whose spectra are averaged; the records run JOBS at a time
 POWER_DBM = -40.0
 WINDOWS = 20
+RECORDS = 4
+JOBS = 4
 
 # the lo peak at the gates, over the last 2 ns of a 25 ns conversion run
 DRIVE_WINDOWS = 0.05
 DRIVE_TAIL_S = 2e-9
 
 # output noise is read over the bins of 1 to 50 MHz, less those within the guard of the tone and its harmonics,
-# because the trnoise-driven output density is flat there; a record needs at least MIN_BINS of them
+# because the trnoise-driven output density is flat there; the records together need at least MIN_BINS periodogram
+# values, and each record at least MIN_RECORD_BINS, so that its bins lie 2 MHz apart or closer
 NOISE_BAND_HZ = (1e6, 50e6)
 TONE_GUARD_HZ = 0.6e6
 MIN_BINS = 40
+MIN_RECORD_BINS = 20
 
 # the two halves of the band may differ by this many standard errors of exponential bins before a note
 TILT_ERRORS = 3.0
@@ -253,51 +259,103 @@ def bin_densities(time, output, frequencies, settle, length):
 
 
 def band_density(densities):
-    """Mean of the bins' densities, its standard error in dB, and the tilt in dB of the upper half of the bins over
-    the lower half beside the tilt that exponential bins reach at TILT_ERRORS standard errors."""
-    densities = np.asarray(densities, dtype=float)
+    """Mean of the periodogram values, its standard error in dB, and the tilt in dB of the upper half of the bins
+    over the lower half beside the tilt that exponential values reach at TILT_ERRORS standard errors. densities
+    holds a row of bins for each record, or the bins of one record."""
+    densities = np.atleast_2d(np.asarray(densities, dtype=float))
+    if densities.ndim != 2:
+        raise NoiseError(f"noise bins come as a row for each record, not as an array of shape {densities.shape}")
     if densities.size < MIN_BINS:
-        raise NoiseError(f"only {densities.size} noise bins, and at least {MIN_BINS} are needed")
+        raise NoiseError(f"only {densities.size} noise bins in all, and at least {MIN_BINS} are needed")
     if not (np.all(np.isfinite(densities)) and np.all(densities >= 0)):
         raise NoiseError("a noise bin holds a density that is not a finite number of at least 0")
     density = float(np.mean(densities))
     if not density > 0:
         raise NoiseError("no noise in the band")
     error = DB * float(np.std(densities, ddof=1)) / math.sqrt(densities.size) / density
-    lower, upper = densities[:densities.size // 2], densities[densities.size // 2:]
-    if not (lower.mean() > 0 and upper.mean() > 0):
+    half = densities.shape[1] // 2
+    lower, upper = densities[:, :half], densities[:, half:]
+    if not (lower.size and upper.size and lower.mean() > 0 and upper.mean() > 0):
         raise NoiseError("no noise in one half of the band")
     tilt = DB * math.log(upper.mean() / lower.mean())
     limit = TILT_ERRORS * DB * math.sqrt(1 / lower.size + 1 / upper.size)
     return density, error, tilt, limit
 
 
-def figure(record, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
-    """Noise figure (dB) from one record: the output density around the IF over the source's density times the
-    tone's gain from the source emf, with the gain, the densities, the standard error of the figure and the band's
-    tilt."""
+def split(windows, records):
+    """The windows of each record, when windows split into records of equal length that hold bins enough."""
+    if windows < 1 or records < 1:
+        raise NoiseError(f"a run needs a window and a record at least, not {windows} windows and {records} records")
+    if windows % records:
+        raise NoiseError(f"{windows} windows do not split into {records} records of equal length")
+    bins = len(noise_bins(windows // records * spectrum.WINDOW))
+    if bins < MIN_RECORD_BINS:
+        raise NoiseError(f"a record of {windows // records} windows holds {bins} noise bins, and a record needs at "
+                         f"least {MIN_RECORD_BINS}")
+    if bins * records < MIN_BINS:
+        raise NoiseError(f"the records hold {bins * records} noise bins in all ({bins} each), and at least {MIN_BINS} "
+                         f"are needed")
+    return windows // records
+
+
+def record_spectrum(record, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
+    """The emf gain of one record, its noise bins with their one-sided periodogram, and the periodogram of its
+    tone's bin."""
     time = record.time
     length = time[-1] - settle
     periods = length * spectrum.IF_HZ
     if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
         raise NoiseError(f"{record.path}: a record of {length:g} s after settling is not whole periods of the IF")
     output = record["ifp"] - record["ifn"]
-    gain = abs(spectrum.tone(time, output, spectrum.IF_HZ, settle, length)) / switch.emf_peak(power_dbm)
+    amplitude = spectrum.tone(time, output, spectrum.IF_HZ, settle, length)
+    gain = abs(amplitude) / switch.emf_peak(power_dbm)
     if not gain > 0:
         raise NoiseError(f"{record.path}: no tone at the IF")
     bins = noise_bins(length)
-    if len(bins) < MIN_BINS:
-        raise NoiseError(f"{record.path}: only {len(bins)} noise bins in a record of {length:g} s, and at least "
-                         f"{MIN_BINS} are needed")
-    densities = bin_densities(time, output, bins, settle, length)
-    density, error, tilt, limit = band_density(densities)
-    above = 10 * math.log10(bin_densities(time, output, [spectrum.IF_HZ], settle, length)[0] / density)
+    if len(bins) < MIN_RECORD_BINS:
+        raise NoiseError(f"{record.path}: only {len(bins)} noise bins in a record of {length:g} s, and a record "
+                         f"needs at least {MIN_RECORD_BINS}")
+    return {"path": record.path, "length": length, "gain": gain, "frequencies": bins,
+            "densities": bin_densities(time, output, bins, settle, length), "tone": length * abs(amplitude) ** 2 / 2}
+
+
+def average(spectra, count):
+    """The periodograms of count records of equal length as a row for each record, whose mean over the rows is the
+    averaged spectrum."""
+    if len(spectra) != count or not spectra:
+        raise NoiseError(f"{len(spectra)} records of the {count} that the run holds")
+    lengths = sorted({round(found["length"] * 1e12) for found in spectra})
+    if len(lengths) != 1:
+        raise NoiseError(f"records of unequal length ({', '.join(f'{length / 1e3:g}' for length in lengths)} ns), "
+                         f"whose bins do not line up")
+    table = np.array([found["densities"] for found in spectra], dtype=float)
+
+    # two equal records would count one draw twice and state too small an error
+    for first in range(count):
+        for second in range(first + 1, count):
+            if np.allclose(table[first], table[second], rtol=1e-9, atol=0):
+                raise NoiseError(f"{spectra[first]['path']} and {spectra[second]['path']} hold the same noise")
+    return table
+
+
+def figure(records, count, power_dbm=POWER_DBM, settle=spectrum.SETTLE):
+    """Noise figure (dB) from count records: the mean output density around the IF, over the records and the bins
+    of their averaged spectrum, over the source's density times the tone's gain from the source emf, with the gain,
+    the densities, the standard error of the figure and the band's tilt."""
+    spectra = [record_spectrum(record, power_dbm, settle) for record in records]
+    table = average(spectra, count)
+    density, error, tilt, limit = band_density(table)
+    weakest = min(spectra, key=lambda found: found["tone"])
+    above = 10 * math.log10(weakest["tone"] / density)
     if above < TONE_ABOVE_DB:
-        raise NoiseError(f"{record.path}: the tone stands {above:.1f} dB above the noise bins, less than {TONE_ABOVE_DB:g} dB")
+        raise NoiseError(f"{weakest['path']}: the tone stands {above:.1f} dB above the noise bins, less than "
+                         f"{TONE_ABOVE_DB:g} dB")
+    gain = math.sqrt(sum(found["gain"] ** 2 for found in spectra) / count)
     source = gain ** 2 * thermal_density(SOURCE_OHM)
     return {"nf_db": 10 * math.log10(density / source), "gain": gain, "density": density, "source": source,
-            "bins": len(bins), "error_db": error, "length": length, "tilt_db": tilt, "tilt_limit_db": limit,
-            "frequencies": bins, "densities": densities}
+            "records": count, "bins": table.shape[1], "error_db": error, "length": count * spectra[0]["length"],
+            "record_length": spectra[0]["length"], "tilt_db": tilt, "tilt_limit_db": limit,
+            "frequencies": spectra[0]["frequencies"], "densities": table.mean(axis=0)}
 
 
 def drive_levels(record, tail_s=DRIVE_TAIL_S):
@@ -323,15 +381,22 @@ def main(arguments):
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--noiseless", action="store_true",
                         help="the cell as given, with the source's noise alone: no .noise and no switch noise")
-    parser.add_argument("--windows", type=int, default=WINDOWS, help="record length in 100 ns windows (default 20)")
+    parser.add_argument("--windows", type=int, default=WINDOWS,
+                        help=f"length of all records together in 100 ns windows (default {WINDOWS})")
+    parser.add_argument("--records", type=int, default=RECORDS,
+                        help=f"independent records of equal length, whose spectra are averaged (default {RECORDS})")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"records simulated at once (default {JOBS})")
     options = parser.parse_args(arguments)
     missing = [name for name in ("header", "netlist", "out") if not getattr(options, name)]
     if missing:
         sys.exit(f"noise: no {', '.join(missing)}; give them, or run under signoff")
+    if options.jobs < 1:
+        sys.exit(f"noise: --jobs must be 1 or more, not {options.jobs}")
     out = Path(options.out)
     seconds = 0.0
 
     try:
+        windows = split(options.windows, options.records)
         lines = logical_lines(Path(options.netlist).read_text())
         if options.noiseless:
             netlist = Path(options.netlist)
@@ -363,15 +428,18 @@ def main(arguments):
               f"{source_amplitude:.4e} V, NT {SAMPLE_S:g} s, {math.sqrt(trnoise_density(source_amplitude)):.4e} V/rtHz")
 
         text = ngspice.deck(DECK, options.header, netlist, parameters={
-            "power_dbm": f"{POWER_DBM:g}", "windows": options.windows, "sample": f"{SAMPLE_S:g}",
+            "power_dbm": f"{POWER_DBM:g}", "windows": windows, "sample": f"{SAMPLE_S:g}",
             "source_na": f"{source_amplitude:.6e}"})
-        result = ngspice.batch(text, out / "transient", "noise.raw", name="run")
-        seconds += result.seconds
-        found_figure = figure(spectrum.read_raw(out / "transient" / "noise.raw"))
+        folders = [out / "transient" / f"record_{number}" for number in range(1, options.records + 1)]
+        with ThreadPoolExecutor(max_workers=min(options.jobs, options.records)) as pool:
+            results = list(pool.map(lambda folder: ngspice.batch(text, folder, "noise.raw", name="run"), folders))
+        seconds += sum(result.seconds for result in results)
+        found_figure = figure([spectrum.read_raw(folder / "noise.raw") for folder in folders], options.records)
     except (NoiseError, ngspice.NgspiceError, spectrum.MeasureError, OSError) as error:
         sys.exit(f"noise: {error}")
 
     print(f"record_us = {found_figure['length'] * 1e6:.6g}")
+    print(f"records = {found_figure['records']}")
     print(f"noise_bins = {found_figure['bins']}")
     print(f"emf_gain_db = {20 * math.log10(found_figure['gain']):.6g}")
     print(f"output_nv = {1e9 * math.sqrt(found_figure['density']):.6g}")

@@ -1,12 +1,12 @@
-* transient noise of the passive mixer: a small tone and the source's thermal noise over a 2 us record
+* transient noise of the passive mixer: a small tone and the source's thermal noise over one record
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../cells/passive_mixer.spice
 
-* 20 windows of 100 ns after settling
-.param power_dbm=-40 windows=20
+* one record of 5 windows of 100 ns after settling; the bench sets windows for each of its records
+.param power_dbm=-40 windows=5
 .param rf_hz=5.25g
 .include mixer_conditions.inc
 

@@ -210,7 +210,7 @@ def test_figure_against_hand_value(tmp_path, ratio, expected):
     gain = 0.5
     record = synthetic(tmp_path, gain, ratio * gain ** 2 * noise.thermal_density(50.0))
 
-    found = noise.figure(record)
+    found = noise.figure([record], 1)
 
     assert found["nf_db"] == pytest.approx(expected, abs=0.01)
     assert found["gain"] == pytest.approx(gain, rel=1e-3)
@@ -220,7 +220,7 @@ def test_record_of_no_whole_if_periods_fails(tmp_path):
     record = synthetic(tmp_path, 0.5, 1e-18, length=2.05e-6)
 
     with pytest.raises(noise.NoiseError, match="whole periods"):
-        noise.figure(record)
+        noise.figure([record], 1)
 
 
 @pytest.mark.parametrize("swings", [(0.6, 0.5), (0.5, 0.6)])
@@ -258,7 +258,7 @@ def test_sloped_density_reads_its_value_at_the_mean_bin_frequency(tmp_path):
     record = synthetic(tmp_path, gain, density, slope=slope)
     source = gain ** 2 * noise.thermal_density(50.0)
 
-    found = noise.figure(record)
+    found = noise.figure([record], 1)
 
     assert sum(found["frequencies"]) / found["bins"] == pytest.approx(25e6)
     assert found["nf_db"] - 10 * math.log10(density / source) == pytest.approx(10 * math.log10(1.3), abs=0.01)
@@ -270,7 +270,7 @@ def test_figure_of_a_flat_density_over_a_ten_us_record(tmp_path):
     gain = 0.5
     record = synthetic(tmp_path, gain, 3 * gain ** 2 * noise.thermal_density(50.0), length=10e-6)
 
-    found = noise.figure(record)
+    found = noise.figure([record], 1)
 
     # 491 bins of 1 to 50 MHz at 0.1 MHz, less 13 about each of 10 to 40 MHz and 7 up to 50 MHz
     assert found["bins"] == 491 - 4 * 13 - 7
@@ -283,10 +283,10 @@ def test_record_length_against_the_least_bins(tmp_path, length, bins):
 
     assert len(noise.noise_bins(length)) == bins
     if bins >= noise.MIN_BINS:
-        assert noise.figure(record)["bins"] == bins
+        assert noise.figure([record], 1)["bins"] == bins
     else:
         with pytest.raises(noise.NoiseError, match=f"only {bins} noise bins"):
-            noise.figure(record)
+            noise.figure([record], 1)
 
 
 def test_garbled_record_fails(tmp_path):
@@ -295,7 +295,7 @@ def test_garbled_record_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-1000])
 
     with pytest.raises(spectrum.MeasureError, match="truncated"):
-        noise.figure(spectrum.read_raw(path))
+        noise.figure([spectrum.read_raw(path)], 1)
 
 
 def test_record_without_the_if_pair_fails(tmp_path):
@@ -303,7 +303,7 @@ def test_record_without_the_if_pair_fails(tmp_path):
     spectrum.write_raw(tmp_path / "single.raw", {"time": record.time, "v(ifp)": record["ifp"]})
 
     with pytest.raises(spectrum.MeasureError, match="no vector ifn"):
-        noise.figure(spectrum.read_raw(tmp_path / "single.raw"))
+        noise.figure([spectrum.read_raw(tmp_path / "single.raw")], 1)
 
 
 @pytest.mark.parametrize("above_db, fails", [(30.1, False), (29.9, True), (None, True)])
@@ -315,9 +315,9 @@ def test_tone_against_the_noise(tmp_path, above_db, fails):
 
     if fails:
         with pytest.raises(noise.NoiseError, match="no tone|less than 30 dB"):
-            noise.figure(record)
+            noise.figure([record], 1)
     else:
-        assert noise.figure(record)["gain"] == pytest.approx(gain, rel=1e-3)
+        assert noise.figure([record], 1)["gain"] == pytest.approx(gain, rel=1e-3)
 
 
 def halves(lower, upper, count=85):
@@ -350,6 +350,7 @@ def test_tilt_against_three_standard_errors(ratio_db, past, upper_first):
 
 @pytest.mark.parametrize("densities, message", [
     ([1.0] * 39, "only 39 noise bins"),
+    ([[1.0] * 13] * 3, "only 39 noise bins"),
     ([1.0] * 84 + [math.nan], "not a finite number"),
     ([1.0] * 84 + [-1.0], "not a finite number"),
     ([0.0] * 85, "no noise in the band"),
@@ -373,3 +374,150 @@ def test_bench_without_a_netlist_fails(tmp_path):
 
     assert done.returncode != 0
     assert "noise:" in done.stderr
+
+
+@pytest.mark.parametrize("windows, records, each", [(20, 4, 5), (20, 1, 20), (20, 2, 10), (10, 2, 5), (200, 4, 50)])
+def test_split_into_records_of_equal_length(windows, records, each):
+    assert noise.split(windows, records) == each
+
+
+@pytest.mark.parametrize("windows, records, message", [
+    (20, 3, "do not split into 3 records"),
+    (20, 5, "holds 15 noise bins"),
+    (5, 1, "hold 20 noise bins in all"),
+    (8, 1, "hold 35 noise bins in all"),
+    (4, 1, "holds 15 noise bins"),
+    (20, 0, "a window and a record at least"),
+    (0, 4, "a window and a record at least"),
+])
+def test_split_that_leaves_too_few_bins_fails(windows, records, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.split(windows, records)
+
+
+def test_bins_of_a_half_microsecond_record():
+    # 2 MHz apart from 2 to 48 MHz, less the tone and its harmonics at 10 to 40 MHz; their mean is 25 MHz as at 2 us
+    bins = noise.noise_bins(0.5e-6)
+
+    assert bins == pytest.approx([2e6 * k for k in range(1, 25) if k % 5])
+    assert sum(bins) / len(bins) == pytest.approx(sum(noise.noise_bins(2e-6)) / 85)
+
+
+def records_of(folder, gains, weights, density, length=0.5e-6, slope=0.0):
+    """One synthetic record for each gain, its lines at weight times density, each record in a file of its own."""
+    records = []
+    for number, (gain, weight) in enumerate(zip(gains, weights), 1):
+        synthetic(folder, gain, weight * density, length=length, slope=slope)
+        (folder / "noise.raw").rename(folder / f"record_{number}.raw")
+        records.append(spectrum.read_raw(folder / f"record_{number}.raw"))
+    return records
+
+
+def test_averaged_spectrum_of_four_records_against_hand_value(tmp_path):
+    # periodograms of 0.5, 1.5, 0.8 and 1.2 times the density average to the density itself, and 0.96 times it
+    # (-0.17 dB) where amplitudes were averaged in place of powers
+    gain, density = 0.5, 2e-18
+    records = records_of(tmp_path, [gain] * 4, [0.5, 1.5, 0.8, 1.2], density)
+    source = gain ** 2 * noise.thermal_density(50.0)
+
+    found = noise.figure(records, 4)
+
+    assert found["records"] == 4 and found["bins"] == 20
+    assert found["length"] == pytest.approx(2e-6) and found["record_length"] == pytest.approx(0.5e-6)
+    assert found["nf_db"] == pytest.approx(10 * math.log10(density / source), abs=0.01)
+    assert found["densities"] == pytest.approx([density] * 20, rel=1e-3)
+    assert found["gain"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_split_and_whole_records_read_the_same_figure(tmp_path):
+    (tmp_path / "whole").mkdir()
+    (tmp_path / "split").mkdir()
+    whole = synthetic(tmp_path / "whole", 0.5, 3e-18)
+    records = records_of(tmp_path / "split", [0.5] * 4, [0.9, 1.1, 0.95, 1.05], 3e-18)
+
+    assert noise.figure(records, 4)["nf_db"] == pytest.approx(noise.figure([whole], 1)["nf_db"], abs=0.01)
+
+
+def test_gain_of_the_records_is_their_rms(tmp_path):
+    records = records_of(tmp_path, [0.4, 0.6], [0.9, 1.1], 1e-18)
+
+    assert noise.figure(records, 2)["gain"] == pytest.approx(math.sqrt((0.4 ** 2 + 0.6 ** 2) / 2), rel=1e-3)
+
+
+def test_tilt_limit_counts_every_record():
+    # four records of 20 bins: three standard errors are 3 x 4.343 x sqrt(1/40 + 1/40) = 2.913 dB
+    table = np.ones((4, 20))
+    table[:, 10:] = 10 ** (2.9 / 10)
+
+    _, _, tilt, limit = noise.band_density(table)
+
+    assert limit == pytest.approx(2.913, abs=1e-3)
+    assert tilt == pytest.approx(2.9, abs=1e-9)
+
+
+def test_band_density_of_exponential_records():
+    densities = np.random.default_rng(11).exponential(2e-18, size=(4, 1000))
+
+    density, error, _, _ = noise.band_density(densities)
+
+    assert density == pytest.approx(2e-18, rel=0.05)
+    assert error == pytest.approx(10 / math.log(10) / math.sqrt(4000), rel=0.05)
+
+
+@pytest.mark.parametrize("lengths", [(0.5e-6, 0.6e-6), (0.6e-6, 0.5e-6)])
+def test_records_of_unequal_length_fail(tmp_path, lengths):
+    records = []
+    for number, (length, weight) in enumerate(zip(lengths, (0.9, 1.1)), 1):
+        synthetic(tmp_path, 0.5, weight * 1e-18, length=length)
+        (tmp_path / "noise.raw").rename(tmp_path / f"record_{number}.raw")
+        records.append(spectrum.read_raw(tmp_path / f"record_{number}.raw"))
+
+    with pytest.raises(noise.NoiseError, match="unequal length .500, 600 ns"):
+        noise.figure(records, 2)
+
+
+@pytest.mark.parametrize("kept", [3, 0])
+def test_missing_record_fails(tmp_path, kept):
+    records = records_of(tmp_path, [0.5] * 4, [0.5, 1.5, 0.8, 1.2], 1e-18)
+
+    with pytest.raises(noise.NoiseError, match=f"{kept} records of the 4"):
+        noise.figure(records[:kept], 4)
+
+
+def test_missing_record_file_fails(tmp_path):
+    records_of(tmp_path, [0.5] * 3, [0.5, 1.5, 0.8], 1e-18)
+
+    with pytest.raises(spectrum.MeasureError, match="no such raw file"):
+        noise.figure([spectrum.read_raw(tmp_path / f"record_{number}.raw") for number in range(1, 5)], 4)
+
+
+def test_one_draw_counted_twice_fails(tmp_path):
+    records = records_of(tmp_path, [0.5] * 3, [0.5, 1.5, 0.8], 1e-18)
+
+    with pytest.raises(noise.NoiseError, match="record_2.raw hold the same noise"):
+        noise.figure([records[0], records[1], records[2], records[1]], 4)
+
+
+@pytest.mark.parametrize("weak_first", [True, False])
+def test_weakest_tone_of_the_records_is_judged(tmp_path, weak_first):
+    # one record's tone 29.9 dB over the density, the other's 40 dB
+    density, length = 1e-18, 0.5e-6
+    gains = [math.sqrt(2 * density * 10 ** (above / 10) / length) / switch.emf_peak(-40) for above in (29.9, 40.0)]
+    records = records_of(tmp_path, gains if weak_first else gains[::-1], [1.0, 1.0001], density)
+
+    with pytest.raises(noise.NoiseError, match="less than 30 dB"):
+        noise.figure(records, 2)
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--records", "3"], "do not split into 3 records"),
+    (["--jobs", "0"], "--jobs must be 1 or more"),
+])
+def test_bench_with_a_wrong_split_fails_before_it_simulates(tmp_path, options, message):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py"), "--header", str(kit_header(tmp_path)),
+                           "--netlist", str(ROOT / "cells" / "passive_mixer.spice"), "--out", str(tmp_path / "run"),
+                           *options], capture_output=True, text=True)
+
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not (tmp_path / "run" / "drive").exists()

@@ -46,7 +46,7 @@ def run(case, windows, number, base=OUT):
     folder = Path(base) / f"{case}_{windows // 10}us_{number}"
     command = ["python3", "benches/noise.py", "--header", str(header(base).relative_to(ROOT)), "--netlist",
                str(CASES[case][0].relative_to(ROOT)), "--out", str(folder.relative_to(ROOT)), "--noiseless",
-               "--windows", str(windows)]
+               "--windows", str(windows), "--jobs", "1"]
     done = subprocess.run([sys.executable, *command[1:]], cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Scatter of the noise bench's figure over repeated tt records: the bench's estimator beside the former one on
-the same records, and the pooled output spectrum that tells whether the bins are independent and the band flat.
+"""Scatter of the noise bench's figure over repeated tt runs beside its stated error, and the pooled output
+spectrum of their records that tells whether the bins are independent and the band flat.
 
 ngspice draws trnoise afresh in every run, whatever its seed, so these figures are scores that this study
 records, never gates of the tests."""
@@ -11,7 +11,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,18 +23,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 
 OUT = ROOT / "build" / "noise_scatter"
-MAX_JOBS = 4
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 NEEDED = ("nf_dsb_db", "nf_error_db", "cpu_s", "noise_bins")
 
-# the former estimator: the bins of 2 to 18 MHz less the tone's bin and its two neighbours
-OLD_BAND_HZ = (2e6, 18e6)
-
-# the pooled spectrum is read in 0.5 MHz bins up to 100 MHz, by these groups
+# the pooled spectrum is read in the records' own bins up to 100 MHz, by these groups, and a group that holds no
+# bin is left out
 SPECTRUM_TOP_HZ = 100e6
-GROUPS_MHZ = (0.5, 1, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 75, 100)
+GROUPS_MHZ = (1, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 75, 100)
 LAGS = (1, 2, 4, 8)
-LINES_MHZ = (9.5, 10.5, 19.5, 20, 20.5, 29.5, 30, 30.5, 40)
+HARMONICS = (1, 2, 3, 4)
 DB = 10 / math.log(10)
 
 
@@ -67,13 +63,13 @@ def figures(text, source):
     return found
 
 
-def run(number, header_path, netlist, base=OUT):
+def run(number, header_path, netlist, base=OUT, jobs=noise.JOBS):
     """One run of the bench in its own new folder, its log kept there as bench.log."""
     folder = Path(base) / f"run_{number:02d}"
     if folder.exists():
         raise StudyError(f"{folder} is there already, and an earlier run's record must not pass for a new one")
     command = [sys.executable, "benches/noise.py", "--header", str(Path(header_path).resolve()), "--netlist",
-               str(Path(netlist).resolve()), "--out", str(folder.resolve())]
+               str(Path(netlist).resolve()), "--out", str(folder.resolve()), "--jobs", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.log").write_text("python3 " + " ".join(command[1:]) + "\n" + done.stdout + done.stderr)
@@ -82,18 +78,16 @@ def run(number, header_path, netlist, base=OUT):
     return folder
 
 
-def old_figure(record, settle=spectrum.SETTLE):
-    """The former estimator: the mean of the 2 to 18 MHz bins less the tone's bin and its neighbours, with its
-    stated error 10 log10(1 + s / (mean sqrt(n)))."""
-    time = record.time
-    length = time[-1] - settle
-    output = record["ifp"] - record["ifn"]
-    gain = abs(spectrum.tone(time, output, spectrum.IF_HZ, settle, length)) / noise.switch.emf_peak(noise.POWER_DBM)
-    densities = np.array(noise.bin_densities(time, output, noise.noise_bins(length, OLD_BAND_HZ), settle, length))
-    density = float(densities.mean())
-    error = float(densities.std(ddof=1)) / math.sqrt(densities.size) / density
-    source = gain ** 2 * noise.thermal_density(noise.SOURCE_OHM)
-    return {"nf_db": 10 * math.log10(density / source), "error_db": 10 * math.log10(1 + error), "bins": densities.size}
+def record_paths(folder, printed):
+    """The raw files of a run: one for each record that the bench printed, or the one record of a bench that
+    printed no count."""
+    transient = Path(folder) / "transient"
+    if "records" not in printed:
+        return [transient / "noise.raw"]
+    count = printed["records"]
+    if count < 1 or count != round(count):
+        raise StudyError(f"{folder}: the bench printed records = {count:g}")
+    return [transient / f"record_{number}" / "noise.raw" for number in range(1, round(count) + 1)]
 
 
 def amplitudes(record, settle=spectrum.SETTLE, top=SPECTRUM_TOP_HZ):
@@ -106,28 +100,22 @@ def amplitudes(record, settle=spectrum.SETTLE, top=SPECTRUM_TOP_HZ):
 
 
 def measure(folder):
-    """Both estimators and the spectrum of one run folder's record, beside what the bench printed."""
+    """The bench's figure and the spectrum of every record of one run folder, beside what the bench printed."""
     folder = Path(folder)
     log = folder / "bench.log"
     if not log.is_file():
         raise StudyError(f"{folder}: no bench.log")
     printed = figures(log.read_text(), log)
-    record = spectrum.read_raw(folder / "transient" / "noise.raw")
+    records = [spectrum.read_raw(path) for path in record_paths(folder, printed)]
     start = time.process_time()
-    new = noise.figure(record)
-    middle = time.process_time()
-    old = old_figure(record)
-    new["python_s"], old["python_s"] = middle - start, time.process_time() - middle
-
-    # a run of the former bench printed the former estimator's figure
-    made = new if printed["noise_bins"] == new["bins"] else old
-    if printed["noise_bins"] != made["bins"] or abs(made["nf_db"] - printed["nf_dsb_db"]) > 1e-3:
+    found = noise.figure(records, len(records))
+    found["python_s"] = time.process_time() - start
+    if printed["noise_bins"] != found["bins"] or abs(found["nf_db"] - printed["nf_dsb_db"]) > 1e-3:
         raise StudyError(f"{folder}: the bench printed {printed['nf_dsb_db']:.4f} dB over {printed['noise_bins']:g} bins, "
-                         f"and its record gives {new['nf_db']:.4f} dB over {new['bins']} bins or {old['nf_db']:.4f} dB "
-                         f"over {old['bins']}")
-    frequencies, values = amplitudes(record)
-    return {"folder": folder, "cpu_s": printed["cpu_s"], "new": new, "old": old, "frequencies": frequencies,
-            "amplitudes": values, "length": new["length"]}
+                         f"and its records give {found['nf_db']:.4f} dB over {found['bins']} bins")
+    spectra = [amplitudes(record) for record in records]
+    return {"folder": folder, "cpu_s": printed["cpu_s"], "figure": found, "frequencies": spectra[0][0],
+            "amplitudes": np.array([values for _, values in spectra]), "length": found["record_length"]}
 
 
 def summary(figures_db, errors_db):
@@ -148,26 +136,26 @@ def guarded(frequencies, guard=noise.TONE_GUARD_HZ, tone=spectrum.IF_HZ):
 
 def pooled(rows):
     """Pooled periodogram by group, bin correlation at a few lags, the deterministic part at the tone's neighbours
-    and harmonics, and the scatter of wide band means."""
+    and harmonics, and the scatter of the runs' wide band means."""
     lengths = {round(row["length"] * 1e9) for row in rows}
     if len(lengths) != 1:
         raise StudyError(f"the records are of unequal length ({sorted(lengths)} ns), so their bins do not line up")
     frequencies = rows[0]["frequencies"]
     length = rows[0]["length"]
-    values = np.array([row["amplitudes"] for row in rows])
+    values = np.concatenate([row["amplitudes"] for row in rows])
     power = length * np.abs(values) ** 2 / 2
     clear = guarded(frequencies)
     megahertz = frequencies / 1e6
-    count = len(rows)
+    count = len(values)
 
     band = clear & (megahertz >= 1 - 1e-9) & (megahertz <= 50 + 1e-9)
     reference = power[:, band].mean()
     groups = []
     for low, high in zip(GROUPS_MHZ[:-1], GROUPS_MHZ[1:]):
         inside = clear & (megahertz >= low - 1e-9) & (megahertz < high - 1e-9)
-        samples = inside.sum() * count
-        groups.append((low, high, int(inside.sum()), DB * math.log(power[:, inside].mean() / reference),
-                       DB / math.sqrt(samples)))
+        if inside.any():
+            groups.append((low, high, int(inside.sum()), DB * math.log(power[:, inside].mean() / reference),
+                           DB / math.sqrt(inside.sum() * count)))
 
     # each bin over its own mean across the records, so that the shape of the density does not pass for correlation
     normal = power / power.mean(axis=0) - 1
@@ -181,38 +169,40 @@ def pooled(rows):
 
     # a line that every record holds adds |mean amplitude|^2 over and above the noise's share, 1 / count
     lines = []
-    for line in LINES_MHZ:
-        index = int(np.argmin(np.abs(megahertz - line)))
-        coherent = length * abs(values[:, index].mean()) ** 2 / 2
-        lines.append((line, float(coherent / (power[:, index].mean() / count))))
+    for harmonic in HARMONICS:
+        for offset in ((-1, 0, 1) if harmonic > 1 else (-1, 1)):
+            index = int(np.argmin(np.abs(frequencies - harmonic * spectrum.IF_HZ - offset / length)))
+            coherent = length * abs(values[:, index].mean()) ** 2 / 2
+            lines.append((float(megahertz[index]), float(coherent / (power[:, index].mean() / count))))
 
     scatters = []
     for low, high in ((1, 50), (1, 100), (50, 100)):
         inside = clear & (megahertz >= low - 1e-9) & (megahertz <= high + 1e-9)
-        means = 10 * np.log10(power[:, inside].mean(axis=1))
-        scatters.append((low, high, int(inside.sum()), float(means.std(ddof=1)), DB / math.sqrt(inside.sum())))
+        means, start = [], 0
+        for row in rows:
+            means.append(10 * math.log10(power[start:start + len(row["amplitudes"]), inside].mean()))
+            start += len(row["amplitudes"])
+        samples = int(inside.sum()) * len(rows[0]["amplitudes"])
+        scatters.append((low, high, samples, float(np.std(means, ddof=1)), DB / math.sqrt(samples)))
     return {"groups": groups, "correlations": correlations, "lines": lines, "scatters": scatters}
 
 
 def table(rows):
     """The study's tables as markdown lines."""
-    out = ["| Run | Former figure (dB) | Former stated error (dB) | Figure (dB) | Stated error (dB) | Tilt (dB) | CPU (s) |",
-           "|---|---|---|---|---|---|---|"]
+    out = ["| Run | Records | Figure (dB) | Stated error (dB) | Tilt (dB) | CPU (s) |", "|---|---|---|---|---|---|"]
     for row in rows:
-        out.append(f"| {row['folder'].name} | {row['old']['nf_db']:.2f} | {row['old']['error_db']:.2f} "
-                   f"| {row['new']['nf_db']:.2f} | {row['new']['error_db']:.2f} | {row['new']['tilt_db']:+.2f} "
-                   f"| {row['cpu_s']:.0f} |")
-    out += ["", "| Estimator | Band (MHz) | Bins | Records | Mean (dB) | Standard deviation (dB) | Mean stated error (dB) "
-                "| 4.34 / sqrt(bins) (dB) | ngspice a record (s) | Estimator a record (s) |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+        out.append(f"| {row['folder'].name} | {row['figure']['records']} | {row['figure']['nf_db']:.2f} "
+                   f"| {row['figure']['error_db']:.2f} | {row['figure']['tilt_db']:+.2f} | {row['cpu_s']:.0f} |")
+    found = summary([row["figure"]["nf_db"] for row in rows], [row["figure"]["error_db"] for row in rows])
+    records, bins = rows[0]["figure"]["records"], rows[0]["figure"]["bins"]
     cpu = sum(row["cpu_s"] for row in rows) / len(rows)
-    for name, key, low, high in (("former", "old", 2, 18), ("bench", "new", 1, 50)):
-        found = summary([row[key]["nf_db"] for row in rows], [row[key]["error_db"] for row in rows])
-        bins = rows[0][key]["bins"]
-        python = sum(row[key]["python_s"] for row in rows) / len(rows)
-        out.append(f"| {name} | {low} to {high} | {bins} | {found['count']} | {found['mean']:.2f} | {found['std']:.2f} "
-                   f"| {found['stated']:.2f} | {DB / math.sqrt(bins):.2f} | {cpu:.0f} | {python:.1f} |")
-    out.append(f"\nTotal CPU of the {len(rows)} records: {sum(row['cpu_s'] for row in rows):.0f} s")
+    python = sum(row["figure"]["python_s"] for row in rows) / len(rows)
+    out += ["", "| Runs | Records a run | Bins a record | Mean (dB) | Standard deviation (dB) | Mean stated error (dB) "
+                "| 4.34 / sqrt(records x bins) (dB) | ngspice a run (s) | Estimator a run (s) |",
+            "|---|---|---|---|---|---|---|---|---|",
+            f"| {found['count']} | {records} | {bins} | {found['mean']:.2f} | {found['std']:.2f} | {found['stated']:.2f} "
+            f"| {DB / math.sqrt(records * bins):.2f} | {cpu:.0f} | {python:.1f} |"]
+    out.append(f"\nTotal CPU of the {len(rows)} runs: {sum(row['cpu_s'] for row in rows):.0f} s")
 
     found = pooled(rows)
     out += ["", "| Group (MHz) | Bins a record | Pooled density over that of 1 to 50 MHz (dB) | Standard error (dB) |",
@@ -222,7 +212,8 @@ def table(rows):
     out += [f"| {lag} | {value:+.3f} | {error:.3f} |" for lag, value, error in found["correlations"]]
     out += ["", "| Frequency (MHz) | Coherent part over the noise's share |", "|---|---|"]
     out += [f"| {line:g} | {ratio:.2f} |" for line, ratio in found["lines"]]
-    out += ["", "| Band (MHz) | Bins | Scatter of the band means (dB) | 4.34 / sqrt(bins) (dB) |", "|---|---|---|---|"]
+    out += ["", "| Band (MHz) | Bins a run | Scatter of the runs' band means (dB) | 4.34 / sqrt(bins) (dB) |",
+            "|---|---|---|---|"]
     out += [f"| {low} to {high} | {bins} | {std:.2f} | {expected:.2f} |" for low, high, bins, std, expected in found["scatters"]]
     return out
 
@@ -231,23 +222,22 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", required=True, help="the cell")
     parser.add_argument("--header", help="models, options and corner (default a tt header written into --out)")
-    parser.add_argument("--runs", type=int, default=8, help="new runs of the bench (default 8)")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs at once, at most {MAX_JOBS}")
+    parser.add_argument("--runs", type=int, default=8, help="new runs of the bench, one after another (default 8)")
+    parser.add_argument("--jobs", type=int, default=noise.JOBS,
+                        help=f"records of a run simulated at once (default {noise.JOBS})")
     parser.add_argument("--out", default=str(OUT), help="folder of the run folders")
-    parser.add_argument("--also", nargs="*", default=[], help="earlier run folders, each with bench.log and transient/noise.raw")
+    parser.add_argument("--also", nargs="*", default=[], help="earlier run folders, each with bench.log and its records")
     options = parser.parse_args(arguments)
-    if not 1 <= options.jobs <= MAX_JOBS:
-        sys.exit(f"noise_scatter: --jobs must be 1 to {MAX_JOBS}, not {options.jobs}")
+    if options.jobs < 1:
+        sys.exit(f"noise_scatter: --jobs must be 1 or more, not {options.jobs}")
     if options.runs < 0 or options.runs + len(options.also) < 2:
-        sys.exit("noise_scatter: a scatter needs two records or more")
+        sys.exit("noise_scatter: a scatter needs two runs or more")
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     header_path = Path(options.header) if options.header else header(out)
 
     try:
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            folders = list(pool.map(lambda number: run(number, header_path, options.netlist, out),
-                                    range(1, options.runs + 1)))
+        folders = [run(number, header_path, options.netlist, out, options.jobs) for number in range(1, options.runs + 1)]
         rows = [measure(folder) for folder in [*map(Path, options.also), *folders]]
         print("\n".join(table(rows)))
     except (StudyError, noise.NoiseError, spectrum.MeasureError, OSError) as error:

@@ -178,7 +178,7 @@ bench, whose IM3 products settle later than the gain.
 | conversion | deck, one tone at -30 dBm, two windows | `gain_db`, `idd_ma`, `gate_swing_mv`, and the gain's move between the windows |
 | two_tone | deck, two tones at -20 and then -10 dBm each, one window a level, with a note that the settling check of two windows runs only in the trust run at tt | `iip3_dbm` (at -20 dBm), `iip3_high_dbm`, `im3_slope` |
 | compression | command, up to six single-window conversion runs | `p1db_dbm`, the lower end of a bracket of at most 0.25 dB |
-| noise | command at tt only: a `.noise` of each on-switch, then a 2 us transient with trnoise sources sized from it | `nf_dsb_db`, with the trnoise sizing beside the `.noise` values |
+| noise | command at tt only: a `.noise` of each on-switch, then four independent 500 ns transients with trnoise sources sized from it, run four at a time, whose spectra are averaged | `nf_dsb_db`, with the trnoise sizing beside the `.noise` values |
 
 `signoff sim signoff/passive_mixer.toml BENCH --corner tt` runs one bench at one corner
 on the extracted netlist. `python3 studies/step_study.py` repeats a bench at 1, 2 and
@@ -207,7 +207,10 @@ with 10, 20, 40 and 60 um switches at tt and ss_hot_low, beside the model and th
 thesis's Table 2, into `reports/width_sweep.md`. `reports/noise.md` describes the noise
 bench, and `python3 studies/noise_check.py` holds it against two noiseless ideal mixers
 whose figures are known by hand. `python3 studies/noise_scatter.py` runs the bench a
-given number of times at tt and sets the scatter of its figure beside the stated error.
+given number of times at tt, one run after another, and sets the scatter of its figure
+beside the stated error. The noise bench's `--jobs` sets how many of its four records are
+simulated at once (all four by default), and `--records` and `--windows` set the split
+and the total length.
 `python3 studies/wiring_resistance.py --command COMMAND` reads the extracted netlist and
 the conversion and two-tone posts of a signoff run folder and writes
 `reports/wiring_resistance.md`, the RF and IF wiring resistance of each switch with the

@@ -16,9 +16,10 @@ output density is flat over that band (see Records and the averaged spectrum), s
 mean of the averaged spectrum is the density at the IF. G is the gain from the source
 emf to the IF, read from a -40 dBm tone at 5.25 GHz in the same records. The source's
 noise reaches the IF from both sidebands of the LO (and its harmonics), while the signal
-comes from one, so a noiseless multiplier reads 3 dB. This is the 3 dB floor of the sizing model (`switch.noise_figure_db`) and the
-figure that the specification's row names double-sideband. Textbooks that count the
-signal in both sidebands quote a figure 3 dB lower under that name.
+comes from one, so a noiseless multiplier reads 3 dB. This is the 3 dB floor of the
+sizing model (`switch.noise_figure_db`) and the figure that the specification's row
+names double-sideband. Textbooks that count the signal in both sidebands quote a figure
+3 dB lower under that name.
 
 ## Method
 

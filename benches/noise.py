@@ -186,7 +186,8 @@ def insert(lines, found, amplitudes, sample=SAMPLE_S):
 def static_deck(header, cards, gate_v, channel_v):
     """One on-switch of each card, its gate at the lo peak and its channel at the RF and IF dc, with a .noise of its
     drain at each band."""
-    lines = ["* static on-switches of the quad", f".include {Path(header).resolve()}",
+    # ngspice 45 runs no .noise under klu, which the header may ask for, so this small deck goes back to sparse
+    lines = ["* static on-switches of the quad", f".include {Path(header).resolve()}", ".options sparse",
              f"vgate gate 0 dc {gate_v:.6g}", f"vchannel channel 0 dc {channel_v:.6g}"]
     control = [".control", "set num_threads=1"]
     for index, card in enumerate(cards, 1):

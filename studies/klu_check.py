@@ -25,7 +25,7 @@ REPORT = ROOT / "reports" / "klu_check.md"
 GENERATOR = "studies/klu_check.py"
 SOLVERS = ("default", "klu")
 SOLVER_LINES = {"default": "Using SPARSE 1.3 as Direct Linear Solver", "klu": "Using KLU as Direct Linear Solver"}
-MAX_NGSPICE = 2
+MAX_NGSPICE = 4
 
 
 @dataclass(frozen=True)
@@ -45,7 +45,7 @@ CASES = (
     Case("passive_mixer", "two_tone", ("tt", "ss_hot_low"), "the lowest IIP3"),
     Case("passive_mixer", "compression", ("tt", "ss_hot_low"), "the lowest input P1dB"),
     Case("passive_mixer", "feedthrough", ("tt", "ff_cold_high"), "the highest LO feedthrough without mismatch"),
-    Case("passive_mixer", "noise", ("tt", "ss_hot_low"), "the hottest corner, with the weakest LO drive"),
+    Case("passive_mixer", "noise", ("tt", "ss_hot_low"), "the hottest corner, with the weakest LO drive", parallel=4),
     Case("ring_vco", "tuning", ("tt", "ss_hot_low"), "the lowest LO amplitude", schematic=True, parallel=2),
 )
 
@@ -59,9 +59,10 @@ CPU_FIGURES = ("cpu_s", "run_cpu_s")
 # a bench's own cpu figure is rounded to four digits at least, and must match the sum of its logs
 CPU_AGREES = 0.001
 
-# trnoise is drawn afresh in every run, so the noise figure of one record scatters by 0.43 dB (standard deviation of
-# 24 records at tt) and the difference of two records by sqrt(2) times that; two such deviations are allowed
-NOISE_SCATTER_DB = 0.43
+# trnoise is drawn afresh in every run, so the noise figure of one run scatters by 0.45 dB (standard deviation of
+# nine runs of the split bench at tt) and the difference of two runs by sqrt(2) times that; two such deviations are
+# allowed
+NOISE_SCATTER_DB = 0.45
 NOISE_ALLOWED_DB = 2 * math.sqrt(2) * NOISE_SCATTER_DB
 
 # the tone's gain through the noisy record spanned 0.011 dB over 16 records at tt
@@ -450,12 +451,13 @@ def render(points, records):
         "may move by one such unit of each. A cell of a fixed-format table may move by one unit of its last printed "
         "digit. The noise bench draws its trnoise afresh in every run, so its figure is a score. The noise figure and "
         f"the output density may differ by {NOISE_ALLOWED_DB:.2f} dB, two standard deviations of the difference of two "
-        f"records whose figure scatters by {NOISE_SCATTER_DB} dB each. The tone's gain through the noisy record and "
-        f"the source's part of the output may differ by {GAIN_SPAN_DB} dB, the span of that gain over 16 records. "
-        "These two scatters were measured at tt (Noise figure report, Scatter of the figure). The stated error and "
+        f"runs whose figure scatters by {NOISE_SCATTER_DB} dB each, as nine runs of the bench's four records did. "
+        f"The tone's gain through the noisy record and the source's part of the output may differ by {GAIN_SPAN_DB} "
+        "dB, the span of that gain over 16 records of one 2 us run each. These two scatters were measured at tt "
+        "(Noise figure report). The stated error and "
         "the tilt of the noise band are statistics of one record and are shown without a verdict. CPU is the "
-        "ngspice analysis time of every run of the point (its `Total analysis time` lines), two runs at a time on a "
-        f"machine shared with other work. Where a bench prints its own CPU figure, the two must agree within "
+        "ngspice analysis time of every run of the point (its `Total analysis time` lines), with at most "
+        f"{MAX_NGSPICE} ngspice runs at a time on a machine shared with other work. Where a bench prints its own CPU figure, the two must agree within "
         f"{100 * CPU_AGREES:g}%.",
         "",
         "## Extreme corners",

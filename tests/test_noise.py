@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lemur_quad import kit, spectrum, switch
+from lemur_quad import kit, ngspice, spectrum, switch
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
@@ -521,3 +521,21 @@ def test_bench_with_a_wrong_split_fails_before_it_simulates(tmp_path, options, m
     assert done.returncode != 0
     assert message in done.stderr
     assert not (tmp_path / "run" / "drive").exists()
+
+
+def test_static_noise_runs_under_a_header_that_asks_for_klu(tmp_path):
+    cards = ["w=4.5u l=0.13u"]
+    found = {}
+    for solver in ("", ".options klu"):
+        header = tmp_path / f"header{len(found)}.spice"
+        header.write_text("\n".join(["* tt", *kit.model_lines("tt"), ".temp 27", ".param vdd=1.2", solver]) + "\n")
+        result = ngspice.batch(noise.static_deck(header, cards, 1.1, 0.55), tmp_path / f"static{len(found)}", name="run")
+        assert "Using SPARSE 1.3 as Direct Linear Solver" in result.log
+        found[solver] = noise.read_static(result.log, cards)[cards[0]]
+
+    assert found[".options klu"] == found[""]
+    # a 4.5 um switch with 0.55 V from gate to channel is on by a little over its threshold, a few kohm, and its
+    # noise is near 4 k T R
+    ohm = found[""][0]["ohm"]
+    assert 300 < ohm < 30000
+    assert found[""][0]["density"] == pytest.approx(math.sqrt(4 * 1.380649e-23 * 300.15 * ohm), rel=0.5)

@@ -29,13 +29,13 @@ def read(report_path):
 
 def runs(spec):
     """The CPU seconds of each bench's runs in a spec folder of signoff, by bench, with the corner or sample of each."""
-    # one folder per bench, one per corner or sample below it, and a command bench's own runs one level deeper
+    # one folder per bench, one per corner or sample below it, and a command bench's own runs at any depth below that
     points = sorted(path for path in Path(spec).glob("*/*") if path.is_dir())
     if not points:
         raise TimesError(f"{spec}: no bench runs")
     times = defaultdict(list)
     for point in points:
-        logs = [log for log in [point / "run.log", *sorted(point.glob("*/run.log"))] if log.is_file()]
+        logs = sorted(point.rglob("run.log"))
         # a reset zeroes the count, and our decks reset before every analysis after the first, so the lines add up
         found = [float(seconds) for log in logs for seconds in ANALYSIS.findall(log.read_text(errors="replace"))]
         if not found:

@@ -71,6 +71,17 @@ def test_command_bench_runs_add_up_per_corner(tmp_path):
     assert "| compression | 2 | 214.5 | 123.5 | tt |" in bench_times.table(times)
 
 
+def test_runs_two_levels_down_add_up(tmp_path):
+    # the noise bench keeps its drive run beside a folder of records, each a run of its own
+    report = make(tmp_path, {("conversion", "tt"): 80.0})
+    point = tmp_path / "spec" / "noise" / "tt"
+    for folder, value in (("drive", 6.5), ("transient/record_1", 140.0), ("transient/record_2", 150.0)):
+        (point / folder).mkdir(parents=True)
+        (point / folder / "run.log").write_text(f"Total analysis time (seconds) = {value}\n")
+
+    assert bench_times.read(report)["noise"] == [(296.5, "tt")]
+
+
 def test_command_bench_without_runs_fails(tmp_path):
     report = make(tmp_path, {("conversion", "tt"): 80.0})
     (tmp_path / "spec" / "compression" / "tt").mkdir(parents=True)

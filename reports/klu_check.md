@@ -7,7 +7,7 @@ Each bench was run at tt and at one extreme corner, once with the default solver
 
 ## Rule
 
-A figure is equal when the two values differ by at most one unit of the sixth significant digit of the larger, and an integer when they are the same. A settling figure, the difference of two printed figures, may move by one such unit of each. A cell of a fixed-format table may move by one unit of its last printed digit. The noise bench draws its trnoise afresh in every run, so its figure is a score. The noise figure and the output density may differ by 1.22 dB, two standard deviations of the difference of two records whose figure scatters by 0.43 dB each. The tone's gain through the noisy record and the source's part of the output may differ by 0.011 dB, the span of that gain over 16 records. These two scatters were measured at tt (Noise figure report, Scatter of the figure). The stated error and the tilt of the noise band are statistics of one record and are shown without a verdict. CPU is the ngspice analysis time of every run of the point (its `Total analysis time` lines), two runs at a time on a machine shared with other work. Where a bench prints its own CPU figure, the two must agree within 0.1%.
+A figure is equal when the two values differ by at most one unit of the sixth significant digit of the larger, and an integer when they are the same. A settling figure, the difference of two printed figures, may move by one such unit of each. A cell of a fixed-format table may move by one unit of its last printed digit. The noise bench draws its trnoise afresh in every run, so its figure is a score. The noise figure and the output density may differ by 1.27 dB, two standard deviations of the difference of two runs whose figure scatters by 0.45 dB each, as nine runs of the bench's four records did. The tone's gain through the noisy record and the source's part of the output may differ by 0.011 dB, the span of that gain over 16 records of one 2 us run each. These two scatters were measured at tt (Noise figure report). The stated error and the tilt of the noise band are statistics of one record and are shown without a verdict. CPU is the ngspice analysis time of every run of the point (its `Total analysis time` lines), with at most 4 ngspice runs at a time on a machine shared with other work. Where a bench prints its own CPU figure, the two must agree within 0.1%.
 
 ## Extreme corners
 
@@ -32,15 +32,15 @@ A figure is equal when the two values differ by at most one unit of the sixth si
 | passive_mixer | compression | ss_hot_low | 3 of 3 held | 204.4 | 154.8 | -24% | holds |
 | passive_mixer | feedthrough | tt | 4 of 4 held | 21.3 | 14.1 | -34% | holds |
 | passive_mixer | feedthrough | ff_cold_high | 4 of 4 held | 22.0 | 17.2 | -22% | holds |
-| passive_mixer | noise | tt | 2 of 59 held | 633.3 | 6.1 |  | a run failed |
-| passive_mixer | noise | ss_hot_low | 2 of 59 held | 604.2 | 4.6 |  | a run failed |
+| passive_mixer | noise | tt | 50 of 60 held | 6.7 | 5.2 |  | a run failed |
+| passive_mixer | noise | ss_hot_low | 50 of 60 held | 5.7 | 4.8 |  | a run failed |
 | ring_vco | tuning | tt | 12 of 12 held | 148.0 | 146.7 | -1% | holds |
 | ring_vco | tuning | ss_hot_low | 12 of 12 held | 140.3 | 136.9 | -2% | holds |
 
 passive_mixer keeps the default solver, because these points do not hold equal:
 
-- noise at tt: the klu run exited 1 (static/run.log: Noise simulation is not (yet) supported with 'option KLU'.); missing: 57 figures
-- noise at ss_hot_low: the klu run exited 1 (static/run.log: Noise simulation is not (yet) supported with 'option KLU'.); missing: 57 figures
+- noise at tt: the default run prints cpu_s = 593.156 against 6.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
+- noise at ss_hot_low: the default run prints cpu_s = 595.582 against 5.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
 
 Over the 8 points that hold, KLU took 508 s of CPU against 668 s (-24%).
 
@@ -48,7 +48,7 @@ Every bench of ring_vco holds equal, so `klu` is added to its `[spice] options`.
 
 ## Runs
 
-The runs were made at commit cce36b4 by `python3 studies/klu_check.py`, at most 2 ngspice runs at a time, with these commands:
+The runs were made at commit cce36b4, fce255e with uncommitted changes by `python3 studies/klu_check.py`, at most 4 ngspice runs at a time, with these commands:
 
     signoff sim signoff/passive_mixer.toml conversion --corner tt --samples 0 -j 1 --out build/klu/conversion_tt_default
     signoff sim build/klu/passive_mixer_klu.toml conversion --corner tt --samples 0 -j 1 --out build/klu/conversion_tt_klu
@@ -159,19 +159,115 @@ The runs tuning_tt_default and tuning_tt_klu were started by hand with the comma
 
 | Figure | Default | KLU | KLU - default | Allowed | Result |
 |---|---|---|---|---|---|
+| frequency (GHz) at card 1, band 0 | 0.010 | 0.010 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 0 | 169.54 | 169.54 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 0 | 1.7003e-09 | 1.7003e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 0 | 3.8020e-05 | 3.8020e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 0 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 0 | 1.6997e-09 | 1.6997e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 1 | 5.240 | 5.240 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 1 | 169.47 | 169.47 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 1 | 1.6997e-09 | 1.6997e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 1 | 3.8005e-05 | 3.8005e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 1 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 1 | 1.6991e-09 | 1.6991e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 3 | 15.720 | 15.720 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 3 | 168.93 | 168.93 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 3 | 1.6945e-09 | 1.6945e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 3 | 3.7890e-05 | 3.7890e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 3 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 3 | 1.6940e-09 | 1.6940e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 5 | 26.200 | 26.200 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 5 | 167.86 | 167.86 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 5 | 1.6844e-09 | 1.6844e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 5 | 3.7664e-05 | 3.7664e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 5 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 5 | 1.6838e-09 | 1.6838e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 0 | 0.010 | 0.010 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 0 | 169.54 | 169.54 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 0 | 1.7003e-09 | 1.7003e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 0 | 3.8020e-05 | 3.8020e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 0 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 0 | 1.6997e-09 | 1.6997e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 1 | 5.240 | 5.240 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 1 | 169.49 | 169.49 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 1 | 1.6998e-09 | 1.6998e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 1 | 3.8009e-05 | 3.8009e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 1 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 1 | 1.6993e-09 | 1.6993e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 3 | 15.720 | 15.720 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 3 | 169.09 | 169.09 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 3 | 1.6962e-09 | 1.6962e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 3 | 3.7927e-05 | 3.7927e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 3 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 3 | 1.6956e-09 | 1.6956e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 5 | 26.200 | 26.200 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 5 | 168.31 | 168.31 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 5 | 1.6889e-09 | 1.6889e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 5 | 3.7765e-05 | 3.7765e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 5 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 5 | 1.6883e-09 | 1.6883e-09 | 0 | 1e-13 | equal |
 | gate_peak_v | 1.06931 | 1.06931 | 0 | 1e-05 | equal |
 | channel_dc_v | 0.0137018 | 0.0137018 | 0 | 1e-07 | equal |
 
-Faults: the klu run exited 1 (static/run.log: Noise simulation is not (yet) supported with 'option KLU'.); missing: 57 figures. The figures that only one run printed are left out of the table.
+Faults: the default run prints cpu_s = 593.156 against 6.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
 
 ### noise at ss_hot_low
 
 | Figure | Default | KLU | KLU - default | Allowed | Result |
 |---|---|---|---|---|---|
+| frequency (GHz) at card 1, band 0 | 0.010 | 0.010 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 0 | 250.97 | 250.97 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 0 | 2.3931e-09 | 2.3931e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 0 | 5.3510e-05 | 5.3510e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 0 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 0 | 2.3923e-09 | 2.3923e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 1 | 5.240 | 5.240 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 1 | 250.74 | 250.74 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 1 | 2.3910e-09 | 2.3910e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 1 | 5.3464e-05 | 5.3464e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 1 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 1 | 2.3902e-09 | 2.3902e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 3 | 15.720 | 15.720 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 3 | 248.94 | 248.94 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 3 | 2.3744e-09 | 2.3744e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 3 | 5.3094e-05 | 5.3094e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 3 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 3 | 2.3737e-09 | 2.3737e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 1, band 5 | 26.200 | 26.200 | 0 | 0.001 | equal |
+| Ron (ohm) at card 1, band 5 | 245.47 | 245.47 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 1, band 5 | 2.3424e-09 | 2.3424e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 1, band 5 | 5.2379e-05 | 5.2379e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 1, band 5 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 1, band 5 | 2.3417e-09 | 2.3417e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 0 | 0.010 | 0.010 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 0 | 250.97 | 250.97 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 0 | 2.3931e-09 | 2.3931e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 0 | 5.3510e-05 | 5.3510e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 0 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 0 | 2.3923e-09 | 2.3923e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 1 | 5.240 | 5.240 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 1 | 250.81 | 250.81 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 1 | 2.3917e-09 | 2.3917e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 1 | 5.3479e-05 | 5.3479e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 1 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 1 | 2.3909e-09 | 2.3909e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 3 | 15.720 | 15.720 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 3 | 249.59 | 249.59 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 3 | 2.3806e-09 | 2.3806e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 3 | 5.3231e-05 | 5.3231e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 3 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 3 | 2.3798e-09 | 2.3798e-09 | 0 | 1e-13 | equal |
+| frequency (GHz) at card 2, band 5 | 26.200 | 26.200 | 0 | 0.001 | equal |
+| Ron (ohm) at card 2, band 5 | 247.19 | 247.19 | 0 | 0.01 | equal |
+| .noise (V/rtHz) at card 2, band 5 | 2.3588e-09 | 2.3588e-09 | 0 | 1e-13 | equal |
+| trnoise NA (V) at card 2, band 5 | 5.2745e-05 | 5.2745e-05 | 0 | 1e-09 | equal |
+| NT (s) at card 2, band 5 | 1e-09 | 1e-09 | 0 | 1e-09 | equal |
+| trnoise (V/rtHz) at card 2, band 5 | 2.3581e-09 | 2.3581e-09 | 0 | 1e-13 | equal |
 | gate_peak_v | 0.985094 | 0.985094 | 0 | 1e-06 | equal |
 | channel_dc_v | 0.0110998 | 0.0110998 | 0 | 1e-07 | equal |
 
-Faults: the klu run exited 1 (static/run.log: Noise simulation is not (yet) supported with 'option KLU'.); missing: 57 figures. The figures that only one run printed are left out of the table.
+Faults: the default run prints cpu_s = 595.582 against 5.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
 
 ### tuning at tt
 

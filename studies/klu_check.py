@@ -261,8 +261,9 @@ def read_run(work, run):
 
 def first_error(folder):
     """The first ngspice error line of a point's logs, or ''."""
+    # a transient that gives up prints its reason on a doAnalyses line ahead of the error that follows from it
     for log in sorted(folder.rglob("run.log")):
-        found = re.search(r"(?m)^Error:? (.*\S)\s*$", log.read_text(errors="replace"))
+        found = re.search(r"(?m)^(?:Error:?|doAnalyses:) (.*\S)\s*$", log.read_text(errors="replace"))
         if found:
             return f"{log.relative_to(folder)}: {found[1]}"
     return ""

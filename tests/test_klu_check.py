@@ -179,6 +179,14 @@ def test_failed_run_names_its_first_ngspice_error(tmp_path):
     assert "the klu run exited 1 (run.log: Noise simulation is not (yet) supported with 'option KLU'.)" in found.faults
 
 
+def test_failed_transient_names_its_reason_ahead_of_the_error_that_follows(tmp_path):
+    lines = ('doAnalyses: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with node "blockp"\n'
+             "Error: incomplete or empty netlist")
+    found = point(tmp_path, code=1, solver_line=f"{klu_check.SOLVER_LINES['klu']}\n{lines}")
+    assert ('the klu run exited 1 (run.log: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with '
+            'node "blockp")') in found.faults
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(klu_check.CheckError, match="no record"):
         klu_check.read_run(tmp_path, klu_check.Run(CONVERSION, "tt", "klu"))

@@ -228,8 +228,11 @@ corner, once with ngspice's default solver and once with KLU, and writes
 `reports/klu_check.md`, figure by figure with the CPU of each run. signoff gives a
 block's `[spice] options` to every one of its benches, so KLU is asked for only where
 each bench of the block holds equal under it. The ring VCO's configuration asks for it.
-The mixer's keeps the default solver, because ngspice 45 runs no `.noise` under KLU and
-the noise bench sizes its trnoise sources with one. CI does not run the study.
+The mixer's keeps the default solver because of its noise bench. ngspice 45 runs no
+`.noise` under KLU, so the bench's small `.noise` deck asks for Sparse itself, but its
+transient records then stop under KLU with a time step too small at the end of the record,
+at tt and at ss_hot_low. The mixer's other four benches hold equal under KLU with 24% less
+CPU. CI does not run the study.
 
 `lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
 behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at

@@ -32,15 +32,15 @@ A figure is equal when the two values differ by at most one unit of the sixth si
 | passive_mixer | compression | ss_hot_low | 3 of 3 held | 204.4 | 154.8 | -24% | holds |
 | passive_mixer | feedthrough | tt | 4 of 4 held | 21.3 | 14.1 | -34% | holds |
 | passive_mixer | feedthrough | ff_cold_high | 4 of 4 held | 22.0 | 17.2 | -22% | holds |
-| passive_mixer | noise | tt | 50 of 60 held | 6.7 | 5.2 |  | a run failed |
-| passive_mixer | noise | ss_hot_low | 50 of 60 held | 5.7 | 4.8 |  | a run failed |
+| passive_mixer | noise | tt | 50 of 60 held | 593.2 | 1805.6 |  | a run failed |
+| passive_mixer | noise | ss_hot_low | 50 of 60 held | 595.6 | 3928.2 |  | a run failed |
 | ring_vco | tuning | tt | 12 of 12 held | 148.0 | 146.7 | -1% | holds |
 | ring_vco | tuning | ss_hot_low | 12 of 12 held | 140.3 | 136.9 | -2% | holds |
 
 passive_mixer keeps the default solver, because these points do not hold equal:
 
-- noise at tt: the default run prints cpu_s = 593.156 against 6.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
-- noise at ss_hot_low: the default run prints cpu_s = 595.582 against 5.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
+- noise at tt: the klu run exited 1 (transient/record_1/run.log: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with node "blockp"); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
+- noise at ss_hot_low: the klu run exited 1 (transient/record_1/run.log: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with node "blockp"); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures
 
 Over the 8 points that hold, KLU took 508 s of CPU against 668 s (-24%).
 
@@ -210,7 +210,7 @@ The runs tuning_tt_default and tuning_tt_klu were started by hand with the comma
 | gate_peak_v | 1.06931 | 1.06931 | 0 | 1e-05 | equal |
 | channel_dc_v | 0.0137018 | 0.0137018 | 0 | 1e-07 | equal |
 
-Faults: the default run prints cpu_s = 593.156 against 6.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
+Faults: the klu run exited 1 (transient/record_1/run.log: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with node "blockp"); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
 
 ### noise at ss_hot_low
 
@@ -267,7 +267,7 @@ Faults: the default run prints cpu_s = 593.156 against 6.7 s in its logs; the kl
 | gate_peak_v | 0.985094 | 0.985094 | 0 | 1e-06 | equal |
 | channel_dc_v | 0.0110998 | 0.0110998 | 0 | 1e-07 | equal |
 
-Faults: the default run prints cpu_s = 595.582 against 5.7 s in its logs; the klu run exited 1 (transient/record_1/run.log: incomplete or empty netlist); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
+Faults: the klu run exited 1 (transient/record_1/run.log: TRAN:  Timestep too small; time = 5.2e-07, timestep = 5e-24: trouble with node "blockp"); the klu run: static/run.log says 'Using SPARSE 1.3 as Direct Linear Solver'; missing: 10 figures. The figures that only one run printed are left out of the table.
 
 ### tuning at tt
 

@@ -7,7 +7,9 @@ figures are those of the design review of the plan and were not run again here u
 run of this repository is named beside them. The second review was a reading of the plan
 and the specification, with no simulation (cases S1 to S4). A third round, held before
 the second release, checked the layout plan with schematic runs (findings R9 to R13) and
-replaced the rule of case S2. No limit was eased for any
+replaced the rule of case S2. A fourth round, held before the rest of the third release,
+took up the ring VCO's specification, its output chain and load, and the budgets (findings
+R14 to R19). No limit was eased for any
 finding. The last column names the test (file and test name) or the run (command and
 corner) that holds each finding in this repository, and says "not built yet" where
 nothing does.
@@ -273,3 +275,69 @@ Third review
        pins. The gains' definitions are held against a hand calculation on an ideal
        mixer (``tests/test_package.py::test_gains_of_the_ideal_mixer_against_hand``),
        and the input impedance against signoff's conversion run at tt in the report.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Every row of the locked VCO specification was a stretch row, so signoff's spec
+       check stopped with "no binding row is measured by a bench", and 164 mV against
+       300 mV at ss_hot_low gated nothing.
+     - high
+     - The lock makes ``lo_amplitude`` binding and adds a stretch row of at most 10 mA
+       for the VCO's own supply, and the ``tool:`` row goes.
+     - ``signoff run signoff/ring_vco.toml`` in ``make test``, whose spec check runs and
+       fails ``lo_amplitude`` and ``lo_amplitude/schematic`` at both ss corners (163.8 mV
+       at ss_hot_low on commit 1da96f0), each under its own row of ``signoff/pending``.
+   * - R15
+     - The ring is limited by headroom at 1.08 V and the one-inverter buffer loads its
+       last stage, so the LO reaches 164 mV at ss_hot_low.
+     - high
+     - The output chain is chosen with a buffer bench at the four corners, and size-vco
+       sizes the ring's load, the bank and the chain together.
+     - Not built yet. ``reports/vco_lo_attempts.md`` holds three recorded attempts, and
+       ``ring_vco:spec:lo_amplitude`` stays pending.
+   * - R16
+     - A free-running LO lies off the 10 MHz grid, so single-bin DFTs misread the mixer's
+       figures in the LO chain study.
+     - high
+     - The study measures the LO frequency in its own run and reads the products with a
+       low-sidelobe window.
+     - Not built yet (``lemur_quad:lo_chain``).
+   * - R17
+     - The tuning bench loads the VCO with the schematic mixer, 163.8 mV at 5.2399 GHz
+       against 184.0 mV at 5.2547 GHz with the extracted one at ss_hot_low.
+     - medium
+     - The VCO's sign-off loads the VCO with the extracted mixer.
+     - Not built yet. The VCO's sign-off holds its rows on the schematic with the
+       schematic mixer as load.
+   * - R18
+     - ``tuning.idd_ma`` came from the one source that fed the VCO and its loading mixer,
+       16.48 mA against 14.51 mA for the VCO alone at tt.
+     - low
+     - The mixer has a supply source of its own, and ``tuning.vco_idd_ma`` reads the
+       VCO's source alone.
+     - ``tests/test_tuning.py::test_deck_feeds_the_vco_and_the_mixer_from_two_sources``
+       and ``test_point_reads_each_supply_from_its_own_source``. ``signoff run
+       signoff/ring_vco.toml`` on commit 1da96f0 read 14.51 mA at tt and 9.93 mA at
+       ss_hot_low for the VCO, with 1.97 and 1.64 mA for the mixer.
+   * - R19
+     - The extracted mixer as load doubles a tuning run, and the single 15-minute noise
+       record set CI's wall time on 8 cores.
+     - medium
+     - The noise record is split into records run in parallel, the two blocks'
+       sign-offs run side by side, and KLU is used where every bench of a block holds
+       equal under it.
+     - ``reports/bench_cost.md`` for each bench's CPU and CI's time, ``reports/noise.md``
+       for the split record and its scatter, and ``reports/klu_check.md``, where the VCO
+       takes KLU and the mixer does not, because the noise bench's transient stops under
+       it. The tuning search's run count is printed (``runs``) but not cut yet.

@@ -3,6 +3,7 @@ import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 # signoff starts the command with whatever python3 is first on PATH, where the package may not be installed
@@ -32,15 +33,16 @@ def deck(header, netlist, bits, code, vctrl, stop=STOP, step=STEP, mixer=MIXER):
              f".include {header}", f".include {netlist}", f".include {mixer}",
              "vdd vdd 0 {vdd}", "vss vss 0 0", f"vctrl vctrl 0 {vctrl:.6g}"]
     lines += [f"vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(bits)]
-    lines += [f"xvco vctrl {' '.join(f'b{bit}' for bit in range(bits))} lop lon vdd vss ring_vco", KICK,
+    lines += ["vddlo vddlo 0 {vdd}",
+              f"xvco vctrl {' '.join(f'b{bit}' for bit in range(bits))} lop lon vdd vddlo vss ring_vco", KICK,
               "* the mixer as the load, rf sources at zero behind 25 ohm and 10 pF, 1 kohm at the if port",
-              "* the mixer has a supply source of its own, so that i(vdd) is the vco's current alone",
+              "* the mixer has a supply source of its own, so that i(vdd) and i(vddlo) are the vco's current alone",
               "vddmixer vddmixer 0 {vdd}",
               "xmixer rfp rfn lop lon ifp ifn vddmixer vss passive_mixer",
               "vrfp sourcep 0 0", "vrfn sourcen 0 0", "rsourcep sourcep blockp 25", "rsourcen sourcen blockn 25",
               "cblockp blockp rfp 10p", "cblockn blockn rfn 10p", "rload ifp ifn 1k",
               ".control", "set num_threads=1", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "rusage time",
-              f"write {RAW} v(lop) v(lon) i(vdd) i(vddmixer)", ".endc", ".end"]
+              f"write {RAW} v(lop) v(lon) i(vdd) i(vddlo) i(vddmixer)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -52,9 +54,22 @@ def read_point(path, code, vctrl):
     except oscillation.NotOscillating as reason:
         return oscillation.Point(code, vctrl, None, f"gives no frequency ({reason})"), None
     sides = [oscillation.fundamental(record.time, record[name], found) for name in ("lop", "lon")]
-    vco, mixer = (-spectrum.mean(record.time, record[name], found.start, found.window, [found.frequency])
-                  for name in ("i(vdd)", "i(vddmixer)"))
-    return oscillation.Point(code, vctrl, found.frequency), (min(sides), vco, mixer)
+    ring, chain, mixer = (-spectrum.mean(record.time, record[name], found.start, found.window, [found.frequency])
+                          for name in ("i(vdd)", "i(vddlo)", "i(vddmixer)"))
+    return oscillation.Point(code, vctrl, found.frequency), Extra(min(sides), ring, chain, mixer)
+
+
+@dataclass(frozen=True)
+class Extra:
+    """The LO amplitude per side (V) and the mean currents (A) of the ring, the output chain and the mixer."""
+    amplitude: float
+    ring: float
+    chain: float
+    mixer: float
+
+    @property
+    def vco(self):
+        return self.ring + self.chain
 
 
 class Runner:
@@ -137,11 +152,13 @@ def tune(runner, bits, low, high):
         point = runner.many([(code, vctrl)])[0]
         extra = runner.extras[code, round(vctrl, 6)]
         if point.oscillates:
-            figures["lo_amplitude_mv"] = (1e3 * extra[0], "")
+            figures["lo_amplitude_mv"] = (1e3 * extra.amplitude, "")
             figures["lo_frequency_ghz"] = (point.frequency / 1e9, "")
             figures["lo_vctrl_v"] = (vctrl, "")
-            figures["vco_idd_ma"] = (1e3 * extra[1], "")
-            figures["mixer_idd_ma"] = (1e3 * extra[2], "")
+            figures["vco_idd_ma"] = (1e3 * extra.vco, "")
+            figures["ring_idd_ma"] = (1e3 * extra.ring, "")
+            figures["chain_idd_ma"] = (1e3 * extra.chain, "")
+            figures["mixer_idd_ma"] = (1e3 * extra.mixer, "")
         else:
             figures["lo_amplitude_mv"] = (None, f"VCTRL {vctrl:.4g} V, interpolated for {oscillation.CENTRE / 1e9:g} GHz, "
                                                 f"{point.note}")

@@ -89,8 +89,8 @@ def main(argv=None):
     for name, corner, point, extra, seconds in rows:
         code, vctrl, _ = found[corner]
         if point.oscillates:
-            lines.append(f"| {name} | {corner} | {code} | {vctrl:.4f} | {point.frequency / 1e9:.3f} | {extra[0] * 1e3:.0f} | "
-                         f"{extra[1] * 1e3:.1f} | {seconds:.1f} |")
+            lines.append(f"| {name} | {corner} | {code} | {vctrl:.4f} | {point.frequency / 1e9:.3f} | {extra.amplitude * 1e3:.0f} | "
+                         f"{extra.vco * 1e3:.1f} | {seconds:.1f} |")
         else:
             lines.append(f"| {name} | {corner} | {code} | {vctrl:.4f} | {point.note} | | | {seconds:.1f} |")
     lines.append("")

@@ -26,7 +26,7 @@ def run(corner, code, vctrl, step, runs):
     point, extra = tuning.read_point(folder / "run" / tuning.RAW, code, vctrl)
     if not point.oscillates:
         raise SystemExit(f"vco_step: the run at {step * 1e12:g} ps {point.note}")
-    return step, point.frequency, extra[0], result.seconds
+    return step, point.frequency, extra.amplitude, result.seconds
 
 
 def main(argv=None):

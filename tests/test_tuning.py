@@ -41,7 +41,7 @@ class Runner:
             if key not in self.points:
                 frequency = self.frequency(code, vctrl)
                 self.points[key] = Point(code, vctrl, frequency, "" if frequency else "does not oscillate (test)")
-                self.extras[key] = (self.amplitude, 0.015, 0.0025) if frequency else None
+                self.extras[key] = tuning.Extra(self.amplitude, 0.011, 0.004, 0.0025) if frequency else None
                 self.seconds += 10.0
             found.append(self.points[key])
         return found
@@ -59,6 +59,7 @@ def test_figures_come_from_one_code_with_enough_points_in_the_band():
     assert figures["lo_amplitude_mv"][0] == pytest.approx(350)
     assert figures["lo_frequency_ghz"][0] == pytest.approx(5.24, rel=2e-3)
     assert figures["vco_idd_ma"][0] == pytest.approx(15) and figures["mixer_idd_ma"][0] == pytest.approx(2.5)
+    assert figures["ring_idd_ma"][0] == pytest.approx(11) and figures["chain_idd_ma"][0] == pytest.approx(4)
     assert "idd_ma" not in figures
     assert notes == []
     assert len(runner.points) <= 5 + 6 + tuning.COARSE + tuning.IN_BAND + tuning.EXTRA + 1
@@ -102,7 +103,7 @@ def test_a_ring_that_never_starts_prints_nan_and_never_zero(capsys):
 def test_deck_ties_the_code_and_loads_the_mixer(tmp_path):
     text = tuning.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 4, 0b1010, 0.45)
     assert "vb0 b0 0 0" in text and "vb1 b1 0 {vdd}" in text and "vb2 b2 0 0" in text and "vb3 b3 0 {vdd}" in text
-    assert "xvco vctrl b0 b1 b2 b3 lop lon vdd vss ring_vco" in text
+    assert "xvco vctrl b0 b1 b2 b3 lop lon vdd vddlo vss ring_vco" in text
     assert "xmixer rfp rfn lop lon ifp ifn vddmixer vss passive_mixer" in text
     assert "vctrl vctrl 0 0.45" in text
     assert f"tran 1e-12 {tuning.STOP:.4g} 0 1e-12" in text
@@ -113,26 +114,31 @@ def test_deck_feeds_the_vco_and_the_mixer_from_two_sources(tmp_path):
     sources = {line.split()[0]: line.split()[1:3] for line in lines if line.lower().startswith("v")}
     instances = {line.split()[0]: line.split() for line in lines if line.lower().startswith("x")}
 
-    assert sources["vdd"] == ["vdd", "0"] and sources["vddmixer"] == ["vddmixer", "0"]
-    assert instances["xvco"][-3:-1] == ["vdd", "vss"]
+    assert sources["vdd"] == ["vdd", "0"] and sources["vddlo"] == ["vddlo", "0"] and sources["vddmixer"] == ["vddmixer", "0"]
+    assert instances["xvco"][-4:-1] == ["vdd", "vddlo", "vss"]
     assert instances["xmixer"][-3:-1] == ["vddmixer", "vss"]
-    assert not [line for line in lines if "vddmixer" in line.split()[1:] and line.split()[0] not in ("vddmixer", "xmixer")]
-    assert "i(vdd) i(vddmixer)" in next(line for line in lines if line.startswith("write"))
+    for net, owners in (("vddmixer", ("vddmixer", "xmixer")), ("vddlo", ("vddlo", "xvco"))):
+        assert not [line for line in lines if net in line.split()[1:] and line.split()[0] not in owners]
+    assert "i(vdd) i(vddlo) i(vddmixer)" in next(line for line in lines if line.startswith("write"))
 
 
 def test_point_reads_each_supply_from_its_own_source(tmp_path):
-    # a 5.2 GHz sine pair with 12 mA drawn from vdd and 2.4 mA from vddmixer, in the record's own names
-    deck = "\n".join(["* two supplies", "vdd vdd 0 1.2", "vddmixer vddmixer 0 1.2", "rvco vdd 0 100", "rmixer vddmixer 0 500",
+    # a 5.2 GHz sine pair with 12 mA drawn from vdd, 4 mA from vddlo and 2.4 mA from vddmixer, in the record's own names
+    deck = "\n".join(["* three supplies", "vdd vdd 0 1.2", "vddlo vddlo 0 1.2", "vddmixer vddmixer 0 1.2", "rring vdd 0 100",
+                      "rchain vddlo 0 300", "rmixer vddmixer 0 500",
                       "vlop lop 0 sin(0.6 0.3 5.2g)", "vlon lon 0 sin(0.6 0.3 5.2g 0 0 180)",
-                      ".control", "tran 1p 8n 0 1p", f"write {tuning.RAW} v(lop) v(lon) i(vdd) i(vddmixer)", ".endc", ".end", ""])
+                      ".control", "tran 1p 8n 0 1p", f"write {tuning.RAW} v(lop) v(lon) i(vdd) i(vddlo) i(vddmixer)", ".endc",
+                      ".end", ""])
     ngspice.batch(deck, tmp_path, tuning.RAW, name="run")
 
-    point, (amplitude, vco, mixer) = tuning.read_point(tmp_path / tuning.RAW, 3, 0.45)
+    point, extra = tuning.read_point(tmp_path / tuning.RAW, 3, 0.45)
 
     assert point.frequency == pytest.approx(5.2e9, rel=1e-3)
-    assert amplitude == pytest.approx(0.3, rel=1e-2)
-    assert vco == pytest.approx(12e-3, rel=1e-3)
-    assert mixer == pytest.approx(2.4e-3, rel=1e-3)
+    assert extra.amplitude == pytest.approx(0.3, rel=1e-2)
+    assert extra.ring == pytest.approx(12e-3, rel=1e-3)
+    assert extra.chain == pytest.approx(4e-3, rel=1e-3)
+    assert extra.vco == pytest.approx(16e-3, rel=1e-3)
+    assert extra.mixer == pytest.approx(2.4e-3, rel=1e-3)
 
 
 def test_garbled_record_fails(tmp_path):

@@ -8,6 +8,7 @@ from .netlist import Device, DesignError, _group
 CELL = "ring_vco"
 STAGES = 4
 MAX_BITS = 6
+CHAIN_STAGES = ("cml", "inverter")
 
 
 def bits(design):
@@ -21,7 +22,19 @@ def bits(design):
 
 
 def ports(design):
-    return ("VCTRL",) + tuple(f"B{bit}" for bit in range(bits(design))) + ("LOP", "LON", "VDD", "VSS")
+    return ("VCTRL",) + tuple(f"B{bit}" for bit in range(bits(design))) + ("LOP", "LON", "VDD", "VDDLO", "VSS")
+
+
+def chain(design):
+    """The output chain's stages from the ring to LOP and LON, in order."""
+    table = design.get("chain")
+    if not isinstance(table, dict):
+        raise DesignError("design has no [chain] table")
+    stages = table.get("stages")
+    if (not isinstance(stages, list) or not 1 <= len(stages) <= 2 or len(set(stages)) != len(stages)
+            or any(stage not in CHAIN_STAGES for stage in stages)):
+        raise DesignError(f"[chain] stages must name one or two of {', '.join(CHAIN_STAGES)} once each, not {stages!r}")
+    return tuple(stages)
 
 
 def control(design):
@@ -55,7 +68,7 @@ def _bank(design):
 
 
 def devices(design):
-    """Every device of the block: bias, four stages with their varactors and bank, then the output buffer."""
+    """Every device of the block: bias, four stages with their varactors and bank, then the output chain."""
     pair = _group(design, "pair", "nmos")
     load = _group(design, "load", "rppd")
     tail = _group(design, "tail", "nmos")
@@ -87,20 +100,44 @@ def devices(design):
                 found += [Device(f"CB{stage}{half}{bit}", "cmim", (node, net), cap),
                           Device(f"MS{stage}{half}{bit}", "nmos", (net, f"B{bit}", "VSS", "VSS"), key)]
 
-    # output buffer: a split-gate inverter per side, each gate fed through its own capacitor
+    last = f"S{STAGES}"
+    sources = {"P": f"{last}N", "N": f"{last}P"}
+    stages = chain(design)
+    for index, stage in enumerate(stages):
+        final = index == len(stages) - 1
+        outputs = {"P": "LOP", "N": "LON"} if final else {"P": f"{stage.upper()}P", "N": f"{stage.upper()}N"}
+        found += (_cml if stage == "cml" else _inverter)(design, sources, outputs)
+        sources = outputs
+    return found
+
+
+def _cml(design, sources, outputs):
+    """A differential pair on the last stage, with rppd loads on the chain's supply and a tail mirrored from the
+    ring's reference."""
+    pair = _group(design, "cml_pair", "nmos")
+    load = _group(design, "cml_load", "rppd")
+    tail = _group(design, "cml_tail", "nmos")
+    found = [Device("MTC", "nmos", ("TC", "VBN", "VSS", "VSS"), tail)]
+    for half, other in (("P", "N"), ("N", "P")):
+        found += [Device(f"MC{half}", "nmos", (outputs[half], sources[other], "TC", "VSS"), pair),
+                  Device(f"RC{half}", "rppd", ("VDDLO", outputs[half], "VSS"), load)]
+    return found
+
+
+def _inverter(design, sources, outputs):
+    """A split-gate inverter per side, each gate fed through its own capacitor."""
     buffer_n = _group(design, "buffer_n", "nmos")
     buffer_p = _group(design, "buffer_p", "pmos")
     coupling = _group(design, "buffer_cap", "cmim")
     bias = _group(design, "buffer_bias", "rppd")
-    found += [Device("RBREF", "rppd", ("VDD", "VBB", "VSS"), _group(design, "buffer_reference", "rppd")),
-              Device("MBREF", "nmos", ("VBB", "VBB", "VSS", "VSS"), _group(design, "buffer_mirror", "nmos"))]
-    last = f"S{STAGES}"
-    for half, source, out in (("P", f"{last}N", "LOP"), ("N", f"{last}P", "LON")):
+    found = [Device("RBREF", "rppd", ("VDDLO", "VBB", "VSS"), _group(design, "buffer_reference", "rppd")),
+             Device("MBREF", "nmos", ("VBB", "VBB", "VSS", "VSS"), _group(design, "buffer_mirror", "nmos"))]
+    for half in ("P", "N"):
+        source, out = sources[half], outputs[half]
         found += [Device(f"CN{half}", "cmim", (f"GN{half}", source), coupling),
                   Device(f"CP{half}", "cmim", (f"GP{half}", source), coupling),
                   Device(f"RB{half}", "rppd", ("VBB", f"GN{half}", "VSS"), bias),
                   Device(f"MN{half}", "nmos", (out, f"GN{half}", "VSS", "VSS"), buffer_n),
-                  Device(f"MP{half}", "pmos", (out, f"GP{half}", "VDD", "VDD"), buffer_p),
+                  Device(f"MP{half}", "pmos", (out, f"GP{half}", "VDDLO", "VDDLO"), buffer_p),
                   Device(f"RS{half}", "rppd", (out, f"GP{half}", "VSS"), bias)]
     return found
-

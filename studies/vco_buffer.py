@@ -1,0 +1,249 @@
+"""Buffer bench of the ring VCO's output chain: each candidate chain through the tuning bench at the four sign-off
+corners, with the amplitude at every node of the chain at the LO point, into reports/vco_buffer.md."""
+
+import argparse
+import copy
+import json
+import math
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import tuning  # noqa: E402
+from lemur_quad import corners, netlist, ngspice, oscillation, revision, ring_vco, spectrum  # noqa: E402
+
+DESIGN = ROOT / "design" / "ring_vco.toml"
+REPORT = ROOT / "reports" / "vco_buffer.md"
+RUNS = ROOT / "build" / "vco_buffer"
+GENERATOR = "python3 studies/vco_buffer.py"
+
+# the chain and ring load as signed off on 1da96f0
+BASELINE = {
+    "load": {"l_um": 1.0}, "varactor": {"w_um": 8.0}, "bank": {"bits": 4, "unit_side_um": 1.74},
+    "control": {"vctrl_max": 0.8}, "chain": {"stages": ["inverter"]},
+    "buffer_n": {"w_um": 20.0, "l_um": 0.13, "ng": 4}, "buffer_p": {"w_um": 60.0, "l_um": 0.13, "ng": 6},
+    "buffer_cap": {"w_um": 10.0, "l_um": 10.0},
+}
+CML = {
+    "chain": {"stages": ["cml", "inverter"]},
+    "cml_pair": {"w_um": 32.0, "l_um": 0.13, "ng": 8}, "cml_load": {"w_um": 1.0, "l_um": 1.0},
+    "cml_tail": {"w_um": 256.0, "l_um": 0.5, "ng": 32},
+    "buffer_n": {"w_um": 30.0, "l_um": 0.13, "ng": 6}, "buffer_p": {"w_um": 90.0, "l_um": 0.13, "ng": 10},
+    "buffer_cap": {"w_um": 20.0, "l_um": 20.0},
+}
+LONGER_LOAD = {"load": {"l_um": 1.2}}
+
+# name, what it is, and its changes to the baseline; None stands for the committed design file as it is
+CANDIDATES = (
+    ("baseline", "one split-gate inverter per side on the last stage, as signed off on 1da96f0", {}),
+    ("longer ring load", "the baseline with ring loads of 1.2 um", LONGER_LOAD),
+    ("cml stage", "a CML stage on the last stage ahead of a larger split-gate inverter", CML),
+    ("cml stage, longer ring load", "the CML stage and larger inverter with ring loads of 1.2 um, the bank as in "
+     "the baseline", {**CML, **LONGER_LOAD}),
+    ("committed", "the committed design, with the bank and control range that size-vco wrote for the chain", None),
+)
+
+# nodes of the chain at the LO point, from the ring to the mixer's gates
+NODES = (("ring node", "xvco.s3p"), ("last stage", "xvco.s4p"), ("cml output", "xvco.cmln"),
+         ("inverter nmos gate", "xvco.gnp"), ("inverter pmos gate", "xvco.gpp"), ("LOP", "lop"))
+FIGURES = ("code", "covered", "f_low_ghz", "f_high_ghz", "points_in_band", "kvco_deviation_pct", "lo_amplitude_mv",
+           "lo_frequency_ghz", "lo_vctrl_v", "ring_idd_ma", "chain_idd_ma", "vco_idd_ma")
+
+
+class StudyError(ValueError):
+    pass
+
+
+def candidate_design(committed, changes):
+    """The committed design with the baseline's and then the candidate's tables laid over it."""
+    if changes is None:
+        return copy.deepcopy(committed)
+    design = copy.deepcopy(committed)
+    for layer in (BASELINE, changes):
+        for table, values in layer.items():
+            design.setdefault(table, {}).update(copy.deepcopy(values))
+    return design
+
+
+def dump(design):
+    """A design of flat tables as TOML text."""
+    lines = []
+    for name, table in design.items():
+        if not isinstance(table, dict):
+            raise StudyError(f"design entry {name!r} is not a table")
+        lines.append(f"[{name}]")
+        for key, value in table.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float, str, list)):
+                raise StudyError(f"[{name}] {key} = {value!r} is not a number, a string or a list of strings")
+            if isinstance(value, list):
+                lines.append(f"{key} = [{', '.join(json.dumps(str(item)) for item in value)}]")
+            elif isinstance(value, str):
+                lines.append(f"{key} = {json.dumps(value)}")
+            else:
+                lines.append(f"{key} = {value!r}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def probe_deck(deck, design):
+    """The tuning deck with the chain's nodes saved beside LOP and LON."""
+    wanted = [node for _, node in nodes(design) if node != "lop"]
+    line = f"write {tuning.RAW} v(lop) v(lon)"
+    if line not in deck:
+        raise StudyError("the tuning deck writes no LOP and LON")
+    return deck.replace(line, f"write {tuning.RAW} {' '.join(f'v({node})' for node in wanted)} v(lop) v(lon)")
+
+
+def nodes(design):
+    stages = ring_vco.chain(design)
+    return [(name, node) for name, node in NODES
+            if ("cml" not in node or "cml" in stages) and (not node.startswith("xvco.g") or "inverter" in stages)]
+
+
+def chain_amplitudes(path, design):
+    """Fundamental per side at each node of the chain (V), over the whole periods of LOP - LON."""
+    record = spectrum.read_raw(path)
+    found = oscillation.measure(record.time, record["lop"] - record["lon"], tuning.SETTLE)
+    return {name: oscillation.fundamental(record.time, record[node], found) for name, node in nodes(design)}
+
+
+def run(name, design, corner, runs):
+    """The tuning figures of one candidate at one corner, and the chain's amplitudes at its LO point."""
+    folder = Path(runs) / name.replace(", ", "_").replace(" ", "_") / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    design_path = folder / "ring_vco.toml"
+    design_path.write_text(dump(design))
+    cells = netlist.write(design_path, folder / "ring_vco.spice").resolve()
+    header = tuning.corner_header(corner, folder).resolve()
+    bits, (low, high) = ring_vco.bits(design), ring_vco.control(design)
+    runner = tuning.Runner(header, cells, bits, folder)
+    figures, notes = tuning.tune(runner, bits, low, high)
+    found = {key: value for key, (value, _) in figures.items()}
+    found.update(runs=len(runner.points), cpu_s=runner.seconds, notes=notes + [note for _, note in figures.values() if note])
+    if found.get("lo_amplitude_mv") is not None:
+        deck = probe_deck(tuning.deck(header, cells, bits, found["code"], found["lo_vctrl_v"]), design)
+        result = ngspice.batch(deck, folder / "probe", tuning.RAW, name="run")
+        found["nodes_mv"] = {key: 1e3 * value for key, value in chain_amplitudes(folder / "probe" / tuning.RAW, design).items()}
+        found["cpu_s"] += result.seconds
+    (folder / "figures.json").write_text(json.dumps(found, indent=1))
+    print(f"{name} at {corner}: LO {found.get('lo_amplitude_mv')} mV, {found['cpu_s']:.0f} s cpu", flush=True)
+    return found
+
+
+def shown(value, digits):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "none"
+    return f"{value:.{digits}f}"
+
+
+def check_row(row):
+    missing = [name for name in FIGURES if name not in row]
+    if missing:
+        raise StudyError(f"a run gives no {', '.join(missing)}")
+    return row
+
+
+def table_lines(rows):
+    lines = ["| Candidate | Corner | Code | Range (GHz) | Points in band | Tuning-gain deviation (%) | LO amplitude (mV) "
+             "| LO frequency (GHz) | Ring (mA) | Chain (mA) | VCO (mA) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, corner, row in rows:
+        lines.append(f"| {name} | {corner} | {row['code']} | {shown(row['f_low_ghz'], 3)} to {shown(row['f_high_ghz'], 3)} | "
+                     f"{row['points_in_band']} | {shown(row['kvco_deviation_pct'], 1)} | {shown(row['lo_amplitude_mv'], 0)} | "
+                     f"{shown(row['lo_frequency_ghz'], 3)} | {shown(row['ring_idd_ma'], 2)} | "
+                     f"{shown(row['chain_idd_ma'], 2)} | {shown(row['vco_idd_ma'], 2)} |")
+    return lines
+
+
+def node_lines(rows):
+    names = [name for name, _ in NODES]
+    lines = ["| Candidate | Corner | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    for name, corner, row in rows:
+        found = row.get("nodes_mv") or {}
+        lines.append(f"| {name} | {corner} | " + " | ".join(shown(found.get(node), 0) for node in names) + " |")
+    return lines
+
+
+def least(rows, name):
+    """The least LO amplitude of a candidate over the corners and where, none where a corner gives none."""
+    found = [(row["lo_amplitude_mv"], corner) for candidate, corner, row in rows if candidate == name]
+    if not found:
+        raise StudyError(f"no rows of {name}")
+    if any(value is None for value, _ in found):
+        return None, next(corner for value, corner in found if value is None)
+    return min(found)
+
+
+def write_report(rows, path, command, commits):
+    lines = ["# Output chain of the ring VCO", "",
+             "The ring's last stage drives the output chain, and the chain drives one whole mixer at LOP and LON. Each "
+             "candidate chain below ran through the tuning bench at the four sign-off corners, so its figures come from "
+             "the code and VCTRL that the bench chose for 5.24 GHz, and one more run at that point saved the "
+             "amplitude at each node of the chain. The chain has a supply pin of its own (VDDLO), so the ring's and "
+             "the chain's currents are read apart.", "",
+             "| Candidate | Chain |", "|---|---|"]
+    lines += [f"| {name} | {about} |" for name, about, _ in CANDIDATES]
+    lines += ["", "## Results", "", *table_lines(rows), "",
+              "An LO amplitude of none means that no code covers the band at that corner or that the ring gives no "
+              "frequency at the VCTRL for 5.24 GHz, and the search's notes are in the run's figures file.", "",
+              "## Where the amplitude goes", "",
+              "Fundamental amplitude per side at each node of the chain, in mV, at the LO point of each corner. The "
+              "ring node is the third stage's output, and the last stage is the fourth, which drives the chain.", "",
+              *node_lines(rows), "", "## Least amplitude", "", "| Candidate | Least LO amplitude (mV) | Corner |", "|---|---|---|"]
+    for name, _, _ in CANDIDATES:
+        if any(candidate == name for candidate, _, _ in rows):
+            value, corner = least(rows, name)
+            lines.append(f"| {name} | {shown(value, 0)} | {corner} |")
+    lines += ["", f"The runs were made with `{command}`, " + ", ".join(
+        f"{name} on commit {commit}" for name, commit in commits.items()) + f", with {ngspice.version()}.", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (default 1)")
+    parser.add_argument("--only", action="append", help="run only this candidate, and take the others' rows from "
+                        "their last runs (repeatable)")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--report", type=Path, default=REPORT)
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    names = [name for name, _, _ in CANDIDATES]
+    for name in options.only or []:
+        if name not in names:
+            parser.error(f"unknown candidate {name!r} ({', '.join(names)})")
+
+    committed = tomllib.loads(DESIGN.read_text())
+    commit = revision.commit(ROOT)
+    jobs = [(name, candidate_design(committed, changes), corner.name)
+            for name, _, changes in CANDIDATES for corner in corners.SIGNOFF
+            if not options.only or name in options.only]
+    for _, design, _ in jobs:
+        ring_vco.devices(design)
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        list(pool.map(lambda job: run(*job, options.runs), jobs))
+
+    rows, commits = [], {}
+    for name, _, _ in CANDIDATES:
+        for corner in corners.SIGNOFF:
+            path = options.runs / name.replace(", ", "_").replace(" ", "_") / corner.name / "figures.json"
+            if not path.is_file():
+                raise SystemExit(f"vco_buffer: {path} is missing; run the candidate {name!r}")
+            row = check_row(json.loads(path.read_text()))
+            row.setdefault("commit", commit)
+            if not options.only or name in options.only:
+                row["commit"] = commit
+                path.write_text(json.dumps(row, indent=1))
+            rows.append((name, corner.name, row))
+            commits[name] = row["commit"]
+    write_report(rows, options.report, GENERATOR + (f" --jobs {options.jobs}" if options.jobs != 1 else ""), commits)
+    print("\n".join(table_lines(rows)))
+
+
+if __name__ == "__main__":
+    main()

@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco check prove corners lo-path lut match-thesis package vco vco-cells clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco check prove corners lo-path lut match-thesis package vco vco-cells vco-buffer clean
 
 all: mixer
 
@@ -105,6 +105,11 @@ vco: | $(TOOL)
 # the unloaded delay cells and the whole block at the ends of its range, which calibrate the sizing model
 vco-cells: | $(TOOL)
 	python3 studies/vco_cells.py $(if $(JOBS),--jobs $(JOBS)) --commit $$(git rev-parse --short HEAD)
+
+# outside ci: the candidate output chains of the ring vco through the tuning bench at the four corners, JOBS parallel
+# runs (default 2)
+vco-buffer: | $(TOOL)
+	python3 studies/vco_buffer.py --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf build

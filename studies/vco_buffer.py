@@ -24,7 +24,7 @@ GENERATOR = "python3 studies/vco_buffer.py"
 
 # the chain and ring load as signed off on 1da96f0
 BASELINE = {
-    "load": {"l_um": 1.0}, "varactor": {"w_um": 8.0}, "bank": {"bits": 4, "unit_side_um": 1.74},
+    "load": {"l_um": 1.0}, "varactor": {"w_um": 8.0}, "bank": {"bits": 4, "unit_side_um": 1.74, "switch_w_um": 0.5},
     "control": {"vctrl_max": 0.8}, "chain": {"stages": ["inverter"]},
     "buffer_n": {"w_um": 20.0, "l_um": 0.13, "ng": 4}, "buffer_p": {"w_um": 60.0, "l_um": 0.13, "ng": 6},
     "buffer_cap": {"w_um": 10.0, "l_um": 10.0},
@@ -45,7 +45,8 @@ CANDIDATES = (
     ("cml stage", "a CML stage on the last stage ahead of a larger split-gate inverter", CML),
     ("cml stage, longer ring load", "the CML stage and larger inverter with ring loads of 1.2 um, the bank as in "
      "the baseline", {**CML, **LONGER_LOAD}),
-    ("committed", "the committed design, with the bank and control range that size-vco wrote for the chain", None),
+    ("committed", "a CML stage of 40 um with a 320 um tail ahead of the larger inverter, bank switches of twice the "
+     "width, and the ring load, varactor and bank that size-vco wrote for them (the committed design)", None),
 )
 
 # nodes of the chain at the LO point, from the ring to the mixer's gates
@@ -178,6 +179,35 @@ def least(rows, name):
     return min(found)
 
 
+def cost_lines(rows, chosen="committed", reference="baseline"):
+    """What the chosen chain's amplitude costs in current against the reference at each corner, and its surplus."""
+    found = {(name, corner): row for name, corner, row in rows}
+    names = [corner.name for corner in corners.SIGNOFF]
+    if not all((name, corner) in found for name in (chosen, reference) for corner in names):
+        return []
+    lines = ["## Current", "",
+             f"| Corner | LO amplitude, {reference} (mV) | LO amplitude, {chosen} (mV) | VCO, {reference} (mA) | "
+             f"VCO, {chosen} (mA) | Added (mA) |", "|---|---|---|---|---|---|"]
+    for corner in names:
+        before, after = found[reference, corner], found[chosen, corner]
+        added = None if before["vco_idd_ma"] is None or after["vco_idd_ma"] is None else after["vco_idd_ma"] - before["vco_idd_ma"]
+        lines.append(f"| {corner} | {shown(before['lo_amplitude_mv'], 0)} | {shown(after['lo_amplitude_mv'], 0)} | "
+                     f"{shown(before['vco_idd_ma'], 2)} | {shown(after['vco_idd_ma'], 2)} | {shown(added, 2)} |")
+    low, where = least(rows, chosen)
+    if low is None:
+        return lines
+    corner = max(names, key=lambda name: found[chosen, name]["lo_amplitude_mv"])
+    top = found[chosen, corner]
+    lines += ["", f"The {chosen} chain's least amplitude is {low:.0f} mV at {where}. At {corner} it gives "
+              f"{top['lo_amplitude_mv']:.0f} mV, {top['lo_amplitude_mv'] / low:.1f} times as much, for "
+              f"{top['vco_idd_ma']:.1f} mA, because the ring's tails and the CML stage's tail mirror a resistor-fed "
+              "reference whose current rises with the supply and falls with temperature. A bias that held the ring's "
+              "swing over supply and temperature, such as a replica of one stage with a loop that sets the tails, "
+              "would keep every corner near the least amplitude and give back that surplus current at tt and "
+              "ff_cold_high. Such a bias was not built or run here."]
+    return lines
+
+
 def write_report(rows, path, command, commits):
     lines = ["# Output chain of the ring VCO", "",
              "The ring's last stage drives the output chain, and the chain drives one whole mixer at LOP and LON. Each "
@@ -193,7 +223,7 @@ def write_report(rows, path, command, commits):
               "## Where the amplitude goes", "",
               "Fundamental amplitude per side at each node of the chain, in mV, at the LO point of each corner. The "
               "ring node is the third stage's output, and the last stage is the fourth, which drives the chain.", "",
-              *node_lines(rows), "", "## Least amplitude", "", "| Candidate | Least LO amplitude (mV) | Corner |", "|---|---|---|"]
+              *node_lines(rows), "", *cost_lines(rows), "", "## Least amplitude", "", "| Candidate | Least LO amplitude (mV) | Corner |", "|---|---|---|"]
     for name, _, _ in CANDIDATES:
         if any(candidate == name for candidate, _, _ in rows):
             value, corner = least(rows, name)

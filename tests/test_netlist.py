@@ -127,3 +127,59 @@ def test_bad_ring_design_fails(tmp_path, change, message):
     change(design)
     with pytest.raises(netlist.DesignError, match=message):
         ring_vco.devices(design)
+
+
+def cml_design(stages=("cml", "inverter")):
+    design = ring()
+    design["chain"] = {"stages": list(stages)}
+    design["cml_pair"] = {"w_um": 32.0, "l_um": 0.13, "ng": 8}
+    design["cml_load"] = {"w_um": 1.0, "l_um": 1.0}
+    design["cml_tail"] = {"w_um": 256.0, "l_um": 0.5, "ng": 32}
+    return design
+
+
+def test_cml_stage_sits_between_the_ring_and_the_inverter():
+    from lemur_quad import ring_vco
+    found = {device.name: device.nets for device in ring_vco.devices(cml_design())}
+    assert found["MCP"] == ("CMLP", "S4P", "TC", "VSS") and found["MCN"] == ("CMLN", "S4N", "TC", "VSS")
+    assert found["RCP"][:2] == ("VDDLO", "CMLP") and found["RCN"][:2] == ("VDDLO", "CMLN")
+    assert found["MTC"] == ("TC", "VBN", "VSS", "VSS")
+    assert found["CNP"] == ("GNP", "CMLP") and found["CPN"] == ("GPN", "CMLN")
+    assert found["MNP"][0] == "LOP" and found["MPN"][0] == "LON"
+
+
+def test_cml_stage_alone_drives_the_outputs():
+    from lemur_quad import ring_vco
+    found = {device.name: device.nets for device in ring_vco.devices(cml_design(("cml",)))}
+    assert found["MCP"][:2] == ("LOP", "S4P") and found["MCN"][:2] == ("LON", "S4N")
+    assert not [name for name in found if name.startswith(("MN", "MP", "CN", "CP", "RB"))]
+
+
+@pytest.mark.parametrize("stages", [("cml", "inverter"), ("inverter",)])
+def test_ring_and_chain_each_have_their_own_supply(stages):
+    from lemur_quad import ring_vco
+    chain_names = ("MC", "RC", "MTC", "CN", "CP", "RB", "MN", "MP", "RS")
+    for device in ring_vco.devices(cml_design(stages)):
+        in_chain = device.name.startswith(chain_names)
+        assert not (in_chain and "VDD" in device.nets), device
+        assert not (not in_chain and "VDDLO" in device.nets), device
+
+
+@pytest.mark.parametrize("stages", [None, [], ["cml", "cml"], ["amplifier"], ["inverter", "cml", "inverter"], "cml"])
+def test_bad_chain_fails(stages):
+    from lemur_quad import ring_vco
+    design = cml_design()
+    if stages is None:
+        design.pop("chain")
+    else:
+        design["chain"] = {"stages": stages}
+    with pytest.raises(netlist.DesignError, match="chain"):
+        ring_vco.devices(design)
+
+
+def test_cml_stage_without_its_sizes_fails():
+    from lemur_quad import ring_vco
+    design = cml_design()
+    design.pop("cml_tail")
+    with pytest.raises(netlist.DesignError, match=r"no \[cml_tail\] table"):
+        ring_vco.devices(design)

@@ -120,3 +120,31 @@ def test_write_keeps_an_unchanged_design_and_replaces_only_the_sized_values(tmp_
     assert vco_sizing.size_of(found) == changed
     assert found["pair"] == netlist.load(DESIGN)["pair"]
     assert ring_vco.bits(found) == 3
+
+
+def test_calibration_of_another_chain_is_refused(tmp_path):
+    path = tmp_path / "rows.csv"
+    chain = vco_sizing.chain_name(netlist.load(DESIGN))
+    path.write_text((ROOT / "data" / "vco" / "loaded_rings.csv").read_text().replace(f",{chain}\n", ",inverter+cml\n"))
+    with pytest.raises(SizingError, match="output chain of inverter\\+cml"):
+        vco_sizing.Model(netlist.load(DESIGN), loaded_path=path)
+
+
+def test_chain_head_by_hand(model):
+    # a cml head loads the last stage with its pair's gates, a quarter of them on each node; an inverter head with
+    # its two gates, each in series with its coupling capacitor, the pmos from its own tables
+    corner = corners.SIGNOFF[1]
+    design = dict(model.design)
+    pair, n, p, cap = design["cml_pair"], design["buffer_n"], design["buffer_p"], design["buffer_cap"]
+    per_um = model.tables["ss"](125, pair["l_um"], vco_sizing.PAIR_OVERDRIVE_V).cgg_w * 1e-15
+    assert model.buffer_load(corner, "cap_typ") == pytest.approx(pair["w_um"] * per_um / 4)
+
+    model.design = {**design, "chain": {"stages": ["inverter"]}}
+    try:
+        coupling = vco_sizing.cmim_ff(cap["w_um"], cap["l_um"], "cap_typ") * 1e-15
+        gate_n = model.tables["ss"](125, n["l_um"], vco_sizing.BUFFER_OVERDRIVE_V).cgg_w * 1e-15 * n["w_um"]
+        gate_p = model.pmos_tables["ss"](125, p["l_um"], vco_sizing.BUFFER_OVERDRIVE_V).cgg_w * 1e-15 * p["w_um"]
+        expected = (coupling * gate_n / (coupling + gate_n) + coupling * gate_p / (coupling + gate_p)) / 4
+        assert model.buffer_load(corner, "cap_typ") == pytest.approx(expected)
+    finally:
+        model.design = design

@@ -1,4 +1,5 @@
-"""Ron x Cgg lookup tables of the switch device, sg13_lv_nmos with its drain near 0 V."""
+"""Ron x Cgg lookup tables of sg13_lv_nmos, the switch device, and of sg13_lv_pmos, the VCO chain's PMOS, each with its
+drain near its source."""
 
 import argparse
 import datetime
@@ -28,6 +29,18 @@ LENGTHS_UM = (0.13, 0.16, 0.2, 0.25, 0.35, 0.5)
 WIDTH_UM = 20.0
 FINGERS = 4
 
+
+@dataclass(frozen=True)
+class Shape:
+    """The drawn device of a table and the sign of its gate and drain voltages."""
+    width_um: float
+    fingers: int
+    sign: int
+
+
+# the pmos is drawn with the 9 um fingers of the VCO chain's inverter
+DEVICES = {kit.NMOS: Shape(WIDTH_UM, FINGERS, 1), kit.PMOS: Shape(18.0, 2, -1)}
+
 DRAIN_V = 0.002
 FREQUENCY = 5.24e9
 SWEEP_STEP = 0.001
@@ -49,21 +62,30 @@ class Point:
     vth: float
 
 
-def path(corner, folder=FOLDER):
-    return Path(folder) / f"{kit.NMOS}_{corner}.csv"
+def shape(device):
+    if device not in DEVICES:
+        raise TableError(f"no tables of {device!r}: they hold {', '.join(DEVICES)}")
+    return DEVICES[device]
 
 
-def _device(index, length_um, gate):
-    return [f"vd{index} d{index} 0 dc {DRAIN_V}",
-            f"x{index} d{index} {gate} 0 0 {kit.NMOS} w={WIDTH_UM:g}u l={length_um:g}u ng={FINGERS}"]
+def path(corner, folder=FOLDER, device=kit.NMOS):
+    shape(device)
+    return Path(folder) / f"{device}_{corner}.csv"
 
 
-def threshold_deck(corner, temperature):
-    lines = [f"threshold sweep of {kit.NMOS}, mos_{corner}, {temperature} C",
+def _device(index, length_um, gate, device=kit.NMOS):
+    drawn = shape(device)
+    return [f"vd{index} d{index} 0 dc {drawn.sign * DRAIN_V:g}",
+            f"x{index} d{index} {gate} 0 0 {device} w={drawn.width_um:g}u l={length_um:g}u ng={drawn.fingers}"]
+
+
+def threshold_deck(corner, temperature, device=kit.NMOS):
+    sign = shape(device).sign
+    lines = [f"threshold sweep of {device}, mos_{corner}, {temperature} C",
              kit.mos_line(corner), f".temp {temperature}", "vg g 0 dc 0"]
     for index, length in enumerate(LENGTHS_UM):
-        lines += _device(index, length, "g")
-    lines += [f".dc vg 0 {kit.MAX_VDD} {SWEEP_STEP}",
+        lines += _device(index, length, "g", device)
+    lines += [f".dc vg 0 {sign * kit.MAX_VDD:g} {sign * SWEEP_STEP:g}",
               ".save " + " ".join(f"i(vd{index})" for index in range(len(LENGTHS_UM))), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -83,40 +105,43 @@ def overdrives(vth):
     return np.round(OVERDRIVE_START + OVERDRIVE_STEP * np.arange(count), 6)
 
 
-def table_deck(corner, temperature, length_um, gates):
-    lines = [f"switch table of {kit.NMOS}, mos_{corner}, {temperature} C, l={length_um:g}u",
+def table_deck(corner, temperature, length_um, gates, device=kit.NMOS):
+    sign = shape(device).sign
+    lines = [f"switch table of {device}, mos_{corner}, {temperature} C, l={length_um:g}u",
              kit.mos_line(corner), f".temp {temperature}"]
     for index, gate in enumerate(gates):
-        lines.append(f"vg{index} g{index} 0 dc {gate:.6f} ac 1")
-        lines += _device(index, length_um, f"g{index}")
+        lines.append(f"vg{index} g{index} 0 dc {sign * gate:.6f} ac 1")
+        lines += _device(index, length_um, f"g{index}", device)
     lines += [".op", f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     lines += [f".save i(vd{index}) i(vg{index})" for index in range(len(gates))]
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def switch_figures(result, count):
+def switch_figures(result, count, device=kit.NMOS):
     """Ron x W (ohm um), Cgg / W (fF/um) and Ron x Cgg (ps) of each gate bias of a table run."""
-    drain = -np.array([result.vector("Operating Point", f"i(vd{index})")[0] for index in range(count)])
+    drawn = shape(device)
+    drain = -drawn.sign * np.array([result.vector("Operating Point", f"i(vd{index})")[0] for index in range(count)])
     gate = -np.array([result.vector("AC Analysis", f"i(vg{index})")[0] for index in range(count)])
     ron = DRAIN_V / drain
     cgg = gate.imag / (2 * np.pi * FREQUENCY)
     if np.any(ron <= 0) or np.any(cgg <= 0):
         raise TableError(f"{result.folder}: a drain current or gate capacitance is not positive")
-    return ron * WIDTH_UM, cgg / WIDTH_UM * 1e15, ron * cgg * 1e12
+    return ron * drawn.width_um, cgg / drawn.width_um * 1e15, ron * cgg * 1e12
 
 
-def _threshold_run(corner, temperature, runs):
-    result = ngspice.run(threshold_deck(corner, temperature), runs / f"{corner}_{temperature}_vth", "vth")
+def _threshold_run(device, corner, temperature, runs):
+    sign = shape(device).sign
+    result = ngspice.run(threshold_deck(corner, temperature, device), runs / f"{device}_{corner}_{temperature}_vth", "vth")
     plot = result.plot("DC transfer characteristic")
-    gate = plot["v(v-sweep)"]
-    return [threshold(gate, -plot[f"i(vd{index})"]) for index in range(len(LENGTHS_UM))]
+    gate = sign * plot["v(v-sweep)"]
+    return [threshold(gate, -sign * plot[f"i(vd{index})"]) for index in range(len(LENGTHS_UM))]
 
 
-def _table_run(corner, temperature, length, vth, runs):
+def _table_run(device, corner, temperature, length, vth, runs):
     steps = overdrives(vth)
-    deck = table_deck(corner, temperature, length, vth + steps)
-    result = ngspice.run(deck, runs / f"{corner}_{temperature}_{length:g}", "table")
-    return steps, switch_figures(result, len(steps))
+    deck = table_deck(corner, temperature, length, vth + steps, device)
+    result = ngspice.run(deck, runs / f"{device}_{corner}_{temperature}_{length:g}", "table")
+    return steps, switch_figures(result, len(steps), device)
 
 
 def _children_cpu():
@@ -133,41 +158,45 @@ class Build:
     date: str
 
 
-def build(folder=FOLDER, runs=ROOT / "build" / "lut", jobs=None):
-    """Simulate every table and write one file per corner."""
+def build(folder=FOLDER, runs=ROOT / "build" / "lut", jobs=None, devices=tuple(DEVICES)):
+    """Simulate every table and write one file per device and corner."""
     jobs = jobs or os.cpu_count()
     runs = Path(runs).resolve()
     started, cpu = time.monotonic(), _children_cpu()
-    pairs = [(corner, temperature) for corner in CORNERS for temperature in TEMPERATURES]
+    sets = [(device, corner, temperature) for device in devices for corner in CORNERS for temperature in TEMPERATURES]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(lambda pair: _threshold_run(*pair, runs), pairs))
-        thresholds = {pair + (length,): vth for pair, values in zip(pairs, found)
-                      for length, vth in zip(LENGTHS_UM, values)}
+        found = list(pool.map(lambda key: _threshold_run(*key, runs), sets))
+        thresholds = {key + (length,): vth for key, values in zip(sets, found) for length, vth in zip(LENGTHS_UM, values)}
         keys = list(thresholds)
         tables = dict(zip(keys, pool.map(lambda key: _table_run(*key, thresholds[key], runs), keys)))
-    done = Build(len(pairs) + len(keys), _children_cpu() - cpu, time.monotonic() - started, jobs,
+    done = Build(len(sets) + len(keys), _children_cpu() - cpu, time.monotonic() - started, jobs,
                  datetime.date.today().isoformat())
 
     Path(folder).mkdir(parents=True, exist_ok=True)
-    header = _header(done.date)
-    for corner in CORNERS:
-        lines = [line.format(corner=corner) for line in header] + [",".join(COLUMNS)]
-        for temperature in TEMPERATURES:
-            for length in LENGTHS_UM:
-                vth = thresholds[corner, temperature, length]
-                steps, (ron_w, cgg_w, ron_cgg) = tables[corner, temperature, length]
-                for row in zip(steps, ron_w, cgg_w, ron_cgg):
-                    lines.append(f"{temperature},{length:g},{row[0]:.2f},{vth:.5f},"
-                                 f"{row[1]:.5g},{row[2]:.5g},{row[3]:.5g}")
-        path(corner, folder).write_text("\n".join(lines) + "\n")
+    for device in devices:
+        header = _header(done.date, device)
+        for corner in CORNERS:
+            lines = [line.format(corner=corner) for line in header] + [",".join(COLUMNS)]
+            for temperature in TEMPERATURES:
+                for length in LENGTHS_UM:
+                    vth = thresholds[device, corner, temperature, length]
+                    steps, (ron_w, cgg_w, ron_cgg) = tables[device, corner, temperature, length]
+                    for row in zip(steps, ron_w, cgg_w, ron_cgg):
+                        lines.append(f"{temperature},{length:g},{row[0]:.2f},{vth:.5f},"
+                                     f"{row[1]:.5g},{row[2]:.5g},{row[3]:.5g}")
+            path(corner, folder, device).write_text("\n".join(lines) + "\n")
     return done
 
 
-def _header(date):
-    return [f"# {kit.NMOS} switch table at mos_{{corner}}, generated by {GENERATOR}, do not edit",
+def _header(date, device=kit.NMOS):
+    drawn = shape(device)
+    if drawn.sign > 0:
+        bias = f"source and bulk at 0 V, drain at {DRAIN_V * 1e3:g} mV"
+    else:
+        bias = f"source and bulk at 0 V, drain at {-DRAIN_V * 1e3:g} mV and the gate below 0 V; voltages are magnitudes"
+    return [f"# {device} switch table at mos_{{corner}}, generated by {GENERATOR}, do not edit",
             f"# kit {kit.version()}, {ngspice.version()}, run {date}",
-            f"# device w={WIDTH_UM:g}u ng={FINGERS} ({WIDTH_UM / FINGERS:g} um fingers), source and bulk at 0 V, "
-            f"drain at {DRAIN_V * 1e3:g} mV",
+            f"# device w={drawn.width_um:g}u ng={drawn.fingers} ({drawn.width_um / drawn.fingers:g} um fingers), {bias}",
             f"# ron = {DRAIN_V * 1e3:g} mV / drain current; cgg = imaginary ac gate current / (2 pi f) at "
             f"{FREQUENCY / 1e9:g} GHz with drain and source at ac ground",
             f"# vth = linear extrapolation of id(vgs) at peak gm ({SWEEP_STEP * 1e3:g} mV steps) less vds / 2; "
@@ -282,10 +311,10 @@ def _bracket(axis, value):
     return [index - 1, index]
 
 
-def load(corner, folder=FOLDER):
+def load(corner, folder=FOLDER, device=kit.NMOS):
     if corner not in CORNERS:
         raise TableError(f"unknown corner {corner!r}: the tables hold {', '.join(CORNERS)}")
-    file = path(corner, folder)
+    file = path(corner, folder, device)
     if not file.is_file():
         raise TableError(f"lookup table {file} is missing (make lut builds it)")
     return Table(file)
@@ -295,24 +324,26 @@ def lookup(corner, temperature, length_um, overdrive, folder=FOLDER):
     return load(corner, folder)(temperature, length_um, overdrive)
 
 
-def switch_deck(corner, temperature, length_um, gate, width_um=WIDTH_UM, fingers=FINGERS):
-    """One switch at one gate bias, for a check against the tables, with the model's own cgg saved."""
+def switch_deck(corner, temperature, length_um, gate, width_um=WIDTH_UM, fingers=FINGERS, device=kit.NMOS):
+    """One switch at one gate bias (a magnitude), for a check against the tables, with the model's own cgg saved."""
+    sign = shape(device).sign
     return "\n".join([
-        f"one {kit.NMOS} switch, mos_{corner}, {temperature} C",
+        f"one {device} switch, mos_{corner}, {temperature} C",
         kit.mos_line(corner), f".temp {temperature}",
-        f"vg g 0 dc {gate:.6f} ac 1",
-        f"vd d 0 dc {DRAIN_V}",
-        f"x1 d g 0 0 {kit.NMOS} w={width_um:g}u l={length_um:g}u ng={fingers}",
+        f"vg g 0 dc {sign * gate:.6f} ac 1",
+        f"vd d 0 dc {sign * DRAIN_V:g}",
+        f"x1 d g 0 0 {device} w={width_um:g}u l={length_um:g}u ng={fingers}",
         ".op", f".ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        ".save i(vd) i(vg) @n.x1.nsg13_lv_nmos[cgg]", ".end"]) + "\n"
+        f".save i(vd) i(vg) @n.x1.n{device}[cgg]", ".end"]) + "\n"
 
 
-def switch_check(corner, temperature, length_um, gate, folder, width_um=WIDTH_UM, fingers=FINGERS):
+def switch_check(corner, temperature, length_um, gate, folder, width_um=WIDTH_UM, fingers=FINGERS, device=kit.NMOS):
     """Ron (ohm), Cgg from the ac gate current (F) and the operating-point cgg (F) of one switch."""
-    result = ngspice.run(switch_deck(corner, temperature, length_um, gate, width_um, fingers), folder, "switch")
-    ron = DRAIN_V / -result.vector("Operating Point", "i(vd)")[0]
+    sign = shape(device).sign
+    result = ngspice.run(switch_deck(corner, temperature, length_um, gate, width_um, fingers, device), folder, "switch")
+    ron = DRAIN_V / (-sign * result.vector("Operating Point", "i(vd)")[0])
     cgg = (-result.vector("AC Analysis", "i(vg)")[0]).imag / (2 * np.pi * FREQUENCY)
-    return float(ron), float(cgg), float(result.vector("Operating Point", "@n.x1.nsg13_lv_nmos[cgg]")[0])
+    return float(ron), float(cgg), float(result.vector("Operating Point", f"@n.x1.n{device}[cgg]")[0])
 
 
 def plot(folder, target):
@@ -381,7 +412,7 @@ def report(done, folder, runs, target, picture, command):
             lines.append(f"| mos_{name} | {degrees} | {point.vth:.3f} | {point.ron_w:.0f} | {point.cgg_w:.3f} "
                          f"| {point.ron_cgg:.3f} |")
     lines += [
-        "", "## Overlap capacitance", "",
+        *pmos_lines(folder, runs), "", "## Overlap capacitance", "",
         f"The case of design review R7 is a {WIDTH_UM:g} um switch (ng {FINGERS}, L {LENGTHS_UM[0]:g} um) at Vgs "
         f"{gate} V, mos_{corner} and {temperature} C. One more run of that switch alone gives its AC gate current "
         "and the model's operating-point cgg.", "",
@@ -394,14 +425,41 @@ def report(done, folder, runs, target, picture, command):
         "## Build", "",
         "| Runs | ngspice CPU time (s) | Wall time (s) | Parallel runs |", "|---|---|---|---|",
         f"| {done.runs} | {done.cpu_s:.1f} | {done.wall_s:.1f} | {done.jobs} |", "",
-        "The runs are one threshold sweep for each corner and temperature and one table run for each corner, "
-        f"temperature and L, each with one thread in its own folder under `{_shown(runs)}`. The CPU time is that "
-        "of the ngspice processes, and the switch run above is not counted. CI reads the committed tables and "
+        "The runs are one threshold sweep for each device, corner and temperature and one table run for each device, "
+        f"corner, temperature and L, each with one thread in its own folder under `{_shown(runs)}`. The CPU time is "
+        "that of the ngspice processes, and the switch runs above are not counted. CI reads the committed tables and "
         "does not rebuild them.", "",
         f"![Ron x Cgg against overdrive]({Path(picture).name})", ""]
     Path(target).write_text("\n".join(lines))
     plot(folder, picture)
     return table_cgg, ac_cgg, op_cgg
+
+
+def pmos_lines(folder, runs, corner="tt", temperature=27, overdrive=0.3):
+    """The pmos tables at 0.5 V overdrive and L 0.13 um, and one point held against a direct run of the drawn device."""
+    drawn = DEVICES[kit.PMOS]
+    tables = {name: load(name, folder, kit.PMOS) for name in CORNERS}
+    lines = ["", f"## {kit.PMOS} at 0.5 V overdrive and L {LENGTHS_UM[0]:g} um", "",
+             f"The tables of {kit.PMOS} (`{_shown(folder)}/{kit.PMOS}_*.csv`) have the same grid and figures, for the "
+             f"PMOS of the VCO's output chain. The device is drawn as W {drawn.width_um:g} um in {drawn.fingers} fingers "
+             f"of {drawn.width_um / drawn.fingers:g} um, with its drain {DRAIN_V * 1e3:g} mV below its source and the "
+             "gate below the source, and every voltage of the table is a magnitude.", "",
+             "| Corner | Temperature (C) | Vth (V) | Ron x W (ohm um) | Cgg / W (fF/um) | Ron x Cgg (ps) |",
+             "|---|---|---|---|---|---|"]
+    for name in CORNERS:
+        for degrees in TEMPERATURES:
+            point = tables[name](degrees, LENGTHS_UM[0], 0.5)
+            lines.append(f"| mos_{name} | {degrees} | {point.vth:.3f} | {point.ron_w:.0f} | {point.cgg_w:.3f} "
+                         f"| {point.ron_cgg:.3f} |")
+    point = tables[corner](temperature, LENGTHS_UM[0], overdrive)
+    ron, cgg, _ = switch_check(corner, temperature, LENGTHS_UM[0], point.vth + overdrive, Path(runs) / "pmos_check",
+                               drawn.width_um, drawn.fingers, kit.PMOS)
+    lines += ["", f"One direct run of the drawn device at mos_{corner}, {temperature} C, L {LENGTHS_UM[0]:g} um and "
+              f"{overdrive:g} V overdrive holds the table.", "",
+              "| Source | Ron x W (ohm um) | Cgg / W (fF/um) |", "|---|---|---|",
+              f"| table | {point.ron_w:.1f} | {point.cgg_w:.4f} |",
+              f"| direct run | {ron * drawn.width_um:.1f} | {cgg / drawn.width_um * 1e15:.4f} |"]
+    return lines
 
 
 def _shown(folder):

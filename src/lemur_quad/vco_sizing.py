@@ -142,7 +142,7 @@ def calibration(path=CALIBRATION):
 
 
 LOADED_COLUMNS = ["corner", "code", "vctrl", "frequency_ghz", "load_l_um", "varactor_w_um", "unit_side_um", "bits",
-                  "switch_w_um"]
+                  "switch_w_um", "chain"]
 
 
 @dataclass(frozen=True)
@@ -156,6 +156,12 @@ class LoadedRun:
     unit_um: float
     bits: int
     switch_um: float
+    chain: str
+
+
+def chain_name(design):
+    """The output chain's stages as the loaded calibration rows name them."""
+    return "+".join(ring_vco.chain(design))
 
 
 def loaded_calibration(path=LOADED):
@@ -172,13 +178,13 @@ def loaded_calibration(path=LOADED):
         if len(row) != len(LOADED_COLUMNS):
             raise SizingError(f"{path}: a row of {len(row)} fields, {len(LOADED_COLUMNS)} expected")
         try:
-            values = [float(field) for field in row[1:]]
+            values = [float(field) for field in row[1:-1]]
         except ValueError:
             raise SizingError(f"{path}: {','.join(row)!r} is not a row of numbers") from None
         if row[0] not in names or not all(math.isfinite(value) for value in values) or values[2] <= 0:
             raise SizingError(f"{path}: {','.join(row)!r} is not a sign-off corner with finite figures")
         runs.append(LoadedRun(row[0], int(values[0]), values[1], values[2] * 1e9, values[3], values[4], values[5],
-                              int(values[6]), values[7]))
+                              int(values[6]), values[7], row[-1]))
     if len({run.corner for run in runs}) < 2:
         raise SizingError(f"{path}: the fit needs runs at two corners or more")
     return tuple(runs)
@@ -202,9 +208,10 @@ class Model:
     """Frequency of the ring at a code and VCTRL: f = 1 / (2 N a R C), where R is the load, C the node's
     capacitance from the tables, the bank and the buffer's share, and a a delay factor fitted to the unloaded core."""
 
-    def __init__(self, design, calibration_path=CALIBRATION, tables=None, loaded_path=LOADED):
+    def __init__(self, design, calibration_path=CALIBRATION, tables=None, loaded_path=LOADED, pmos_tables=None):
         self.design = design
         self.tables = tables or {name: lut.load(name) for name in lut.CORNERS}
+        self.pmos_tables = pmos_tables or {name: lut.load(name, device=kit.PMOS) for name in lut.CORNERS}
         self._bias, self._curves = {}, {}
         found = calibration(calibration_path)
         had = (found.pair_w_um, found.load_w_um, found.tail_w_um)
@@ -213,8 +220,12 @@ class Model:
             raise SizingError(f"{calibration_path}: the runs had pairs, loads and tails of {', '.join(f'{value:g}' for value in had)} "
                               f"um, the design {', '.join(f'{value:g}' for value in wanted)} um; run python3 "
                               "studies/vco_cells.py again")
-        self.delay_factor, self.overdrive_factor, self.parasitic_share, self.load_scale = self._fit(
-            found, loaded_calibration(loaded_path))
+        loaded = loaded_calibration(loaded_path)
+        chains = {run.chain for run in loaded} - {chain_name(design)}
+        if chains:
+            raise SizingError(f"{loaded_path}: the runs had an output chain of {', '.join(sorted(chains))}, the design "
+                              f"{chain_name(design)}; run python3 studies/vco_cells.py again")
+        self.delay_factor, self.overdrive_factor, self.parasitic_share, self.load_scale = self._fit(found, loaded)
 
     def _fit(self, found, loaded):
         """Delay factor a, overdrive factor b, parasitic share k and load scale m of t = a R C (1 + b Vov / swing),
@@ -341,12 +352,23 @@ class Model:
         return table(corner.temperature, varactor["l_um"], overdrive).cgg_w * 1e-15
 
     def buffer_load(self, corner, capacitor):
-        """The buffer's input through its coupling capacitors, spread over the four stages' nodes (F). The PMOS gate
-        takes the NMOS table's Cgg per um, because both share the gate oxide."""
-        table = self._table(corner)
+        """The head of the output chain on the last stage, spread over the four stages' nodes (F): a CML stage's pair
+        gates, or a split-gate inverter's two gates through their coupling capacitors.
+
+        The CML pair takes the load scale and not the ring pairs' parasitic share, because its drain drives the
+        inverter's gates and swings less than a ring node; fitted that way the calibration rows of the CML chain
+        miss by 11.2% at most, against 12.9% with the parasitic share.
+        """
+        if ring_vco.chain(self.design)[0] == "cml":
+            pair = self.design["cml_pair"]
+            point = self._table(corner)(corner.temperature, pair["l_um"], PAIR_OVERDRIVE_V)
+            return pair["w_um"] * point.cgg_w * 1e-15 / ring_vco.STAGES
         coupling = cmim_ff(self.design["buffer_cap"]["w_um"], self.design["buffer_cap"]["l_um"], capacitor) * 1e-15
-        per_um = table(corner.temperature, self.design["buffer_n"]["l_um"], BUFFER_OVERDRIVE_V).cgg_w * 1e-15
-        gates = series(coupling, per_um * self.design["buffer_n"]["w_um"]) + series(coupling, per_um * self.design["buffer_p"]["w_um"])
+        gates = 0.0
+        for name, tables in (("buffer_n", self.tables), ("buffer_p", self.pmos_tables)):
+            device = self.design[name]
+            per_um = tables[corner.process](corner.temperature, device["l_um"], BUFFER_OVERDRIVE_V).cgg_w * 1e-15
+            gates += series(coupling, per_um * device["w_um"])
         return gates / ring_vco.STAGES
 
     def fixed(self, corner, capacitor):

@@ -47,11 +47,12 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make corners` | outside CI: the conversion and feedthrough benches on the extracted netlist at the 27 grid points and the full bench set at the three crossings, into `reports/corners.md` (`JOBS=n` sets the parallel runs, default 2) |
 | `make check` | after `make test` or a whole sign-off run: the layout check (`lemur-quad check`) of the built GDS, with the extracted netlist and the feedthrough record at tt of that run |
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
-| `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
+| `make lut` | the lookup tables of sg13_lv_nmos and sg13_lv_pmos and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
 | `make package` | after `make mixer`, outside CI: the package bench (`lemur-quad package`) on the extracted netlist at tt, on-chip and co-package at the thesis's twelve bond inductances, into `reports/package.md` and its plot (two parallel ngspice runs unless `JOBS=n`) |
 | `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
 | `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
+| `make vco-buffer` | outside CI: the candidate output chains of the VCO through the tuning bench at the four sign-off corners, into `reports/vco_buffer.md` (`JOBS=n` sets the parallel runs, default 2) |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
@@ -229,16 +230,21 @@ sg13_lv_nmos pair with rppd loads and a tail mirrored from a resistor-fed diode 
 block's own. VCTRL tunes the ring through an NMOS varactor on every output node, with its
 source and drain on VCTRL. A coarse bank of binary-weighted MIM capacitors, each switched to
 VSS by an NMOS driven from one code input, sits on every node as well. The last stage drives
-one split-gate inverter per side, like the mixer's LO buffer, AC-coupled to it, and the
-inverters drive LOP and LON. `design/ring_vco.toml` holds the sizes and
-`cells/ring_vco.spice` is written from it.
+the output chain, a CML stage (an sg13_lv_nmos pair with rppd loads and a tail mirrored from
+the ring's reference) followed by one split-gate inverter per side, like the mixer's LO buffer,
+AC-coupled to the CML stage. The inverters drive LOP and LON. The chain has a supply pin of
+its own, VDDLO, so its current is read apart from the ring's, and the design file's `[chain]`
+table lists its stages. `design/ring_vco.toml` holds the sizes and `cells/ring_vco.spice` is
+written from it.
 
 | Port | Direction | Function |
 |---|---|---|
 | VCTRL | in | fine control, from 0 V up to `vctrl_max` of the design file |
 | B0 to B3 | in | coarse code, B0 the least significant bit, each tied to VDD or VSS; a higher code is a lower frequency |
 | LOP, LON | out | LO to one mixer LO port |
-| VDD, VSS | supply | 1.2 V nominal |
+| VDD | supply | the ring, its bias and the bank, 1.2 V nominal |
+| VDDLO | supply | the output chain, 1.2 V nominal, tied to VDD in use |
+| VSS | supply | ground |
 
     make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic
     make vco-cells    # the cell study, which also calibrates the sizing model
@@ -248,8 +254,11 @@ capacitor and bit count, and the top of VCTRL. Its model gives each stage a dela
 a R C, stretched by the pair's overdrive over the swing, where R comes from the rppd model
 card at each resistor corner and temperature, and C from the switch tables' Cgg of the next
 pair, the varactor at the common mode of a bias model built on the same tables, the bank
-with its off switches, and the buffer's input. Its four constants are fitted to the cell
-study's runs of the unloaded core and of the whole block at the ends of its range. Over the
+with its off switches, and the head of the output chain, which for a CML stage is its pair's
+gates on the last stage and for an inverter its two gates (the PMOS from the sg13_lv_pmos
+tables) through their coupling capacitors. Its four constants are fitted to the cell
+study's runs of the unloaded core and of the whole block at the ends of its range, and it
+refuses calibration rows of the whole block that were run with another output chain. Over the
 27-point grid and the three resistor and capacitor corners it keeps every step of the bank
 under 4.5%, the bank's range above the cell's spread, and a code at every point whose
 VCTRL sweep covers 5.14-5.35 GHz, and among such sizes it takes the fewest bits and then the
@@ -262,8 +271,8 @@ that covers the band with its span centred nearest 5.24 GHz, sweeps VCTRL over t
 five points and then at six inside the band, and runs once more at the VCTRL interpolated for
 5.24 GHz. Each run is 8 ns at a 1 ps step into one copy of the mixer, whose RF and IF are
 terminated as in the mixer benches, and a 50 ps current pulse into one ring node starts it.
-The mixer is fed from a VDD source of its own, so the VCO's current is read from its source
-alone.
+The ring, the output chain and the mixer are each fed from a VDD source of their own, so the
+VCO's current is read from its two sources alone and split between ring and chain.
 The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
 port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
 change of the mixer reaches the bench with nothing to keep in step.
@@ -277,7 +286,8 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `f_low_ghz`, `f_high_ghz` | lowest and highest frequency of the chosen code over its VCTRL points |
 | `kvco_deviation_pct` | largest deviation of the local slope between neighbouring points inside the band from the slope of a straight-line fit through them |
 | `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
-| `vco_idd_ma` | the VCO's supply current at the LO point, from its own VDD source |
+| `vco_idd_ma` | the VCO's supply current at the LO point, ring and chain together |
+| `ring_idd_ma`, `chain_idd_ma` | the same from the ring's VDD source and from the chain's VDDLO source |
 | `mixer_idd_ma` | the loading mixer's supply current at the LO point, from a VDD source of its own |
 | `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 

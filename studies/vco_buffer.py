@@ -150,10 +150,12 @@ def check_row(row):
 
 
 def table_lines(rows):
-    lines = ["| Candidate | Corner | Code | Range (GHz) | Points in band | Tuning-gain deviation (%) | LO amplitude (mV) "
-             "| LO frequency (GHz) | Ring (mA) | Chain (mA) | VCO (mA) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Candidate | Corner | Code | Covers the band | Range (GHz) | Points in band | Tuning-gain deviation (%) "
+             "| LO amplitude (mV) | LO frequency (GHz) | Ring (mA) | Chain (mA) | VCO (mA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, corner, row in rows:
-        lines.append(f"| {name} | {corner} | {row['code']} | {shown(row['f_low_ghz'], 3)} to {shown(row['f_high_ghz'], 3)} | "
+        covered = "yes" if row["covered"] else "no"
+        lines.append(f"| {name} | {corner} | {row['code']} | {covered} | {shown(row['f_low_ghz'], 3)} to {shown(row['f_high_ghz'], 3)} | "
                      f"{row['points_in_band']} | {shown(row['kvco_deviation_pct'], 1)} | {shown(row['lo_amplitude_mv'], 0)} | "
                      f"{shown(row['lo_frequency_ghz'], 3)} | {shown(row['ring_idd_ma'], 2)} | "
                      f"{shown(row['chain_idd_ma'], 2)} | {shown(row['vco_idd_ma'], 2)} |")
@@ -208,7 +210,35 @@ def cost_lines(rows, chosen="committed", reference="baseline"):
     return lines
 
 
-def write_report(rows, path, command, commits):
+def choice_lines(rows, design):
+    """Why the committed chain, from the rows of the other candidates."""
+    found = {(name, corner): row for name, corner, row in rows}
+    longer = [found.get(("cml stage, longer ring load", corner)) for corner in ("ss_hot_low", "ss_cold_low")]
+    alone = [row for (name, _), row in found.items() if name == "longer ring load"]
+    if None in longer or len(alone) != len(corners.SIGNOFF) or ("committed", "ss_hot_low") not in found:
+        return []
+    codes = sorted({row["code"] for row in longer})
+    short = least(rows, "longer ring load")
+    missed = [corner for (name, corner), row in found.items() if name == "longer ring load" and not row["covered"]]
+    lines = ["## Choice", "",
+             f"The committed chain is the CML stage ahead of the larger inverter, with the ring load of "
+             f"{design['load']['l_um']:g} um and the bank that size-vco sized for it. The same chain with ring loads of "
+             f"1.2 um gives more amplitude, but it reaches the band at the ss corners only with code "
+             f"{' and '.join(str(code) for code in codes)} of the bank, so its fastest end has nothing left for the slow "
+             "points of the 27-point grid. size-vco takes the load of the largest loop gain whose bank still covers the "
+             "band at every point of the grid with its resistor and capacitor corners, and with this chain that is "
+             f"{design['load']['l_um']:g} um.",
+             "", f"The longer ring load alone leaves the one inverter at {shown(short[0], 0)} mV at {short[1]}"
+             + (f", and no code covers the band at {', '.join(missed)}." if missed else ".")]
+    return lines
+
+
+def listed(names):
+    quoted = [f"`{name}`" for name in names]
+    return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+
+
+def write_report(rows, path, command, commits, design=None):
     lines = ["# Output chain of the ring VCO", "",
              "The ring's last stage drives the output chain, and the chain drives one whole mixer at LOP and LON. Each "
              "candidate chain below ran through the tuning bench at the four sign-off corners, so its figures come from "
@@ -218,18 +248,22 @@ def write_report(rows, path, command, commits):
              "| Candidate | Chain |", "|---|---|"]
     lines += [f"| {name} | {about} |" for name, about, _ in CANDIDATES]
     lines += ["", "## Results", "", *table_lines(rows), "",
-              "An LO amplitude of none means that no code covers the band at that corner or that the ring gives no "
-              "frequency at the VCTRL for 5.24 GHz, and the search's notes are in the run's figures file.", "",
+              "Where no code covers the band, the figures come from the code nearest to it, and an LO amplitude of "
+              "none means that no two points bracket 5.24 GHz or that the ring gives no frequency there. The search's "
+              "notes are in each run's figures file.", "",
               "## Where the amplitude goes", "",
               "Fundamental amplitude per side at each node of the chain, in mV, at the LO point of each corner. The "
               "ring node is the third stage's output, and the last stage is the fourth, which drives the chain.", "",
-              *node_lines(rows), "", *cost_lines(rows), "", "## Least amplitude", "", "| Candidate | Least LO amplitude (mV) | Corner |", "|---|---|---|"]
+              *node_lines(rows), "", *choice_lines(rows, design or {}), "", *cost_lines(rows), "", "## Least amplitude", "", "| Candidate | Least LO amplitude (mV) | Corner |", "|---|---|---|"]
     for name, _, _ in CANDIDATES:
         if any(candidate == name for candidate, _, _ in rows):
             value, corner = least(rows, name)
             lines.append(f"| {name} | {shown(value, 0)} | {corner} |")
-    lines += ["", f"The runs were made with `{command}`, " + ", ".join(
-        f"{name} on commit {commit}" for name, commit in commits.items()) + f", with {ngspice.version()}.", ""]
+    grouped = {}
+    for name, commit in commits.items():
+        grouped.setdefault(commit, []).append(name)
+    lines += ["", f"The runs were made with `{command}` and {ngspice.version()}. " + " ".join(
+        f"{listed(names)} ran on commit {commit}." for commit, names in grouped.items()), ""]
     Path(path).write_text("\n".join(lines))
 
 
@@ -238,6 +272,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (default 1)")
     parser.add_argument("--only", action="append", help="run only this candidate, and take the others' rows from "
                         "their last runs (repeatable)")
+    parser.add_argument("--render", action="store_true", help="run nothing, and write the report from the last runs")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--report", type=Path, default=REPORT)
     options = parser.parse_args(argv)
@@ -250,9 +285,9 @@ def main(argv=None):
 
     committed = tomllib.loads(DESIGN.read_text())
     commit = revision.commit(ROOT)
+    ran = set() if options.render else set(options.only or names)
     jobs = [(name, candidate_design(committed, changes), corner.name)
-            for name, _, changes in CANDIDATES for corner in corners.SIGNOFF
-            if not options.only or name in options.only]
+            for name, _, changes in CANDIDATES for corner in corners.SIGNOFF if name in ran]
     for _, design, _ in jobs:
         ring_vco.devices(design)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
@@ -265,13 +300,15 @@ def main(argv=None):
             if not path.is_file():
                 raise SystemExit(f"vco_buffer: {path} is missing; run the candidate {name!r}")
             row = check_row(json.loads(path.read_text()))
-            row.setdefault("commit", commit)
-            if not options.only or name in options.only:
+            if name in ran:
                 row["commit"] = commit
                 path.write_text(json.dumps(row, indent=1))
+            elif "commit" not in row:
+                raise SystemExit(f"vco_buffer: {path} names no commit; run the candidate {name!r} again")
             rows.append((name, corner.name, row))
             commits[name] = row["commit"]
-    write_report(rows, options.report, GENERATOR + (f" --jobs {options.jobs}" if options.jobs != 1 else ""), commits)
+    write_report(rows, options.report, GENERATOR + (f" --jobs {options.jobs}" if options.jobs != 1 else ""), commits,
+                 committed)
     print("\n".join(table_lines(rows)))
 
 

@@ -59,7 +59,7 @@ def write(rows, errors, model, size, path, command):
              f"{size.unit_um:g} um square unit capacitor in {size.bits} bits and VCTRL from 0 to {size.control_top_v:g} V. "
              "Its model gives the frequency as 1 / (2 N a R C) with the delay stretched by the pair's overdrive over the "
              "swing. R comes from the rppd model card, C from the switch tables' Cgg of the next pair, the varactor at "
-             "the common mode that the bias model gives, the bank with its off switches and the buffer's input. The "
+             "the common mode that the bias model gives, the bank with its off switches and the head of the output chain. The "
              f"fit of its four constants (a = {model.delay_factor:.3f}, stretch {model.overdrive_factor:.3f}, parasitic "
              f"share {model.parasitic_share:.3f}, load scale {model.load_scale:.3f}) misses the calibration runs of the "
              f"cell report by {model.fit_error:.1%} at most.", "",

@@ -112,9 +112,9 @@ def test_report_prints_the_current_split(tmp_path):
     target = tmp_path / "vco_buffer.md"
     study.write_report(rows, target, "python3 studies/vco_buffer.py", {"baseline": "1234567"})
     text = target.read_text()
-    assert "| baseline | tt | 1 | 1.000 to 1.000 | 1 | 1.0 | 355 | 1.000 | 10.40 | 4.10 | 14.50 |" in text
+    assert "| baseline | tt | 1 | yes | 1.000 to 1.000 | 1 | 1.0 | 355 | 1.000 | 10.40 | 4.10 | 14.50 |" in text
     assert "| baseline | 355 | tt |" in text
-    assert "baseline on commit 1234567" in text
+    assert "`baseline` ran on commit 1234567." in text
 
 
 def test_cost_of_the_chosen_chain_by_corner():

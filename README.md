@@ -291,37 +291,47 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `mixer_idd_ma` | the loading mixer's supply current at the LO point, from a VDD source of its own |
 | `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 
-On the schematic, `signoff run signoff/ring_vco.toml` on commit 1da96f0 gave the figures
-below, with its spec check taking 251 s on a shared machine (1,144 s of CPU in the runs, 279
-to 293 s and 21 to 23 runs at each corner). Every corner found a code that covers the band
-with six or seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
-`reports/vco_lo_attempts.md` records the attempts at it.
+On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 1` on the design
+of commit de376f2 gave the figures below, with 625 s of CPU in the runs (144 to 169 s and 21
+or 22 runs at each corner). Every corner found a code that covers the band with six or seven
+points inside it, and the LO amplitude meets 300 mV at all four. The tuning gain deviates by
+15.5% at tt, just over the 15% of its stretch row.
 
-| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | VCO current (mA) | Mixer current (mA) |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 14.5 | 1.97 |
-| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 9.93 | 1.64 |
-| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 10.2 | 1.58 |
-| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 18.9 | 2.27 |
+| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Ring (mA) | Chain (mA) | VCO (mA) | Mixer (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 4.986 | 5.691 | 15.5 | 558 | 10.7 | 9.85 | 20.5 | 1.97 |
+| ss_hot_low | 4 | 4.892 | 5.593 | 8.5 | 328 | 7.18 | 7.98 | 15.2 | 1.68 |
+| ss_cold_low | 3 | 4.956 | 5.688 | 12.1 | 441 | 7.72 | 6.94 | 14.7 | 1.70 |
+| ff_cold_high | 7 | 4.941 | 5.626 | 9.4 | 684 | 14.1 | 11.8 | 25.9 | 2.26 |
 
-The VCO's own current meets the stretch row of at most 10 mA only at ss_hot_low, and most of
-it is the ring's four tails. Before the mixer had a supply source of its own, the bench
-printed the two currents together (16.5 mA at tt).
-The sizing loop (size-vco, the netlist, then
-`make vco-cells` for fresh calibration runs) settles into two sizes one grid step apart,
-varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
-size-vco writes from the committed calibration rows, which were run on the other.
+The output chain was chosen with the buffer bench of `reports/vco_buffer.md`, which runs each
+candidate chain through the tuning bench at the four corners with the baseline of commit
+1da96f0 first (164 mV at ss_hot_low). One inverter on the last stage loads it, so the last
+stage swings a third less than the other ring nodes. A longer ring load raises the ring's
+swing, but by size-vco's model it slows the ring past what the bank can cover over the
+27-point grid. The CML stage loads the last stage like a ring pair, so the chain starts from
+a larger swing, and it drives the larger inverter. The bank's switches are 1 um wide, because
+the on-resistance of 0.5 um switches wastes the ring's swing in the switched units at the ss
+corners. The amplitude costs current. The VCO draws 20.5 mA at tt, 6 mA more than with the one inverter,
+and misses the stretch row of 10 mA at every corner.
+The sizing loop (size-vco, the netlist, then `make vco-cells` for fresh calibration runs)
+was run twice for this chain. Rows run on a load of 0.9 um, 8 um varactors and 1.8 um units
+gave 0.95 um, 7 um and 1.74 um, and rows run on that size gave 0.95 um, 6 um and 1.74 um,
+which is committed. The committed calibration rows were therefore run on the 7 um size.
 
 The bank's largest steps, the first code step and the step into the top bit, were run on the
-schematic with `python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the
-four corners (`reports/vco_bank_steps.md`), and none is over 3.84%. The bench's 1 ps step
+schematic of the previous design, with one inverter and 0.5 um bank switches, with
+`python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the four corners
+(`reports/vco_bank_steps.md`), and none is over 3.84%. They have not been run again on the
+present design, whose size-vco model puts its largest step at 4.36%. The bench's 1 ps step
 reads the frequency 65 ppm under a 0.5 ps run of the same point and the LO amplitude within
 0.1 mV, and a 2 ps step would read it 325 ppm under (`python3 studies/vco_step.py`,
 `reports/vco_step.md`).
 
 `python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
 hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
-the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and
+the LO points of a tuning run, into `reports/vco_lo_attempts.md` (whose rows are of the
+previous design), `make vco-buffer` runs the buffer bench, and
 `python3 studies/vco_sizing_check.py RUNS --command ...` writes `reports/vco_sizing.md`.
 
 ## Tools

@@ -45,8 +45,8 @@ CANDIDATES = (
     ("cml stage", "a CML stage on the last stage ahead of a larger split-gate inverter", CML),
     ("cml stage, longer ring load", "the CML stage and larger inverter with ring loads of 1.2 um, the bank as in "
      "the baseline", {**CML, **LONGER_LOAD}),
-    ("committed", "a CML stage of 40 um with a 320 um tail ahead of the larger inverter, bank switches of twice the "
-     "width, and the ring load, varactor and bank that size-vco wrote for them (the committed design)", None),
+    ("committed", "the committed design, a CML stage ahead of the larger inverter with the sizes of its design file "
+     "and the ring load, varactor and bank that size-vco wrote for them", None),
 )
 
 # nodes of the chain at the LO point, from the ring to the mixer's gates
@@ -221,8 +221,10 @@ def choice_lines(rows, design):
     short = least(rows, "longer ring load")
     missed = [corner for (name, corner), row in found.items() if name == "longer ring load" and not row["covered"]]
     lines = ["## Choice", "",
-             f"The committed chain is the CML stage ahead of the larger inverter, with the ring load of "
-             f"{design['load']['l_um']:g} um and the bank that size-vco sized for it. The same chain with ring loads of "
+             f"The committed chain is a CML stage of {design['cml_pair']['w_um']:g} um with a "
+             f"{design['cml_tail']['w_um']:g} um tail ahead of the larger inverter, with bank switches of "
+             f"{design['bank']['switch_w_um']:g} um, the ring load of {design['load']['l_um']:g} um and the bank that "
+             "size-vco sized for it. The CML stage with ring loads of "
              f"1.2 um gives more amplitude, but it reaches the band at the ss corners only with code "
              f"{' and '.join(str(code) for code in codes)} of the bank, so its fastest end has nothing left for the slow "
              "points of the 27-point grid. size-vco takes the load of the largest loop gain whose bank still covers the "

@@ -165,7 +165,8 @@ def test_ring_and_chain_each_have_their_own_supply(stages):
         assert not (not in_chain and "VDDLO" in device.nets), device
 
 
-@pytest.mark.parametrize("stages", [None, [], ["cml", "cml"], ["amplifier"], ["inverter", "cml", "inverter"], "cml"])
+@pytest.mark.parametrize("stages", [None, [], ["cml", "cml"], ["amplifier"], ["inverter", "cml", "inverter"], "cml",
+                                    [{"cml": 1}]])
 def test_bad_chain_fails(stages):
     from lemur_quad import ring_vco
     design = cml_design()

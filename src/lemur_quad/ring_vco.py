@@ -31,8 +31,8 @@ def chain(design):
     if not isinstance(table, dict):
         raise DesignError("design has no [chain] table")
     stages = table.get("stages")
-    if (not isinstance(stages, list) or not 1 <= len(stages) <= 2 or len(set(stages)) != len(stages)
-            or any(stage not in CHAIN_STAGES for stage in stages)):
+    if (not isinstance(stages, list) or not all(isinstance(stage, str) and stage in CHAIN_STAGES for stage in stages)
+            or not 1 <= len(stages) <= 2 or len(set(stages)) != len(stages)):
         raise DesignError(f"[chain] stages must name one or two of {', '.join(CHAIN_STAGES)} once each, not {stages!r}")
     return tuple(stages)
 

@@ -342,8 +342,8 @@ SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. `make test` runs
 `signoff run signoff/ring_vco.toml` side by side with the mixer's run, and prints each run
-whole when it ends. The VCO's run ends OPEN, because the LO amplitude misses
-300 mV at the ss corners and the VCO has no layout yet (rows of `signoff/pending`). `.ci/run`
+whole when it ends. The VCO's run ends OPEN, because the VCO has no layout yet, so the LO
+amplitude row, met on the schematic, stays open (rows of `signoff/pending`). `.ci/run`
 installs the system packages that make cannot, checks that the tools are on PATH and runs
 `make test` with an empty HOME.
 

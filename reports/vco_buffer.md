@@ -8,7 +8,7 @@ The ring's last stage drives the output chain, and the chain drives one whole mi
 | longer ring load | the baseline with ring loads of 1.2 um |
 | cml stage | a CML stage on the last stage ahead of a larger split-gate inverter |
 | cml stage, longer ring load | the CML stage and larger inverter with ring loads of 1.2 um, the bank as in the baseline |
-| committed | a CML stage of 40 um with a 320 um tail ahead of the larger inverter, bank switches of twice the width, and the ring load, varactor and bank that size-vco wrote for them (the committed design) |
+| committed | the committed design, a CML stage ahead of the larger inverter with the sizes of its design file and the ring load, varactor and bank that size-vco wrote for them |
 
 ## Results
 
@@ -66,7 +66,7 @@ Fundamental amplitude per side at each node of the chain, in mV, at the LO point
 
 ## Choice
 
-The committed chain is the CML stage ahead of the larger inverter, with the ring load of 0.95 um and the bank that size-vco sized for it. The same chain with ring loads of 1.2 um gives more amplitude, but it reaches the band at the ss corners only with code 0 of the bank, so its fastest end has nothing left for the slow points of the 27-point grid. size-vco takes the load of the largest loop gain whose bank still covers the band at every point of the grid with its resistor and capacitor corners, and with this chain that is 0.95 um.
+The committed chain is a CML stage of 40 um with a 320 um tail ahead of the larger inverter, with bank switches of 1 um, the ring load of 0.95 um and the bank that size-vco sized for it. The CML stage with ring loads of 1.2 um gives more amplitude, but it reaches the band at the ss corners only with code 0 of the bank, so its fastest end has nothing left for the slow points of the 27-point grid. size-vco takes the load of the largest loop gain whose bank still covers the band at every point of the grid with its resistor and capacitor corners, and with this chain that is 0.95 um.
 
 The longer ring load alone leaves the one inverter at 209 mV at ss_hot_low, and no code covers the band at ff_cold_high.
 

@@ -48,11 +48,12 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make corners` | outside CI: the conversion and feedthrough benches on the extracted netlist at the 27 grid points and the full bench set at the three crossings, into `reports/corners.md` (`JOBS=n` sets the parallel runs, default 2) |
 | `make check` | after `make test` or a whole sign-off run: the layout check (`lemur-quad check`) of the built GDS, with the extracted netlist and the feedthrough record at tt of that run |
 | `make prove` | after `make mixer` or `make test`: the model's gain, IIP3, P1dB and current beside the benches on the schematic and the extracted netlist, into `reports/proof.md` |
-| `make lut` | the switch lookup tables and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
+| `make lut` | the lookup tables of sg13_lv_nmos and sg13_lv_pmos and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
 | `make package` | after `make mixer`, outside CI: the package bench (`lemur-quad package`) on the extracted netlist at tt, on-chip and co-package at the thesis's twelve bond inductances, into `reports/package.md` and its plot (two parallel ngspice runs unless `JOBS=n`) |
 | `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
 | `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
+| `make vco-buffer` | outside CI: the candidate output chains of the VCO through the tuning bench at the four sign-off corners, into `reports/vco_buffer.md` (`JOBS=n` sets the parallel runs, default 2) |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by
 `python3 studies/thesis_tables.py THESIS_TEXT` on a machine that keeps that text. CI reads
@@ -249,16 +250,21 @@ sg13_lv_nmos pair with rppd loads and a tail mirrored from a resistor-fed diode 
 block's own. VCTRL tunes the ring through an NMOS varactor on every output node, with its
 source and drain on VCTRL. A coarse bank of binary-weighted MIM capacitors, each switched to
 VSS by an NMOS driven from one code input, sits on every node as well. The last stage drives
-one split-gate inverter per side, like the mixer's LO buffer, AC-coupled to it, and the
-inverters drive LOP and LON. `design/ring_vco.toml` holds the sizes and
-`cells/ring_vco.spice` is written from it.
+the output chain, a CML stage (an sg13_lv_nmos pair with rppd loads and a tail mirrored from
+the ring's reference) followed by one split-gate inverter per side, like the mixer's LO buffer,
+AC-coupled to the CML stage. The inverters drive LOP and LON. The chain has a supply pin of
+its own, VDDLO, so its current is read apart from the ring's, and the design file's `[chain]`
+table lists its stages. `design/ring_vco.toml` holds the sizes and `cells/ring_vco.spice` is
+written from it.
 
 | Port | Direction | Function |
 |---|---|---|
 | VCTRL | in | fine control, from 0 V up to `vctrl_max` of the design file |
 | B0 to B3 | in | coarse code, B0 the least significant bit, each tied to VDD or VSS; a higher code is a lower frequency |
 | LOP, LON | out | LO to one mixer LO port |
-| VDD, VSS | supply | 1.2 V nominal |
+| VDD | supply | the ring, its bias and the bank, 1.2 V nominal |
+| VDDLO | supply | the output chain, 1.2 V nominal, tied to VDD in use |
+| VSS | supply | ground |
 
     make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic
     make vco-cells    # the cell study, which also calibrates the sizing model
@@ -268,8 +274,11 @@ capacitor and bit count, and the top of VCTRL. Its model gives each stage a dela
 a R C, stretched by the pair's overdrive over the swing, where R comes from the rppd model
 card at each resistor corner and temperature, and C from the switch tables' Cgg of the next
 pair, the varactor at the common mode of a bias model built on the same tables, the bank
-with its off switches, and the buffer's input. Its four constants are fitted to the cell
-study's runs of the unloaded core and of the whole block at the ends of its range. Over the
+with its off switches, and the head of the output chain, which for a CML stage is its pair's
+gates on the last stage and for an inverter its two gates (the PMOS from the sg13_lv_pmos
+tables) through their coupling capacitors. Its four constants are fitted to the cell
+study's runs of the unloaded core and of the whole block at the ends of its range, and it
+refuses calibration rows of the whole block that were run with another output chain. Over the
 27-point grid and the three resistor and capacitor corners it keeps every step of the bank
 under 4.5%, the bank's range above the cell's spread, and a code at every point whose
 VCTRL sweep covers 5.14-5.35 GHz, and among such sizes it takes the fewest bits and then the
@@ -282,8 +291,8 @@ that covers the band with its span centred nearest 5.24 GHz, sweeps VCTRL over t
 five points and then at six inside the band, and runs once more at the VCTRL interpolated for
 5.24 GHz. Each run is 8 ns at a 1 ps step into one copy of the mixer, whose RF and IF are
 terminated as in the mixer benches, and a 50 ps current pulse into one ring node starts it.
-The mixer is fed from a VDD source of its own, so the VCO's current is read from its source
-alone.
+The ring, the output chain and the mixer are each fed from a VDD source of their own, so the
+VCO's current is read from its two sources alone and split between ring and chain.
 The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
 port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
 change of the mixer reaches the bench with nothing to keep in step.
@@ -297,41 +306,52 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `f_low_ghz`, `f_high_ghz` | lowest and highest frequency of the chosen code over its VCTRL points |
 | `kvco_deviation_pct` | largest deviation of the local slope between neighbouring points inside the band from the slope of a straight-line fit through them |
 | `lo_amplitude_mv` | the lesser fundamental amplitude of LOP and LON at the VCTRL for 5.24 GHz |
-| `vco_idd_ma` | the VCO's supply current at the LO point, from its own VDD source |
+| `vco_idd_ma` | the VCO's supply current at the LO point, ring and chain together |
+| `ring_idd_ma`, `chain_idd_ma` | the same from the ring's VDD source and from the chain's VDDLO source |
 | `mixer_idd_ma` | the loading mixer's supply current at the LO point, from a VDD source of its own |
 | `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 
-On the schematic, `signoff run signoff/ring_vco.toml` on commit 1da96f0 gave the figures
-below, with its spec check taking 251 s on a shared machine (1,144 s of CPU in the runs, 279
-to 293 s and 21 to 23 runs at each corner). Every corner found a code that covers the band
-with six or seven points inside it. The LO amplitude misses 300 mV at both ss corners, and
-`reports/vco_lo_attempts.md` records the attempts at it.
+On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 1` on the design
+of commit de376f2 gave the figures below, with 625 s of CPU in the runs (144 to 169 s and 21
+or 22 runs at each corner). Every corner found a code that covers the band with six or seven
+points inside it, and the LO amplitude meets 300 mV at all four. The tuning gain deviates by
+15.5% at tt, just over the 15% of its stretch row.
 
-| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | VCO current (mA) | Mixer current (mA) |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 4.839 | 5.803 | 5.7 | 355 | 14.5 | 1.97 |
-| ss_hot_low | 3 | 4.797 | 5.783 | 9.1 | 164 | 9.93 | 1.64 |
-| ss_cold_low | 2 | 4.753 | 5.715 | 3.0 | 247 | 10.2 | 1.58 |
-| ff_cold_high | 6 | 4.721 | 5.681 | 2.9 | 522 | 18.9 | 2.27 |
+| Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Ring (mA) | Chain (mA) | VCO (mA) | Mixer (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 4.986 | 5.691 | 15.5 | 558 | 10.7 | 9.85 | 20.5 | 1.97 |
+| ss_hot_low | 4 | 4.892 | 5.593 | 8.5 | 328 | 7.18 | 7.98 | 15.2 | 1.68 |
+| ss_cold_low | 3 | 4.956 | 5.688 | 12.1 | 441 | 7.72 | 6.94 | 14.7 | 1.70 |
+| ff_cold_high | 7 | 4.941 | 5.626 | 9.4 | 684 | 14.1 | 11.8 | 25.9 | 2.26 |
 
-The VCO's own current meets the stretch row of at most 10 mA only at ss_hot_low, and most of
-it is the ring's four tails. Before the mixer had a supply source of its own, the bench
-printed the two currents together (16.5 mA at tt).
-The sizing loop (size-vco, the netlist, then
-`make vco-cells` for fresh calibration runs) settles into two sizes one grid step apart,
-varactors of 7 and 8 um with units of 1.68 and 1.74 um. The committed design is the one that
-size-vco writes from the committed calibration rows, which were run on the other.
+The output chain was chosen with the buffer bench of `reports/vco_buffer.md`, which runs each
+candidate chain through the tuning bench at the four corners with the baseline of commit
+1da96f0 first (164 mV at ss_hot_low). One inverter on the last stage loads it, so the last
+stage swings a third less than the other ring nodes. A longer ring load raises the ring's
+swing, but by size-vco's model it slows the ring past what the bank can cover over the
+27-point grid. The CML stage loads the last stage like a ring pair, so the chain starts from
+a larger swing, and it drives the larger inverter. The bank's switches are 1 um wide, because
+the on-resistance of 0.5 um switches wastes the ring's swing in the switched units at the ss
+corners. The amplitude costs current. The VCO draws 20.5 mA at tt, 6 mA more than with the one inverter,
+and misses the stretch row of 10 mA at every corner.
+The sizing loop (size-vco, the netlist, then `make vco-cells` for fresh calibration runs)
+was run twice for this chain. Rows run on a load of 0.9 um, 8 um varactors and 1.8 um units
+gave 0.95 um, 7 um and 1.74 um, and rows run on that size gave 0.95 um, 6 um and 1.74 um,
+which is committed. The committed calibration rows were therefore run on the 7 um size.
 
 The bank's largest steps, the first code step and the step into the top bit, were run on the
-schematic with `python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the
-four corners (`reports/vco_bank_steps.md`), and none is over 3.84%. The bench's 1 ps step
+schematic of the previous design, with one inverter and 0.5 um bank switches, with
+`python3 studies/vco_bank_steps.py --jobs 3` at both ends of VCTRL and the four corners
+(`reports/vco_bank_steps.md`), and none is over 3.84%. They have not been run again on the
+present design, whose size-vco model puts its largest step at 4.36%. The bench's 1 ps step
 reads the frequency 65 ppm under a 0.5 ps run of the same point and the LO amplitude within
 0.1 mV, and a 2 ps step would read it 325 ppm under (`python3 studies/vco_step.py`,
 `reports/vco_step.md`).
 
 `python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
 hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
-the LO points of a tuning run, into `reports/vco_lo_attempts.md`, and
+the LO points of a tuning run, into `reports/vco_lo_attempts.md` (whose rows are of the
+previous design), `make vco-buffer` runs the buffer bench, and
 `python3 studies/vco_sizing_check.py RUNS --command ...` writes `reports/vco_sizing.md`.
 
 ## Tools
@@ -342,8 +362,8 @@ SG13G2 kit under `PDK_ROOT`, Python 3.11 or newer (make installs the packages of
 of `signoff run signoff/passive_mixer.toml` reads SIGNOFF PASS. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, with its reason. `make test` runs
 `signoff run signoff/ring_vco.toml` side by side with the mixer's run, and prints each run
-whole when it ends. The VCO's run ends OPEN, because the LO amplitude misses
-300 mV at the ss corners and the VCO has no layout yet (rows of `signoff/pending`). `.ci/run`
+whole when it ends. The VCO's run ends OPEN, because the VCO has no layout yet, so the LO
+amplitude row, met on the schematic, stays open (rows of `signoff/pending`). `.ci/run`
 installs the system packages that make cannot, checks that the tools are on PATH and runs
 `make test` with an empty HOME.
 

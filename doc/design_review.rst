@@ -298,14 +298,21 @@ Fourth review
      - ``signoff run signoff/ring_vco.toml`` in ``make test``, whose spec check runs and
        fails ``lo_amplitude`` and ``lo_amplitude/schematic`` at both ss corners (163.8 mV
        at ss_hot_low on commit 1da96f0), each under its own row of ``signoff/pending``.
+       With the output chain of R15 the schematic item passes, and ``lo_amplitude``
+       stays pending until the VCO's layout exists.
    * - R15
      - The ring is limited by headroom at 1.08 V and the one-inverter buffer loads its
        last stage, so the LO reaches 164 mV at ss_hot_low.
      - high
      - The output chain is chosen with a buffer bench at the four corners, and size-vco
        sizes the ring's load, the bank and the chain together.
-     - Not built yet. ``reports/vco_lo_attempts.md`` holds three recorded attempts, and
-       ``ring_vco:spec:lo_amplitude`` stays pending.
+     - ``reports/vco_buffer.md`` (``make vco-buffer``) runs the baseline and four
+       candidate chains through the tuning bench at the four corners. The chosen chain, a
+       CML stage ahead of a larger split-gate inverter on a supply pin of its own, gives
+       328 to 684 mV (``signoff sim signoff/ring_vco.toml tuning --schematic -j 1`` on
+       the design of commit de376f2) for 15.2 to 25.9 mA. size-vco sizes the ring's load
+       and the bank around the chain but not the chain's own devices, and no replica bias
+       is built.
    * - R16
      - A free-running LO lies off the 10 MHz grid, so single-bin DFTs misread the mixer's
        figures in the LO chain study.

@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco check prove corners lo-path lut match-thesis package vco vco-cells vco-buffer clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco extract check prove corners lo-path lut match-thesis package vco vco-cells vco-buffer clean
 
 all: mixer
 
@@ -49,18 +49,24 @@ gds: build/gds/$(CELL).gds
 build/gds/$(CELL).gds: $(DESIGN) $(LAYOUT_SOURCES) | $(TOOL)
 	lemur-quad gds $(DESIGN) -o $@
 
+# the mixer's extracted netlist, which loads the ring vco in its tuning bench
+extract: build/extracted/$(CELL).spice
+
+build/extracted/$(CELL).spice: build/gds/$(CELL).gds signoff/$(CELL).toml | $(TOOL)
+	signoff extract signoff/$(CELL).toml
+
 test: fresh gds pytest signoff check
 
 pytest: | $(TOOL)
 	python3 -m pytest -q tests
 
 # the two blocks' sign-offs run side by side, each printed whole when it ends; the ring vco has no layout yet, so
-# its run holds the tuning rows on the schematic
+# its run holds the tuning rows on the schematic, loaded with the mixer's extracted netlist
 signoff:
 	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-$(CELL) signoff-ring_vco
 	@echo; echo "== signoff/pending"; cat signoff/pending
 
-signoff-$(CELL) signoff-ring_vco:
+signoff-$(CELL) signoff-ring_vco: build/extracted/$(CELL).spice
 	signoff run signoff/$(@:signoff-%=%).toml
 
 # the layout check of the built GDS, with the extracted netlist and the tt feedthrough record of the last signoff run
@@ -96,7 +102,7 @@ package: | $(TOOL)
 	lemur-quad package --jobs $(or $(JOBS),2)
 
 # the ring vco on its schematic: sizing, netlist, and the tuning bench at the four sign-off corners
-vco: | $(TOOL)
+vco: build/extracted/$(CELL).spice | $(TOOL)
 	lemur-quad size-vco design/ring_vco.toml
 	lemur-quad netlist design/ring_vco.toml -o cells/ring_vco.spice
 	$(MAKE) build/cells/ring_vco.spice

@@ -13,8 +13,12 @@ sys.path.insert(0, str(ROOT / "src"))
 from lemur_quad import corners, kit, ngspice, oscillation, spectrum  # noqa: E402
 
 DESIGN = ROOT / "design" / "ring_vco.toml"
-MIXER = ROOT / "cells" / "passive_mixer.spice"
 RAW = "tuning.raw"
+
+# the extracted mixer is the load, because its wiring moves the LO amplitude and frequency against the schematic's
+MIXER = ROOT / "build" / "extracted" / "passive_mixer.spice"
+SCHEMATIC_MIXER = ROOT / "cells" / "passive_mixer.spice"
+EXTRACT = "signoff extract signoff/passive_mixer.toml"
 
 # 2 ns of start-up, then the last 20 periods of an 8 ns record, which holds them down to 3.3 GHz
 STOP = 8e-9
@@ -26,6 +30,19 @@ EXTRA = 4
 
 # the ring starts from its balanced operating point, so a short current pulse into one node kicks it
 KICK = "ikick 0 xvco.s1p pulse(0 200u 0 10p 10p 50p)"
+
+
+class MissingMixer(OSError):
+    pass
+
+
+def mixer_netlist(path=MIXER):
+    """The loading mixer's netlist, which must exist before any run."""
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise MissingMixer(f"no mixer netlist at {path}; `make extract` or `{EXTRACT}` writes the extracted one "
+                           "from build/gds/passive_mixer.gds, which `make gds` writes")
+    return path
 
 
 def deck(header, netlist, bits, code, vctrl, stop=STOP, step=STEP, mixer=MIXER):
@@ -75,8 +92,9 @@ class Extra:
 class Runner:
     """Runs and remembers tuning points, each in its own folder, and counts the runs and their CPU time."""
 
-    def __init__(self, header, netlist, bits, folder, jobs=1):
+    def __init__(self, header, netlist, bits, folder, jobs=1, mixer=MIXER):
         self.header, self.netlist, self.bits, self.folder, self.jobs = header, netlist, bits, Path(folder), jobs
+        self.mixer = mixer_netlist(mixer)
         self.points, self.extras, self.seconds = {}, {}, 0.0
 
     def __call__(self, code, vctrl):
@@ -93,7 +111,7 @@ class Runner:
 
     def _run(self, code, vctrl):
         folder = self.folder / f"code{code}_v{vctrl:.4f}"
-        result = ngspice.batch(deck(self.header, self.netlist, self.bits, code, vctrl), folder, RAW, name="run")
+        result = ngspice.batch(deck(self.header, self.netlist, self.bits, code, vctrl, mixer=self.mixer), folder, RAW, name="run")
         point, extra = read_point(folder / RAW, code, vctrl)
         shown = f"{point.frequency / 1e9:.4f} GHz" if point.oscillates else point.note
         print(f"code {code} VCTRL {vctrl:.4f} V: {shown}, {result.seconds:.1f} s cpu", flush=True)
@@ -199,6 +217,8 @@ def main(arguments):
     parser.add_argument("--corner", help="a sign-off corner for a run by hand, in place of --header")
     parser.add_argument("--design", default=str(DESIGN), help="the design file that gives the bank's bits and VCTRL span")
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs inside the corner (default 1)")
+    parser.add_argument("--mixer", default=str(MIXER), help=f"the loading mixer's netlist (default {MIXER.relative_to(ROOT)}, "
+                                                             f"from `{EXTRACT}`)")
     options = parser.parse_args(arguments)
 
     if options.corner:
@@ -213,7 +233,8 @@ def main(arguments):
 
     try:
         bits, (low, high) = design_facts(options.design)
-        runner = Runner(Path(options.header).resolve(), Path(options.netlist).resolve(), bits, Path(options.out), options.jobs)
+        runner = Runner(Path(options.header).resolve(), Path(options.netlist).resolve(), bits, Path(options.out), options.jobs,
+                        options.mixer)
         figures, notes = tune(runner, bits, low, high)
     except (OSError, tomllib.TOMLDecodeError, ValueError, ngspice.NgspiceError) as problem:
         sys.exit(f"tuning: {problem}")

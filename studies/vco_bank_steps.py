@@ -52,7 +52,9 @@ def main(argv=None):
     runners = {}
     for corner in corners.SIGNOFF:
         folder = ROOT / "build" / "vco_bank_steps" / corner.name
-        runners[corner.name] = tuning.Runner(tuning.corner_header(corner.name, folder).resolve(), cells, bits, folder)
+        # the schematic mixer as load, as in the committed runs that this study compares against
+        runners[corner.name] = tuning.Runner(tuning.corner_header(corner.name, folder).resolve(), cells, bits, folder,
+                                             mixer=tuning.SCHEMATIC_MIXER)
     jobs = [(corner.name, code, vctrl) for corner in corners.SIGNOFF for code in codes for vctrl in (low, high)]
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         list(pool.map(lambda job: runners[job[0]].many([job[1:]]), jobs))

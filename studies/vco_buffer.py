@@ -122,12 +122,14 @@ def run(name, design, corner, runs):
     cells = netlist.write(design_path, folder / "ring_vco.spice").resolve()
     header = tuning.corner_header(corner, folder).resolve()
     bits, (low, high) = ring_vco.bits(design), ring_vco.control(design)
-    runner = tuning.Runner(header, cells, bits, folder)
+    # the schematic mixer as load, as in the committed runs that this study compares against
+    runner = tuning.Runner(header, cells, bits, folder, mixer=tuning.SCHEMATIC_MIXER)
     figures, notes = tuning.tune(runner, bits, low, high)
     found = {key: value for key, (value, _) in figures.items()}
     found.update(runs=len(runner.points), cpu_s=runner.seconds, notes=notes + [note for _, note in figures.values() if note])
     if found.get("lo_amplitude_mv") is not None:
-        deck = probe_deck(tuning.deck(header, cells, bits, found["code"], found["lo_vctrl_v"]), design)
+        deck = probe_deck(tuning.deck(header, cells, bits, found["code"], found["lo_vctrl_v"], mixer=tuning.SCHEMATIC_MIXER),
+                          design)
         result = ngspice.batch(deck, folder / "probe", tuning.RAW, name="run")
         found["nodes_mv"] = {key: 1e3 * value for key, value in chain_amplitudes(folder / "probe" / tuning.RAW, design).items()}
         found["cpu_s"] += result.seconds

@@ -142,7 +142,9 @@ def run_loaded(design, job, runs, cells=NETLIST):
     corner, code, vctrl = job
     folder = runs / f"loaded_{corner.name}_code{code}"
     header = tuning.corner_header(corner.name, folder)
-    result = ngspice.batch(tuning.deck(header, Path(cells).resolve(), ring_vco.bits(design), code, vctrl), folder,
+    # the schematic mixer as load, as in the committed runs that this study compares against
+    result = ngspice.batch(tuning.deck(header, Path(cells).resolve(), ring_vco.bits(design), code, vctrl,
+                                       mixer=tuning.SCHEMATIC_MIXER), folder,
                            tuning.RAW, name="run")
     point, _ = tuning.read_point(folder / tuning.RAW, code, vctrl)
     return {"corner": corner.name, "code": code, "vctrl": vctrl, "frequency": point.frequency, "note": point.note,

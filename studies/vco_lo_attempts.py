@@ -59,7 +59,9 @@ def run(name, changes, corner, code, vctrl, runs):
     cells = netlist.write(design_path, folder / "ring_vco.spice")
     header = tuning.corner_header(corner, folder)
     bits = ring_vco.bits(netlist.load(design_path))
-    result = ngspice.batch(tuning.deck(header, cells.resolve(), bits, code, vctrl), folder / "run", tuning.RAW, name="run")
+    # the schematic mixer as load, as in the committed runs that this study compares against
+    deck = tuning.deck(header, cells.resolve(), bits, code, vctrl, mixer=tuning.SCHEMATIC_MIXER)
+    result = ngspice.batch(deck, folder / "run", tuning.RAW, name="run")
     point, extra = tuning.read_point(folder / "run" / tuning.RAW, code, vctrl)
     return name, corner, point, extra, result.seconds
 

@@ -21,7 +21,9 @@ def run(corner, code, vctrl, step, runs):
     folder = runs / f"step_{step * 1e12:g}ps"
     header = tuning.corner_header(corner, folder)
     bits = ring_vco.bits(netlist.load(ROOT / "design" / "ring_vco.toml"))
-    deck = tuning.deck(header, (ROOT / "cells" / "ring_vco.spice").resolve(), bits, code, vctrl, step=step)
+    # the schematic mixer as load, as in the committed runs that this study compares against
+    deck = tuning.deck(header, (ROOT / "cells" / "ring_vco.spice").resolve(), bits, code, vctrl, step=step,
+                       mixer=tuning.SCHEMATIC_MIXER)
     result = ngspice.batch(deck, folder / "run", tuning.RAW, name="run")
     point, extra = tuning.read_point(folder / "run" / tuning.RAW, code, vctrl)
     if not point.oscillates:

@@ -1,4 +1,5 @@
 import importlib.util
+import inspect
 import os
 import subprocess
 import sys
@@ -102,6 +103,8 @@ def test_a_ring_that_never_starts_prints_nan_and_never_zero(capsys):
 
 def test_deck_ties_the_code_and_loads_the_mixer(tmp_path):
     text = tuning.deck(tmp_path / "header.spice", tmp_path / "cells.spice", 4, 0b1010, 0.45)
+    assert f".include {ROOT / 'build' / 'extracted' / 'passive_mixer.spice'}\n" in text
+    assert "cells/passive_mixer.spice" not in text
     assert "vb0 b0 0 0" in text and "vb1 b1 0 {vdd}" in text and "vb2 b2 0 0" in text and "vb3 b3 0 {vdd}" in text
     assert "xvco vctrl b0 b1 b2 b3 lop lon vdd vddlo vss ring_vco" in text
     assert "xmixer rfp rfn lop lon ifp ifn vddmixer vss passive_mixer" in text
@@ -159,6 +162,44 @@ def test_command_without_signoff_settings_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "no header, netlist, out" in done.stderr
+
+
+def test_runner_loads_the_extracted_mixer_unless_told_otherwise(tmp_path):
+    mixer = tmp_path / "mixer.spice"
+    mixer.write_text(".subckt passive_mixer rfp rfn lop lon ifp ifn vdd vss\n.ends passive_mixer\n")
+    assert tuning.Runner(tmp_path / "header.spice", tmp_path / "cells.spice", 4, tmp_path, mixer=mixer).mixer == mixer
+    assert tuning.MIXER == ROOT / "build" / "extracted" / "passive_mixer.spice"
+    assert inspect.signature(tuning.Runner).parameters["mixer"].default == tuning.MIXER
+    assert inspect.signature(tuning.deck).parameters["mixer"].default == tuning.MIXER
+
+
+def test_missing_mixer_fails_before_any_run(tmp_path):
+    with pytest.raises(tuning.MissingMixer, match="make extract"):
+        tuning.Runner(tmp_path / "header.spice", tmp_path / "cells.spice", 4, tmp_path, mixer=tmp_path / "absent.spice")
+    with pytest.raises(tuning.MissingMixer, match="no mixer netlist"):
+        tuning.mixer_netlist(tmp_path)
+
+
+def test_command_without_the_mixer_netlist_names_the_command_that_writes_it(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    missing = tmp_path / "extracted" / "passive_mixer.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tuning.py"), "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(ROOT / "cells" / "ring_vco.spice"), "--out", str(tmp_path / "out"),
+                           "--mixer", str(missing)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert f"no mixer netlist at {missing}" in done.stderr
+    assert "make extract" in done.stderr and "signoff extract signoff/passive_mixer.toml" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_extracted_mixer_has_the_ports_that_the_deck_wires():
+    done = subprocess.run(["signoff", "extract", "signoff/passive_mixer.toml"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    heads = [line.split()[1:] for path in (tuning.MIXER, tuning.SCHEMATIC_MIXER)
+             for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    instance = next(line for line in tuning.deck("header", "cells", 4, 0, 0.5).splitlines() if line.startswith("xmixer"))
+    assert heads[0] == heads[1] == ["passive_mixer", "RFP", "RFN", "LOP", "LON", "IFP", "IFN", "VDD", "VSS"]
+    assert instance.split()[1:-1] == ["rfp", "rfn", "lop", "lon", "ifp", "ifn", "vddmixer", "vss"]
 
 
 def test_frequency_of_a_real_ring_agrees_with_the_fft_of_its_record(tmp_path):

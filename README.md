@@ -51,6 +51,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make lut` | the lookup tables of sg13_lv_nmos and sg13_lv_pmos and the replica diode curves in `data/lut/`, with `reports/lut.md` and its plot (`JOBS=n` caps the parallel ngspice runs) |
 | `make match-thesis` | the L-match calculator (`lemur-quad match`) on the thesis's Tables 5 and 7, into `reports/match_vs_thesis.md` |
 | `make package` | after `make mixer`, outside CI: the package bench (`lemur-quad package`) on the extracted netlist at tt, on-chip and co-package at the thesis's twelve bond inductances, into `reports/package.md` and its plot (two parallel ngspice runs unless `JOBS=n`) |
+| `make extract` | the mixer's extracted netlist, `build/extracted/passive_mixer.spice`, from the built GDS with `signoff extract signoff/passive_mixer.toml`, which loads the VCO in its tuning bench |
 | `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
 | `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
 | `make vco-buffer` | outside CI: the candidate output chains of the VCO through the tuning bench at the four sign-off corners, into `reports/vco_buffer.md` (`JOBS=n` sets the parallel runs, default 2) |
@@ -266,7 +267,7 @@ written from it.
 | VDDLO | supply | the output chain, 1.2 V nominal, tied to VDD in use |
 | VSS | supply | ground |
 
-    make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic
+    make vco          # size-vco, the netlist, and the tuning bench at the four corners on the schematic, after make extract
     make vco-cells    # the cell study, which also calibrates the sizing model
 
 `lemur-quad size-vco` picks the load resistor, the varactor width, the bank's unit
@@ -296,6 +297,14 @@ VCO's current is read from its two sources alone and split between ring and chai
 The load is the whole `passive_mixer` subcircuit rather than a copy of its LO port, so the
 port is the mixer's own split-gate inverters with their coupling capacitors and bias, and a
 change of the mixer reaches the bench with nothing to keep in step.
+The bench loads the VCO with the mixer's extracted netlist, `build/extracted/passive_mixer.spice`,
+because the mixer's wiring moves both the LO amplitude and the frequency. `make extract`
+writes it from the built GDS in seconds, and both sign-off targets wait for it, so that
+`make signoff` still runs the two blocks side by side. Without that file the bench stops
+before its first run with a message that names `make extract`. `--mixer` takes another
+netlist of the same subcircuit. The studies that build the bench's deck (`vco_cells`,
+`vco_lo_attempts`, `vco_step`, `vco_bank_steps` and `vco_buffer`) keep the schematic
+mixer, `cells/passive_mixer.spice`, so that they compare with their committed runs.
 The frequency comes from the rising zero crossings of LOP - LON over the last 20 periods
 after 2 ns. A record with fewer periods, a swing under 20 mV, periods more than 10% apart or
 a swing that falls across the window gives no frequency, and such a point is never read as
@@ -311,18 +320,26 @@ one. Every figure is printed; one that cannot be formed is printed as nan under 
 | `mixer_idd_ma` | the loading mixer's supply current at the LO point, from a VDD source of its own |
 | `code`, `points_in_band`, `lo_frequency_ghz`, `lo_vctrl_v`, `runs`, `run_cpu_s` | the chosen code, and what the search did |
 
-On the schematic, `signoff sim signoff/ring_vco.toml tuning --schematic -j 1` on the design
-of commit de376f2 gave the figures below, with 625 s of CPU in the runs (144 to 169 s and 21
-or 22 runs at each corner). Every corner found a code that covers the band with six or seven
-points inside it, and the LO amplitude meets 300 mV at all four. The tuning gain deviates by
-15.5% at tt, just over the 15% of its stretch row.
+On the schematic of the VCO, loaded with the extracted mixer, `signoff run signoff/ring_vco.toml`
+on commit ccf5dd4 gave the figures below. Every corner found a code that covers the band with
+six or seven points inside it, and the LO amplitude meets 300 mV at all four, with 341 mV
+at ss_hot_low. The tuning gain deviates by at most 12.6%, at ss_cold_low.
 
 | Corner | Code | f_low (GHz) | f_high (GHz) | Tuning-gain deviation (%) | LO amplitude (mV) | Ring (mA) | Chain (mA) | VCO (mA) | Mixer (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 4.986 | 5.691 | 15.5 | 558 | 10.7 | 9.85 | 20.5 | 1.97 |
-| ss_hot_low | 4 | 4.892 | 5.593 | 8.5 | 328 | 7.18 | 7.98 | 15.2 | 1.68 |
-| ss_cold_low | 3 | 4.956 | 5.688 | 12.1 | 441 | 7.72 | 6.94 | 14.7 | 1.70 |
-| ff_cold_high | 7 | 4.941 | 5.626 | 9.4 | 684 | 14.1 | 11.8 | 25.9 | 2.26 |
+| tt | 6 | 4.831 | 5.498 | 7.1 | 548 | 10.7 | 9.80 | 20.5 | 2.47 |
+| ss_hot_low | 4 | 4.898 | 5.596 | 9.3 | 341 | 7.18 | 7.88 | 15.1 | 1.93 |
+| ss_cold_low | 3 | 4.964 | 5.695 | 12.6 | 439 | 7.72 | 6.81 | 14.5 | 2.05 |
+| ff_cold_high | 7 | 4.942 | 5.633 | 9.7 | 673 | 14.1 | 11.9 | 25.9 | 2.83 |
+
+Against the schematic mixer (`signoff sim signoff/ring_vco.toml tuning --schematic -j 1` on
+commit de376f2), the LO amplitude moves by at most 13 mV (558, 328, 441 and 684 mV), the
+frequencies of a code by 0.2% or less, and the mixer draws 0.25 to 0.57 mA more. At tt the
+search now keeps code 6 instead of 5, whose deviation was 15.5%. The run made 21 or 22
+runs at each corner with 1483 s of ngspice CPU (354 to 381 s a corner). The bisection's
+points, one at a time in each corner, took 10.8 to 14.2 s of CPU each. The in-band points,
+two at a time, took up to 32.7 s, because the run's eight ngspice processes shared the
+machine's cores with other work.
 
 The output chain was chosen with the buffer bench of `reports/vco_buffer.md`, which runs each
 candidate chain through the tuning bench at the four corners with the baseline of commit
@@ -349,7 +366,7 @@ reads the frequency 65 ppm under a 0.5 ps run of the same point and the LO ampli
 `reports/vco_step.md`).
 
 `python3 benches/tuning.py --corner tt --out DIR --netlist cells/ring_vco.spice` runs it by
-hand. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
+hand after `make extract`. `python3 studies/vco_lo_attempts.py RUNS --command ...` runs variants of the design at
 the LO points of a tuning run, into `reports/vco_lo_attempts.md` (whose rows are of the
 previous design), `make vco-buffer` runs the buffer bench, and
 `python3 studies/vco_sizing_check.py RUNS --command ...` writes `reports/vco_sizing.md`.

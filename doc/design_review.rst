@@ -325,8 +325,11 @@ Fourth review
        against 184.0 mV at 5.2547 GHz with the extracted one at ss_hot_low.
      - medium
      - The VCO's sign-off loads the VCO with the extracted mixer.
-     - Not built yet. The VCO's sign-off holds its rows on the schematic with the
-       schematic mixer as load.
+     - ``benches/tuning.py`` loads the VCO with ``build/extracted/passive_mixer.spice``,
+       which ``make extract`` writes ahead of both sign-offs, and stops before any run
+       when it is missing (``tests/test_tuning.py``). ``signoff run
+       signoff/ring_vco.toml`` on commit ccf5dd4 read 340.9 mV at ss_hot_low against
+       328 mV with the schematic mixer. The VCO itself is not extracted yet.
    * - R18
      - ``tuning.idd_ma`` came from the one source that fed the VCO and its loading mixer,
        16.48 mA against 14.51 mA for the VCO alone at tt.

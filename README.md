@@ -236,6 +236,12 @@ transient records then stop under KLU with a time step too small at the end of t
 at tt and at ss_hot_low. The mixer's other four benches hold equal under KLU with 24% less
 CPU. CI does not run the study.
 
+`.ci/run` ends with each bench's CPU, the sum of the ngspice runs' analysis times in
+signoff's run folders (`studies/bench_times.py`). `reports/bench_cost.md` sets each bench,
+the sizing, `make corners` and `make package` and CI's wall time before and after the
+changes made to cut them. CPU time on a shared machine grows with its load, so a change is
+judged there by runs made side by side.
+
 `lemur-quad package` (`make package`) puts the extracted netlist of the last signoff run
 behind the pads, bond wires and L-match of the thesis's on-chip and co-package designs at
 its twelve bond inductances, at tt, and writes `reports/package.md` and its plot. It

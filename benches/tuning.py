@@ -28,6 +28,10 @@ COARSE = 5
 IN_BAND = 6
 EXTRA = 4
 
+# the search form has no sweep to interpolate in, so it runs again at most twice to land near the centre frequency
+LO_TRIES = 3
+LO_TOLERANCE = 5e6
+
 # the ring starts from its balanced operating point, so a short current pulse into one node kicks it
 KICK = "ikick 0 xvco.s1p pulse(0 200u 0 10p 10p 50p)"
 
@@ -124,6 +128,59 @@ def design_facts(path=DESIGN):
     return ring_vco.bits(design), ring_vco.control(design)
 
 
+def code_figures(runner, choice):
+    """The chosen code's points so far, its figures and the notes of its silent points."""
+    code = choice.code
+    points = [runner.points[pair] for pair in sorted(runner.points) if pair[0] == code]
+    notes = [f"code {code} at VCTRL {point.vctrl:.4g} V {point.note}" for point in points if not point.oscillates]
+    heard = [point.frequency for point in points if point.oscillates]
+    figures = {"code": (code, ""), "covered": (int(choice.covered), "")}
+    if heard:
+        figures["f_low_ghz"] = (min(heard) / 1e9, "")
+        figures["f_high_ghz"] = (max(heard) / 1e9, "")
+    else:
+        for name in ("f_low_ghz", "f_high_ghz"):
+            figures[name] = (None, f"code {code} gives no frequency at any VCTRL")
+    return points, figures, notes
+
+
+def lo_figures(runner, code, points, tries=1, tolerance=LO_TOLERANCE):
+    """The LO amplitude and currents at the VCTRL interpolated for the centre frequency.
+
+    With tries above 1, the run is repeated at VCTRL interpolated again from every point of the code until it lands
+    within tolerance of the centre frequency, which lets a few points stand in for a sweep.
+    """
+    points = list(points)
+    for _ in range(tries):
+        try:
+            vctrl = oscillation.vctrl_at(points, oscillation.CENTRE)
+        except oscillation.TuningError as reason:
+            return {"lo_amplitude_mv": (None, f"no LO amplitude at {oscillation.CENTRE / 1e9:g} GHz: {reason}")}
+        point = runner.many([(code, vctrl)])[0]
+        if not point.oscillates:
+            return {"lo_amplitude_mv": (None, f"VCTRL {vctrl:.4g} V, interpolated for {oscillation.CENTRE / 1e9:g} GHz, "
+                                              f"{point.note}")}
+        if abs(point.frequency - oscillation.CENTRE) <= tolerance or point in points:
+            break
+        points.append(point)
+    if tries > 1 and abs(point.frequency - oscillation.CENTRE) > tolerance:
+        return {"lo_amplitude_mv": (None, f"the last of {tries} runs for {oscillation.CENTRE / 1e9:g} GHz landed at "
+                                          f"{point.frequency / 1e9:.4f} GHz, over {tolerance / 1e6:g} MHz away")}
+
+    extra = runner.extras[code, round(vctrl, 6)]
+    return {"lo_amplitude_mv": (1e3 * extra.amplitude, ""), "lo_frequency_ghz": (point.frequency / 1e9, ""),
+            "lo_vctrl_v": (vctrl, ""), "vco_idd_ma": (1e3 * extra.vco, ""), "ring_idd_ma": (1e3 * extra.ring, ""),
+            "chain_idd_ma": (1e3 * extra.chain, ""), "mixer_idd_ma": (1e3 * extra.mixer, "")}
+
+
+def search(runner, bits, low, high):
+    """The code search alone, with the figures of its chosen code and the LO point found from its few points."""
+    choice = oscillation.choose_code(runner, 2 ** bits, low, high)
+    points, figures, notes = code_figures(runner, choice)
+    figures |= lo_figures(runner, choice.code, points, tries=LO_TRIES)
+    return figures, list(choice.notes) + notes
+
+
 def tune(runner, bits, low, high):
     """The tuning figures of one corner as name to (value, note), and the notes of the search."""
     choice = oscillation.choose_code(runner, 2 ** bits, low, high)
@@ -141,18 +198,8 @@ def tune(runner, bits, low, high):
             left, right = max(zip(chosen, chosen[1:]), key=lambda pair: pair[1].vctrl - pair[0].vctrl)
             sweep += runner.many([(code, (left.vctrl + right.vctrl) / 2)])
 
-    points = [runner.points[pair] for pair in sorted(runner.points) if pair[0] == code]
-    for point in points:
-        if not point.oscillates:
-            notes.append(f"code {code} at VCTRL {point.vctrl:.4g} V {point.note}")
-    heard = [point.frequency for point in points if point.oscillates]
-    figures = {"code": (code, ""), "covered": (int(choice.covered), "")}
-    if heard:
-        figures["f_low_ghz"] = (min(heard) / 1e9, "")
-        figures["f_high_ghz"] = (max(heard) / 1e9, "")
-    else:
-        for name in ("f_low_ghz", "f_high_ghz"):
-            figures[name] = (None, f"code {code} gives no frequency at any VCTRL")
+    points, figures, silent = code_figures(runner, choice)
+    notes += silent
     figures["points_in_band"] = (len(oscillation.inside(points)), "")
 
     try:
@@ -162,24 +209,7 @@ def tune(runner, bits, low, high):
     except oscillation.TuningError as reason:
         figures["kvco_deviation_pct"] = (None, f"no tuning-gain figure: {reason}")
 
-    try:
-        vctrl = oscillation.vctrl_at(points, oscillation.CENTRE)
-    except oscillation.TuningError as reason:
-        figures["lo_amplitude_mv"] = (None, f"no LO amplitude at {oscillation.CENTRE / 1e9:g} GHz: {reason}")
-    else:
-        point = runner.many([(code, vctrl)])[0]
-        extra = runner.extras[code, round(vctrl, 6)]
-        if point.oscillates:
-            figures["lo_amplitude_mv"] = (1e3 * extra.amplitude, "")
-            figures["lo_frequency_ghz"] = (point.frequency / 1e9, "")
-            figures["lo_vctrl_v"] = (vctrl, "")
-            figures["vco_idd_ma"] = (1e3 * extra.vco, "")
-            figures["ring_idd_ma"] = (1e3 * extra.ring, "")
-            figures["chain_idd_ma"] = (1e3 * extra.chain, "")
-            figures["mixer_idd_ma"] = (1e3 * extra.mixer, "")
-        else:
-            figures["lo_amplitude_mv"] = (None, f"VCTRL {vctrl:.4g} V, interpolated for {oscillation.CENTRE / 1e9:g} GHz, "
-                                                f"{point.note}")
+    figures |= lo_figures(runner, code, points)
     return figures, notes
 
 
@@ -219,6 +249,8 @@ def main(arguments):
     parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs inside the corner (default 1)")
     parser.add_argument("--mixer", default=str(MIXER), help=f"the loading mixer's netlist (default {MIXER.relative_to(ROOT)}, "
                                                              f"from `{EXTRACT}`)")
+    parser.add_argument("--search-only", action="store_true",
+                        help="stop after the code search, with the LO point found from the search's own points")
     options = parser.parse_args(arguments)
 
     if options.corner:
@@ -235,7 +267,7 @@ def main(arguments):
         bits, (low, high) = design_facts(options.design)
         runner = Runner(Path(options.header).resolve(), Path(options.netlist).resolve(), bits, Path(options.out), options.jobs,
                         options.mixer)
-        figures, notes = tune(runner, bits, low, high)
+        figures, notes = (search if options.search_only else tune)(runner, bits, low, high)
     except (OSError, tomllib.TOMLDecodeError, ValueError, ngspice.NgspiceError) as problem:
         sys.exit(f"tuning: {problem}")
     show(figures, notes, runner)

@@ -382,7 +382,8 @@ def main(argv=None):
         table_rows = rows()
         limit = binding_limit(table_rows)
         run_path = work / "run.json"
-        run = json.loads(run_path.read_text()) if options.report or options.part else {}
+        keep = options.report or (options.part and run_path.is_file())
+        run = json.loads(run_path.read_text()) if keep else {}
         if not options.report:
             parts = options.part or ["crossings"] + [f"grid_{passives}" for passives in PASSIVES]
             run = measure(work, parts, options.jobs, run)

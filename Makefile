@@ -8,7 +8,7 @@ VENV := build/venv
 TOOL := $(VENV)/bin/lemur-quad
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco extract check prove corners lo-path lut match-thesis package vco vco-cells vco-buffer clean
+.PHONY: all mixer venv size netlist fresh gds test pytest signoff signoff-$(CELL) signoff-ring_vco extract check prove corners vco-corners lo-path lut match-thesis package vco vco-cells vco-buffer clean
 
 all: mixer
 
@@ -84,6 +84,11 @@ prove: | $(TOOL)
 # outside ci: the grid and the crossings on the extracted netlist, JOBS parallel runs (default 2) in each signoff sim
 corners: gds | $(TOOL)
 	python3 studies/corner_grid.py --jobs $(or $(JOBS),2)
+
+# outside ci: the ring vco's whole tuning bench at the crossings and its code search over the grid with three
+# resistor corners, at most JOBS parallel ngspice runs (default 2)
+vco-corners: build/extracted/$(CELL).spice | $(TOOL)
+	python3 studies/vco_corner_grid.py --jobs $(or $(JOBS),2)
 
 lo-path: | $(TOOL)
 	python3 studies/lo_path.py

@@ -206,7 +206,7 @@ def number(value, digits=1):
     return "" if value is None or math.isnan(value) else f"{value:.{digits}f}"
 
 
-def render(crossing_values, verdicts, crossing_searches, grids, run, limit):
+def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, run, limit):
     """The report; grids maps each resistor corner that ran to its searches."""
     missed = {passives: misses(found, limit) for passives, found in grids.items()}
     missed_crossings = [where for row, held, _, where in verdicts if row.name == BINDING and not held]
@@ -271,10 +271,10 @@ def render(crossing_values, verdicts, crossing_searches, grids, run, limit):
         bench = {row.name: crossing_values.get(row.name, {}).get(corner.name, (math.nan, ""))[0] for row in
                  (verdict[0] for verdict in verdicts)}
         if search is None:
-            lines.append(f"| {corner.name} | {bench_code(corner.name, run)}, not run | {number(bench['lo_amplitude'])} "
+            lines.append(f"| {corner.name} | {crossing_codes[corner.name]}, not run | {number(bench['lo_amplitude'])} "
                          f"| | | {number(bench['supply_current'], 2)} | |")
             continue
-        lines.append(f"| {corner.name} | {bench_code(corner.name, run)}, {int(search['code'])} | "
+        lines.append(f"| {corner.name} | {crossing_codes[corner.name]}, {int(search['code'])} | "
                      f"{number(bench['lo_amplitude'])} | {number(search['lo_amplitude_mv'])} | "
                      f"{number(search.figures.get('lo_frequency_ghz', math.nan), 4)} | "
                      f"{number(bench['supply_current'], 2)} | {number(search.figures.get('vco_idd_ma', math.nan), 2)} |")
@@ -357,14 +357,6 @@ def render(crossing_values, verdicts, crossing_searches, grids, run, limit):
     return "\n".join(lines)
 
 
-def bench_code(name, run):
-    log = ROOT / WORK / "crossings" / "spec" / BENCH / name / "command.log"
-    try:
-        return str(int(read_search(log)["code"]))
-    except GridError:
-        return "unread"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs in each signoff sim (default 2)")
@@ -400,7 +392,9 @@ def main(argv=None):
                  if f"grid_{passives}" in run}
         searched = {name: search for found in grids.values() for name, search in found.items()}
         crossing_searches = {corner.name: searched[corner.name] for corner in CROSSINGS if corner.name in searched}
-        text = render(crossing_values, verdicts, crossing_searches, grids, run, limit)
+        crossing_codes = {corner.name: int(read_search(work / "crossings" / "spec" / BENCH / corner.name / "command.log")
+                                           ["code"]) for corner in CROSSINGS}
+        text = render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, run, limit)
     except (RevisionError, GridError, OSError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError,
             corners.CornerError) as error:
         sys.exit(f"vco_corner_grid: {error}")

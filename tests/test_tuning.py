@@ -220,3 +220,42 @@ def test_frequency_of_a_real_ring_agrees_with_the_fft_of_its_record(tmp_path):
     peak = np.fft.rfftfreq(64 * values.size, step)[np.argmax(bins)]
     assert peak == pytest.approx(found.frequency, rel=0.01)
     assert 5e9 < found.frequency < 15e9
+
+
+class CurvedRunner(Runner):
+    """A ring whose frequency bends with VCTRL, so that one interpolation between the ends lands off the centre."""
+
+    def frequency(self, code, vctrl):
+        found = super().frequency(code, 0.0)
+        return None if found is None else found * (1 + self.tune * vctrl ** 2)
+
+
+def test_search_form_picks_the_bench_code_and_lands_near_the_centre():
+    whole = CurvedRunner()
+    figures = tuning.tune(whole, 4, 0.0, 1.0)[0]
+    runner = CurvedRunner()
+    found, notes = tuning.search(runner, 4, 0.0, 1.0)
+    assert found["code"] == figures["code"] and found["covered"][0] == 1
+    assert abs(found["lo_frequency_ghz"][0] - 5.24) <= tuning.LO_TOLERANCE / 1e9
+    assert found["lo_amplitude_mv"][0] == pytest.approx(350)
+    assert found["vco_idd_ma"][0] == pytest.approx(15)
+    assert "kvco_deviation_pct" not in found and notes == []
+    assert len(runner.points) < len(whole.points)
+
+
+def test_search_form_without_enough_tries_gives_no_amplitude():
+    runner = CurvedRunner(tune=0.3)
+    choice = tuning.oscillation.choose_code(runner, 16, 0.0, 1.0)
+    points = [runner.points[pair] for pair in sorted(runner.points) if pair[0] == choice.code]
+    found = tuning.lo_figures(runner, choice.code, points, tries=2, tolerance=1e3)
+    assert found["lo_amplitude_mv"][0] is None
+    assert "over 0.001 MHz away" in found["lo_amplitude_mv"][1]
+
+
+def test_search_form_prints_a_note_where_no_code_covers_the_band(capsys):
+    runner = Runner(top=5.4e9, tune=0.02)
+    figures, notes = tuning.search(runner, 4, 0.0, 1.0)
+    tuning.show(figures, notes, runner)
+    printed = capsys.readouterr().out
+    assert "covered = 0" in printed and "no code covers the band" in printed
+    assert "\nlo_amplitude_mv = " in printed

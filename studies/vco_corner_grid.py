@@ -40,8 +40,7 @@ BINDING = "lo_amplitude"
 # the full bench runs two ngspice runs at a time inside each corner (its --jobs 2 in the project's configuration)
 BENCH_JOBS = 2
 
-# the extremes first, so that a grid cut short still holds whole resistor corners that are the likeliest to miss
-PASSIVES = ("bcs", "wcs", "typ")
+PASSIVES = ("typ", "bcs", "wcs")
 PASSIVE_TITLES = {"typ": "typical", "bcs": "bcs (low)", "wcs": "wcs (high)"}
 
 CROSSINGS = (Corner(corners.grid_name("ss", -40, 1.08), "ss", 1.08, -40),) + corners.CROSSINGS
@@ -64,10 +63,22 @@ class Search:
         return self.figures["covered"] == 1
 
 
-def grid(passives):
+# the grid runs in parts of one resistor corner and one process, the extremes and the slow process first, so that a
+# grid cut short holds whole parts where a miss is likeliest
+GRID_PARTS = tuple(f"grid_{passives}_{process}" for passives, process in (
+    ("bcs", "ss"), ("wcs", "ss"), ("bcs", "ff"), ("wcs", "ff"), ("typ", "ss"), ("bcs", "tt"), ("wcs", "tt"),
+    ("typ", "ff"), ("typ", "tt")))
+
+
+def grid(passives, process=None):
     suffix = "" if passives == "typ" else f"_res_cap_{passives}"
     return tuple(Corner(corner.name + suffix, corner.process, corner.vdd, corner.temperature, passives)
-                 for corner in corners.GRID)
+                 for corner in corners.GRID if process in (None, corner.process))
+
+
+def part_points(part):
+    _, passives, process = part.split("_")
+    return passives, grid(passives, process)
 
 
 def every_point():
@@ -136,12 +147,17 @@ def read_search(path):
     return Search(figures, tuple(notes))
 
 
-def read_grid(folder, passives):
-    """The searches of one resistor corner's run, every grid point present."""
+def read_grid(work, parts):
+    """The searches of the grid's parts that ran, by resistor corner, every point of each part present."""
     found = {}
-    for corner in grid(passives):
-        found[corner.name] = read_search(Path(folder) / "spec" / SEARCH / corner.name / "command.log")
-    return found
+    for part in GRID_PARTS:
+        if part not in parts:
+            continue
+        passives, points = part_points(part)
+        for corner in points:
+            found.setdefault(passives, {})[corner.name] = read_search(Path(work) / part / "spec" / SEARCH / corner.name
+                                                                      / "command.log")
+    return {passives: found[passives] for passives in PASSIVES if passives in found}
 
 
 def misses(searches, limit):
@@ -196,7 +212,7 @@ def measure(work, parts, jobs, run):
             names = [corner.name for corner in CROSSINGS]
             run[part] = simulate(relative, BENCH, names, max(1, jobs // BENCH_JOBS), (work / part).relative_to(ROOT))
         else:
-            names = [corner.name for corner in grid(part.removeprefix("grid_"))]
+            names = [corner.name for corner in part_points(part)[1]]
             run[part] = simulate(relative, SEARCH, names, jobs, (work / part).relative_to(ROOT))
         (work / "run.json").write_text(json.dumps(run, indent=1) + "\n")
     return run
@@ -238,7 +254,7 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
     for part, found in run.items():
         lines.append(f"| {part} | `{found['command']}` | {found['commit']} | {found['code']} | "
                      f"{found['wall'] / 60:.1f} | {found['cpu'] / 60:.1f} |")
-    not_run = [passives for passives in PASSIVES if passives not in grids]
+    not_run = [part for part in GRID_PARTS if part not in run]
     lines += [
         "",
         f"Each command runs on the configuration that {TARGET} writes, which includes the project's, adds every "
@@ -246,8 +262,9 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
         "that the command started, on a machine shared with other runs.",
     ]
     if not_run:
-        lines += ["", "The grid was not run with " + " or ".join(PASSIVE_TITLES[passives] for passives in not_run)
-                  + " passives, so those points are not judged here."]
+        shown = [f"mos_{part.split('_')[2]} with {PASSIVE_TITLES[part.split('_')[1]]} passives" for part in not_run]
+        lines += ["", "The grid runs in nine parts of one process and one resistor corner each. These parts did "
+                  "not run, so their points are not judged here: " + ", ".join(shown) + "."]
     lines += [
         "",
         "## Search form",
@@ -333,7 +350,10 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
         for index, corner in enumerate(corners.GRID):
             cells = []
             for passives, found in grids.items():
-                search = found[grid(passives)[index].name]
+                search = found.get(grid(passives)[index].name)
+                if search is None:
+                    cells.append("not run")
+                    continue
                 star = "" if search.covered else "*"
                 cells.append(f"{int(search['code'])}{star}, {number(search['lo_amplitude_mv']) or 'none'}")
             lines.append(f"| {corner.name} | mos_{corner.process} | {corner.temperature:g} | {corner.vdd:g} | "
@@ -361,7 +381,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs in each signoff sim (default 2)")
     parser.add_argument("--work", default=str(WORK), help="folder for the configuration and the runs")
-    parser.add_argument("--part", action="append", choices=["crossings"] + [f"grid_{p}" for p in PASSIVES],
+    parser.add_argument("--part", action="append", choices=("crossings",) + GRID_PARTS,
                         help="run only this part, keeping the others' runs (default every part)")
     parser.add_argument("--report", action="store_true", help="only write the report, from the runs in --work")
     parser.add_argument("-o", "--output", default=str(REPORT))
@@ -377,7 +397,7 @@ def main(argv=None):
         keep = options.report or (options.part and run_path.is_file())
         run = json.loads(run_path.read_text()) if keep else {}
         if not options.report:
-            parts = options.part or ["crossings"] + [f"grid_{passives}" for passives in PASSIVES]
+            parts = options.part or ("crossings",) + GRID_PARTS
             run = measure(work, parts, options.jobs, run)
         if "crossings" not in run:
             raise GridError(f"{run_path}: the crossings have not run")
@@ -388,8 +408,7 @@ def main(argv=None):
         verdicts = corner_grid.judge(crossing_values, table_rows)
         if run["crossings"]["code"] == 1 and all(verdict[1] for verdict in verdicts):
             raise GridError(f"`{run['crossings']['command']}` exited 1 and no row missed")
-        grids = {passives: read_grid(work / f"grid_{passives}", passives) for passives in PASSIVES
-                 if f"grid_{passives}" in run}
+        grids = read_grid(work, run)
         searched = {name: search for found in grids.values() for name, search in found.items()}
         crossing_searches = {corner.name: searched[corner.name] for corner in CROSSINGS if corner.name in searched}
         crossing_codes = {corner.name: int(read_search(work / "crossings" / "spec" / BENCH / corner.name / "command.log")

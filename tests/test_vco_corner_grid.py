@@ -34,7 +34,7 @@ def write_log(path, text):
     return path
 
 
-def make_work(folder, grid_logs=None, bench=None, parts=("bcs", "wcs", "typ"), crossing_code=0):
+def make_work(folder, grid_logs=None, bench=None, parts=vco_corner_grid.GRID_PARTS, crossing_code=0):
     """A work folder as make vco-corners leaves it; grid_logs maps a point to its log text."""
     grid_logs = grid_logs or {}
     bench = bench or {}
@@ -47,12 +47,12 @@ def make_work(folder, grid_logs=None, bench=None, parts=("bcs", "wcs", "typ"), c
         write_log(folder / "crossings" / "spec" / "tuning" / point / "command.log", log_text(code=5))
     run = {"crossings": {"command": "one", "code": crossing_code, "commit": "abc1234", "jobs": 2, "wall": 60.0,
                          "cores": 8, "cpu": 120.0}}
-    for passives in parts:
-        for corner in vco_corner_grid.grid(passives):
-            write_log(folder / f"grid_{passives}" / "spec" / "tuning_search" / corner.name / "command.log",
+    for part in parts:
+        for corner in vco_corner_grid.part_points(part)[1]:
+            write_log(folder / part / "spec" / "tuning_search" / corner.name / "command.log",
                       grid_logs.get(corner.name, log_text()))
-        run[f"grid_{passives}"] = {"command": f"grid {passives}", "code": 0, "commit": "abc1234", "jobs": 6,
-                                   "wall": 600.0, "cores": 8, "cpu": 3600.0}
+        run[part] = {"command": part.replace("_", " "), "code": 0, "commit": "abc1234", "jobs": 6, "wall": 600.0,
+                     "cores": 8, "cpu": 3600.0}
     (folder / "run.json").write_text(json.dumps(run))
     return folder
 
@@ -61,6 +61,12 @@ def report(tmp_path, work):
     output = tmp_path / "vco_corners.md"
     vco_corner_grid.main(["--report", "--work", str(work), "-o", str(output)])
     return output.read_text()
+
+
+def test_the_parts_hold_every_grid_point_once():
+    names = [corner.name for part in vco_corner_grid.GRID_PARTS for corner in vco_corner_grid.part_points(part)[1]]
+    assert len(names) == len(set(names)) == 81
+    assert vco_corner_grid.part_points("grid_bcs_ss")[1][0].name == "ss_m40c_1p08v_res_cap_bcs"
 
 
 def test_every_point_holds_the_grid_three_times_and_each_crossing_once():
@@ -158,7 +164,7 @@ def test_report_with_every_point_holding_adds_no_corner(tmp_path):
         assert f"| {corner.name} | mos_{corner.process} |" in text
     assert "| lo_amplitude | at least 300 mV | 350.00 mV |" in text
     assert "so no corner is added" in text
-    assert "| `grid bcs` | abc1234 | 0 | 10.0 | 60.0 |" in text
+    assert "| `grid bcs ss` | abc1234 | 0 | 10.0 | 60.0 |" in text
 
 
 def test_report_with_a_missed_grid_point_lists_its_corner_and_fails(tmp_path):
@@ -181,13 +187,15 @@ def test_report_with_a_missed_crossing_lists_its_corner(tmp_path):
 
 
 def test_report_of_a_partial_grid_names_what_did_not_run(tmp_path):
-    text = report(tmp_path, make_work(tmp_path / "work", parts=("bcs",)))
-    assert "The grid was not run with wcs (high) or typical passives" in text
+    text = report(tmp_path, make_work(tmp_path / "work", parts=("grid_bcs_ss", "grid_typ_tt")))
+    assert "did not run, so their points are not judged here: mos_ss with wcs (high) passives, mos_ff with bcs" in text
+    assert "| ss_125c_1p08v | mos_ss | 125 | 1.08 | not run | 4, 350.0 |" in text
+    assert "| tt_27c_1p2v | mos_tt | 27 | 1.2 | 4, 350.0 | not run |" in text
 
 
 def test_report_with_a_missing_grid_log_fails_and_writes_nothing(tmp_path):
     work = make_work(tmp_path / "work")
-    (work / "grid_wcs" / "spec" / "tuning_search" / "tt_27c_1p2v_res_cap_wcs" / "command.log").unlink()
+    (work / "grid_wcs_tt" / "spec" / "tuning_search" / "tt_27c_1p2v_res_cap_wcs" / "command.log").unlink()
     output = tmp_path / "vco_corners.md"
     with pytest.raises(SystemExit, match="no log of the code search"):
         vco_corner_grid.main(["--report", "--work", str(work), "-o", str(output)])
@@ -197,9 +205,9 @@ def test_report_with_a_missing_grid_log_fails_and_writes_nothing(tmp_path):
 def test_report_with_a_failed_grid_run_fails(tmp_path):
     work = make_work(tmp_path / "work")
     run = json.loads((work / "run.json").read_text())
-    run["grid_typ"]["code"] = 1
+    run["grid_typ_tt"]["code"] = 1
     (work / "run.json").write_text(json.dumps(run))
-    with pytest.raises(SystemExit, match="`grid typ` exited 1"):
+    with pytest.raises(SystemExit, match="`grid typ tt` exited 1"):
         vco_corner_grid.main(["--report", "--work", str(work), "-o", str(tmp_path / "vco_corners.md")])
 
 

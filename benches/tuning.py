@@ -28,8 +28,8 @@ COARSE = 5
 IN_BAND = 6
 EXTRA = 4
 
-# the search form has no sweep to interpolate in, so it runs again at most twice to land near the centre frequency
-LO_TRIES = 3
+# the search form has no sweep to interpolate in, so it runs again at most three times to land near the centre
+LO_TRIES = 4
 LO_TOLERANCE = 5e6
 
 # the ring starts from its balanced operating point, so a short current pulse into one node kicks it

@@ -205,8 +205,11 @@ def simulate(configuration_path, bench, names, jobs, out):
 def measure(work, parts, jobs, run):
     work.mkdir(parents=True, exist_ok=True)
     configuration_path = work / "vco_corners.toml"
-    configuration_path.write_text(configuration())
+    text = configuration()
+    if not configuration_path.is_file() or configuration_path.read_text() != text:
+        configuration_path.write_text(text)
     relative = configuration_path.relative_to(ROOT)
+    run_path = work / "run.json"
     for part in parts:
         if part == "crossings":
             names = [corner.name for corner in CROSSINGS]
@@ -214,7 +217,10 @@ def measure(work, parts, jobs, run):
         else:
             names = [corner.name for corner in part_points(part)[1]]
             run[part] = simulate(relative, SEARCH, names, jobs, (work / part).relative_to(ROOT))
-        (work / "run.json").write_text(json.dumps(run, indent=1) + "\n")
+        # two commands with other parts may share the work folder, so each adds its own part to what is there
+        if run_path.is_file():
+            run = json.loads(run_path.read_text()) | {part: run[part]}
+        run_path.write_text(json.dumps(run, indent=1) + "\n")
     return run
 
 
@@ -273,7 +279,7 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
         "both ends of VCTRL. Its figures are the code that it chose, whether that code's VCTRL range covers "
         "5.14 to 5.35 GHz, and the frequencies at the two ends. It then runs at the VCTRL interpolated for 5.24 GHz "
         "between the code's points, and again from all of them until a run lands within 5 MHz of 5.24 GHz, at most "
-        "three runs. That run gives the LO amplitude and the currents as the whole bench reads them. The tuning "
+        "four runs. That run gives the LO amplitude and the currents as the whole bench reads them. The tuning "
         "curve bends, so a single interpolation between the ends of VCTRL lands up to about 100 MHz off, which is "
         "why the form runs again. It gives no tuning-gain figure, which needs the sweep.",
         "",

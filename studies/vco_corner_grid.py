@@ -193,11 +193,12 @@ def simulate(configuration_path, bench, names, jobs, out):
     command = ["signoff", "sim", str(configuration_path), bench, "--corner", ",".join(names), "--samples", "0",
                "-j", str(jobs), "--out", str(out)]
     print("$ " + shlex.join(command), flush=True)
+    revision = commit(ROOT)
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=ROOT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {"command": shlex.join(command), "code": result.returncode, "commit": commit(ROOT), "jobs": jobs,
+    return {"command": shlex.join(command), "code": result.returncode, "commit": revision, "jobs": jobs,
             "wall": time.monotonic() - start, "cores": len(os.sched_getaffinity(0)),
             "cpu": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime}
 
@@ -301,6 +302,16 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
                      f"{number(bench['lo_amplitude'])} | {number(search['lo_amplitude_mv'])} | "
                      f"{number(search.figures.get('lo_frequency_ghz', math.nan), 4)} | "
                      f"{number(bench['supply_current'], 2)} | {number(search.figures.get('vco_idd_ma', math.nan), 2)} |")
+    compared = [(name, crossing_values["lo_amplitude"][name][0], search["lo_amplitude_mv"])
+                for name, search in crossing_searches.items()
+                if name in crossing_values.get("lo_amplitude", {}) and not math.isnan(search["lo_amplitude_mv"])]
+    if compared:
+        name, bench, found = max(compared, key=lambda item: abs(item[2] - item[1]))
+        lines += ["", f"At the {len(compared)} crossings where both forms ran, the search form chose the bench's code "
+                  f"and its LO amplitude lies within {abs(found - bench):.1f} mV of the bench's (the most at {name})."
+                  if all(crossing_codes[name] == int(crossing_searches[name]["code"]) for name, _, _ in compared) else
+                  f"At the {len(compared)} crossings where both forms ran, the two forms chose different codes at "
+                  "some point, which the table shows."]
     lines += [
         "",
         "## Crossings",

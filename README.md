@@ -54,6 +54,7 @@ writes `cells/passive_mixer.spice` from `design/passive_mixer.toml`, and `make g
 | `make extract` | the mixer's extracted netlist, `build/extracted/passive_mixer.spice`, from the built GDS with `signoff extract signoff/passive_mixer.toml`, which loads the VCO in its tuning bench |
 | `make vco` | the ring VCO's sizing, netlist and tuning bench on the schematic (see Ring VCO) |
 | `make vco-cells` | the unloaded delay cells and the whole VCO at the ends of its range, into `reports/vco_cells.md` and `data/vco/` |
+| `make vco-corners` | after `make extract`, outside CI: the VCO's whole tuning bench at the four crossings and its code search (`benches/tuning.py --search-only`) at the 27 grid points with typical, bcs and wcs resistors and MIM capacitors, into `reports/vco_corners.md` (`JOBS=n` caps the parallel ngspice runs, default 2) |
 | `make vco-buffer` | outside CI: the candidate output chains of the VCO through the tuning bench at the four sign-off corners, into `reports/vco_buffer.md` (`JOBS=n` sets the parallel runs, default 2) |
 
 The thesis tables in `data/thesis/` are extracted from the thesis's text by

@@ -248,10 +248,10 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
         "wcs, the high values, with ff). The code search alone ran at the 27 points of mos_tt, mos_ss and mos_ff at "
         "-40, 27 and 125 C and 1.08, 1.2 and 1.32 V, once with typical passives and once with each of bcs and wcs.",
         "",
-        "The MIM capacitors move with the resistors on the grid. The ring's delay follows the product of its rppd "
-        "load and its node capacitance, which the MIM bank sets in part, so the two at the same corner give the "
-        "extremes of frequency that the code search must span. At opposite corners they largely cancel in frequency, "
-        "and the amplitude, which follows the load resistance and the tail current, is moved by the resistor alone.",
+        "The MIM capacitors move with the resistors on the grid, as at the crossings. The ring's delay follows the "
+        "product of its rppd loads and its node capacitance, of which the MIM bank is a part, so both at the same "
+        "corner give the lowest and the highest frequencies that the code search must span. Pairs at opposite "
+        "corners move the frequency less, and were not run.",
         "",
         "## Runs",
         "",

@@ -308,7 +308,7 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
     if compared:
         name, bench, found = max(compared, key=lambda item: abs(item[2] - item[1]))
         lines += ["", f"At the {len(compared)} crossings where both forms ran, the search form chose the bench's code "
-                  f"and its LO amplitude lies within {abs(found - bench):.1f} mV of the bench's (the most at {name})."
+                  f"and its LO amplitude lies within {abs(found - bench):.2f} mV of the bench's (the most at {name})."
                   if all(crossing_codes[name] == int(crossing_searches[name]["code"]) for name, _, _ in compared) else
                   f"At the {len(compared)} crossings where both forms ran, the two forms chose different codes at "
                   "some point, which the table shows."]

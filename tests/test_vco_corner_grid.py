@@ -234,6 +234,6 @@ def test_report_compares_both_forms_at_the_crossings(tmp_path):
     logs = {"ss_m40c_1p08v": log_text(code=5, amplitude=362.0), "ff_125c_1p08v": log_text(code=5, amplitude=349.0)}
     text = report(tmp_path, make_work(tmp_path / "work", logs, parts=("grid_typ_ss", "grid_typ_ff")))
     assert "At the 2 crossings where both forms ran, the search form chose the bench's code and its LO amplitude " \
-           "lies within 12.0 mV of the bench's (the most at ss_m40c_1p08v)." in text
+           "lies within 12.00 mV of the bench's (the most at ss_m40c_1p08v)." in text
     text = report(tmp_path, make_work(tmp_path / "other", parts=("grid_typ_ss",)))
     assert "the two forms chose different codes" in text

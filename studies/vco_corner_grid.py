@@ -245,7 +245,7 @@ def render(crossing_values, verdicts, crossing_codes, crossing_searches, grids, 
         "The whole bench ran at the crossings of the ranges. These are ss at -40 C and 1.08 V (the CI corner "
         "ss_cold_low, run again here under its grid name), ff at 125 C and 1.08 V, and ss and ff at 27 C and 1.2 V "
         "with the rppd resistors and MIM capacitors at the kit's opposite corners (bcs, the low values, with ss, and "
-        "wcs, the high values, with ff). The code search alone ran at the 27 points of mos_tt, mos_ss and mos_ff at "
+        "wcs, the high values, with ff). The code search alone runs at the 27 points of mos_tt, mos_ss and mos_ff at "
         "-40, 27 and 125 C and 1.08, 1.2 and 1.32 V, once with typical passives and once with each of bcs and wcs.",
         "",
         "The MIM capacitors move with the resistors on the grid, as at the crossings. The ring's delay follows the "

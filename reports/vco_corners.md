@@ -3,32 +3,42 @@
 
 The ring_vco schematic drives the extracted passive_mixer through the tuning bench, as in its sign-off. Its one binding row is lo_amplitude, at least 300 mV per side at 5.24 GHz into the mixer. The rows tuning_low, tuning_high, tuning_gain_linearity and supply_current are stretch rows, reported here and gating nothing.
 
-The whole bench ran at the crossings of the ranges. These are ss at -40 C and 1.08 V (the CI corner ss_cold_low, run again here under its grid name), ff at 125 C and 1.08 V, and ss and ff at 27 C and 1.2 V with the rppd resistors and MIM capacitors at the kit's opposite corners (bcs, the low values, with ss, and wcs, the high values, with ff). The code search alone ran at the 27 points of mos_tt, mos_ss and mos_ff at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, once with typical passives and once with each of bcs and wcs.
+The whole bench ran at the crossings of the ranges. These are ss at -40 C and 1.08 V (the CI corner ss_cold_low, run again here under its grid name), ff at 125 C and 1.08 V, and ss and ff at 27 C and 1.2 V with the rppd resistors and MIM capacitors at the kit's opposite corners (bcs, the low values, with ss, and wcs, the high values, with ff). The code search alone runs at the 27 points of mos_tt, mos_ss and mos_ff at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, once with typical passives and once with each of bcs and wcs.
 
-The MIM capacitors move with the resistors on the grid. The ring's delay follows the product of its rppd load and its node capacitance, which the MIM bank sets in part, so the two at the same corner give the extremes of frequency that the code search must span. At opposite corners they largely cancel in frequency, and the amplitude, which follows the load resistance and the tail current, is moved by the resistor alone.
+The MIM capacitors move with the resistors on the grid, as at the crossings. The ring's delay follows the product of its rppd loads and its node capacitance, of which the MIM bank is a part, so both at the same corner give the lowest and the highest frequencies that the code search must span. Pairs at opposite corners move the frequency less, and were not run.
 
 ## Runs
 
 | Part | Command | Commit | Exit | Wall (min) | CPU (min) |
 |---|---|---|---|---|---|
-| crossings | `signoff sim build/vco_corners/vco_corners.toml tuning --corner ss_m40c_1p08v,ff_125c_1p08v,ss_27c_1p2v_res_cap_bcs,ff_27c_1p2v_res_cap_wcs --samples 0 -j 2 --out build/vco_corners/crossings` | 21f4bd4 with uncommitted changes | 0 | 9.3 | 19.5 |
+| crossings | `signoff sim build/vco_corners/vco_corners.toml tuning --corner ss_m40c_1p08v,ff_125c_1p08v,ss_27c_1p2v_res_cap_bcs,ff_27c_1p2v_res_cap_wcs --samples 0 -j 2 --out build/vco_corners/crossings` | 6eb0165 | 0 | 9.3 | 19.5 |
+| grid_bcs_ss | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ss_m40c_1p08v_res_cap_bcs,ss_m40c_1p2v_res_cap_bcs,ss_m40c_1p32v_res_cap_bcs,ss_27c_1p08v_res_cap_bcs,ss_27c_1p2v_res_cap_bcs,ss_27c_1p32v_res_cap_bcs,ss_125c_1p08v_res_cap_bcs,ss_125c_1p2v_res_cap_bcs,ss_125c_1p32v_res_cap_bcs --samples 0 -j 2 --out build/vco_corners/grid_bcs_ss` | 21f4bd4 | 0 | 20.0 | 28.4 |
+| grid_wcs_ss | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ss_m40c_1p08v_res_cap_wcs,ss_m40c_1p2v_res_cap_wcs,ss_m40c_1p32v_res_cap_wcs,ss_27c_1p08v_res_cap_wcs,ss_27c_1p2v_res_cap_wcs,ss_27c_1p32v_res_cap_wcs,ss_125c_1p08v_res_cap_wcs,ss_125c_1p2v_res_cap_wcs,ss_125c_1p32v_res_cap_wcs --samples 0 -j 2 --out build/vco_corners/grid_wcs_ss` | 21f4bd4 | 0 | 19.9 | 28.1 |
+| grid_bcs_ff | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ff_m40c_1p08v_res_cap_bcs,ff_m40c_1p2v_res_cap_bcs,ff_m40c_1p32v_res_cap_bcs,ff_27c_1p08v_res_cap_bcs,ff_27c_1p2v_res_cap_bcs,ff_27c_1p32v_res_cap_bcs,ff_125c_1p08v_res_cap_bcs,ff_125c_1p2v_res_cap_bcs,ff_125c_1p32v_res_cap_bcs --samples 0 -j 4 --out build/vco_corners/grid_bcs_ff` | 21f4bd4 | 0 | 12.8 | 29.6 |
+| grid_wcs_ff | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ff_m40c_1p08v_res_cap_wcs,ff_m40c_1p2v_res_cap_wcs,ff_m40c_1p32v_res_cap_wcs,ff_27c_1p08v_res_cap_wcs,ff_27c_1p2v_res_cap_wcs,ff_27c_1p32v_res_cap_wcs,ff_125c_1p08v_res_cap_wcs,ff_125c_1p2v_res_cap_wcs,ff_125c_1p32v_res_cap_wcs --samples 0 -j 4 --out build/vco_corners/grid_wcs_ff` | 21f4bd4 | 0 | 10.7 | 27.9 |
+| grid_typ_ss | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ss_m40c_1p08v,ss_m40c_1p2v,ss_m40c_1p32v,ss_27c_1p08v,ss_27c_1p2v,ss_27c_1p32v,ss_125c_1p08v,ss_125c_1p2v,ss_125c_1p32v --samples 0 -j 4 --out build/vco_corners/grid_typ_ss` | 9f052fa | 0 | 11.7 | 27.6 |
+| grid_bcs_tt | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner tt_m40c_1p08v_res_cap_bcs,tt_m40c_1p2v_res_cap_bcs,tt_m40c_1p32v_res_cap_bcs,tt_27c_1p08v_res_cap_bcs,tt_27c_1p2v_res_cap_bcs,tt_27c_1p32v_res_cap_bcs,tt_125c_1p08v_res_cap_bcs,tt_125c_1p2v_res_cap_bcs,tt_125c_1p32v_res_cap_bcs --samples 0 -j 2 --out build/vco_corners/grid_bcs_tt` | 21f4bd4 | 0 | 14.5 | 26.3 |
+| grid_wcs_tt | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner tt_m40c_1p08v_res_cap_wcs,tt_m40c_1p2v_res_cap_wcs,tt_m40c_1p32v_res_cap_wcs,tt_27c_1p08v_res_cap_wcs,tt_27c_1p2v_res_cap_wcs,tt_27c_1p32v_res_cap_wcs,tt_125c_1p08v_res_cap_wcs,tt_125c_1p2v_res_cap_wcs,tt_125c_1p32v_res_cap_wcs --samples 0 -j 4 --out build/vco_corners/grid_wcs_tt` | 9f052fa | 0 | 8.3 | 26.7 |
+| grid_typ_ff | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ff_m40c_1p08v,ff_m40c_1p2v,ff_m40c_1p32v,ff_27c_1p08v,ff_27c_1p2v,ff_27c_1p32v,ff_125c_1p08v,ff_125c_1p2v,ff_125c_1p32v --samples 0 -j 2 --out build/vco_corners/grid_typ_ff` | e223c1c | 0 | 13.3 | 24.4 |
 
 Each command runs on the configuration that make vco-corners writes, which includes the project's, adds every point as a corner and adds the bench tuning_search (`python3 benches/tuning.py --search-only`). The CPU time counts every process that the command started, on a machine shared with other runs.
 
-The grid was not run with bcs (low) or wcs (high) or typical passives, so those points are not judged here.
+The grid runs in nine parts of one process and one resistor corner each. These parts did not run, so their points are not judged here: mos_tt with typical passives.
 
 ## Search form
 
-The search form (`--search-only`) stops after the bench's code search, which runs each code it tries at both ends of VCTRL. Its figures are the code that it chose, whether that code's VCTRL range covers 5.14 to 5.35 GHz, and the frequencies at the two ends. It then runs at the VCTRL interpolated for 5.24 GHz between the code's points, and again from all of them until a run lands within 5 MHz of 5.24 GHz, at most three runs. That run gives the LO amplitude and the currents as the whole bench reads them. The tuning curve bends, so a single interpolation between the ends of VCTRL lands up to about 100 MHz off, which is why the form runs again. It gives no tuning-gain figure, which needs the sweep.
+The search form (`--search-only`) stops after the bench's code search, which runs each code it tries at both ends of VCTRL. Its figures are the code that it chose, whether that code's VCTRL range covers 5.14 to 5.35 GHz, and the frequencies at the two ends. It then runs at the VCTRL interpolated for 5.24 GHz between the code's points, and again from all of them until a run lands within 5 MHz of 5.24 GHz, at most four runs. That run gives the LO amplitude and the currents as the whole bench reads them. The tuning curve bends, so a single interpolation between the ends of VCTRL lands up to about 100 MHz off, which is why the form runs again. It gives no tuning-gain figure, which needs the sweep.
 
 Every crossing is also a grid point, so both forms ran there. The table compares them.
 
 | Point | Code (bench, search) | LO (mV, bench) | LO (mV, search) | LO point (GHz, search) | IDD (mA, bench) | IDD (mA, search) |
 |---|---|---|---|---|---|---|
-| ss_m40c_1p08v | 3, not run | 438.8 | | | 14.53 | |
-| ff_125c_1p08v | 5, not run | 394.9 | | | 18.73 | |
-| ss_27c_1p2v_res_cap_bcs | 8, not run | 527.7 | | | 19.49 | |
-| ff_27c_1p2v_res_cap_wcs | 4, not run | 554.4 | | | 21.38 | |
+| ss_m40c_1p08v | 3, 3 | 438.8 | 438.8 | 5.2397 | 14.53 | 14.53 |
+| ff_125c_1p08v | 5, 5 | 394.9 | 394.9 | 5.2397 | 18.73 | 18.73 |
+| ss_27c_1p2v_res_cap_bcs | 8, 8 | 527.7 | 527.7 | 5.2400 | 19.49 | 19.49 |
+| ff_27c_1p2v_res_cap_wcs | 4, 4 | 554.4 | 554.4 | 5.2395 | 21.38 | 21.38 |
+
+At the 4 crossings where both forms ran, the search form chose the bench's code and its LO amplitude lies within 0.02 mV of the bench's (the most at ff_27c_1p2v_res_cap_wcs).
 
 ## Crossings
 
@@ -49,7 +59,43 @@ Every crossing is also a grid point, so both forms ran there. The table compares
 
 ## Grid
 
-No part of the grid ran.
+| Passives | Points | Covered | LO under the limit | Least LO (mV) | At | Highest f low (GHz) | At | Least f high (GHz) | At | Most IDD (mA) | At |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 18 | 18 | 0 | 341.0 | ss_125c_1p08v | 4.964 | ss_m40c_1p08v | 5.487 | ss_125c_1p32v | 26.33 | ff_125c_1p32v |
+| bcs (low) | 27 | 27 | 0 | 309.4 | ss_125c_1p08v_res_cap_bcs | 4.990 | ss_m40c_1p32v_res_cap_bcs | 5.491 | ss_125c_1p2v_res_cap_bcs | 27.66 | ff_125c_1p32v_res_cap_bcs |
+| wcs (high) | 27 | 27 | 0 | 357.4 | ss_125c_1p08v_res_cap_wcs | 4.984 | tt_27c_1p2v_res_cap_wcs | 5.484 | ss_125c_1p32v_res_cap_wcs | 25.17 | ff_125c_1p32v_res_cap_wcs |
+
+The frequencies of the grid are those of the chosen code at the two ends of VCTRL, and the current is the VCO's own at the LO point. Each point below gives the chosen code and the LO amplitude in mV, with a star where the code does not cover the band.
+
+| Point | Process | Temp (C) | VDD (V) | typical | bcs (low) | wcs (high) |
+|---|---|---|---|---|---|---|
+| tt_m40c_1p08v | mos_tt | -40 | 1.08 | not run | 6, 476.7 | 2, 472.0 |
+| tt_m40c_1p2v | mos_tt | -40 | 1.2 | not run | 8, 581.1 | 3, 572.0 |
+| tt_m40c_1p32v | mos_tt | -40 | 1.32 | not run | 9, 671.0 | 4, 659.3 |
+| tt_27c_1p08v | mos_tt | 27 | 1.08 | not run | 7, 450.1 | 2, 451.1 |
+| tt_27c_1p2v | mos_tt | 27 | 1.2 | not run | 8, 550.7 | 3, 544.7 |
+| tt_27c_1p32v | mos_tt | 27 | 1.32 | not run | 10, 637.3 | 5, 627.5 |
+| tt_125c_1p08v | mos_tt | 125 | 1.08 | not run | 7, 363.5 | 2, 387.7 |
+| tt_125c_1p2v | mos_tt | 125 | 1.2 | not run | 8, 468.2 | 3, 474.6 |
+| tt_125c_1p32v | mos_tt | 125 | 1.32 | not run | 9, 551.8 | 4, 551.4 |
+| ss_m40c_1p08v | mos_ss | -40 | 1.08 | 3, 438.8 | 6, 437.6 | 2, 437.2 |
+| ss_m40c_1p2v | mos_ss | -40 | 1.2 | 5, 556.0 | 7, 559.1 | 3, 552.0 |
+| ss_m40c_1p32v | mos_ss | -40 | 1.32 | 6, 653.5 | 8, 658.2 | 4, 647.7 |
+| ss_27c_1p08v | mos_ss | 27 | 1.08 | 4, 416.3 | 7, 410.6 | 2, 418.6 |
+| ss_27c_1p2v | mos_ss | 27 | 1.2 | 5, 527.5 | 8, 527.7 | 3, 525.3 |
+| ss_27c_1p32v | mos_ss | 27 | 1.32 | 6, 621.1 | 9, 624.0 | 4, 616.3 |
+| ss_125c_1p08v | mos_ss | 125 | 1.08 | 4, 341.0 | 7, 309.4 | 2, 357.4 |
+| ss_125c_1p2v | mos_ss | 125 | 1.2 | 5, 454.6 | 8, 444.6 | 3, 459.2 |
+| ss_125c_1p32v | mos_ss | 125 | 1.32 | 6, 543.7 | 8, 541.1 | 4, 544.0 |
+| ff_m40c_1p08v | mos_ff | -40 | 1.08 | 4, 500.7 | 7, 503.7 | 2, 496.4 |
+| ff_m40c_1p2v | mos_ff | -40 | 1.2 | 6, 590.8 | 8, 595.8 | 4, 584.9 |
+| ff_m40c_1p32v | mos_ff | -40 | 1.32 | 7, 672.6 | 10, 678.4 | 5, 666.0 |
+| ff_27c_1p08v | mos_ff | 27 | 1.08 | 5, 473.0 | 7, 474.7 | 3, 470.3 |
+| ff_27c_1p2v | mos_ff | 27 | 1.2 | 6, 559.2 | 9, 562.6 | 4, 554.4 |
+| ff_27c_1p32v | mos_ff | 27 | 1.32 | 8, 637.5 | 11, 642.2 | 5, 631.8 |
+| ff_125c_1p08v | mos_ff | 125 | 1.08 | 5, 394.9 | 7, 388.7 | 3, 398.7 |
+| ff_125c_1p2v | mos_ff | 125 | 1.2 | 6, 475.9 | 9, 473.7 | 4, 475.4 |
+| ff_125c_1p32v | mos_ff | 125 | 1.32 | 7, 547.8 | 10, 548.5 | 5, 544.8 |
 
 ## Verdict
 

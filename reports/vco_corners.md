@@ -20,10 +20,9 @@ The MIM capacitors move with the resistors on the grid, as at the crossings. The
 | grid_bcs_tt | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner tt_m40c_1p08v_res_cap_bcs,tt_m40c_1p2v_res_cap_bcs,tt_m40c_1p32v_res_cap_bcs,tt_27c_1p08v_res_cap_bcs,tt_27c_1p2v_res_cap_bcs,tt_27c_1p32v_res_cap_bcs,tt_125c_1p08v_res_cap_bcs,tt_125c_1p2v_res_cap_bcs,tt_125c_1p32v_res_cap_bcs --samples 0 -j 2 --out build/vco_corners/grid_bcs_tt` | 21f4bd4 | 0 | 14.5 | 26.3 |
 | grid_wcs_tt | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner tt_m40c_1p08v_res_cap_wcs,tt_m40c_1p2v_res_cap_wcs,tt_m40c_1p32v_res_cap_wcs,tt_27c_1p08v_res_cap_wcs,tt_27c_1p2v_res_cap_wcs,tt_27c_1p32v_res_cap_wcs,tt_125c_1p08v_res_cap_wcs,tt_125c_1p2v_res_cap_wcs,tt_125c_1p32v_res_cap_wcs --samples 0 -j 4 --out build/vco_corners/grid_wcs_tt` | 9f052fa | 0 | 8.3 | 26.7 |
 | grid_typ_ff | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner ff_m40c_1p08v,ff_m40c_1p2v,ff_m40c_1p32v,ff_27c_1p08v,ff_27c_1p2v,ff_27c_1p32v,ff_125c_1p08v,ff_125c_1p2v,ff_125c_1p32v --samples 0 -j 2 --out build/vco_corners/grid_typ_ff` | e223c1c | 0 | 13.3 | 24.4 |
+| grid_typ_tt | `signoff sim build/vco_corners/vco_corners.toml tuning_search --corner tt_m40c_1p08v,tt_m40c_1p2v,tt_m40c_1p32v,tt_27c_1p08v,tt_27c_1p2v,tt_27c_1p32v,tt_125c_1p08v,tt_125c_1p2v,tt_125c_1p32v --samples 0 -j 5 --out build/vco_corners/grid_typ_tt` | 690dfaa | 0 | 5.6 | 25.0 |
 
 Each command runs on the configuration that make vco-corners writes, which includes the project's, adds every point as a corner and adds the bench tuning_search (`python3 benches/tuning.py --search-only`). The CPU time counts every process that the command started, on a machine shared with other runs.
-
-The grid runs in nine parts of one process and one resistor corner each. These parts did not run, so their points are not judged here: mos_tt with typical passives.
 
 ## Search form
 
@@ -61,7 +60,7 @@ At the 4 crossings where both forms ran, the search form chose the bench's code 
 
 | Passives | Points | Covered | LO under the limit | Least LO (mV) | At | Highest f low (GHz) | At | Least f high (GHz) | At | Most IDD (mA) | At |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 18 | 18 | 0 | 341.0 | ss_125c_1p08v | 4.964 | ss_m40c_1p08v | 5.487 | ss_125c_1p32v | 26.33 | ff_125c_1p32v |
+| typical | 27 | 27 | 0 | 341.0 | ss_125c_1p08v | 4.980 | tt_125c_1p32v | 5.487 | ss_125c_1p32v | 26.33 | ff_125c_1p32v |
 | bcs (low) | 27 | 27 | 0 | 309.4 | ss_125c_1p08v_res_cap_bcs | 4.990 | ss_m40c_1p32v_res_cap_bcs | 5.491 | ss_125c_1p2v_res_cap_bcs | 27.66 | ff_125c_1p32v_res_cap_bcs |
 | wcs (high) | 27 | 27 | 0 | 357.4 | ss_125c_1p08v_res_cap_wcs | 4.984 | tt_27c_1p2v_res_cap_wcs | 5.484 | ss_125c_1p32v_res_cap_wcs | 25.17 | ff_125c_1p32v_res_cap_wcs |
 
@@ -69,15 +68,15 @@ The frequencies of the grid are those of the chosen code at the two ends of VCTR
 
 | Point | Process | Temp (C) | VDD (V) | typical | bcs (low) | wcs (high) |
 |---|---|---|---|---|---|---|
-| tt_m40c_1p08v | mos_tt | -40 | 1.08 | not run | 6, 476.7 | 2, 472.0 |
-| tt_m40c_1p2v | mos_tt | -40 | 1.2 | not run | 8, 581.1 | 3, 572.0 |
-| tt_m40c_1p32v | mos_tt | -40 | 1.32 | not run | 9, 671.0 | 4, 659.3 |
-| tt_27c_1p08v | mos_tt | 27 | 1.08 | not run | 7, 450.1 | 2, 451.1 |
-| tt_27c_1p2v | mos_tt | 27 | 1.2 | not run | 8, 550.7 | 3, 544.7 |
-| tt_27c_1p32v | mos_tt | 27 | 1.32 | not run | 10, 637.3 | 5, 627.5 |
-| tt_125c_1p08v | mos_tt | 125 | 1.08 | not run | 7, 363.5 | 2, 387.7 |
-| tt_125c_1p2v | mos_tt | 125 | 1.2 | not run | 8, 468.2 | 3, 474.6 |
-| tt_125c_1p32v | mos_tt | 125 | 1.32 | not run | 9, 551.8 | 4, 551.4 |
+| tt_m40c_1p08v | mos_tt | -40 | 1.08 | 4, 474.7 | 6, 476.7 | 2, 472.0 |
+| tt_m40c_1p2v | mos_tt | -40 | 1.2 | 5, 577.1 | 8, 581.1 | 3, 572.0 |
+| tt_m40c_1p32v | mos_tt | -40 | 1.32 | 6, 665.7 | 9, 671.0 | 4, 659.3 |
+| tt_27c_1p08v | mos_tt | 27 | 1.08 | 4, 451.8 | 7, 450.1 | 2, 451.1 |
+| tt_27c_1p2v | mos_tt | 27 | 1.2 | 6, 547.9 | 8, 550.7 | 3, 544.7 |
+| tt_27c_1p32v | mos_tt | 27 | 1.32 | 7, 633.1 | 10, 637.3 | 5, 627.5 |
+| tt_125c_1p08v | mos_tt | 125 | 1.08 | 4, 379.3 | 7, 363.5 | 2, 387.7 |
+| tt_125c_1p2v | mos_tt | 125 | 1.2 | 5, 473.1 | 8, 468.2 | 3, 474.6 |
+| tt_125c_1p32v | mos_tt | 125 | 1.32 | 6, 552.7 | 9, 551.8 | 4, 551.4 |
 | ss_m40c_1p08v | mos_ss | -40 | 1.08 | 3, 438.8 | 6, 437.6 | 2, 437.2 |
 | ss_m40c_1p2v | mos_ss | -40 | 1.2 | 5, 556.0 | 7, 559.1 | 3, 552.0 |
 | ss_m40c_1p32v | mos_ss | -40 | 1.32 | 6, 653.5 | 8, 658.2 | 4, 647.7 |

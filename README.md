@@ -268,7 +268,7 @@ written from it.
 | Port | Direction | Function |
 |---|---|---|
 | VCTRL | in | fine control, from 0 V up to `vctrl_max` of the design file |
-| B0 to B3 | in | coarse code, B0 the least significant bit, each tied to VDD or VSS; a higher code is a lower frequency |
+| B0 to B3 | in | coarse code, B0 the least significant bit, and a higher code is a lower frequency. The code is static in use and is set for each part and operating condition by a code search like the tuning bench's, because no one tied-off code reaches 5.24 GHz at every corner |
 | LOP, LON | out | LO to one mixer LO port |
 | VDD | supply | the ring, its bias and the bank, 1.2 V nominal |
 | VDDLO | supply | the output chain, 1.2 V nominal, tied to VDD in use |
